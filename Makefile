@@ -1,0 +1,36 @@
+# clusterring: cell library and test chip for IHP SG13G2.
+#   make        set up .venv, build every cell (build/gds/clusterring.gds) and the views
+#   make test   the test suite (what .ci/run runs)
+PYTHON ?= python3.11
+VENV   := .venv
+PY     := $(VENV)/bin/python
+export PDK := ihp-sg13g2
+
+.PHONY: all cells views drc lvs sizing test clean
+
+all: cells
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+cells views: $(VENV)/.installed
+	$(PY) -m clusterring cells
+
+drc: $(VENV)/.installed
+	$(PY) -m clusterring drc
+
+lvs: $(VENV)/.installed
+	$(PY) -m clusterring lvs
+
+# re-run the unit-inverter sizing bench (reports/unit_inverter.md)
+sizing: $(VENV)/.installed
+	$(PY) -m clusterring.characterise.unit_inverter
+
+test: $(VENV)/.installed
+	$(PY) -m pytest -v tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""ngspice benches with the kit's models."""

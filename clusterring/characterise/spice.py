@@ -1,0 +1,40 @@
+"""Running ngspice with the kit's models (its .spiceinit, cornerMOSlv.lib)."""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from ..verify.kit import pdk
+
+CORNERS = {  # name -> (model section, VDD, temperature C)
+    "typ": ("mos_tt", 1.20, 25.0),
+    "slow": ("mos_ss", 1.08, 125.0),
+    "fast": ("mos_ff", 1.32, -40.0),
+}
+_MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def prepare(run_dir: Path) -> Path:
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(pdk() / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
+    return run_dir
+
+
+def ngspice(deck: str, run_dir: Path, name="deck", timeout=600) -> dict:
+    """Run one deck in batch mode; returns every `.meas` result. A measurement that
+    ngspice could not make is absent (callers must check what they need)."""
+    prepare(run_dir)
+    path = run_dir / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    p = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, env=env, capture_output=True,
+                       text=True, timeout=timeout)
+    (run_dir / f"{name}.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {path}: see {name}.log")
+    return {k.lower(): float(v) for k, v in _MEAS.findall(p.stdout)}
+
+
+def lib_line(corner: str) -> str:
+    return f".lib cornerMOSlv.lib {CORNERS[corner][0]}"

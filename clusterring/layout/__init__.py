@@ -1,0 +1,1 @@
+"""Layout from netlists: placement, routing, shapes, GDS (gdstk)."""

@@ -1,0 +1,207 @@
+"""One generator for every transistor cell: netlist -> placement -> routing -> shapes.
+
+The result is a CellLayout: plain rectangles per kit layer plus pin labels, which
+layout/gds.py writes with gdstk. Nothing here is specific to one cell.
+"""
+from dataclasses import dataclass, field
+
+from ..tech.rules import nm
+from ..tech.template import SITE_W, TEMPLATE as T, TRACK, WIRE_W
+from . import devices as dv
+from .geometry import Rect
+from .placement import RAILS, place
+from .router import Candidate, Group, RouteError, Router
+
+PAD_M1_HALF_X = nm("Cnt.a") // 2 + nm("M1.c1")      # gate contact Metal1: endcaps along x
+POLY_PAD_HALF = nm("Cnt.a") // 2 + nm("Cnt.d")
+EDGE_M1 = nm("M1.b") // 2                             # Metal1 keeps half a space from the cell edge
+EDGE_ACTIV = -(-nm("Act.b") // 2 // nm("grid")) * nm("grid")
+V1_REACH = nm("V1.a") // 2 + nm("V1.c1")              # pin Metal1 past a Metal2 track centre
+
+
+@dataclass
+class CellLayout:
+    name: str
+    width: int
+    shapes: dict = field(default_factory=dict)    # layer name -> [Rect]
+    labels: list = field(default_factory=list)    # (layer, text, x, y)
+    pins: dict = field(default_factory=dict)      # net -> [Rect] (Metal1 pin shapes)
+    nets: dict = field(default_factory=dict)      # net -> [Rect] Metal1, for checks
+
+    def add(self, layer, rect):
+        self.shapes.setdefault(layer, []).append(rect)
+
+
+def m2_tracks(width):
+    """x of the vertical routing tracks over a cell: the site centres."""
+    return [SITE_W // 2 + i * SITE_W for i in range(width // SITE_W)]
+
+
+def rails(width):
+    h = T.rail_w // 2
+    return {"VSS": Rect(0, -h, width, h), "VDD": Rect(0, T.height - h, width, T.height + h)}
+
+
+def base_layers(lay: CellLayout):
+    """What every cell of the row carries: rails, NWell and pSD bands, boundary."""
+    w = lay.width
+    for net, r in rails(w).items():
+        lay.add("Metal1", r)
+        lay.add("Metal1.pin", r)
+        lay.pins.setdefault(net, []).append(r)
+        lay.nets.setdefault(net, []).append(r)
+        lay.labels.append(("Metal1.text", net, w // 2, (r.y0 + r.y1) // 2))
+    lay.add("NWell", Rect(0, T.nwell_lo, w, T.nwell_hi))
+    lay.add("pSD", Rect(0, T.psd_lo, w, T.psd_hi))
+    lay.add("prBoundary", Rect(0, 0, w, T.height))
+
+
+def _contacted_nodes(columns, pins, devices):
+    """Diffusion nodes that need contacts: rails, pins, gate nets, nets on both rows,
+    and any node that shows up in more than one place along the rows."""
+    where = {}
+    for i, c in enumerate(columns):
+        for kind in "np":
+            t = c.n if kind == "n" else c.p
+            if t:
+                where.setdefault(t[0], set()).add((kind, 2 * i))
+                where.setdefault(t[1], set()).add((kind, 2 * i + 2))
+    gates = {d.g for d in devices}
+    rails_ = set(RAILS.values())
+    return {n for n, w in where.items()
+            if n in pins or n in gates or n in rails_ or len(w) > 1}
+
+
+def generate(cell, extra_sites=0) -> CellLayout:
+    columns = place(cell.devices, cell.pins)
+    contacted = _contacted_nodes(columns, cell.pins, cell.devices)
+    geom = dv.build(columns, lambda n: n in contacted)
+    used = geom.x_max + 2 * EDGE_ACTIV
+    sites = -(-used // SITE_W) + extra_sites
+    for attempt in range(4):
+        width = (sites + attempt) * SITE_W
+        try:
+            return _draw(cell, geom, width)
+        except RouteError as e:
+            err = e
+    raise RouteError(f"{cell.name}: {err}")
+
+
+def _draw(cell, geom, width) -> CellLayout:
+    grid = nm("grid")
+    shift = ((width - geom.x_max) // 2 // grid) * grid
+    lay = CellLayout(cell.name, width)
+    base_layers(lay)
+    for r in geom.activ:
+        lay.add("Activ", r.moved(shift, 0))
+    gates = [(x + shift, net) for x, net in geom.gates]
+    fixed, nets = [], {}
+    for r, (_, net) in zip(geom.poly, gates):
+        lay.add("GatPoly", r.moved(shift, 0))
+        fixed.append(("GatPoly", r.moved(shift, 0), net))
+    sites = [dv.ContactSite(s.x + shift, s.kind, s.net, s.y_lo, s.y_hi, s.contacted) for s in geom.sites]
+
+    # router columns: structure, then spare columns out to the cell edges
+    pitch = dv.SLOT // 2 + dv.L // 2
+    xs = sorted({x for x, _ in gates} | {s.x for s in sites})
+    mids = [(a + b) // 2 for a, b in zip(xs, xs[1:]) if b - a >= 2 * pitch]
+    xs = sorted(set(xs) | set(mids) | set(m2_tracks(width)))
+    lo, hi = EDGE_M1 + dv.CNT // 2, width - EDGE_M1 - dv.CNT // 2
+    x = xs[0] - pitch
+    while x >= lo:
+        xs.insert(0, x)
+        x -= pitch
+    x = xs[-1] + pitch
+    while x <= hi:
+        xs.append(x)
+        x += pitch
+    col = {x: i for i, x in enumerate(xs)}
+
+    for net, r in rails(width).items():
+        fixed.append(("Metal1", r, net))
+    for s in sites:
+        if s.contacted:
+            stub = s.stub()
+            fixed.append(("Metal1", stub, s.net))
+            lay.nets.setdefault(s.net, []).append(stub)
+            nets.setdefault(s.net, []).append(Group(f"{s.kind}-contacts@{s.x}", _site_access(s, col)))
+            for y in s.contact_ys():
+                lay.add("Cont", Rect(s.x - dv.CNT // 2, y - dv.CNT // 2, s.x + dv.CNT // 2, y + dv.CNT // 2))
+            lay.add("Metal1", stub)
+    for x, net in gates:
+        nets.setdefault(net, []).append(Group(f"gate@{x}", _pad_access(x, xs)))
+    for rail in ("VSS", "VDD"):
+        if rail in nets:
+            k = 0 if rail == "VSS" else T.tracks
+            nets[rail].append(Group(f"{rail} rail", [Candidate((i, k)) for i in range(len(xs))]))
+    for pin in cell.inputs + cell.outputs:
+        nets.setdefault(pin, []).append(Group(f"pin {pin}", _pin_access(width, xs), needs=2))
+
+    order = [n for n in ("VSS", "VDD") if n in nets]
+    order += sorted((n for n in nets if n not in order), key=lambda n: -len(nets[n]))
+    routed = Router(xs, T.tracks, fixed).route(nets, order)
+    for net, nr in routed.items():
+        for layer, r in nr.shapes:
+            lay.add(layer, r)
+            if layer == "Metal1":
+                lay.nets.setdefault(net, []).append(r)
+        for layer, r in nr.extras:
+            lay.add(layer, r)
+            if layer == "Metal1.pin":
+                lay.pins.setdefault(net, []).append(r)
+                lay.labels.append(("Metal1.text", net, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2))
+    return lay
+
+
+def _site_access(s, col):
+    """A contact column is reached on any track its Metal1 covers, or on the nearest
+    track above or below by stretching the stub."""
+    stub = s.stub()
+    ci = col[s.x]
+    out = []
+    ks = [k for k in range(T.tracks + 1) if stub.y0 <= k * TRACK <= stub.y1]
+    below = stub.y0 // TRACK
+    above = -(-stub.y1 // TRACK)
+    for k in ks:
+        out.append(Candidate((ci, k)))
+    for k in (below, above):
+        if k in ks or not 0 < k < T.tracks:
+            continue
+        y = k * TRACK
+        r = Rect(stub.x0, min(stub.y0, y - WIRE_W // 2), stub.x1, max(stub.y1, y + WIRE_W // 2))
+        out.append(Candidate((ci, k), (("Metal1", r),), cost=abs(y - (stub.y0 + stub.y1) // 2)))
+    return out
+
+
+def _pad_access(xg, xs):
+    """A gate contact on a gap track, on the gate's own column or on the column beside it
+    (the poly pad then reaches back to the gate line); the router checks Gat.b."""
+    out = []
+    ci = xs.index(xg)
+    for cj in (ci, ci - 1, ci + 1):
+        if not 0 <= cj < len(xs) or abs(xs[cj] - xg) > dv.SLOT // 2 + dv.L // 2:
+            continue
+        x = xs[cj]
+        for k in T.pad_tracks:
+            y = k * TRACK
+            m1 = Rect(x - PAD_M1_HALF_X, y - WIRE_W // 2, x + PAD_M1_HALF_X, y + WIRE_W // 2)
+            poly = Rect(min(x - POLY_PAD_HALF, xg - dv.L // 2), y - POLY_PAD_HALF,
+                        max(x + POLY_PAD_HALF, xg + dv.L // 2), y + POLY_PAD_HALF)
+            cont = Rect(x - dv.CNT // 2, y - dv.CNT // 2, x + dv.CNT // 2, y + dv.CNT // 2)
+            out.append(Candidate((cj, k), (("Metal1", m1), ("GatPoly", poly)), (("Cont", cont),),
+                                 cost=abs(x - xg)))
+    return out
+
+
+def _pin_access(width, xs):
+    """Pin landings: Metal1 under a Metal2 track with room for a Via1 (V1.c1 endcaps
+    along the track wire). A pin needs two, on different Metal2 tracks."""
+    out = []
+    for x in m2_tracks(width):
+        ci = xs.index(x)
+        for k in range(2, T.tracks - 1):
+            y = k * TRACK
+            r = Rect(x - V1_REACH, y - WIRE_W // 2, x + V1_REACH, y + WIRE_W // 2)
+            if r.x0 >= EDGE_M1 and r.x1 <= width - EDGE_M1:
+                out.append(Candidate((ci, k), (("Metal1", r),), (("Metal1.pin", r),)))
+    return out

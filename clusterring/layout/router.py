@@ -1,0 +1,302 @@
+"""A small grid router for the wiring inside one cell (Metal1, and GatPoly for gate contacts).
+
+The grid's columns are the cell's gate and contact columns, the Metal2 track columns
+and spare ones in the margins; its rows are the 0.42 um Metal1 tracks. Every wire
+piece or access shape is a real rectangle on a kit layer. Two pieces conflict when
+their distance is below the rule table's spacing (M1.b, M1.e beside the wide rails,
+Gat.b), so what the router returns is legal by construction and the kit's DRC only
+confirms it.
+
+Nets grow as Steiner trees from terminal groups (a contact column, a gate, the rail,
+pin landings), each group offering alternative access points. All nets are routed
+together by negotiated congestion (PathFinder): nets may first overlap each other's
+keep-out, then pay more for contested pieces each round until none is contested.
+"""
+import heapq
+import itertools
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+from ..tech.rules import nm
+from ..tech.template import STUB_W, TRACK, WIRE_W
+from .geometry import Rect
+
+HW = WIRE_W // 2         # half a track wire
+HS = STUB_W // 2         # half a vertical wire
+M1 = "Metal1"
+WIDE = nm("M1.e_w")
+SPACE = {"Metal1": nm("M1.b"), "GatPoly": nm("Gat.b")}
+BUCKET = 1000           # nm, spatial hash of the resources
+CONGESTION_PRICE = 256  # first price of a contested piece (grows each round)
+HISTORY_PRICE = 100     # added for good to a piece each round it is contested
+
+
+class RouteError(RuntimeError):
+    pass
+
+
+def spacing(layer, a: Rect, b: Rect) -> int:
+    if layer == M1 and max(min(a.w, a.h), min(b.w, b.h)) > WIDE:
+        return nm("M1.e")
+    return SPACE[layer]
+
+
+def notches(layer, rects) -> bool:
+    """Does the merged shape of one net on one layer have a gap or notch below its space rule?"""
+    import klayout.db as kdb
+    reg = kdb.Region()
+    for r in rects:
+        reg.insert(kdb.Box(r.x0, r.y0, r.x1, r.y1))
+    return not reg.merged().space_check(SPACE[layer]).is_empty()
+
+
+def _ahead(rect, other) -> bool:
+    """Is `other` straight ahead of the wire `rect` (along its length)?"""
+    x_overlap = rect.x0 < other.x1 and other.x0 < rect.x1
+    y_overlap = rect.y0 < other.y1 and other.y0 < rect.y1
+    return (rect.h >= rect.w and x_overlap) or (rect.w >= rect.h and y_overlap)
+
+
+@dataclass(frozen=True)
+class Candidate:
+    point: tuple                 # (column index, track index)
+    shapes: tuple = ()           # (layer, Rect) checked and added when this access is used
+    extra: tuple = ()            # (layer, Rect) drawn with it, nothing to check (contacts, pin marks)
+    cost: int = 0
+
+
+@dataclass
+class Group:
+    name: str
+    candidates: list
+    needs: int = 1       # a pin group is met by landings on `needs` different columns
+
+
+@dataclass
+class NetRoute:
+    net: str
+    shapes: list = field(default_factory=list)     # (layer, Rect)
+    extras: list = field(default_factory=list)     # (layer, Rect)
+    points: set = field(default_factory=set)
+    res: set = field(default_factory=set)          # resource ids used
+
+
+class Router:
+    def __init__(self, xs, n_tracks, fixed):
+        self.xs = list(xs)
+        self.ys = [k * TRACK for k in range(n_tracks + 1)]
+        self.fixed = list(fixed)           # (layer, Rect, net)
+        self.res = []                      # id -> (layer, Rect)
+        self.rid = {}
+        self.nbrs = []                     # id -> ids closer than their spacing
+        self.fixed_nets = []               # id -> nets whose fixed shapes it violates
+        self.buckets = defaultdict(list)
+        self.fixed_by_net = defaultdict(list)
+        for ly, r, n in self.fixed:
+            self.fixed_by_net[n].append((ly, r))
+
+    # --- resources ---------------------------------------------------------
+    def resource(self, layer, rect) -> int:
+        key = (layer, rect)
+        if key in self.rid:
+            return self.rid[key]
+        i = len(self.res)
+        self.res.append(key)
+        self.rid[key] = i
+        g = rect.grown(nm("M1.e"))
+        cells = [(bx, by) for bx in range(g.x0 // BUCKET, g.x1 // BUCKET + 1)
+                 for by in range(g.y0 // BUCKET, g.y1 // BUCKET + 1)]
+        near = set()
+        for c in cells:
+            for j in self.buckets[c]:
+                ly, other = self.res[j]
+                if ly == layer and j not in near and rect.distance(other) < spacing(layer, rect, other):
+                    near.add(j)
+            self.buckets[c].append(i)
+        self.nbrs.append(near)
+        for j in near:
+            self.nbrs[j].add(i)
+        self.fixed_nets.append({n for ly, r, n in self.fixed
+                                if ly == layer and rect.distance(r) < spacing(layer, rect, r)})
+        return i
+
+    def edge_rect(self, a, b) -> Rect:
+        (ca, ka), (cb, kb) = sorted([a, b])
+        if ka == kb:
+            return Rect(self.xs[ca] - HS, self.ys[ka] - HW, self.xs[cb] + HS, self.ys[ka] + HW)
+        return Rect(self.xs[ca] - HS, self.ys[ka] - HW, self.xs[ca] + HS, self.ys[kb] + HW)
+
+    def _same_net_ok(self, layer, rect, own) -> bool:
+        """Same net: touch, or stay a full space away; a narrower gap beside a wire is a
+        notch (the rails are exempt: a strap reaches them through the row next to them)."""
+        for ly, other in own:
+            if ly != layer:
+                continue
+            d = rect.distance(other)
+            if 0 < d < SPACE[layer] and min(other.w, other.h) <= WIDE and not _ahead(rect, other):
+                return False
+        return True
+
+    # --- one net ------------------------------------------------------------
+    def route_net(self, net, groups, occ, pfac, hist) -> NetRoute:
+        r = NetRoute(net)
+        if not groups:
+            return r
+        own = list(self.fixed_by_net[net])
+        groups = [Group(g.name, list(g.candidates), g.needs) for g in groups]
+
+        def price(layer, rect):
+            """None if illegal for this net, else the congestion price of using it."""
+            i = self.resource(layer, rect)
+            if self.fixed_nets[i] - {net}:
+                return None
+            if not self._same_net_ok(layer, rect, own):
+                return None
+            pres = sum(1 for j in itertools.chain((i,), self.nbrs[i]) for m in occ[j] if m != net)
+            return pfac * pres + hist[i]
+
+        def cand_price(c):
+            total = c.cost
+            for ly, s in c.shapes:
+                p = price(ly, s)
+                if p is None:
+                    return None
+                total += p
+            return total
+
+        def add(shapes, extras, points):
+            for ly, s in shapes:
+                own.append((ly, s))
+                r.shapes.append((ly, s))
+                r.res.add(self.resource(ly, s))
+            r.extras.extend(extras)
+            r.points.update(points)
+
+        pending = sorted(groups, key=lambda g: len(g.candidates))
+        first = pending.pop(0)
+        sources = {}
+        for c in first.candidates:
+            p = cand_price(c)
+            if p is not None and (c.point not in sources or p < sources[c.point][0]):
+                sources[c.point] = (p, c)
+        if not sources:
+            raise RouteError(f"{net}: no legal access to {first.name}")
+        tree = None
+        while pending:
+            starts = {p: 0 for p in tree} if tree is not None else {p: v[0] for p, v in sources.items()}
+            found = self._search(starts, pending, price, cand_price)
+            if found is None:
+                raise RouteError(f"{net}: cannot reach {', '.join(g.name for g in pending)}")
+            path, hit_group, hit = found
+            shapes, extras = list(hit.shapes), list(hit.extra)
+            if tree is None:   # the first group is joined by the path that reaches the second
+                src = sources[path[0]][1]
+                shapes += src.shapes
+                extras += src.extra
+            shapes += [(M1, self.edge_rect(a, b)) for a, b in zip(path, path[1:])]
+            add(shapes, extras, path)
+            tree = set(r.points)
+            hit_group.needs -= 1
+            if hit_group.needs <= 0:
+                pending.remove(hit_group)
+            else:   # the next landing must be on another column
+                hit_group.candidates = [c for c in hit_group.candidates if c.point[0] != hit.point[0]]
+                if not hit_group.candidates:
+                    raise RouteError(f"{net}: no second landing for {hit_group.name}")
+        if tree is None:   # a single group: take its cheapest access
+            _, c = min(sources.values(), key=lambda v: (v[0], v[1].cost))
+            add(c.shapes, c.extra, [c.point])
+        return r
+
+    def _search(self, starts, groups, price, cand_price):
+        targets = defaultdict(list)
+        for g in groups:
+            for c in g.candidates:
+                targets[c.point].append((g, c))
+        dist, prev, heap = {}, {}, []
+        for p, d0 in starts.items():
+            dist[p] = d0
+            heapq.heappush(heap, (d0, p))
+        best = None
+        ncol, ntrk = len(self.xs), len(self.ys)
+        while heap:
+            d, p = heapq.heappop(heap)
+            if d > dist.get(p, 1 << 60):
+                continue
+            if best is not None and d >= best[0]:
+                break
+            for g, c in targets.get(p, ()):
+                cp = cand_price(c)
+                if cp is not None and (best is None or d + cp < best[0]):
+                    best = (d + cp, p, g, c)
+            ci, k = p
+            for q in ((ci - 1, k), (ci + 1, k), (ci, k - 1), (ci, k + 1)):
+                if not (0 <= q[0] < ncol and 0 <= q[1] < ntrk):
+                    continue
+                if q[1] == k and k in (1, ntrk - 2):
+                    continue     # no wire runs along a rail
+                rect = self.edge_rect(p, q)
+                pr = price(M1, rect)
+                if pr is None:
+                    continue
+                step = rect.w + rect.h - 2 * HW + pr
+                if q[1] != k:
+                    step += TRACK // 2          # prefer horizontal runs on the tracks
+                nd = d + step
+                if nd < dist.get(q, 1 << 60):
+                    dist[q] = nd
+                    prev[q] = p
+                    heapq.heappush(heap, (nd, q))
+        if best is None:
+            return None
+        _, p, g, c = best
+        path = [p]
+        while path[-1] in prev:
+            path.append(prev[path[-1]])
+        return path[::-1], g, c
+
+    # --- all nets -------------------------------------------------------------
+    def route(self, nets: dict, order_hint=None, rounds=40) -> dict:
+        """nets: name -> [Group]. Negotiated congestion until no piece is contested."""
+        order = list(order_hint or nets)
+        occ = defaultdict(set)
+        hist = defaultdict(int)
+        done = {}
+        pfac = CONGESTION_PRICE
+        for rnd in range(rounds):
+            for n in order:
+                if n in done:
+                    for i in done[n].res:
+                        occ[i].discard(n)
+                done[n] = self.route_net(n, nets[n], occ, pfac, hist)
+                for i in done[n].res:
+                    occ[i].add(n)
+            contested = self._contested(done, occ)
+            if not contested:
+                self._check_notches(done)
+                return done
+            for i in contested:
+                hist[i] += HISTORY_PRICE
+            pfac = int(pfac * 1.6)
+            # nets in conflict are routed first next round
+            bad = {m for i in contested for m in occ[i]}
+            order = [n for n in order if n in bad] + [n for n in order if n not in bad]
+        raise RouteError(f"congestion not resolved after {rounds} rounds between "
+                         f"{', '.join(sorted({m for i in contested for m in occ[i]}))}")
+
+    def _contested(self, done, occ):
+        out = set()
+        for n, nr in done.items():
+            for i in nr.res:
+                for j in itertools.chain((i,), self.nbrs[i]):
+                    if occ[j] - {n}:
+                        out.add(i)
+                        out.add(j)
+        return out
+
+    def _check_notches(self, done):
+        for n, nr in done.items():
+            own = [(ly, s) for ly, s in self.fixed_by_net[n] if min(s.w, s.h) <= WIDE]
+            for layer in SPACE:
+                if notches(layer, [s for ly, s in nr.shapes + own if ly == layer]):
+                    raise RouteError(f"{n}: its {layer} leaves a gap narrower than its space rule")

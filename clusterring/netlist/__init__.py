@@ -1,0 +1,1 @@
+"""Schematics from Boolean functions: networks, sizing, CDL and Verilog (no layout here)."""

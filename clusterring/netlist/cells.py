@@ -1,0 +1,154 @@
+"""Catalogue entry -> cell netlist (devices, pins, function), independent of any layout."""
+import dataclasses
+import itertools
+from dataclasses import dataclass, field
+
+from ..tech.rules import nm
+from ..tech.template import L_MIN, WN_UNIT, WP_UNIT
+from .logic import CatalogError, evaluate, from_network, inputs, parse_stage, verilog_expr
+from .network import Device, build_network, dual_conducts
+
+
+# --- catalogue entry kinds -------------------------------------------------
+@dataclass(frozen=True)
+class Logic:
+    """Static CMOS cell: one or more inverting stages, each 'OUT = !(expr)'."""
+    base: str
+    stages: tuple
+    drives: tuple = (1,)
+    stage_drives: dict = field(default_factory=dict)   # drive -> drive of each stage
+    pulldown: tuple = ()   # alternatively: one stage given by its pull-down edges (gate, a, b)
+
+
+@dataclass(frozen=True)
+class Tie:
+    base: str
+    output: str
+    high: bool
+
+
+@dataclass(frozen=True)
+class Tap:
+    base: str
+    sites: int
+
+
+@dataclass(frozen=True)
+class Fill:
+    base: str
+    sites: tuple
+
+
+# --- the netlist of one cell -----------------------------------------------
+@dataclass
+class Stage:
+    out: str
+    tree: object
+
+
+@dataclass
+class CellNetlist:
+    name: str
+    kind: str                 # logic | tie | tap | fill
+    inputs: list
+    outputs: list
+    devices: list
+    stages: list = field(default_factory=list)   # for the Verilog model
+    tie_value: int = None
+    sites: int = None         # fixed width (tap, fill)
+
+    @property
+    def pins(self):
+        return self.outputs + self.inputs + ["VDD", "VSS"]
+
+    def evaluate(self, values: dict) -> dict:
+        """Logic value of every stage output for the given input values."""
+        v = dict(values)
+        for st in self.stages:
+            v[st.out] = not evaluate(st.tree, v)
+        return {o: int(v[o]) for o in self.outputs}
+
+
+def cell_name(base, drive=None):
+    return f"cr_{base}" if drive is None else f"cr_{base}_{drive}"
+
+
+def _logic_cell(entry: Logic, drive: int) -> CellNetlist:
+    name = cell_name(entry.base, drive)
+    grid = nm("grid")
+    sdrives = entry.stage_drives.get(drive, (drive,) * max(1, len(entry.stages) or 1))
+    parsed = []
+    if entry.pulldown:
+        out = "Y"
+        parsed.append((out, from_network(entry.pulldown, out, "VSS", name)))
+    for text in entry.stages:
+        parsed.append(parse_stage(text, name))
+    if len(sdrives) != len(parsed):
+        raise CatalogError(f"{name}: {len(parsed)} stages but {len(sdrives)} stage drives")
+    devices, stages, driven = [], [], set()
+    for si, ((out, tree), sd) in enumerate(zip(parsed, sdrives)):
+        if out in driven:
+            raise CatalogError(f"{name}: net {out} is driven by two stages")
+        driven.add(out)
+        sfx = f"_{si}" if len(parsed) > 1 else ""
+        devices += build_network(tree, "n", out, "VSS", WN_UNIT, sd, L_MIN, f"sn{si}_" if sfx else "sn", grid)
+        devices += build_network(tree, "p", out, "VDD", WP_UNIT, sd, L_MIN, f"sp{si}_" if sfx else "sp", grid)
+        stages.append(Stage(out, tree))
+    ins = []
+    for st in stages:
+        ins += [i for i in inputs(st.tree) if i not in driven and i not in ins]
+    outs = [stages[-1].out]
+    for st in stages:
+        _check_complementary(name, st.tree)
+    return CellNetlist(name, "logic", ins, outs, _named(devices), stages)
+
+
+def _check_complementary(name, tree):
+    """Pull-up and pull-down must conduct exclusively for every input vector."""
+    names = inputs(tree)
+    for bits in itertools.product((0, 1), repeat=len(names)):
+        v = dict(zip(names, bits))
+        if dual_conducts(tree, "n", v) == dual_conducts(tree, "p", v):
+            raise CatalogError(f"{name}: pull-up and pull-down are not complementary")
+
+
+def _named(devices):
+    """MN0.. / MP0.. in generation order, so the CDL reads like a hand-written one."""
+    out, count = [], {"n": 0, "p": 0}
+    for d in devices:
+        out.append(dataclasses.replace(d, name=f"M{d.kind.upper()}{count[d.kind]}"))
+        count[d.kind] += 1
+    return out
+
+
+def _tie_cell(entry: Tie) -> CellNetlist:
+    # A diode-connected device holds the internal gate net t at its rail; the
+    # output device, gated by t, drives the pin. No gate touches a rail directly.
+    name, o = cell_name(entry.base), entry.output
+    if entry.high:
+        devs = [Device("", "n", "t", "t", "VSS", WN_UNIT, L_MIN, 1),
+                Device("", "p", o, "t", "VDD", WP_UNIT, L_MIN, 1)]
+    else:
+        devs = [Device("", "n", o, "t", "VSS", WN_UNIT, L_MIN, 1),
+                Device("", "p", "t", "t", "VDD", WP_UNIT, L_MIN, 1)]
+    return CellNetlist(name, "tie", [], [o], _named(devs), tie_value=int(entry.high))
+
+
+def build_cells(catalog) -> list[CellNetlist]:
+    cells = []
+    for entry in catalog:
+        if isinstance(entry, Logic):
+            cells += [_logic_cell(entry, d) for d in entry.drives]
+        elif isinstance(entry, Tie):
+            cells.append(_tie_cell(entry))
+        elif isinstance(entry, Tap):
+            cells.append(CellNetlist(cell_name(entry.base), "tap", [], [], [], sites=entry.sites))
+        elif isinstance(entry, Fill):
+            cells += [CellNetlist(cell_name(entry.base, s), "fill", [], [], [], sites=s) for s in entry.sites]
+        else:
+            raise CatalogError(f"unknown catalogue entry {entry!r}")
+    names = [c.name for c in cells]
+    dup = {n for n in names if names.count(n) > 1}
+    if dup:
+        raise CatalogError(f"duplicate cell names: {', '.join(sorted(dup))}")
+    return cells

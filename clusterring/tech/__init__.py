@@ -1,0 +1,1 @@
+"""Rules and row template: the only place rule values and row geometry come from."""

@@ -1,0 +1,119 @@
+"""SG13G2 design-rule values and layers used by the clusterring generators.
+
+Keys are the rule names exactly as the kit's KLayout DRC deck reports them
+(Act.a, Gat.c, Cnt.f, M1.b ...). Values are in micrometres, copied from the
+kit's deck data (libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json);
+tests/test_rules.py checks every entry against that file, so a typo fails.
+
+Layout code reads rule values only through rule()/nm() below: no bare rule
+numbers anywhere else in the package.
+"""
+
+RULES = {
+    # drawing grid
+    "grid": 0.005,
+    # Activ
+    "Act.a": 0.15,    # min width
+    "Act.b": 0.21,    # min space
+    "Act.c": 0.23,    # min S/D extension past GatPoly (extra deck)
+    "Act.d": 0.122,   # min area um2 (extra deck)
+    # GatPoly
+    "Gat.a": 0.13,    # min width = min L of sg13_lv_nmos / sg13_lv_pmos
+    "Gat.b": 0.18,    # min space
+    "Gat.c": 0.18,    # min endcap past Activ (extra deck)
+    "Gat.d": 0.07,    # min GatPoly space to Activ
+    "Gat.e": 0.09,    # min area um2 (extra deck)
+    # Cont
+    "Cnt.a": 0.16,    # exact size
+    "Cnt.b": 0.18,    # min space
+    "Cnt.b1": 0.20,   # min space in arrays larger than Cnt.b1_nr x Cnt.b1_nr
+    "Cnt.b1_nr": 4,
+    "Cnt.c": 0.07,    # min Activ enclosure
+    "Cnt.d": 0.07,    # min GatPoly enclosure
+    "Cnt.e": 0.14,    # min Cont-on-GatPoly space to Activ
+    "Cnt.f": 0.11,    # min Cont-on-Activ space to GatPoly (extra deck)
+    "Cnt.g1": 0.09,   # min pSD space to Cont on nSD-Activ
+    "Cnt.g2": 0.09,   # min pSD overlap of Cont on pSD-Activ
+    # Metal1
+    "M1.a": 0.16,     # min width
+    "M1.b": 0.18,     # min space
+    "M1.c": 0.0,      # min enclosure of Cont
+    "M1.c1": 0.05,    # min endcap enclosure of Cont (extra deck)
+    "M1.d": 0.09,     # min area um2 (extra deck)
+    "M1.e": 0.22,     # min space of wide Metal1 ...
+    "M1.e_w": 0.3,    # ... wider than this ...
+    "M1.e_cr": 1.0,   # ... over a parallel run longer than this
+    # Via1 / Metal2 (the router's access to our Metal1 pins)
+    "V1.a": 0.19,     # exact size
+    "V1.c": 0.01,     # min Metal1 enclosure
+    "V1.c1": 0.05,    # min Metal1 endcap enclosure
+    # NWell
+    "NW.a": 0.62,     # min width
+    "NW.b": 0.62,     # min space (same net)
+    "NW.c": 0.31,     # min enclosure of P+Activ
+    "NW.d": 0.31,     # min space to N+Activ
+    "NW.e": 0.24,     # min enclosure of NWell tie (N+Activ)
+    "NW.f": 0.24,     # min space to substrate tie (P+Activ)
+    # pSD
+    "pSD.a": 0.31,    # min width
+    "pSD.b": 0.31,    # min space
+    "pSD.c": 0.18,    # min enclosure of P+Activ in NWell
+    "pSD.c1": 0.03,   # min enclosure of substrate-tie P+Activ
+    "pSD.d": 0.18,    # min space to N+Activ in PWell
+    "pSD.d1": 0.03,   # min space to N+Activ in NWell
+    "pSD.i": 0.3,     # min enclosure of PFET gate
+    "pSD.j": 0.3,     # min space to NFET gate
+    "pSD.k": 0.25,    # min area um2
+    # latch-up: max distance of any transistor Activ to its tie
+    "LU.a": 20.0,     # P+Activ in NWell to NWell tie
+    "LU.b": 20.0,     # N+Activ in PWell to substrate tie
+}
+
+
+# Kit layer names -> (GDS layer, datatype), as in sg13g2.lyp and the decks.
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "NWell": (31, 0),
+    "NWell.pin": (31, 2),
+    "TEXT": (63, 0),
+    "prBoundary": (189, 0),
+}
+
+DBU_PER_UM = 1000  # layout coordinates are integer nanometres
+
+
+class UnknownRule(KeyError):
+    """A rule or layer name that is not in our table."""
+
+    def __str__(self):
+        return self.args[0]
+
+
+def rule(name: str) -> float:
+    """The value of one rule in um (or um2 / count), by its kit deck name."""
+    try:
+        return RULES[name]
+    except KeyError:
+        raise UnknownRule(f"unknown SG13G2 rule '{name}' (not in clusterring/tech/rules.py)") from None
+
+
+def nm(name: str) -> int:
+    """A length rule in integer nanometres."""
+    return round(rule(name) * DBU_PER_UM)
+
+
+def layer(name: str) -> tuple[int, int]:
+    try:
+        return LAYERS[name]
+    except KeyError:
+        raise UnknownRule(f"unknown SG13G2 layer '{name}' (not in clusterring/tech/rules.py)") from None

@@ -1,0 +1,1 @@
+"""The kit's DRC and LVS over library layouts, and damaged copies for negative tests."""

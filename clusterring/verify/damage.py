@@ -1,0 +1,109 @@
+"""Damaged copies of built cells, made by code from the GDS, for the negative tests:
+each must be caught by the check it targets."""
+import gdstk
+
+from ..tech.rules import DBU_PER_UM, layer, nm
+
+
+def _on(p, name):
+    return (p.layer, p.datatype) == layer(name)
+
+
+def _box(p):
+    (x0, y0), (x1, y1) = p.bounding_box()
+    return x0, y0, x1, y1
+
+
+def _x_gap(a, b):
+    return b[0] - a[2]
+
+
+def _y_overlap(a, b):
+    return min(a[3], b[3]) - max(a[1], b[1])
+
+
+def narrow_metal1_gap(cell: gdstk.Cell, below_nm=20):
+    """Bring the two nearest separate Metal1 shapes that face each other across a vertical
+    gap closer, to M1.b - below_nm, by moving one of them sideways. The cell's Metal1 is
+    merged first, so the two are really different shapes. Returns the new gap in um."""
+    import klayout.db as kdb
+    ly, dt = layer("Metal1")
+    m1 = [p for p in cell.polygons if _on(p, "Metal1")]
+    merged = gdstk.boolean(m1, [], "or", layer=ly, datatype=dt)
+    region = kdb.Region()
+    for p in merged:
+        region.insert(kdb.Polygon([kdb.Point(round(x * DBU_PER_UM), round(y * DBU_PER_UM)) for x, y in p.points]))
+    pairs = region.space_check(10 * nm("M1.b"), False, kdb.Metrics.Projection)
+    best = None
+    for ep in pairs.each():
+        e1, e2 = ep.first, ep.second
+        if e1.dx() == 0 and e2.dx() == 0 and e1.p1.x != e2.p1.x:     # two vertical edges facing
+            gap = abs(e1.p1.x - e2.p1.x)
+            if best is None or gap < best[0]:
+                best = (gap, max(e1.p1.x, e2.p1.x), (e1.p1.y + e1.p2.y) / 2)
+    if best is None:
+        raise ValueError(f"{cell.name}: no facing Metal1 shapes to damage")
+    gap, x_right, y = best
+    # the shape on the right of the gap moves left
+    victim = [p for p in merged if p.contain((x_right / DBU_PER_UM + 0.001, y / DBU_PER_UM))
+              or any(abs(px * DBU_PER_UM - x_right) < 1 for px, _ in p.points)]
+    target = nm("M1.b") - below_nm
+    victim = [v for v in victim if min(px for px, _ in v.points) * DBU_PER_UM >= x_right - 1][:1]
+    if not victim:
+        raise ValueError(f"{cell.name}: could not find the shape right of the gap")
+    victim[0].translate(-(gap - target) / DBU_PER_UM, 0)
+    for p in m1:
+        cell.remove(p)
+    cell.add(*merged)
+    return target / DBU_PER_UM
+
+
+def remove_only_contact(cell: gdstk.Cell):
+    """Remove a diffusion contact that is the only one of its contact column (its node
+    then has no connection to Metal1). Returns the removed contact's box (um)."""
+    conts = [p for p in cell.polygons if _on(p, "Cont")]
+    activ = [_box(p) for p in cell.polygons if _on(p, "Activ")]
+
+    def activ_of(c):
+        b = _box(c)
+        for i, a in enumerate(activ):
+            if a[0] <= b[0] and b[2] <= a[2] and a[1] <= b[1] and b[3] <= a[3]:
+                return i
+        return None
+
+    diff = [(c, activ_of(c)) for c in conts if activ_of(c) is not None]
+    for c, a in diff:
+        x = _box(c)[0]
+        column = [d for d, b in diff if b == a and abs(_box(d)[0] - x) < 1e-6]
+        if len(column) == 1:
+            cell.remove(c)
+            return _box(c)
+    raise ValueError(f"{cell.name}: every diffusion node has several contacts")
+
+
+def swap_pin_labels(cell: gdstk.Cell, a: str, b: str):
+    """Exchange the names of two pins (their labels), as if the wiring were swapped."""
+    n = 0
+    for lab in cell.labels:
+        if lab.text in (a, b):
+            lab.text = b if lab.text == a else a
+            n += 1
+    if not n:
+        raise ValueError(f"{cell.name}: no labels {a} or {b}")
+
+
+def remove_nwell_tie(cell: gdstk.Cell):
+    """Delete the n+ NWell tie (the Activ under VDD) of a tap cell."""
+    top = max(_box(p)[3] for p in cell.polygons if _on(p, "Activ"))
+    ties = [p for p in cell.polygons if _on(p, "Activ") and _box(p)[3] == top]
+    for p in ties:
+        cell.remove(p)
+    if not ties:
+        raise ValueError(f"{cell.name}: no NWell tie")
+
+
+def cell_of(lib: gdstk.Library, name: str) -> gdstk.Cell:
+    for c in lib.cells:
+        if c.name == name:
+            return c
+    raise KeyError(name)

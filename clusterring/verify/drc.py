@@ -1,0 +1,74 @@
+"""The kit's KLayout DRC (run_drc.py --no_density, extra rules on) and its results per cell."""
+import re
+import shutil
+import xml.etree.ElementTree as ET
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+from .kit import eda_python, klayout_tech, run
+
+
+@dataclass(frozen=True)
+class Marker:
+    rule: str
+    cell: str          # the layout cell the deck reported it in
+    x: float           # um, in that cell's coordinates (a point of the marker)
+    y: float
+
+
+def run_drc(gds: Path, topcell: str, run_dir: Path) -> list[Marker]:
+    """One DRC run over a whole layout. Returns every marker; [] means clean."""
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    deck = klayout_tech() / "drc" / "run_drc.py"
+    code = run([eda_python(), deck, f"--path={gds}", f"--topcell={topcell}",
+                f"--run_dir={run_dir}", "--no_density"], run_dir / "run_drc.log")
+    dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        raise RuntimeError(f"DRC produced no result database (exit {code}); see {run_dir}/run_drc.log")
+    markers = []
+    for db in dbs:
+        markers += read_lyrdb(db)
+    if code != 0 and not markers:
+        raise RuntimeError(f"DRC failed (exit {code}) without markers; see {run_dir}/run_drc.log")
+    return markers
+
+
+_NUM = re.compile(r"-?\d+(?:\.\d+)?(?:e-?\d+)?")
+
+
+def read_lyrdb(path: Path) -> list[Marker]:
+    root = ET.parse(path).getroot()
+    out = []
+    for item in root.iter("item"):
+        cat = (item.findtext("category") or "").strip().strip("'")
+        cell = (item.findtext("cell") or "").strip()
+        text = " ".join(v.text or "" for v in item.iter("value"))
+        nums = [float(n) for n in _NUM.findall(text.split(":", 1)[-1])]
+        x, y = (nums[0], nums[1]) if len(nums) >= 2 else (0.0, 0.0)
+        out.append(Marker(cat, cell, x, y))
+    return out
+
+
+def by_rule(markers) -> Counter:
+    return Counter(m.rule for m in markers)
+
+
+def attribute(markers, placed, topcell, margin_um=1.0) -> dict:
+    """cell or gallery group -> Counter of rules. Markers in a library cell's own
+    coordinates name that cell; markers in the top name every instance near them."""
+    out = {}
+    for m in markers:
+        if m.cell and m.cell != topcell:
+            out.setdefault(m.cell, Counter())[m.rule] += 1
+            continue
+        hits = [p for p in placed
+                if p.x0 / 1000 - margin_um <= m.x <= p.x1 / 1000 + margin_um
+                and p.y0 / 1000 - margin_um <= m.y <= p.y1 / 1000 + margin_um]
+        for p in hits or [None]:
+            key = f"{p.group}/{p.cell}" if p else "unplaced"
+            out.setdefault(key, Counter())[m.rule] += 1
+    return out

@@ -1,0 +1,76 @@
+"""The kit's KLayout LVS (run_lvs.py) and an honest reading of its result.
+
+run_lvs.py exits 0 even when the netlists differ, so the verdict comes from the
+.lvsdb: every circuit pair's status AND the log entries (a swapped pin shows only
+as a 'Port mismatch' log line while the cross reference still says Match).
+"""
+import re
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .kit import eda_python, klayout_tech, run
+
+
+@dataclass
+class LvsResult:
+    circuits: dict = field(default_factory=dict)   # layout/schematic circuit -> status
+    problems: list = field(default_factory=list)   # (circuit, message) of every mismatch or error
+    run_dir: Path = None
+
+    def ok(self, circuit) -> bool:
+        return self.circuits.get(circuit) == "Match" and not any(c == circuit for c, _ in self.problems)
+
+    @property
+    def clean(self):
+        return bool(self.circuits) and not self.problems and all(s == "Match" for s in self.circuits.values())
+
+
+def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> LvsResult:
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    code = run([eda_python(), klayout_tech() / "lvs" / "run_lvs.py", f"--layout={gds}", f"--netlist={cdl}",
+                f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep"], run_dir / "run_lvs.log")
+    dbs = sorted(run_dir.glob("*.lvsdb"))
+    if not dbs:
+        raise RuntimeError(f"LVS produced no .lvsdb (exit {code}); see {run_dir}/run_lvs.log")
+    res = read_lvsdb(dbs[0])
+    res.run_dir = run_dir
+    return res
+
+
+def read_lvsdb(path: Path) -> LvsResult:
+    import klayout.db as kdb
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(path))
+    res = LvsResult()
+    for cp in lvs.xref().each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        name = (a or b).name
+        status = str(cp.status()).split(".")[-1]
+        res.circuits[name] = status
+        if a is None or b is None:
+            res.problems.append((name, "circuit only in the " + ("schematic" if a is None else "layout")))
+        elif status != "Match":
+            res.problems.append((name, f"circuit status {status}"))
+    res.problems += compare_log(Path(path).read_text())
+    return res
+
+
+_CIRCUIT = re.compile(r"^ X\((\S+) ")
+_ENTRY = re.compile(r"M\(([EW])\w* B\('((?:[^'\\]|\\.)*)'\)")
+
+
+def compare_log(text: str) -> list:
+    """Error and warning entries of the comparison log, per circuit. The Python API
+    does not expose them; a swapped pin shows up only here ('Port mismatch ...')."""
+    out, circuit = [], ""
+    for line in text.splitlines():
+        m = _CIRCUIT.match(line)
+        if m:
+            circuit = m.group(1)
+        for sev, msg in _ENTRY.findall(line):
+            out.append((circuit, f"{'error' if sev == 'E' else 'warning'}: {msg.replace(chr(92), '')}"))
+    return out

@@ -1,0 +1,1 @@
+"""Views a block needs, made from our own layouts: LEF (and Liberty, later)."""

@@ -1,0 +1,39 @@
+"""The kit's LVS of every cell against its generated schematic, and damaged copies."""
+import pytest
+
+from clusterring import build
+from clusterring.verify import damage, library_checks
+
+
+def test_library_lvs_clean(lvs_result, library):
+    print(lvs_result.summary())
+    cells, _ = library
+    bad = [c.name for c in cells if not lvs_result.ok(c)]
+    assert not bad, lvs_result.summary()
+    assert lvs_result.clean
+
+
+def damaged_lvs(library, name, hurt):
+    cells, lays = library
+    pick = [c for c in cells if c.name in ("cr_inv_1", "cr_buf_1", "cr_tap")]
+    res = library_checks.lvs(pick, lays, build.BUILD / "damage" / f"lvs_{name}", damage=hurt)
+    return {c.name: res.ok(c) for c in pick}, res
+
+
+def test_lvs_catches_a_nodes_only_contact_removed(library):
+    ok, res = damaged_lvs(library, "contact",
+                          lambda lib: damage.remove_only_contact(damage.cell_of(lib, "cr_inv_1")))
+    assert not ok["cr_inv_1"], res.summary()
+
+
+def test_lvs_catches_swapped_pins(library):
+    ok, res = damaged_lvs(library, "swap",
+                          lambda lib: damage.swap_pin_labels(damage.cell_of(lib, "cr_buf_1"), "A", "X"))
+    assert not ok["cr_buf_1"], res.summary()
+    assert ok["cr_inv_1"], "an undamaged cell must still match: " + res.summary()
+
+
+def test_lvs_catches_a_tap_without_its_nwell_tie(library):
+    """Tapless cells get their NWell from the taps: a tap without its n+ tie must fail."""
+    ok, res = damaged_lvs(library, "tie", lambda lib: damage.remove_nwell_tie(damage.cell_of(lib, "cr_tap")))
+    assert not all(ok.values()), res.summary()
