@@ -1,7 +1,6 @@
 """Running ngspice with the kit's models (its .spiceinit, cornerMOSlv.lib)."""
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -17,7 +16,11 @@ _MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 def prepare(run_dir: Path) -> Path:
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk() / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
+    init = (pdk() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    # ngspice starts one OpenMP thread per core of the machine, whatever the affinity: two
+    # runs on a 2-core CI box then spin against each other (0.4 s becomes 71 s). We run
+    # several single-threaded ngspice in parallel instead.
+    (run_dir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     return run_dir
 
 
@@ -38,3 +41,8 @@ def ngspice(deck: str, run_dir: Path, name="deck", timeout=600) -> dict:
 
 def lib_line(corner: str) -> str:
     return f".lib cornerMOSlv.lib {CORNERS[corner][0]}"
+
+
+def jobs() -> int:
+    """Parallel ngspice runs: the CPUs this process may actually use."""
+    return max(1, len(os.sched_getaffinity(0)))

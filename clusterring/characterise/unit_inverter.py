@@ -6,11 +6,10 @@ tpLH equals tpHL (linear interpolation between sweep points, snapped to 10 nm).
 python -m clusterring.characterise.unit_inverter writes reports/unit_inverter.md.
 """
 import concurrent.futures as cf
-import os
 from pathlib import Path
 
 from ..tech.template import L_MIN, WN_UNIT
-from .spice import CORNERS, lib_line, ngspice
+from .spice import CORNERS, jobs, lib_line, ngspice
 
 RATIOS = [1.0, 1.2, 1.4, 1.5, 1.6, 1.8, 2.0, 2.4]
 
@@ -45,8 +44,7 @@ def sweep(run_dir: Path, wn=WN_UNIT, ratios=RATIOS):
         if "tphl" not in m or "tplh" not in m:
             raise RuntimeError(f"FO4 bench Wp={wp}n: a delay was not measured")
         return wp, m["tphl"], m["tplh"]
-    jobs = max(1, (os.cpu_count() or 2) // 2)
-    with cf.ThreadPoolExecutor(jobs) as ex:
+    with cf.ThreadPoolExecutor(jobs()) as ex:
         return sorted(ex.map(one, ratios))
 
 
