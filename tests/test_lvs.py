@@ -15,7 +15,7 @@ def test_library_lvs_clean(lvs_result, library):
 
 def damaged_lvs(library, name, hurt):
     cells, lays = library
-    pick = [c for c in cells if c.name in ("cr_inv_1", "cr_buf_1", "cr_tap")]
+    pick = [c for c in cells if c.name in ("cr_inv_1", "cr_buf_1", "cr_a21oi_1", "cr_nand4_1", "cr_tap")]
     res = library_checks.lvs(pick, lays, build.BUILD / "damage" / f"lvs_{name}", damage=hurt)
     return {c.name: res.ok(c) for c in pick}, res
 
@@ -26,11 +26,25 @@ def test_lvs_catches_a_nodes_only_contact_removed(library):
     assert not ok["cr_inv_1"], res.summary()
 
 
-def test_lvs_catches_swapped_pins(library):
+def test_lvs_catches_a21oi_with_a1_and_b1_swapped(library):
     ok, res = damaged_lvs(library, "swap",
+                          lambda lib: damage.swap_pin_labels(damage.cell_of(lib, "cr_a21oi_1"), "A1", "B1"))
+    assert not ok["cr_a21oi_1"], res.summary()
+    assert ok["cr_inv_1"] and ok["cr_nand4_1"], "undamaged cells must still match: " + res.summary()
+
+
+def test_lvs_catches_nand4_with_its_inner_series_node_cut(library):
+    cut = []
+    ok, res = damaged_lvs(library, "cut",
+                          lambda lib: cut.append(damage.cut_series_node(damage.cell_of(lib, "cr_nand4_1"))))
+    assert cut, "no series node was cut"
+    assert not ok["cr_nand4_1"], res.summary()
+
+
+def test_lvs_catches_buffer_with_input_and_output_swapped(library):
+    ok, res = damaged_lvs(library, "swap_buf",
                           lambda lib: damage.swap_pin_labels(damage.cell_of(lib, "cr_buf_1"), "A", "X"))
     assert not ok["cr_buf_1"], res.summary()
-    assert ok["cr_inv_1"], "an undamaged cell must still match: " + res.summary()
 
 
 def test_lvs_catches_a_tap_without_its_nwell_tie(library):

@@ -42,6 +42,163 @@ module cr_buf_4 (X, A);
   assign X = ~n1;
 endmodule
 
+module cr_nand2_1 (Y, A, B);
+  output Y;
+  input A;
+  input B;
+  assign Y = ~(A & B);
+endmodule
+
+module cr_nand2_2 (Y, A, B);
+  output Y;
+  input A;
+  input B;
+  assign Y = ~(A & B);
+endmodule
+
+module cr_nand3_1 (Y, A, B, C);
+  output Y;
+  input A;
+  input B;
+  input C;
+  assign Y = ~(A & B & C);
+endmodule
+
+module cr_nand3_2 (Y, A, B, C);
+  output Y;
+  input A;
+  input B;
+  input C;
+  assign Y = ~(A & B & C);
+endmodule
+
+module cr_nand4_1 (Y, A, B, C, D);
+  output Y;
+  input A;
+  input B;
+  input C;
+  input D;
+  assign Y = ~(A & B & C & D);
+endmodule
+
+module cr_nand4_2 (Y, A, B, C, D);
+  output Y;
+  input A;
+  input B;
+  input C;
+  input D;
+  assign Y = ~(A & B & C & D);
+endmodule
+
+module cr_nor2_1 (Y, A, B);
+  output Y;
+  input A;
+  input B;
+  assign Y = ~(A | B);
+endmodule
+
+module cr_nor2_2 (Y, A, B);
+  output Y;
+  input A;
+  input B;
+  assign Y = ~(A | B);
+endmodule
+
+module cr_nor3_1 (Y, A, B, C);
+  output Y;
+  input A;
+  input B;
+  input C;
+  assign Y = ~(A | B | C);
+endmodule
+
+module cr_nor3_2 (Y, A, B, C);
+  output Y;
+  input A;
+  input B;
+  input C;
+  assign Y = ~(A | B | C);
+endmodule
+
+module cr_nor4_1 (Y, A, B, C, D);
+  output Y;
+  input A;
+  input B;
+  input C;
+  input D;
+  assign Y = ~(A | B | C | D);
+endmodule
+
+module cr_nor4_2 (Y, A, B, C, D);
+  output Y;
+  input A;
+  input B;
+  input C;
+  input D;
+  assign Y = ~(A | B | C | D);
+endmodule
+
+module cr_a21oi_1 (Y, A1, A2, B1);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+  assign Y = ~((A1 & A2) | B1);
+endmodule
+
+module cr_a22oi_1 (Y, A1, A2, B1, B2);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+  input B2;
+  assign Y = ~((A1 & A2) | (B1 & B2));
+endmodule
+
+module cr_a211oi_1 (Y, A1, A2, B1, C1);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+  input C1;
+  assign Y = ~((A1 & A2) | B1 | C1);
+endmodule
+
+module cr_o21ai_1 (Y, A1, A2, B1);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+  assign Y = ~((A1 | A2) & B1);
+endmodule
+
+module cr_o22ai_1 (Y, A1, A2, B1, B2);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+  input B2;
+  assign Y = ~((A1 | A2) & (B1 | B2));
+endmodule
+
+module cr_o211ai_1 (Y, A1, A2, B1, C1);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+  input C1;
+  assign Y = ~((A1 | A2) & B1 & C1);
+endmodule
+
+module cr_a21oai_1 (Y, A, B, C, D);
+  output Y;
+  input A;
+  input B;
+  input C;
+  input D;
+  assign Y = ~((A | (B & C)) & D);
+endmodule
+
 module cr_tiehi (L_HI);
   output L_HI;
   assign L_HI = 1'b1;

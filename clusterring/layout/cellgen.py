@@ -9,7 +9,7 @@ from ..tech.rules import nm
 from ..tech.template import SITE_W, TEMPLATE as T, TRACK, WIRE_W
 from . import devices as dv
 from .geometry import Rect
-from .placement import RAILS, place
+from .placement import RAILS, placements
 from .router import Candidate, Group, RouteError, Router
 
 PAD_M1_HALF_X = nm("Cnt.a") // 2 + nm("M1.c1")      # gate contact Metal1: endcaps along x
@@ -17,6 +17,8 @@ POLY_PAD_HALF = nm("Cnt.a") // 2 + nm("Cnt.d")
 EDGE_M1 = nm("M1.b") // 2                             # Metal1 keeps half a space from the cell edge
 EDGE_ACTIV = -(-nm("Act.b") // 2 // nm("grid")) * nm("grid")
 V1_REACH = nm("V1.a") // 2 + nm("V1.c1")              # pin Metal1 past a Metal2 track centre
+CNT_HALF = nm("Cnt.a") // 2
+FLEX_PAD_HALF_Y = CNT_HALF + nm("M1.c1")              # one contact's Metal1, endcaps along y
 
 
 @dataclass
@@ -67,41 +69,34 @@ def _contacted_nodes(columns, pins, devices):
                 where.setdefault(t[0], set()).add((kind, 2 * i))
                 where.setdefault(t[1], set()).add((kind, 2 * i + 2))
     gates = {d.g for d in devices}
-    rails_ = set(RAILS.values())
     return {n for n, w in where.items()
-            if n in pins or n in gates or n in rails_ or len(w) > 1}
+            if n in pins or n in gates or n in RAILS.values() or len(w) > 1}
 
 
-def generate(cell, extra_sites=0) -> CellLayout:
-    columns = place(cell.devices, cell.pins)
-    contacted = _contacted_nodes(columns, cell.pins, cell.devices)
-    geom = dv.build(columns, lambda n: n in contacted)
-    used = geom.x_max + 2 * EDGE_ACTIV
-    sites = -(-used // SITE_W) + extra_sites
-    for attempt in range(4):
-        width = (sites + attempt) * SITE_W
-        try:
-            return _draw(cell, geom, width)
-        except RouteError as e:
-            err = e
-    raise RouteError(f"{cell.name}: {err}")
+def generate(cell, max_extra_sites=2) -> CellLayout:
+    """Try the best placements, each at the narrowest width and a little wider."""
+    # outputs of a stage carry its full current: contacts all along; inner nodes of a
+    # stack only join fingers, so one contact where the router likes it is enough
+    strong = {st.out for st in cell.stages} | set(RAILS.values()) | {d.g for d in cell.devices} \
+        | set(cell.inputs) | set(cell.outputs)
+    errors = []
+    tried = []
+    for columns in placements(cell.devices, cell.pins):
+        contacted = _contacted_nodes(columns, cell.pins, cell.devices)
+        geom = dv.build(columns, lambda n: n in contacted)
+        sites = -(-(geom.x_max + 2 * EDGE_ACTIV) // SITE_W)
+        tried.append((sites, geom))
+    for extra in range(max_extra_sites + 1):
+        for sites, geom in sorted(tried, key=lambda t: t[0]):
+            try:
+                return _draw(cell, geom, (sites + extra) * SITE_W, strong)
+            except RouteError as e:
+                errors.append(str(e))
+    raise RouteError(f"{cell.name}: no placement routes ({len(errors)} tries); last: {errors[-1]}")
 
 
-def _draw(cell, geom, width) -> CellLayout:
-    grid = nm("grid")
-    shift = ((width - geom.x_max) // 2 // grid) * grid
-    lay = CellLayout(cell.name, width)
-    base_layers(lay)
-    for r in geom.activ:
-        lay.add("Activ", r.moved(shift, 0))
-    gates = [(x + shift, net) for x, net in geom.gates]
-    fixed, nets = [], {}
-    for r, (_, net) in zip(geom.poly, gates):
-        lay.add("GatPoly", r.moved(shift, 0))
-        fixed.append(("GatPoly", r.moved(shift, 0), net))
-    sites = [dv.ContactSite(s.x + shift, s.kind, s.net, s.y_lo, s.y_hi, s.contacted) for s in geom.sites]
-
-    # router columns: structure, then spare columns out to the cell edges
+def _columns(gates, sites, width):
+    """Router columns: gate and contact columns, Metal2 track columns, spare ones to the edges."""
     pitch = dv.SLOT // 2 + dv.L // 2
     xs = sorted({x for x, _ in gates} | {s.x for s in sites})
     mids = [(a + b) // 2 for a, b in zip(xs, xs[1:]) if b - a >= 2 * pitch]
@@ -115,21 +110,45 @@ def _draw(cell, geom, width) -> CellLayout:
     while x <= hi:
         xs.append(x)
         x += pitch
-    col = {x: i for i, x in enumerate(xs)}
+    return xs
 
+
+def _draw(cell, geom, width, strong) -> CellLayout:
+    grid = nm("grid")
+    shift = ((width - geom.x_max) // 2 // grid) * grid
+    lay = CellLayout(cell.name, width)
+    base_layers(lay)
+    for r in geom.activ:
+        lay.add("Activ", r.moved(shift, 0))
+    gates = [(x + shift, net) for x, net in geom.gates]
+    sites = [dv.ContactSite(s.x + shift, s.kind, s.net, s.y_lo, s.y_hi, s.contacted) for s in geom.sites]
+    xs = _columns(gates, sites, width)
+    col = {x: i for i, x in enumerate(xs)}
+    fixed, nets = [], {}
+    for r, (_, net) in zip(geom.poly, gates):
+        lay.add("GatPoly", r.moved(shift, 0))
+        fixed.append(("GatPoly", r.moved(shift, 0), net))
     for net, r in rails(width).items():
         fixed.append(("Metal1", r, net))
     for s in sites:
-        if s.contacted:
-            stub = s.stub()
-            fixed.append(("Metal1", stub, s.net))
-            lay.nets.setdefault(s.net, []).append(stub)
-            nets.setdefault(s.net, []).append(Group(f"{s.kind}-contacts@{s.x}", _site_access(s, col)))
-            for y in s.contact_ys():
-                lay.add("Cont", Rect(s.x - dv.CNT // 2, y - dv.CNT // 2, s.x + dv.CNT // 2, y + dv.CNT // 2))
-            lay.add("Metal1", stub)
-    for x, net in gates:
-        nets.setdefault(net, []).append(Group(f"gate@{x}", _pad_access(x, xs)))
+        if not s.contacted:
+            continue
+        flex = _flex_access(s, col) if s.net not in strong else []
+        if flex:
+            nets.setdefault(s.net, []).append(Group(f"{s.kind}-contact@{s.x}", flex))
+            continue
+        stub = s.stub()
+        fixed.append(("Metal1", stub, s.net))
+        lay.nets.setdefault(s.net, []).append(stub)
+        nets.setdefault(s.net, []).append(Group(f"{s.kind}-contacts@{s.x}", _site_access(s, col)))
+        for y in s.contact_ys():
+            lay.add("Cont", Rect(s.x - CNT_HALF, y - CNT_HALF, s.x + CNT_HALF, y + CNT_HALF))
+        lay.add("Metal1", stub)
+    for group, bar in _gate_groups(gates, xs):
+        nets.setdefault(group.name.split("@")[0][5:], []).append(group)
+        if bar:
+            lay.add("GatPoly", bar)
+            fixed.append(("GatPoly", bar, group.name.split("@")[0][5:]))
     for rail in ("VSS", "VDD"):
         if rail in nets:
             k = 0 if rail == "VSS" else T.tracks
@@ -173,6 +192,38 @@ def _site_access(s, col):
     return out
 
 
+def _flex_access(s, col):
+    """One contact on any track the diffusion can hold it (Cnt.c all round); the rest of
+    the column stays free for wires of other nets."""
+    out = []
+    for k in range(1, T.tracks):
+        y = k * TRACK
+        if y - CNT_HALF - nm("Cnt.c") < s.y_lo or y + CNT_HALF + nm("Cnt.c") > s.y_hi:
+            continue
+        pad = Rect(s.x - CNT_HALF, y - FLEX_PAD_HALF_Y, s.x + CNT_HALF, y + FLEX_PAD_HALF_Y)
+        cont = Rect(s.x - CNT_HALF, y - CNT_HALF, s.x + CNT_HALF, y + CNT_HALF)
+        out.append(Candidate((col[s.x], k), (("Metal1", pad),), (("Cont", cont),)))
+    return out
+
+
+def _gate_groups(gates, xs):
+    """One terminal group per gate, or per pair of neighbouring fingers of one input:
+    those are joined by a poly bar across the gap and share one gate contact."""
+    out, i = [], 0
+    while i < len(gates):
+        x, net = gates[i]
+        if i + 1 < len(gates) and gates[i + 1][1] == net and gates[i + 1][0] - x == dv.SLOT + dv.L:
+            x2 = gates[i + 1][0]
+            bar = Rect(x - dv.L // 2, T.n_hi + nm("Gat.d"), x2 + dv.L // 2, T.p_lo - nm("Gat.d"))
+            cands = _pad_access(x, xs) + [c for c in _pad_access(x2, xs) if c.point[0] > xs.index(x) + 1]
+            out.append((Group(f"gate {net}@{x}", cands), bar))
+            i += 2
+        else:
+            out.append((Group(f"gate {net}@{x}", _pad_access(x, xs)), None))
+            i += 1
+    return out
+
+
 def _pad_access(xg, xs):
     """A gate contact on a gap track, on the gate's own column or on the column beside it
     (the poly pad then reaches back to the gate line); the router checks Gat.b."""
@@ -187,7 +238,7 @@ def _pad_access(xg, xs):
             m1 = Rect(x - PAD_M1_HALF_X, y - WIRE_W // 2, x + PAD_M1_HALF_X, y + WIRE_W // 2)
             poly = Rect(min(x - POLY_PAD_HALF, xg - dv.L // 2), y - POLY_PAD_HALF,
                         max(x + POLY_PAD_HALF, xg + dv.L // 2), y + POLY_PAD_HALF)
-            cont = Rect(x - dv.CNT // 2, y - dv.CNT // 2, x + dv.CNT // 2, y + dv.CNT // 2)
+            cont = Rect(x - CNT_HALF, y - CNT_HALF, x + CNT_HALF, y + CNT_HALF)
             out.append(Candidate((cj, k), (("Metal1", m1), ("GatPoly", poly)), (("Cont", cont),),
                                  cost=abs(x - xg)))
     return out

@@ -126,8 +126,9 @@ def _span_cost(cols):
     return sum(max(v) - min(v) for v in pos.values())
 
 
-def place(devices, pins) -> list[Column]:
-    """Column order with fewest diffusion breaks, then fewest contacts, then shortest nets."""
+def placements(devices, pins, keep=6) -> list[list[Column]]:
+    """Column orders, best first: fewest diffusion breaks, then fewest contacts, then
+    shortest nets. The layout tries them in turn until one routes."""
     fingers = fingers_of(devices)
     if len(fingers) > 9:
         raise ValueError(f"{len(fingers)} columns: too many for the exhaustive placer")
@@ -141,16 +142,29 @@ def place(devices, pins) -> list[Column]:
         # an inner node of one series chain, touched by two devices of one row only, stays uncontacted
         return node in pins or node in gates or occ.get(node, 0) != 2 or _two_rows(node, devices)
 
-    best = None
+    ranked = []
     for seq in _unique_orders(fingers):
         cn, on = _row_cost(seq, "n", needs_contact)
         cp, op = _row_cost(seq, "p", needs_contact)
         cols = [Column(f.gate, f.n[2] if f.n else 0, f.p[2] if f.p else 0, a, b)
                 for f, a, b in zip(seq, on, op)]
-        key = (cn + cp, _span_cost(cols))
-        if best is None or key < best[0]:
-            best = (key, cols)
-    return best[1]
+        ranked.append(((cn + cp, _span_cost(cols)), cols))
+    ranked.sort(key=lambda r: r[0])
+    out, seen = [], set()
+    for _, cols in ranked:
+        mirror = tuple(reversed([(c.gate, c.n and c.n[::-1], c.p and c.p[::-1]) for c in cols]))
+        key = tuple((c.gate, c.n, c.p) for c in cols)
+        if key in seen or mirror in seen:
+            continue
+        seen.add(key)
+        out.append(cols)
+        if len(out) == keep:
+            break
+    return out
+
+
+def place(devices, pins) -> list[Column]:
+    return placements(devices, pins, keep=1)[0]
 
 
 def _two_rows(node, devices):

@@ -41,20 +41,18 @@ def spacing(layer, a: Rect, b: Rect) -> int:
     return SPACE[layer]
 
 
-def notches(layer, rects) -> bool:
-    """Does the merged shape of one net on one layer have a gap or notch below its space rule?"""
+def notch_patches(layer, rects) -> list:
+    """Rectangles that fill every gap or notch of one net's merged shape narrower than
+    its space rule (two pieces of one net too close to each other but not touching)."""
     import klayout.db as kdb
     reg = kdb.Region()
     for r in rects:
         reg.insert(kdb.Box(r.x0, r.y0, r.x1, r.y1))
-    return not reg.merged().space_check(SPACE[layer]).is_empty()
-
-
-def _ahead(rect, other) -> bool:
-    """Is `other` straight ahead of the wire `rect` (along its length)?"""
-    x_overlap = rect.x0 < other.x1 and other.x0 < rect.x1
-    y_overlap = rect.y0 < other.y1 and other.y0 < rect.y1
-    return (rect.h >= rect.w and x_overlap) or (rect.w >= rect.h and y_overlap)
+    out = []
+    for ep in reg.merged().space_check(SPACE[layer], False, kdb.Metrics.Projection).each():
+        b = ep.bbox()
+        out.append(Rect(b.left, b.bottom, b.right, b.top))
+    return out
 
 
 @dataclass(frozen=True)
@@ -126,31 +124,17 @@ class Router:
             return Rect(self.xs[ca] - HS, self.ys[ka] - HW, self.xs[cb] + HS, self.ys[ka] + HW)
         return Rect(self.xs[ca] - HS, self.ys[ka] - HW, self.xs[ca] + HS, self.ys[kb] + HW)
 
-    def _same_net_ok(self, layer, rect, own) -> bool:
-        """Same net: touch, or stay a full space away; a narrower gap beside a wire is a
-        notch (the rails are exempt: a strap reaches them through the row next to them)."""
-        for ly, other in own:
-            if ly != layer:
-                continue
-            d = rect.distance(other)
-            if 0 < d < SPACE[layer] and min(other.w, other.h) <= WIDE and not _ahead(rect, other):
-                return False
-        return True
-
     # --- one net ------------------------------------------------------------
     def route_net(self, net, groups, occ, pfac, hist) -> NetRoute:
         r = NetRoute(net)
         if not groups:
             return r
-        own = list(self.fixed_by_net[net])
         groups = [Group(g.name, list(g.candidates), g.needs) for g in groups]
 
         def price(layer, rect):
             """None if illegal for this net, else the congestion price of using it."""
             i = self.resource(layer, rect)
             if self.fixed_nets[i] - {net}:
-                return None
-            if not self._same_net_ok(layer, rect, own):
                 return None
             pres = sum(1 for j in itertools.chain((i,), self.nbrs[i]) for m in occ[j] if m != net)
             return pfac * pres + hist[i]
@@ -166,7 +150,6 @@ class Router:
 
         def add(shapes, extras, points):
             for ly, s in shapes:
-                own.append((ly, s))
                 r.shapes.append((ly, s))
                 r.res.add(self.resource(ly, s))
             r.extras.extend(extras)
@@ -273,7 +256,7 @@ class Router:
                     occ[i].add(n)
             contested = self._contested(done, occ)
             if not contested:
-                self._check_notches(done)
+                self._fill_notches(done)
                 return done
             for i in contested:
                 hist[i] += HISTORY_PRICE
@@ -294,9 +277,16 @@ class Router:
                         out.add(j)
         return out
 
-    def _check_notches(self, done):
+    def _fill_notches(self, done):
+        """Fill the same-net gaps the wires left (a piece ending just short of another of
+        its own net); the filled metal must still keep its spacing to every other net."""
         for n, nr in done.items():
             own = [(ly, s) for ly, s in self.fixed_by_net[n] if min(s.w, s.h) <= WIDE]
             for layer in SPACE:
-                if notches(layer, [s for ly, s in nr.shapes + own if ly == layer]):
-                    raise RouteError(f"{n}: its {layer} leaves a gap narrower than its space rule")
+                for patch in notch_patches(layer, [s for ly, s in nr.shapes + own if ly == layer]):
+                    others = [(r, m) for ly, r, m in self.fixed if ly == layer and m != n]
+                    others += [(r, m) for m, o in done.items() if m != n for ly, r in o.shapes if ly == layer]
+                    for r, m in others:
+                        if patch.distance(r) < spacing(layer, patch, r):
+                            raise RouteError(f"{n}: filling a notch of its {layer} comes too close to {m}")
+                    nr.shapes.append((layer, patch))

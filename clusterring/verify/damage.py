@@ -107,3 +107,29 @@ def cell_of(lib: gdstk.Library, name: str) -> gdstk.Cell:
         if c.name == name:
             return c
     raise KeyError(name)
+
+
+def cut_series_node(cell: gdstk.Cell):
+    """Cut the diffusion of an uncontacted inner node between two stacked nmos gates
+    (the node of the series stack splits in two). Returns the cut box (um)."""
+    from ..tech.template import TEMPLATE as T
+    poly = sorted((_box(p) for p in cell.polygons if _on(p, "GatPoly")
+                   and _box(p)[1] < T.n_hi / DBU_PER_UM and _box(p)[2] - _box(p)[0] < 0.2), key=lambda b: b[0])
+    conts = [_box(p) for p in cell.polygons if _on(p, "Cont")]
+    activ = [p for p in cell.polygons if _on(p, "Activ")]
+    for a, b in zip(poly, poly[1:]):
+        x0, x1 = a[2], b[0]
+        if any(x0 < c[0] and c[2] < x1 and c[3] < T.n_hi / DBU_PER_UM for c in conts):
+            continue     # a contacted node: not an inner series node
+        y0, y1 = T.n_lo / DBU_PER_UM, T.n_hi / DBU_PER_UM
+        hits = [p for p in activ if _box(p)[0] < x1 and _box(p)[2] > x0 and _box(p)[1] < y1 and _box(p)[3] > y0]
+        if not hits:
+            continue
+        cut = gdstk.rectangle((x0 + 0.02, y0), (x1 - 0.02, y1))
+        ly, dt = layer("Activ")
+        rest = gdstk.boolean(hits, [cut], "not", layer=ly, datatype=dt)
+        for p in hits:
+            cell.remove(p)
+        cell.add(*rest)
+        return (x0 + 0.02, y0, x1 - 0.02, y1)
+    raise ValueError(f"{cell.name}: no uncontacted nmos series node")
