@@ -32,6 +32,13 @@ Other targets: `make drc` / `make lvs` (one kit run over all cells, summary per 
 Generated files go to `build/` (ignored). Committed views: `views/clusterring.cdl`,
 `views/clusterring.v` (tests check they equal what the generator writes).
 
+## Cells
+
+Inverters and buffers (drives 1, 2, 4), NAND2/3/4 and NOR2/3/4 (drives 1, 2), a21oi,
+a22oi, a211oi, o21ai, o22ai, o211ai, the worked gate a21oai (Y = !((A + B.C).D)), tiehi,
+tielo, tap, fill 1/2/4: `clusterring/catalog.py`; sizes and kit comparison in
+`reports/cells.md`; how they are drawn in `docs/layout.md`.
+
 ## Checks
 
 - DRC: one `run_drc.py --no_density` run (extra rules on) over a gallery with every cell
@@ -45,4 +52,10 @@ Generated files go to `build/` (ignored). Committed views: `views/clusterring.cd
   the .lvsdb: every circuit's status and every logged mismatch (run_lvs.py exits 0 on a
   mismatch).
 - Damaged copies that must fail: a Metal1 gap cut below M1.b (DRC), a node's only contact
-  removed (LVS), two pins swapped (LVS), a tap without its NWell tie (LVS).
+  removed (LVS), A1 and B1 of cr_a21oi_1 swapped (LVS), the inner series node of
+  cr_nand4_1 cut (LVS), input and output of a buffer swapped (LVS), a tap without its NWell
+  tie (LVS).
+- No cell is a kit cell: a KLayout XOR of Activ, GatPoly and Metal1 of each of our cells
+  against every cell of the kit's sg13g2_stdcell GDS (read in place), as drawn and mirrored,
+  is never empty.
+- Every signal pin has Metal1 landings under two Metal2 tracks.

@@ -1,0 +1,24 @@
+# How a cell is drawn (clusterring/layout)
+
+One generator draws every transistor cell; nothing is drawn per cell.
+
+1. **Fingers** (`placement.py`): each input drives one nmos and one pmos; a device wider
+   than its band (nmos 2.0 um, pmos 3.0 um) is folded into k equal fingers, and its partner
+   in the other row into the same k, so every finger pair shares one poly column.
+2. **Order** (`placement.py`): every distinct order of the columns is scored: diffusion
+   breaks first (a shared diffusion needs a common Euler path through pull-down and pull-up),
+   then contacts, then the spread of every net. The six best are kept.
+3. **Devices** (`devices.py`): Activ, GatPoly and contact columns from the order. Narrower
+   devices hang from the top of the nmos band / stand on the bottom of the pmos band; where
+   two neighbours differ in width the wider diffusion steps back Gat.d from the narrower
+   gate. Inner series nodes seen once stay uncontacted: the stack is exactly the network.
+4. **Routing** (`router.py`, `cellgen.py`): Metal1 on a grid of the cell's columns and the
+   0.42 um tracks. Terminals: contact columns (outputs and rails: contacts along the whole
+   diffusion; inner nodes of folded stacks: one contact where the router wants it), gate
+   contacts on the gap tracks (two neighbouring fingers of one input share a poly bar and one
+   contact), the rails, and for each pin two landings under two Metal2 tracks. Every piece is
+   a rectangle checked against the rule table's spacings; all nets are routed together by
+   negotiated congestion, and same-net notches are filled at the end.
+5. **Writing** (`gds.py`): rectangles per kit layer and Metal1.text labels with gdstk.
+
+If no placement routes at the narrowest width, the cell is widened by a site (at most two).
