@@ -1,14 +1,15 @@
 # clusterring: cell library and test chip for IHP SG13G2.
-#   make        set up .venv, build every cell (build/gds/clusterring.gds) and the views
+#   make        set up .venv, build every cell (build/gds/clusterring.gds) and every view
+#               (CDL, Verilog, LEF; Liberty at typ and slow from the extracted cells)
 #   make test   the test suite (what .ci/run runs)
 PYTHON ?= python3.11
 VENV   := .venv
 PY     := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
-.PHONY: all cells views drc lvs sizing test clean
+.PHONY: all cells views liberty drc lvs sizing test clean
 
-all: cells
+all: liberty
 
 $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -18,6 +19,10 @@ $(VENV)/.installed: requirements.txt
 
 cells views: $(VENV)/.installed
 	$(PY) -m clusterring cells
+
+# cells and views, then Magic extraction and characterisation at both corners (views/*.lib)
+liberty: $(VENV)/.installed
+	$(PY) -m clusterring liberty
 
 drc: $(VENV)/.installed
 	$(PY) -m clusterring drc

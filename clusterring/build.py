@@ -49,6 +49,7 @@ def atomic_write(path: Path, write):
     os.close(fd)
     try:
         write(tmp)
+        os.chmod(tmp, 0o644)
         os.replace(tmp, path)
     finally:
         if os.path.exists(tmp):
@@ -88,13 +89,45 @@ def cell_report(cells, lays) -> str:
     return "\n".join(lines) + "\n"
 
 
-def view_texts(cells) -> dict:
+def view_texts(cells, gds: Path = GDS) -> dict:
+    """The committed views, regenerated: CDL and Verilog from the netlists, LEF from the GDS."""
     from .views.lef import library_lef
     return {"clusterring.cdl": library_cdl(cells), "clusterring.v": library_verilog(cells),
-            "clusterring.lef": library_lef()}
+            "clusterring.lef": library_lef(cells, gds)}
 
 
 def write_views(cells, lays, views_dir: Path = VIEWS):
     for name, text in view_texts(cells).items():
         atomic_text(views_dir / name, text)
     atomic_text(ROOT / "reports" / "cells.md", cell_report(cells, lays))
+
+
+# --- extraction and Liberty ---------------------------------------------------------
+EXTRACT = BUILD / "extract"
+CORNERS = ("typ", "slow")
+
+
+def extract(cells, gds: Path = GDS, out: Path = EXTRACT) -> dict:
+    """Magic R+C extraction of every cell (one run); returns cell -> netlist path."""
+    from .extract.magic import extract as magic_extract
+    magic_extract(gds, [c.name for c in cells], out)
+    return {c.name: out / f"{c.name}_rcx.spice" for c in cells}
+
+
+def liberty_texts(cells, lays, netlists: dict, corners=CORNERS, run_dir: Path = BUILD / "char") -> dict:
+    """views/<lib>.lib text per corner, characterised on the extracted netlists against
+    the committed Verilog model's truth tables."""
+    from .characterise import library_char, verilog_model
+    from .views import liberty
+    tables = verilog_model.truth_tables(cells, VIEWS / "clusterring.v")
+    widths = {n: l.width for n, l in lays.items()}
+    out = {}
+    for corner in corners:
+        chars = library_char.characterise(cells, widths, netlists, tables, corner, run_dir / corner)
+        out[f"{liberty.lib_name(corner)}.lib"] = liberty.library(corner, chars, cells)
+    return out
+
+
+def write_liberty(cells, lays, corners=CORNERS):
+    for name, text in liberty_texts(cells, lays, extract(cells), corners).items():
+        atomic_text(VIEWS / name, text)

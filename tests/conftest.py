@@ -19,3 +19,23 @@ def drc_result(library):
 def lvs_result(library):
     from clusterring.verify import library_checks
     return library_checks.lvs(*library)
+
+
+@pytest.fixture(scope="session")
+def extracted(library):
+    """Magic R+C netlists of every cell, freshly extracted from the rebuilt GDS."""
+    cells, _ = library
+    return build.extract(cells)
+
+
+@pytest.fixture(scope="session")
+def truth(library):
+    from clusterring.characterise.verilog_model import truth_tables
+    return truth_tables(library[0], build.VIEWS / "clusterring.v")
+
+
+@pytest.fixture(scope="session")
+def liberty_fresh(library, extracted):
+    """The Liberty text of both corners, characterised anew from the extracted cells."""
+    cells, lays = library
+    return build.liberty_texts(cells, lays, extracted)

@@ -1,6 +1,7 @@
 """Running ngspice with the kit's models (its .spiceinit, cornerMOSlv.lib)."""
 import os
 import re
+import threading
 import subprocess
 from pathlib import Path
 
@@ -20,7 +21,13 @@ def prepare(run_dir: Path) -> Path:
     # ngspice starts one OpenMP thread per core of the machine, whatever the affinity: two
     # runs on a 2-core CI box then spin against each other (0.4 s becomes 71 s). We run
     # several single-threaded ngspice in parallel instead.
-    (run_dir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    want = init + "\nset num_threads=1\n"
+    path = run_dir / ".spiceinit"
+    if not path.exists() or path.read_text() != want:
+        # parallel runs share the folder: replace the file whole, never truncate it under a reader
+        tmp = run_dir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        tmp.write_text(want)
+        os.replace(tmp, path)
     return run_dir
 
 

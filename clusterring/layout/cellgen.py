@@ -156,6 +156,14 @@ def _draw(cell, geom, width, strong) -> CellLayout:
     for pin in cell.inputs + cell.outputs:
         nets.setdefault(pin, []).append(Group(f"pin {pin}", _pin_access(width, xs), needs=2))
 
+    # name the cell's own NWell NW: the taps tie it to VDD in a row; extraction and LVS
+    # then see it as a port of the cell instead of an anonymous floating node
+    nw = Rect(0, T.nwell_lo, width, T.nwell_hi).grown(-nm("NW.e"))
+    mark = Rect(nw.x0, T.height - T.rail_w, nw.x0 + nm("NW.e"), T.height - T.rail_w // 2)
+    lay.add("NWell.pin", mark)
+    for text_layer in ("NWell.text", "NWell.pin"):     # KLayout LVS reads the first, Magic the second
+        lay.labels.append((text_layer, "NW", (mark.x0 + mark.x1) // 2, (mark.y0 + mark.y1) // 2))
+
     order = [n for n in ("VSS", "VDD") if n in nets]
     order += sorted((n for n in nets if n not in order), key=lambda n: -len(nets[n]))
     routed = Router(xs, T.tracks, fixed).route(nets, order)

@@ -85,6 +85,7 @@ LAYERS = {
     "Via1": (19, 0),
     "NWell": (31, 0),
     "NWell.pin": (31, 2),
+    "NWell.text": (31, 25),
     "TEXT": (63, 0),
     "prBoundary": (189, 0),
 }

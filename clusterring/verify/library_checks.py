@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import build
-from ..tech.rules import DBU_PER_UM
+from ..tech.rules import DBU_PER_UM, layer
 from . import drc as kdrc
 from .gallery import build_gallery
 
@@ -123,7 +123,7 @@ def lvs_row(lib, cells, widths):
     for i, n in enumerate(seq):
         top.add(gdstk.Reference(by_name[n], (x * s, 0)))
         for lab in by_name[n].labels:    # read from the GDS cell itself, damaged or not
-            if lab.text not in ("VDD", "VSS"):
+            if (lab.layer, lab.texttype) == layer("Metal1.text") and lab.text not in ("VDD", "VSS"):
                 top.add(gdstk.Label(f"i{i}_{lab.text}", (lab.origin[0] + x * s, lab.origin[1]),
                                     layer=lab.layer, texttype=lab.texttype))
         c = cmap[n]

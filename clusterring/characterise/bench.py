@@ -1,0 +1,42 @@
+"""Instancing an extracted cell in an ngspice bench, with its bulks tied honestly.
+
+A tapless cell's nmos bulk is Magic's global substrate `sub` and its pmos bulk the
+NWell port NW; left alone they float and ngspice says nothing (delays come out ~10 %
+fast). Every bench ties `sub` to ground and NW to VDD, and refuses a netlist with
+any other bulk node.
+"""
+from pathlib import Path
+
+from ..extract.magic import read_subckt
+from .spice import CORNERS, lib_line
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def header(corner: str, title: str) -> str:
+    _, vdd, temp = CORNERS[corner]
+    return "\n".join([f"* {title} ({corner})", lib_line(corner), f".temp {temp}",
+                      ".global sub", "Vsub sub 0 0", f"Vdd vdd 0 {vdd}", "Vss vss 0 0", ""])
+
+
+def load(netlist: Path):
+    """The subckt, after checking that every bulk is the substrate or a supply port."""
+    sc = read_subckt(netlist)
+    for name, d, g, s, b, model, _ in sc.devices:
+        base = b.split(".")[0]
+        ok = (model == "sg13_lv_nmos" and base in ("sub", "VSS")) or \
+             (model == "sg13_lv_pmos" and base in ("NW", "VDD") and base in sc.ports)
+        if not ok:
+            raise BenchError(f"{netlist.name}: {name} ({model}) has bulk {b}, which no bench drives")
+    return sc
+
+
+def instance(sc, name: str, nets: dict) -> str:
+    """X line for the subckt; nets maps port -> node (VDD/VSS/NW default to the supplies)."""
+    default = {"VDD": "vdd", "VSS": "vss", "NW": "vdd", "sub": "sub"}   # a tap joins VSS to the substrate
+    missing = [p for p in sc.ports if p not in nets and p not in default]
+    if missing:
+        raise BenchError(f"{sc.name}: ports {missing} left unconnected")
+    return f"X{name} " + " ".join(nets.get(p, default.get(p)) for p in sc.ports) + f" {sc.name}"

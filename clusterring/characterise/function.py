@@ -1,0 +1,130 @@
+"""Function after extraction: every input vector of every cell, on its Magic R+C netlist,
+in ngspice, against the Verilog model; outputs must reach the rails. A transient bench
+shows every output switching through every input. Ties: DC level; fill and tap: no
+supply current."""
+import concurrent.futures as cf
+import itertools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .bench import header, instance, load
+from .spice import CORNERS, jobs, ngspice
+
+HIGH, LOW = 0.9, 0.1          # fractions of VDD an output must pass at DC
+MAX_IDLE_CURRENT = 1e-12      # A: a fill or tap cell has no path between the supplies
+
+
+@dataclass
+class FunctionResult:
+    cell: str
+    corner: str
+    errors: list = field(default_factory=list)
+    vectors: int = 0
+    switched: int = 0
+
+    @property
+    def ok(self):
+        return not self.errors
+
+
+def _dc_deck(cell, sc, corner, table):
+    lines = [header(corner, f"DC function of {cell.name}"), f".include {sc.path}"]
+    probes = []
+    for i, bits in enumerate(sorted(table)):
+        nets = {p: ("vdd" if b else "vss") for p, b in zip(cell.inputs, bits)}
+        for o in cell.outputs:
+            nets[o] = f"o{i}_{o}"
+            probes.append(f"o{i}_{o}")
+        lines.append(instance(sc, str(i), nets))
+    lines += [".control", "op", "print " + " ".join(f"v({p})" for p in probes) + " i(vdd)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _tran_deck(cell, sc, corner, table):
+    """For each input, a vector in which it alone decides the output: pulse it."""
+    _, vdd, _ = CORNERS[corner]
+    lines = [header(corner, f"switching of {cell.name}"), f".include {sc.path}"]
+    meas = []
+    for j, pin in enumerate(cell.inputs):
+        sens = None
+        for bits, outs in sorted(table.items()):
+            if bits[j] == 0:
+                flipped = bits[:j] + (1,) + bits[j + 1:]
+                if table[flipped] != outs:
+                    sens = bits
+                    break
+        if sens is None:
+            continue
+        nets = {p: ("vdd" if b else "vss") for p, b in zip(cell.inputs, sens)}
+        nets[pin] = f"in{j}"
+        lines.append(f"Vin{j} in{j} 0 pulse(0 {vdd} 100p 20p 20p 500p 1n)")
+        for o in cell.outputs:
+            nets[o] = f"s{j}_{o}"
+            lines.append(f"Cl{j}_{o} s{j}_{o} 0 5f")
+            meas += [f".meas tran r{j}_{o} when v(s{j}_{o})={vdd / 2} rise=1",
+                     f".meas tran f{j}_{o} when v(s{j}_{o})={vdd / 2} fall=1"]
+        lines.append(instance(sc, f"t{j}", nets))
+    lines += [".tran 1p 1.2n"] + meas + [".end"]
+    return "\n".join(lines) + "\n", len(meas) // 2
+
+
+def check_cell(cell, netlist: Path, corner: str, table: dict, run_dir: Path) -> FunctionResult:
+    res = FunctionResult(cell.name, corner)
+    sc = load(netlist)
+    sc.path = Path(netlist).resolve()
+    _, vdd, _ = CORNERS[corner]
+    if cell.kind in ("fill", "tap"):
+        # stated DC test: powered, the cell draws no supply current
+        if sc.devices:
+            res.errors.append(f"{len(sc.devices)} devices in a cell that should have none")
+        deck = "\n".join([header(corner, f"supply current of {cell.name}"), f".include {sc.path}",
+                          instance(sc, "0", {}), ".control", "op", "print i(vdd)", ".endc", ".end"]) + "\n"
+        ngspice(deck, run_dir, f"dc_{cell.name}_{corner}")
+        text = (run_dir / f"dc_{cell.name}_{corner}.log").read_text()
+        m = re.search(r"i\(vdd\)\s*=\s*([-+0-9.eE]+)", text)
+        if m is None:
+            res.errors.append("supply current not simulated")
+        elif abs(float(m.group(1))) > MAX_IDLE_CURRENT:
+            res.errors.append(f"draws {float(m.group(1)):.3g} A from VDD")
+        res.vectors = 1
+        return res
+    out = ngspice(_dc_deck(cell, sc, corner, table), run_dir, f"dc_{cell.name}_{corner}")
+    text = (run_dir / f"dc_{cell.name}_{corner}.log").read_text()
+    volts = {k.lower(): float(v) for k, v in re.findall(r"v\((\w+)\)\s*=\s*([-+0-9.eE]+)", text)}
+    for i, bits in enumerate(sorted(table)):
+        for o, want in table[bits].items():
+            v = volts.get(f"o{i}_{o}".lower())
+            res.vectors += 1
+            if v is None:
+                res.errors.append(f"{bits} {o}: not simulated")
+            elif v > HIGH * vdd:
+                got = 1
+            elif v < LOW * vdd:
+                got = 0
+            else:
+                res.errors.append(f"{dict(zip(cell.inputs, bits))}: {o} = {v:.3f} V, not at a rail")
+                continue
+            if v is not None and got != want:
+                res.errors.append(f"{dict(zip(cell.inputs, bits))}: {o} = {got}, Verilog says {want}")
+    if cell.inputs:
+        deck, n = _tran_deck(cell, sc, corner, table)
+        m = ngspice(deck, run_dir, f"tran_{cell.name}_{corner}")
+        for j, pin in enumerate(cell.inputs):
+            for o in cell.outputs:
+                if f"r{j}_{o}".lower() in m and f"f{j}_{o}".lower() in m:
+                    res.switched += 1
+                else:
+                    res.errors.append(f"{o} does not switch when {pin} toggles")
+        if res.switched != len(cell.inputs) * len(cell.outputs):
+            res.errors.append(f"{res.switched} of {len(cell.inputs) * len(cell.outputs)} arcs switch")
+    return res
+
+
+def check_library(cells, netlists: dict, corners, tables, run_dir: Path) -> list:
+    """Every cell at every corner, in parallel ngspice runs."""
+    work = [(c, corner) for corner in corners for c in cells]
+    with cf.ThreadPoolExecutor(jobs()) as ex:
+        futs = [ex.submit(check_cell, c, netlists[c.name], corner, tables.get(c.name, {}), run_dir / corner)
+                for c, corner in work]
+        return [f.result() for f in futs]

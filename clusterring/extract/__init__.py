@@ -1,0 +1,1 @@
+"""Magic extraction of our layouts (devices, parasitic C, and R where it works)."""

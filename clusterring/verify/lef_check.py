@@ -1,0 +1,81 @@
+"""LEF against GDS: every macro's SIZE is its boundary, and every pin rectangle lies on
+the Metal1 that the GDS labels with that pin's name. Reads the LEF text, not our data."""
+import re
+
+import klayout.db as kdb
+
+from ..views.lef import BOUNDARY, pin_shapes
+
+
+def parse_lef(text: str) -> dict:
+    """macro -> {"size": (w, h) nm, "pins": {pin: [(x0, y0, x1, y1) nm]}}."""
+    out, macro, pin, layer = {}, None, None, None
+    for line in text.splitlines():
+        f = line.split()
+        if not f:
+            continue
+        if f[0] == "MACRO":
+            macro = out.setdefault(f[1], {"size": None, "pins": {}})
+        elif f[0] == "END" and macro is not None and len(f) > 1 and f[1] in out:
+            macro = None
+        elif macro is None:
+            continue
+        elif f[0] == "SIZE":
+            macro["size"] = (round(float(f[1]) * 1000), round(float(f[3]) * 1000))
+        elif f[0] == "PIN":
+            pin = f[1]
+            macro["pins"][pin] = []
+        elif f[0] == "OBS":
+            pin = None
+        elif f[0] == "LAYER":
+            layer = f[1]
+        elif f[0] == "RECT" and pin is not None and layer == "Metal1":
+            macro["pins"][pin].append(tuple(round(float(v) * 1000) for v in f[1:5]))
+        elif f[0] == "END" and len(f) > 1 and f[1] == pin:
+            pin = None
+    return out
+
+
+def check(lef_text: str, gds_path, cells) -> list:
+    """Problems found; [] means the LEF agrees with the GDS for every cell."""
+    lef = parse_lef(lef_text)
+    ly = kdb.Layout()
+    ly.read(str(gds_path))
+    problems = []
+    for c in cells:
+        if c.name not in lef:
+            problems.append(f"{c.name}: no MACRO")
+            continue
+        m = lef[c.name]
+        cell = ly.cell(c.name)
+        box = kdb.Region(cell.begin_shapes_rec(ly.find_layer(*BOUNDARY))).bbox()
+        if m["size"] != (box.width(), box.height()):
+            problems.append(f"{c.name}: SIZE {m['size']} but boundary {box.width()} x {box.height()}")
+        nets = pin_shapes(ly, cell)
+        for pin in c.outputs + c.inputs + ["VDD", "VSS"]:
+            rects = m["pins"].get(pin)
+            if not rects:
+                problems.append(f"{c.name}.{pin}: no PORT rectangles")
+                continue
+            metal = nets.get(pin, kdb.Region())
+            for r in rects:
+                if not (kdb.Region(kdb.Box(*r)) - metal).is_empty():
+                    problems.append(f"{c.name}.{pin}: RECT {r} is not on its Metal1 in the GDS")
+    return problems
+
+
+def move_pin(lef_text: str, macro: str, pin: str, dx_um: float) -> str:
+    """Damage: shift the first rectangle of one pin sideways."""
+    lines = lef_text.splitlines()
+    inside_macro = inside_pin = False
+    for i, line in enumerate(lines):
+        f = line.split()
+        if f[:2] == ["MACRO", macro]:
+            inside_macro = True
+        elif inside_macro and f[:2] == ["PIN", pin]:
+            inside_pin = True
+        elif inside_pin and f and f[0] == "RECT":
+            x0, y0, x1, y1 = (float(v) for v in f[1:5])
+            lines[i] = re.sub(r"RECT .*;", f"RECT {x0 + dx_um:.3f} {y0:.3f} {x1 + dx_um:.3f} {y1:.3f} ;", line)
+            return "\n".join(lines) + "\n"
+    raise ValueError(f"{macro}.{pin}: no RECT to move")

@@ -7,7 +7,8 @@ kit's rule values, checked with the kit's own DRC and LVS.
 ## Set-up and tests (two commands)
 
 ```sh
-make        # creates .venv (pinned: requirements.txt), builds every cell -> build/gds/clusterring.gds, views/, reports/cells.md
+make        # creates .venv (pinned: requirements.txt), builds every cell -> build/gds/clusterring.gds,
+            # extracts them with Magic and writes views/ (CDL, Verilog, LEF, Liberty typ + slow) and reports/
 make test   # the test suite (pytest); .ci/run runs exactly this
 ```
 
@@ -15,8 +16,9 @@ Needs, as on this machine kind: `python3.11`, `$PDK_ROOT` holding `ihp-sg13g2`,
 `$PYTHON_EXE` (the EDA python with klayout, for the kit's run_drc.py / run_lvs.py),
 `ngspice` and `iverilog` on PATH.
 
-Other targets: `make drc` / `make lvs` (one kit run over all cells, summary per cell),
-`make sizing` (the unit-inverter bench, reports/unit_inverter.md), `make clean`.
+Other targets: `make cells` (cells, CDL, Verilog, LEF only, seconds), `make drc` / `make lvs`
+(one kit run over all cells, summary per cell), `make sizing` (the unit-inverter bench,
+reports/unit_inverter.md), `make clean`.
 
 ## Layout of the code (data flows one way)
 
@@ -27,10 +29,35 @@ Other targets: `make drc` / `make lvs` (one kit run over all cells, summary per 
 | netlist | `clusterring/netlist/` | expression -> series-parallel tree -> pull-down, dual pull-up, W = l x Wunit; CDL and Verilog |
 | layout | `clusterring/layout/` | placement (shared gate columns, Euler order) -> devices (Activ, GatPoly, contacts) -> router (Metal1, rule-checked pieces, negotiated congestion) -> gdstk |
 | verification | `clusterring/verify/` | gallery and abutment array, the kit's run_drc.py / run_lvs.py, reading .lyrdb/.lvsdb, damaged copies |
-| characterisation | `clusterring/characterise/` | ngspice benches with the kit's models |
+| extraction | `clusterring/extract/` | Magic (kit magicrc): devices, C, and R+C (extresist), netlists made canonical |
+| views | `clusterring/views/` | LEF read back from the GDS; Liberty writer |
+| characterisation | `clusterring/characterise/` | ngspice benches with the kit's models: unit inverter, function after extraction, NLDM tables, pin capacitance, leakage |
 
 Generated files go to `build/` (ignored). Committed views: `views/clusterring.cdl`,
-`views/clusterring.v` (tests check they equal what the generator writes).
+`views/clusterring.v`, `views/clusterring.lef`, `views/clusterring_typ_1p20V_25C.lib`,
+`views/clusterring_slow_1p08V_125C.lib` (tests check they equal what the generator writes now).
+
+## Characterisation: why our own
+
+The issue asked to try the well-kept characterisers first. On this machine:
+- **lctime** (librecell): PyPI refuses it (`lctime` and `librecell-lib`: 403), so it could
+  not be tried.
+- **CharLib** 1.0.0 (the only PyPI release): does not run as installed. It needs a PySpice
+  fork that returns `.meas` results (stock PySpice 1.5 crashes, CharLib issue #26) and stops
+  on ngspice's `Note:` lines; with a local patch it produced delay and transition tables, but
+  no internal power, no leakage, no timing_sense, no rise/fall pin capacitance, upper-cased
+  names, and took 407 s for one a21oi at one corner on one core (every side-input vector of
+  every arc).
+
+So `clusterring/characterise/nldm.py` is ours: per cell and slew, one ngspice deck holds an
+instance per arc and load, each on its own supply (for its energy); delays at 50 %,
+transitions 20-80 %, input edges raised-cosine with the table's 20-80 % slew; windows and
+time steps are sized from the slowest row. Both corners of the whole library take about
+8.5 minutes on 2 cores. Values are written with 4 significant digits; the extracted
+netlists are made canonical (sorted elements, renamed sub-nodes) so a regeneration is byte
+for byte equal. `clusterring/verify/liberty_check.py` re-simulates one arc per cell with a
+separate single-instance bench (behavioural source) at a point between index values: within
+10 % (measured: within 0.6 %).
 
 ## Cells
 
@@ -59,3 +86,11 @@ tielo, tap, fill 1/2/4: `clusterring/catalog.py`; sizes and kit comparison in
   against every cell of the kit's sg13g2_stdcell GDS (read in place), as drawn and mirrored,
   is never empty.
 - Every signal pin has Metal1 landings under two Metal2 tracks.
+- Function after extraction: every cell's Magic R+C netlist in ngspice, every input vector,
+  at typical (mos_tt, 1.2 V, 25 C) and slow (mos_ss, 1.08 V, 125 C), against the truth
+  tables of views/clusterring.v (iverilog); outputs within 10 % of the rails; a transient
+  shows every output switching through every input; ties at their rail; fill and tap draw no
+  supply current. Benches tie the substrate and NWell and refuse a netlist with any other bulk.
+- LEF against GDS (sizes, every pin rectangle on its labelled Metal1); a pin moved off its
+  shape is caught. Liberty regenerated equals committed; OpenSTA reads both corners and times
+  a chain through every logic cell; a halved delay is caught by the independent bench.
