@@ -52,3 +52,12 @@ def test_bench_refuses_a_floating_bulk(extracted, tmp_path):
     bad.write_text(text.replace(" sub sg13_lv_nmos", " floating sg13_lv_nmos"))
     with pytest.raises(BenchError, match="bulk"):
         load(bad)
+
+
+def test_extraction_is_repeatable(library, extracted, tmp_path):
+    """The same layout extracts to the same netlist, byte for byte (the Liberty depends on it)."""
+    cells, _ = library
+    pick = [c for c in cells if c.name in ("cr_nand4_2", "cr_a22oi_1")]
+    again = build.extract(pick, out=tmp_path)
+    for c in pick:
+        assert again[c.name].read_text() == extracted[c.name].read_text(), c.name

@@ -13,12 +13,20 @@ def kit_rules():
     return json.loads(path.read_text())["drc_rules"]
 
 
+def maximal_deck_value(name):
+    """A rule the extra deck states only in its text: output("M2.c1", "... = 0.05")."""
+    text = (klayout_tech() / "drc" / "rule_decks" / "sg13g2_maximal.drc").read_text()
+    m = re.search(rf'output\("{re.escape(name)}", "[^"]*= *([0-9.]+)"\)', text)
+    return float(m.group(1)) if m else None
+
+
 @pytest.mark.parametrize("name", sorted(rules.RULES))
 def test_rule_value_matches_kit_deck(name):
     kit = kit_rules()
     key = name.replace(".", "_")
-    assert key in kit, f"{name} is not a rule of the kit's deck"
-    assert rules.RULES[name] == pytest.approx(kit[key], abs=1e-9), f"{name}: ours {rules.RULES[name]}, kit {kit[key]}"
+    value = kit.get(key, maximal_deck_value(name))
+    assert value is not None, f"{name} is not a rule of the kit's deck"
+    assert rules.RULES[name] == pytest.approx(value, abs=1e-9), f"{name}: ours {rules.RULES[name]}, kit {value}"
 
 
 def kit_layers():

@@ -6,6 +6,7 @@ resistance, <cell>_rcx.spice (extresist). Ports come from the GDS labels; the NW
 a logic cell is its port NW (label NWell.text), the substrate is Magic's global `sub`.
 """
 import os
+import platform
 import re
 import subprocess
 from dataclasses import dataclass
@@ -50,79 +51,20 @@ def extract(gds: Path, cells, out: Path, resistance=True) -> Path:
     script.write_text(_script(Path(gds).resolve(), cells, out, resistance))
     env = dict(os.environ, PDK="ihp-sg13g2", MAGICRC=str(magicrc()))
     log = out / "magic.log"
+    # Magic orders its hash tables by address; with address-space randomisation off
+    # (setarch -R) one layout extracts to one netlist, byte for byte, so the Liberty made
+    # from it can be regenerated and compared
+    cmd = ["setarch", platform.machine(), "-R",
+           "magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
     with open(log, "w") as f:
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
-                       cwd=out, env=env, stdout=f, stderr=subprocess.STDOUT, timeout=3600, check=False)
+        subprocess.run(cmd, cwd=out, env=env, stdout=f, stderr=subprocess.STDOUT, timeout=3600, check=False)
     missing = [c for c in cells if not (out / f"{c}_pex.spice").exists()]
     if missing:
         raise RuntimeError(f"Magic did not extract {', '.join(missing)}; see {log}")
     if resistance:
         for c in cells:
             _substrate_is_sub(out / f"{c}_rcx.spice", out / f"{c}_rcx.sub")
-    for f in out.glob("*.spice"):
-        canonical(f)
     return log
-
-
-def canonical(netlist: Path):
-    """Magic writes parasitics in hash order and numbers extresist's sub-nodes (Y.t0,
-    Y.n1 ...) differently from run to run, and ngspice's last digits follow the element
-    order. Rename every sub-node by what it touches (Weisfeiler-Lehman colours over the R,
-    C and device graph, seeded with the net it belongs to), then sort the elements, so one
-    layout gives one netlist, byte for byte."""
-    lines = netlist.read_text().splitlines()
-    elems, head, tail = [], [], []
-    for line in lines:
-        f = line.split()
-        if f and f[0][0] in "RCX" and not line.lower().startswith(".subckt"):
-            elems.append(f)
-        elif elems or (f and f[0].lower() == ".ends"):
-            tail.append(line)
-        else:
-            head.append(line)
-    if not elems:
-        return
-
-    def nodes_of(e):
-        return e[1:3] if e[0][0] in "RC" else e[1:5]
-
-    def value(e):
-        return e[3] if e[0][0] in "RC" else " ".join(e[5:])
-
-    names = sorted({n for e in elems for n in nodes_of(e)})
-    colour = {n: n.split(".")[0] if "." in n else n for n in names}
-    for _ in range(4):
-        touch = {n: [] for n in names}
-        for e in elems:
-            ns = nodes_of(e)
-            for k, n in enumerate(ns):
-                others = tuple(colour[m] for j, m in enumerate(ns) if j != k)
-                touch[n].append((e[0][0], value(e), k if e[0][0] == "X" else 0, others))
-        colour = {n: (colour[n], tuple(sorted(map(str, touch[n])))) for n in names}
-        colour = {n: str(hash_str(str(c))) for n, c in colour.items()}
-    rename = {}
-    for base in sorted({n.split(".")[0] for n in names if "." in n}):
-        subs = sorted((colour[n], n) for n in names if n.startswith(base + "."))
-        for k, (_, n) in enumerate(subs):
-            rename[n] = f"{base}.{k}"
-    out = []
-    for e in elems:
-        ns = [rename.get(n, n) for n in nodes_of(e)]
-        if e[0][0] in "RC":
-            ns = sorted(ns)
-        out.append((e[0][0], ns, value(e)))
-    out.sort()
-    count = {}
-    body = []
-    for kind, ns, v in out:
-        count[kind] = count.get(kind, -1) + 1
-        body.append(f"{kind}{count[kind]} {' '.join(ns)} {v}")
-    netlist.write_text("\n".join(head + body + tail) + "\n")
-
-
-def hash_str(s: str) -> str:
-    import hashlib
-    return hashlib.sha1(s.encode()).hexdigest()[:16]
 
 
 def _substrate_is_sub(netlist: Path, subfile: Path):

@@ -25,7 +25,8 @@ HW = WIRE_W // 2         # half a track wire
 HS = STUB_W // 2         # half a vertical wire
 M1 = "Metal1"
 WIDE = nm("M1.e_w")
-SPACE = {"Metal1": nm("M1.b"), "GatPoly": nm("Gat.b")}
+SPACE = {"Metal1": nm("M1.b"), "GatPoly": nm("Gat.b"), "Metal2": nm("Mn.b"), "Via1": nm("V1.b")}
+WIDE_RULE = {"Metal1": ("M1.e_w", "M1.e"), "Metal2": ("Mn.e_w", "Mn.e")}
 BUCKET = 1000           # nm, spatial hash of the resources
 CONGESTION_PRICE = 256  # first price of a contested piece (grows each round)
 HISTORY_PRICE = 100     # added for good to a piece each round it is contested
@@ -36,8 +37,12 @@ class RouteError(RuntimeError):
 
 
 def spacing(layer, a: Rect, b: Rect) -> int:
-    if layer == M1 and max(min(a.w, a.h), min(b.w, b.h)) > WIDE:
-        return nm("M1.e")
+    """The rule table's space between two shapes of one layer (the wide-metal rule when
+    either is wider than its threshold; applied whatever the parallel run, to be safe)."""
+    if layer in WIDE_RULE:
+        w, space = WIDE_RULE[layer]
+        if max(min(a.w, a.h), min(b.w, b.h)) > nm(w):
+            return nm(space)
     return SPACE[layer]
 
 
@@ -80,9 +85,13 @@ class NetRoute:
 
 
 class Router:
-    def __init__(self, xs, n_tracks, fixed):
+    def __init__(self, xs, n_tracks, fixed, layer=M1, half_h=HW, half_v=HS, ys=None, rail_rows=True):
+        """layer: the routing layer; half_h / half_v: half widths of its horizontal and
+        vertical wires; ys: the track heights (default: the row's tracks); rail_rows: no
+        wire along the two rows next to the cell's rails."""
         self.xs = list(xs)
-        self.ys = [k * TRACK for k in range(n_tracks + 1)]
+        self.ys = list(ys) if ys is not None else [k * TRACK for k in range(n_tracks + 1)]
+        self.layer, self.half_h, self.half_v, self.rail_rows = layer, half_h, half_v, rail_rows
         self.fixed = list(fixed)           # (layer, Rect, net)
         self.res = []                      # id -> (layer, Rect)
         self.rid = {}
@@ -101,7 +110,7 @@ class Router:
         i = len(self.res)
         self.res.append(key)
         self.rid[key] = i
-        g = rect.grown(nm("M1.e"))
+        g = rect.grown(max(nm("M1.e"), nm("Mn.e"), nm("V1.b")))
         cells = [(bx, by) for bx in range(g.x0 // BUCKET, g.x1 // BUCKET + 1)
                  for by in range(g.y0 // BUCKET, g.y1 // BUCKET + 1)]
         near = set()
@@ -121,8 +130,10 @@ class Router:
     def edge_rect(self, a, b) -> Rect:
         (ca, ka), (cb, kb) = sorted([a, b])
         if ka == kb:
-            return Rect(self.xs[ca] - HS, self.ys[ka] - HW, self.xs[cb] + HS, self.ys[ka] + HW)
-        return Rect(self.xs[ca] - HS, self.ys[ka] - HW, self.xs[ca] + HS, self.ys[kb] + HW)
+            return Rect(self.xs[ca] - self.half_v, self.ys[ka] - self.half_h, self.xs[cb] + self.half_v,
+                        self.ys[ka] + self.half_h)
+        return Rect(self.xs[ca] - self.half_v, self.ys[ka] - self.half_h, self.xs[ca] + self.half_v,
+                    self.ys[kb] + self.half_h)
 
     # --- one net ------------------------------------------------------------
     def route_net(self, net, groups, occ, pfac, hist) -> NetRoute:
@@ -176,7 +187,7 @@ class Router:
                 src = sources[path[0]][1]
                 shapes += src.shapes
                 extras += src.extra
-            shapes += [(M1, self.edge_rect(a, b)) for a, b in zip(path, path[1:])]
+            shapes += [(self.layer, self.edge_rect(a, b)) for a, b in zip(path, path[1:])]
             add(shapes, extras, path)
             tree = set(r.points)
             hit_group.needs -= 1
@@ -216,13 +227,13 @@ class Router:
             for q in ((ci - 1, k), (ci + 1, k), (ci, k - 1), (ci, k + 1)):
                 if not (0 <= q[0] < ncol and 0 <= q[1] < ntrk):
                     continue
-                if q[1] == k and k in (1, ntrk - 2):
+                if self.rail_rows and q[1] == k and k in (1, ntrk - 2):
                     continue     # no wire runs along a rail
                 rect = self.edge_rect(p, q)
-                pr = price(M1, rect)
+                pr = price(self.layer, rect)
                 if pr is None:
                     continue
-                step = rect.w + rect.h - 2 * HW + pr
+                step = rect.w + rect.h - 2 * self.half_h + pr
                 if q[1] != k:
                     step += TRACK // 2          # prefer horizontal runs on the tracks
                 nd = d + step

@@ -43,10 +43,19 @@ RULES = {
     "M1.e": 0.22,     # min space of wide Metal1 ...
     "M1.e_w": 0.3,    # ... wider than this ...
     "M1.e_cr": 1.0,   # ... over a parallel run longer than this
-    # Via1 / Metal2 (the router's access to our Metal1 pins)
+    # Via1 / Metal2 (the block router's access to our pins, and the ring wiring);
+    # the deck names Metal2..5 rules Mn.* and reports them as M2.* ...
     "V1.a": 0.19,     # exact size
+    "V1.b": 0.22,     # min space
     "V1.c": 0.01,     # min Metal1 enclosure
     "V1.c1": 0.05,    # min Metal1 endcap enclosure
+    "Mn.a": 0.20,     # min width
+    "Mn.b": 0.21,     # min space
+    "Mn.c": 0.005,    # min enclosure of the via below
+    "M2.c1": 0.05,    # min Metal2 endcap enclosure of Via1 (extra deck, value in its text)
+    "Mn.d": 0.144,    # min area um2 (extra deck)
+    "Mn.e": 0.24,     # min space of wide Metal2 ...
+    "Mn.e_w": 0.39,   # ... wider than this ...
     # NWell
     "NW.a": 0.62,     # min width
     "NW.b": 0.62,     # min space (same net)

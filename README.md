@@ -29,7 +29,7 @@ reports/unit_inverter.md), `make clean`.
 | netlist | `clusterring/netlist/` | expression -> series-parallel tree -> pull-down, dual pull-up, W = l x Wunit; CDL and Verilog |
 | layout | `clusterring/layout/` | placement (shared gate columns, Euler order) -> devices (Activ, GatPoly, contacts) -> router (Metal1, rule-checked pieces, negotiated congestion) -> gdstk |
 | verification | `clusterring/verify/` | gallery and abutment array, the kit's run_drc.py / run_lvs.py, reading .lyrdb/.lvsdb, damaged copies |
-| extraction | `clusterring/extract/` | Magic (kit magicrc): devices, C, and R+C (extresist), netlists made canonical |
+| extraction | `clusterring/extract/` | Magic (kit magicrc): devices, C, and R+C (extresist), deterministic |
 | views | `clusterring/views/` | LEF read back from the GDS; Liberty writer |
 | characterisation | `clusterring/characterise/` | ngspice benches with the kit's models: unit inverter, function after extraction, NLDM tables, pin capacitance, leakage |
 
@@ -53,9 +53,10 @@ So `clusterring/characterise/nldm.py` is ours: per cell and slew, one ngspice de
 instance per arc and load, each on its own supply (for its energy); delays at 50 %,
 transitions 20-80 %, input edges raised-cosine with the table's 20-80 % slew; windows and
 time steps are sized from the slowest row. Both corners of the whole library take about
-8.5 minutes on 2 cores. Values are written with 4 significant digits; the extracted
-netlists are made canonical (sorted elements, renamed sub-nodes) so a regeneration is byte
-for byte equal. `clusterring/verify/liberty_check.py` re-simulates one arc per cell with a
+8.5 minutes on 2 cores. Values are written with 4 significant digits. Magic orders its
+output by memory address, and extresist's lumping follows that order, so it runs with
+address-space randomisation off (`setarch -R`): one layout, one netlist, byte for byte,
+and a regenerated Liberty equals the committed one. `clusterring/verify/liberty_check.py` re-simulates one arc per cell with a
 separate single-instance bench (behavioural source) at a point between index values: within
 10 % (measured: within 0.6 %).
 
