@@ -57,7 +57,6 @@ def test_bench_refuses_a_floating_bulk(extracted, tmp_path):
 def test_extraction_is_repeatable(library, extracted, tmp_path):
     """The same layout extracts to the same netlist, byte for byte (the Liberty depends on it)."""
     cells, _ = library
-    pick = [c for c in cells if c.name in ("cr_nand4_2", "cr_a22oi_1")]
-    again = build.extract(pick, out=tmp_path)
-    for c in pick:
+    again = build.extract(cells, out=tmp_path)
+    for c in cells:
         assert again[c.name].read_text() == extracted[c.name].read_text(), c.name
