@@ -107,11 +107,12 @@ EXTRACT = BUILD / "extract"
 CORNERS = ("typ", "slow")
 
 
-def extract(cells, gds: Path = GDS, out: Path = EXTRACT) -> dict:
-    """Magic R+C extraction of every cell (one run); returns cell -> netlist path."""
+def extract(cells, gds: Path = GDS, out: Path = EXTRACT, kind="rcx") -> dict:
+    """Magic extraction of every cell (one run): devices, C, R+C; returns cell -> netlist
+    path of the wanted kind (rcx: R and C; pex: C only, repeatable byte for byte)."""
     from .extract.magic import extract as magic_extract
     magic_extract(gds, [c.name for c in cells], out)
-    return {c.name: out / f"{c.name}_rcx.spice" for c in cells}
+    return {c.name: out / f"{c.name}_{kind}.spice" for c in cells}
 
 
 def liberty_texts(cells, lays, netlists: dict, corners=CORNERS, run_dir: Path = BUILD / "char") -> dict:
@@ -129,5 +130,7 @@ def liberty_texts(cells, lays, netlists: dict, corners=CORNERS, run_dir: Path = 
 
 
 def write_liberty(cells, lays, corners=CORNERS):
-    for name, text in liberty_texts(cells, lays, extract(cells), corners).items():
+    """The Liberty is characterised on the C-extracted netlists: the R+C ones differ a
+    little from run to run (extresist), and a committed Liberty must be regenerable."""
+    for name, text in liberty_texts(cells, lays, extract(cells, kind="pex"), corners).items():
         atomic_text(VIEWS / name, text)

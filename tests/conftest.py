@@ -35,7 +35,13 @@ def truth(library):
 
 
 @pytest.fixture(scope="session")
-def liberty_fresh(library, extracted):
+def extracted_c(library, extracted):
+    """The C-only netlists of the same extraction (what the Liberty is made from)."""
+    return {n: p.with_name(p.name.replace("_rcx", "_pex")) for n, p in extracted.items()}
+
+
+@pytest.fixture(scope="session")
+def liberty_fresh(library, extracted_c):
     """The Liberty text of both corners, characterised anew from the extracted cells."""
     cells, lays = library
-    return build.liberty_texts(cells, lays, extracted)
+    return build.liberty_texts(cells, lays, extracted_c)

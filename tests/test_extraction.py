@@ -54,9 +54,10 @@ def test_bench_refuses_a_floating_bulk(extracted, tmp_path):
         load(bad)
 
 
-def test_extraction_is_repeatable(library, extracted, tmp_path):
-    """The same layout extracts to the same netlist, byte for byte (the Liberty depends on it)."""
+def test_c_extraction_is_repeatable(library, extracted_c, tmp_path):
+    """The same layout extracts to the same C netlist, byte for byte, wherever it runs
+    (the committed Liberty depends on it)."""
     cells, _ = library
-    again = build.extract(cells, out=tmp_path)
+    again = build.extract(cells, out=tmp_path / "elsewhere", kind="pex")
     for c in cells:
-        assert again[c.name].read_text() == extracted[c.name].read_text(), c.name
+        assert again[c.name].read_text() == extracted_c[c.name].read_text(), c.name

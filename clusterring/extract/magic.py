@@ -6,7 +6,6 @@ resistance, <cell>_rcx.spice (extresist). Ports come from the GDS labels; the NW
 a logic cell is its port NW (label NWell.text), the substrate is Magic's global `sub`.
 """
 import os
-import platform
 import re
 import subprocess
 from dataclasses import dataclass
@@ -51,11 +50,7 @@ def extract(gds: Path, cells, out: Path, resistance=True) -> Path:
     script.write_text(_script(Path(gds).resolve(), cells, out, resistance))
     env = dict(os.environ, PDK="ihp-sg13g2", MAGICRC=str(magicrc()))
     log = out / "magic.log"
-    # Magic orders its hash tables by address; with address-space randomisation off
-    # (setarch -R) one layout extracts to one netlist, byte for byte, so the Liberty made
-    # from it can be regenerated and compared
-    cmd = ["setarch", platform.machine(), "-R",
-           "magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
+    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
     with open(log, "w") as f:
         subprocess.run(cmd, cwd=out, env=env, stdout=f, stderr=subprocess.STDOUT, timeout=3600, check=False)
     missing = [c for c in cells if not (out / f"{c}_pex.spice").exists()]
@@ -64,7 +59,37 @@ def extract(gds: Path, cells, out: Path, resistance=True) -> Path:
     if resistance:
         for c in cells:
             _substrate_is_sub(out / f"{c}_rcx.spice", out / f"{c}_rcx.sub")
+    for c in cells:
+        for kind in ("lvs", "pex"):
+            canonical(out / f"{c}_{kind}.spice")
     return log
+
+
+def canonical(netlist: Path):
+    """Magic writes elements in the order of its hash tables, which changes from run to run
+    (it follows memory addresses). Sort the elements, each capacitor's two nodes in order,
+    and number them afresh: one layout, one netlist text. (The R+C netlists cannot be made
+    repeatable this way: extresist's lumping of capacitance itself follows that order.)"""
+    lines = netlist.read_text().splitlines()
+    start = next(i for i, l in enumerate(lines) if l.lower().startswith(".subckt"))
+    end = next(i for i, l in enumerate(lines) if l.strip().lower() == ".ends")
+    elems = []
+    for line in lines[start + 1:end]:
+        f = line.split()
+        if not f:
+            continue
+        if f[0][0] in "RC" and len(f) == 4:
+            f = [f[0][0]] + sorted(f[1:3]) + [f[3]]
+        else:
+            f = [f[0][0]] + f[1:]
+        elems.append(f)
+    elems.sort()
+    count = {}
+    body = []
+    for f in elems:
+        count[f[0]] = count.get(f[0], -1) + 1
+        body.append(f"{f[0]}{count[f[0]]} " + " ".join(f[1:]))
+    netlist.write_text("\n".join(lines[:start + 1] + body + lines[end:]) + "\n")
 
 
 def _substrate_is_sub(netlist: Path, subfile: Path):

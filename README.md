@@ -29,7 +29,7 @@ reports/unit_inverter.md), `make clean`.
 | netlist | `clusterring/netlist/` | expression -> series-parallel tree -> pull-down, dual pull-up, W = l x Wunit; CDL and Verilog |
 | layout | `clusterring/layout/` | placement (shared gate columns, Euler order) -> devices (Activ, GatPoly, contacts) -> router (Metal1, rule-checked pieces, negotiated congestion) -> gdstk |
 | verification | `clusterring/verify/` | gallery and abutment array, the kit's run_drc.py / run_lvs.py, reading .lyrdb/.lvsdb, damaged copies |
-| extraction | `clusterring/extract/` | Magic (kit magicrc): devices, C, and R+C (extresist), deterministic |
+| extraction | `clusterring/extract/` | Magic (kit magicrc): devices, C (sorted: repeatable), and R+C (extresist) |
 | views | `clusterring/views/` | LEF read back from the GDS; Liberty writer |
 | characterisation | `clusterring/characterise/` | ngspice benches with the kit's models: unit inverter, function after extraction, NLDM tables, pin capacitance, leakage |
 
@@ -53,10 +53,12 @@ So `clusterring/characterise/nldm.py` is ours: per cell and slew, one ngspice de
 instance per arc and load, each on its own supply (for its energy); delays at 50 %,
 transitions 20-80 %, input edges raised-cosine with the table's 20-80 % slew; windows and
 time steps are sized from the slowest row. Both corners of the whole library take about
-8.5 minutes on 2 cores. Values are written with 4 significant digits. Magic orders its
-output by memory address, and extresist's lumping follows that order, so it runs with
-address-space randomisation off (`setarch -R`): one layout, one netlist, byte for byte,
-and a regenerated Liberty equals the committed one. `clusterring/verify/liberty_check.py` re-simulates one arc per cell with a
+8.5 minutes on 2 cores. Values are written with 4 significant digits. The Liberty is
+characterised on the C-extracted netlists: Magic writes elements in an order that follows
+memory addresses (sorted afterwards, so one layout gives one netlist text), but extresist's
+lumping of capacitance onto the R network itself follows that order, so R+C netlists of one
+layout differ slightly from run to run and could not give a regenerable Liberty. The R+C
+netlists are used for the function checks and the ring oscillators. `clusterring/verify/liberty_check.py` re-simulates one arc per cell with a
 separate single-instance bench (behavioural source) at a point between index values: within
 10 % (measured: within 0.6 %).
 
