@@ -7,7 +7,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
-.PHONY: all cells views liberty drc lvs sizing test clean
+.PHONY: all cells views liberty drc lvs rings report sizing test clean
 
 all: liberty
 
@@ -29,6 +29,14 @@ drc: $(VENV)/.installed
 
 lvs: $(VENV)/.installed
 	$(PY) -m clusterring lvs
+
+# every ring oscillator: DRC, LVS, and oscillating inside its cells' Liberty band
+rings: $(VENV)/.installed
+	$(PY) -m clusterring rings
+
+# the full ring measurement beside the kit's rings: reports/ring_oscillators.md
+report: $(VENV)/.installed
+	$(PY) -m clusterring report
 
 # re-run the unit-inverter sizing bench (reports/unit_inverter.md)
 sizing: $(VENV)/.installed

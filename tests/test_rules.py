@@ -63,7 +63,7 @@ def test_no_bare_rule_numbers_in_layout_code():
     values = {f"{int(round(v * 1000))}" for k, v in rules.RULES.items() if isinstance(v, float) and v < 1}
     values -= {"0", "5"}
     bad = []
-    for f in (root / "layout").glob("*.py"):
+    for f in [*(root / "layout").glob("*.py"), root / "rings" / "layout.py", root / "rings" / "kit.py"]:
         for i, line in enumerate(f.read_text().splitlines(), 1):
             code = line.split("#")[0]
             for num in re.findall(r"(?<![\w.])(\d{2,3})(?![\w.])", code):

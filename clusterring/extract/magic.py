@@ -124,3 +124,118 @@ def read_subckt(path: Path) -> Subckt:
         if f and f[0][0] in "Xx" and len(f) >= 6 and "sg13_lv" in f[5]:
             devs.append((f[0], f[1], f[2], f[3], f[4], f[5], " ".join(f[6:])))
     return Subckt(m.group(1), m.group(2).split(), text, devs)
+
+
+# --- flat extraction of blocks (the rings) ------------------------------------------------
+def _flat_script(gds: Path, cells, out: Path) -> str:
+    """Each block flattened (its wiring and its cells' devices in one netlist, so the R
+    network runs through the cell boundaries), then C and R+C netlists."""
+    lines = [f"gds read {gds}"]
+    for c in cells:
+        flat = f"{c}_flat"
+        lines += [f"load {c}", f"flatten {flat}", f"load {flat}", "select top cell",
+                  "extract do local", "extract no resistance", "extract all",
+                  "ext2spice lvs", "ext2spice cthresh 0", "ext2spice extresist off",
+                  f"ext2spice -o {out / (c + '_pex.spice')}",
+                  "extract do resistance", "extract all", "ext2sim labels on", "ext2sim",
+                  "extresist tolerance 10", "extresist all",
+                  "ext2spice lvs", "ext2spice cthresh 0", "ext2spice extresist on",
+                  f"ext2spice -o {out / (c + '_rcx.spice')}", "ext2spice extresist off",
+                  "extract no resistance"]
+    lines.append("quit -noprompt")
+    return "\n".join(lines) + "\n"
+
+
+def _supplies_are_ports(netlist: Path, supplies=("VDD", "VSS")):
+    m = _SUB.search(netlist.read_text())
+    missing = [s for s in supplies if s not in m.group(2).split()]
+    if missing:
+        raise RuntimeError(f"{netlist.name}: {', '.join(missing)} not a port (no pin shape in the layout?)")
+
+
+def extract_flat(gds: Path, cells, out: Path, jobs=1):
+    """Flat Magic extraction of the named blocks of `gds` into `out`, in `jobs` magic runs
+    at once: <block>_pex.spice (C) and <block>_rcx.spice (R+C)."""
+    import concurrent.futures as cf
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, PDK="ihp-sg13g2", MAGICRC=str(magicrc()))
+    chunks = [list(cells[k::jobs]) for k in range(jobs) if cells[k::jobs]]
+
+    def run(k):
+        d = out / f"magic{k}"
+        d.mkdir(exist_ok=True)
+        (d / "extract.tcl").write_text(_flat_script(Path(gds).resolve(), chunks[k], out))
+        with open(d / "magic.log", "w") as f:
+            subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), "extract.tcl"],
+                           cwd=d, env=env, stdout=f, stderr=subprocess.STDOUT, timeout=3600, check=False)
+
+    for c in cells:
+        for kind in ("pex", "rcx"):
+            (out / f"{c}_{kind}.spice").unlink(missing_ok=True)
+    with cf.ThreadPoolExecutor(len(chunks)) as ex:
+        list(ex.map(run, range(len(chunks))))
+    missing = [c for c in cells for kind in ("pex", "rcx") if not (out / f"{c}_{kind}.spice").exists()]
+    if missing:
+        raise RuntimeError(f"Magic did not extract {', '.join(missing[:5])}; see {out}/magic*/magic.log")
+    for c in cells:
+        for kind in ("pex", "rcx"):
+            _supplies_are_ports(out / f"{c}_{kind}.spice")
+    return {c: out / f"{c}_rcx.spice" for c in cells}
+
+
+def reduce_resistors(netlist: Path, out: Path, r_min: float) -> Path:
+    """A copy of an R+C netlist with every resistor below r_min ohms shorted (its two
+    nodes merged, ports keeping their names). Such a resistor with the femtofarads
+    around it has a time constant far below a picosecond; it only makes ngspice take
+    tiny steps. Capacitors between merged nodes vanish; zero capacitors are dropped."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    m = _SUB.search(text)
+    ports = m.group(2).split()
+    parent = {}
+
+    def find(a):
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+
+    def rank(n):                     # a port's name survives, then a label's (no '.')
+        return (n in ports, "." not in n and not n.startswith("a_"))
+
+    def union(a, b):
+        ra, rb = find(a), find(b)
+        if ra != rb:
+            if rank(rb) > rank(ra):
+                ra, rb = rb, ra
+            parent[rb] = ra
+
+    body = text[m.end():].split("\n.ends")[0].splitlines()
+    for line in body:
+        f = line.split()
+        if f and f[0][0] in "Rr" and float(f[3]) < r_min:
+            union(f[1], f[2])
+    out_lines = [f".subckt {m.group(1)} {' '.join(ports)}"]
+    for line in body:
+        f = line.split()
+        if not f:
+            continue
+        if f[0][0] in "Rr":
+            if float(f[3]) < r_min:
+                continue
+            a, b = find(f[1]), find(f[2])
+            if a != b:
+                out_lines.append(f"{f[0]} {a} {b} {f[3]}")
+        elif f[0][0] in "Cc":
+            a, b = find(f[1]), find(f[2])
+            if a == b or f[3] in ("0", "0f"):
+                continue
+            out_lines.append(f"{f[0]} {a} {b} {f[3]}")
+        elif f[0][0] in "Xx":
+            out_lines.append(" ".join([f[0]] + [find(n) for n in f[1:5]] + f[5:]))
+        else:
+            out_lines.append(line)
+    out_lines.append(".ends")
+    Path(out).write_text(text[:m.start()] + "\n".join(out_lines) + "\n")
+    return Path(out)

@@ -25,8 +25,9 @@ HW = WIRE_W // 2         # half a track wire
 HS = STUB_W // 2         # half a vertical wire
 M1 = "Metal1"
 WIDE = nm("M1.e_w")
-SPACE = {"Metal1": nm("M1.b"), "GatPoly": nm("Gat.b"), "Metal2": nm("Mn.b"), "Via1": nm("V1.b")}
-WIDE_RULE = {"Metal1": ("M1.e_w", "M1.e"), "Metal2": ("Mn.e_w", "Mn.e")}
+SPACE = {"Metal1": nm("M1.b"), "GatPoly": nm("Gat.b"), "Metal2": nm("Mn.b"), "Via1": nm("V1.b"),
+         "Metal3": nm("Mn.b"), "Via2": nm("Vn.b")}
+WIDE_RULE = {"Metal1": ("M1.e_w", "M1.e"), "Metal2": ("Mn.e_w", "Mn.e"), "Metal3": ("Mn.e_w", "Mn.e")}
 BUCKET = 1000           # nm, spatial hash of the resources
 CONGESTION_PRICE = 256  # first price of a contested piece (grows each round)
 HISTORY_PRICE = 100     # added for good to a piece each round it is contested
@@ -110,7 +111,7 @@ class Router:
         i = len(self.res)
         self.res.append(key)
         self.rid[key] = i
-        g = rect.grown(max(nm("M1.e"), nm("Mn.e"), nm("V1.b")))
+        g = rect.grown(max(nm("M1.e"), nm("Mn.e"), nm("V1.b"), nm("Vn.b")))
         cells = [(bx, by) for bx in range(g.x0 // BUCKET, g.x1 // BUCKET + 1)
                  for by in range(g.y0 // BUCKET, g.y1 // BUCKET + 1)]
         near = set()
@@ -187,7 +188,8 @@ class Router:
                 src = sources[path[0]][1]
                 shapes += src.shapes
                 extras += src.extra
-            shapes += [(self.layer, self.edge_rect(a, b)) for a, b in zip(path, path[1:])]
+            for a, b in zip(path, path[1:]):
+                shapes += self.step_shapes(a, b)
             add(shapes, extras, path)
             tree = set(r.points)
             hit_group.needs -= 1
@@ -202,45 +204,62 @@ class Router:
             add(c.shapes, c.extra, [c.point])
         return r
 
+    def moves(self, p):
+        """(next point, its shapes, its length cost) of every step from p: one wire layer,
+        horizontal and vertical."""
+        ci, k = p
+        for q in ((ci - 1, k), (ci + 1, k), (ci, k - 1), (ci, k + 1)):
+            if not (0 <= q[0] < len(self.xs) and 0 <= q[1] < len(self.ys)):
+                continue
+            if self.rail_rows and q[1] == k and k in (1, len(self.ys) - 2):
+                continue     # no wire runs along a rail
+            rect = self.edge_rect(p, q)
+            # prefer horizontal runs on the tracks
+            yield q, ((self.layer, rect),), rect.w + rect.h - 2 * self.half_h + (TRACK // 2 if q[1] != k else 0)
+
+    def step_shapes(self, a, b):
+        return [(self.layer, self.edge_rect(a, b))]
+
+    def heuristic(self, targets):
+        """A lower bound of the cost from a point to the targets (0: plain Dijkstra, which
+        the cell generator keeps so that its cells stay exactly as they are)."""
+        return lambda p: 0
+
     def _search(self, starts, groups, price, cand_price):
         targets = defaultdict(list)
         for g in groups:
             for c in g.candidates:
                 targets[c.point].append((g, c))
+        h = self.heuristic(targets)
         dist, prev, heap = {}, {}, []
         for p, d0 in starts.items():
             dist[p] = d0
-            heapq.heappush(heap, (d0, p))
+            heapq.heappush(heap, (d0 + h(p), p))
         best = None
-        ncol, ntrk = len(self.xs), len(self.ys)
         while heap:
-            d, p = heapq.heappop(heap)
-            if d > dist.get(p, 1 << 60):
-                continue
-            if best is not None and d >= best[0]:
+            f, p = heapq.heappop(heap)
+            d = dist[p]
+            if f > d + h(p):
+                continue                 # a stale entry
+            if best is not None and f >= best[0]:
                 break
             for g, c in targets.get(p, ()):
                 cp = cand_price(c)
                 if cp is not None and (best is None or d + cp < best[0]):
                     best = (d + cp, p, g, c)
-            ci, k = p
-            for q in ((ci - 1, k), (ci + 1, k), (ci, k - 1), (ci, k + 1)):
-                if not (0 <= q[0] < ncol and 0 <= q[1] < ntrk):
-                    continue
-                if self.rail_rows and q[1] == k and k in (1, ntrk - 2):
-                    continue     # no wire runs along a rail
-                rect = self.edge_rect(p, q)
-                pr = price(self.layer, rect)
-                if pr is None:
-                    continue
-                step = rect.w + rect.h - 2 * self.half_h + pr
-                if q[1] != k:
-                    step += TRACK // 2          # prefer horizontal runs on the tracks
-                nd = d + step
-                if nd < dist.get(q, 1 << 60):
-                    dist[q] = nd
-                    prev[q] = p
-                    heapq.heappush(heap, (nd, q))
+            for q, shapes, extra in self.moves(p):
+                step = extra
+                for ly, rect in shapes:
+                    pr = price(ly, rect)
+                    if pr is None:
+                        break
+                    step += pr
+                else:
+                    nd = d + step
+                    if nd < dist.get(q, 1 << 60):
+                        dist[q] = nd
+                        prev[q] = p
+                        heapq.heappush(heap, (nd + h(q), q))
         if best is None:
             return None
         _, p, g, c = best
@@ -301,3 +320,48 @@ class Router:
                         if patch.distance(r) < spacing(layer, patch, r):
                             raise RouteError(f"{n}: filling a notch of its {layer} comes too close to {m}")
                     nr.shapes.append((layer, patch))
+
+
+class TwoLayerRouter(Router):
+    """Wires run along the tracks on `hlayer` and along the columns on `vlayer`; a via
+    (shapes from via_shapes(x, y)) joins the two at a grid point. Points are
+    (column, track, 0) on hlayer and (column, track, 1) on vlayer."""
+
+    def __init__(self, xs, ys, fixed, hlayer, vlayer, half_w, via_shapes, via_cost, no_via=()):
+        super().__init__(xs, None, fixed, layer=hlayer, half_h=half_w, half_v=half_w, ys=ys, rail_rows=False)
+        self.vlayer, self.via_shapes, self.via_cost = vlayer, via_shapes, via_cost
+        self.no_via = set(no_via)          # (column, track) where no via may stand
+
+    def wire(self, a, b):
+        (ca, ka, la), (cb, kb, _) = sorted([a, b])
+        h = self.half_h
+        if la == 0:
+            return self.layer, Rect(self.xs[ca] - h, self.ys[ka] - h, self.xs[cb] + h, self.ys[ka] + h)
+        return self.vlayer, Rect(self.xs[ca] - h, self.ys[ka] - h, self.xs[ca] + h, self.ys[kb] + h)
+
+    def moves(self, p):
+        ci, k, lv = p
+        steps = ((ci - 1, k, 0), (ci + 1, k, 0)) if lv == 0 else ((ci, k - 1, 1), (ci, k + 1, 1))
+        for q in steps:
+            if 0 <= q[0] < len(self.xs) and 0 <= q[1] < len(self.ys):
+                ly, rect = self.wire(p, q)
+                yield q, ((ly, rect),), rect.w + rect.h - 2 * self.half_h
+        if (ci, k) not in self.no_via:
+            yield (ci, k, 1 - lv), self.via_shapes(self.xs[ci], self.ys[k]), self.via_cost
+
+    def heuristic(self, targets):
+        """A*: the Manhattan distance to the targets' bounding box (every step costs at
+        least its length, so this never overestimates)."""
+        xs = [self.xs[p[0]] for p in targets]
+        ys = [self.ys[p[1]] for p in targets]
+        x0, x1, y0, y1 = min(xs), max(xs), min(ys), max(ys)
+
+        def h(p):
+            x, y = self.xs[p[0]], self.ys[p[1]]
+            return max(x0 - x, 0, x - x1) + max(y0 - y, 0, y - y1)
+        return h
+
+    def step_shapes(self, a, b):
+        if a[2] != b[2]:
+            return list(self.via_shapes(self.xs[a[0]], self.ys[a[1]]))
+        return [self.wire(a, b)]

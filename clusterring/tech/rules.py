@@ -56,6 +56,11 @@ RULES = {
     "Mn.d": 0.144,    # min area um2 (extra deck)
     "Mn.e": 0.24,     # min space of wide Metal2 ...
     "Mn.e_w": 0.39,   # ... wider than this ...
+    "M3.c1": 0.05,    # min Metal3 endcap enclosure of Via2 (extra deck, value in its text)
+    "Vn.a": 0.19,     # Via2..4 exact size
+    "Vn.b": 0.22,     # min space
+    "Vn.c": 0.005,    # min Metal2 enclosure of Via2
+    "V2.c1": 0.05,    # min Metal2 endcap enclosure of Via2 (extra deck, value in its text)
     # NWell
     "NW.a": 0.62,     # min width
     "NW.b": 0.62,     # min space (same net)
@@ -91,6 +96,10 @@ LAYERS = {
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
     "Via1": (19, 0),
     "NWell": (31, 0),
     "NWell.pin": (31, 2),

@@ -1,0 +1,99 @@
+"""Rings from layout to numbers: lay out (in parallel), write the GDS, extract flat with
+Magic (R and C), simulate every ring at a corner in parallel ngspice runs.
+
+Two uses: the CI check (every ring oscillates inside the band its cells' Liberty sets, a
+short window and a coarser step) and `make report` (the full measurement, with the kit's
+comparison rings).
+"""
+import concurrent.futures as cf
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import build
+from ..characterise import ring_bench
+from ..characterise.spice import jobs as ngspice_jobs
+from ..extract.magic import extract_flat, reduce_resistors
+from ..views.liberty import lib_name
+from . import kit, library
+from .predict import Predictor
+from .spec import STAGES
+
+RINGS = build.BUILD / "rings"
+# measured / Liberty-predicted period. The tables hold the cells alone; the ring adds its
+# Metal2/Metal3 wiring with its resistance, which can only slow it: below 0.9 a load is
+# missing, above 1.6 the ring is far off its cells (measured: 1.05 .. 1.45 at typ).
+BAND = (0.9, 1.6)
+R_MIN = 10.0          # ohm: smaller extracted resistors are shorted (changes periods < 0.5 %)
+CHECK = dict(periods=2, steps=4)      # CI: 2.2 % from the fine reference, enough for the band
+REPORT = dict(periods=2, steps=8)     # report: within 0.5 % of 16 steps and every resistor
+
+
+def workers() -> int:
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def build_rings(cells, lays, tables, only=None, gds: Path = library.RING_GDS):
+    """Our rings, laid out, written to build/gds/rings.gds. Returns the ring list."""
+    rings = library.lay_out(library.rings(cells, tables, only), lays)
+    library.write(cells, lays, rings, gds)
+    return rings
+
+
+def build_kit_rings(rings, gds: Path = build.BUILD / "gds" / "kit_rings.gds"):
+    """The kit's comparison rings; (kit ring list, our ring name -> kit ring name)."""
+    kit_list, of = kit.kit_rings(rings)
+    library.lay_out(kit_list, kit.kit_layouts(kit.used_cells(kit_list)), style=kit.ROW)
+    lib = kit.gds_library(kit_list)
+    build.atomic_write(gds, lib.write_gds)
+    return kit_list, of
+
+
+def extract(rings, gds: Path, out: Path) -> dict:
+    """Flat R+C netlists of the rings, resistors below R_MIN shorted: name -> path."""
+    names = [r.name for r in rings]
+    full = extract_flat(gds, names, out, jobs=workers())
+    return {n: reduce_resistors(p, p.with_name(f"{n}_sim.spice"), R_MIN) for n, p in full.items()}
+
+
+def predicted(rings, corner) -> dict:
+    text = (build.VIEWS / f"{lib_name(corner)}.lib").read_text()
+    p = Predictor(text)
+    return {r.name: p.period(r.block) for r in rings}
+
+
+@dataclass
+class Outcome:
+    name: str
+    result: object = None         # RingResult
+    error: str = ""
+
+
+def simulate(rings, netlists: dict, corner: str, guesses: dict, periods: int, steps: int,
+             run_dir: Path, extend=0) -> dict:
+    """Every ring at one corner, ngspice runs in parallel: name -> Outcome."""
+    def one(r):
+        name = r.name
+        try:
+            res = ring_bench.simulate(netlists[name], corner, STAGES, guesses[name], periods, run_dir, name,
+                                      r.spec.inverting, extend=extend, steps=steps)
+            return Outcome(name, res)
+        except (ring_bench.RingBenchError, RuntimeError) as e:
+            return Outcome(name, error=str(e))
+    # the biggest first, so the pool ends together
+    order = sorted(rings, key=lambda r: -len(r.block.insts))
+    with cf.ThreadPoolExecutor(ngspice_jobs()) as ex:
+        return {o.name: o for o in ex.map(one, order)}
+
+
+def band_check(rings, netlists, corner, run_dir: Path) -> dict:
+    """name -> (Outcome, predicted period, ratio or None): each ring simulated for a window
+    long enough for CHECK periods at the band's upper edge."""
+    pred = predicted(rings, corner)
+    guesses = {n: p * BAND[1] for n, p in pred.items()}
+    out = simulate(rings, netlists, corner, guesses, CHECK["periods"], CHECK["steps"], run_dir)
+    return {n: (o, pred[n], o.result.period / pred[n] if o.result else None) for n, o in out.items()}
+
+
+def in_band(ratio) -> bool:
+    return ratio is not None and BAND[0] <= ratio <= BAND[1]

@@ -1,0 +1,82 @@
+"""A ring's period as the library's own Liberty tables predict it.
+
+Every stage of the loop (the enable, then the cells under test) is one arc of its cell;
+its load is the sum of the Liberty pin capacitances on its output net (no wire). An edge
+is walked round the loop, each stage's output transition becoming the next one's input
+slew, until the period settles. The ring's extracted netlist adds the wiring and its
+resistance, so the measured period is expected somewhat longer than this.
+"""
+import re
+
+from ..verify.liberty_check import parse
+from .spec import STAGES
+
+
+def pin_caps(text: str) -> dict:
+    """(cell, pin) -> capacitance, pF."""
+    out = {}
+    for m in re.finditer(r"\n  cell \((\w+)\) \{(.*?)\n  \}", text, re.S):
+        for pm in re.finditer(r"\n    pin \((\w+)\) \{(.*?)\n    \}", m.group(2), re.S):
+            c = re.search(r"\n      capacitance : ([\d.e-]+);", pm.group(2))
+            if c:
+                out[(m.group(1), pm.group(1))] = float(c.group(1))
+    return out
+
+
+def lookup(table, slew, load):
+    """Bilinear in the table, extended linearly past its edges."""
+    i1, i2, rows = table
+
+    def at(idx, v):
+        k = 0 if v < idx[0] else min(len(idx) - 2, max(0, next((j for j in range(len(idx) - 1)
+                                                                 if v <= idx[j + 1]), len(idx) - 2)))
+        return k, (v - idx[k]) / (idx[k + 1] - idx[k])
+    a, fa = at(i1, slew)
+    b, fb = at(i2, load)
+    top = rows[a][b] * (1 - fb) + rows[a][b + 1] * fb
+    bot = rows[a + 1][b] * (1 - fb) + rows[a + 1][b + 1] * fb
+    return top * (1 - fa) + bot * fa
+
+
+class Predictor:
+    def __init__(self, liberty_text: str):
+        self.lib = parse(liberty_text)
+        self.caps = pin_caps(liberty_text)
+
+    def arc(self, cell, pin):
+        for rel, out, sense, tabs in self.lib[cell]["arcs"]:
+            if rel == pin:
+                return sense, tabs
+        raise KeyError(f"{cell}: no arc from {pin}")
+
+    def period(self, block) -> float:
+        """ns. The loop: n_STAGES -> enable -> n0 -> s1 -> ... -> n_STAGES."""
+        load = {}
+        for inst in block.insts:
+            for pin, net in inst.pins.items():
+                if (inst.cell, pin) in self.caps:
+                    load[net] = load.get(net, 0.0) + self.caps[(inst.cell, pin)]
+        first, rest = None, []
+        for inst in block.insts:
+            if inst.name == "en":
+                first = (inst.cell, "A", load[inst.pins["Y"]])
+            elif re.fullmatch(r"s\d+", inst.name):
+                outp = "Y" if "Y" in inst.pins else "X"
+                sw = next(p for p, n in inst.pins.items() if re.fullmatch(r"n\d+", n) and p != outp)
+                rest.append((int(inst.name[1:]), (inst.cell, sw, load[inst.pins[outp]])))
+        stages = [first] + [st for _, st in sorted(rest)]
+        if first is None or len(stages) != STAGES + 1:
+            raise ValueError(f"{block.name}: {len(stages)} stages in the loop")
+        rising, slew, total = True, 0.05, []
+        for _ in range(4):                 # four periods: the slews settle within two
+            trip = 0.0
+            for _ in range(2):
+                for cell, pin, c in stages:
+                    sense, tabs = self.arc(cell, pin)
+                    out_rising = rising != (sense == "negative_unate")
+                    d = lookup(tabs["cell_rise" if out_rising else "cell_fall"], slew, c)
+                    slew = lookup(tabs["rise_transition" if out_rising else "fall_transition"], slew, c)
+                    trip += d
+                    rising = out_rising
+            total.append(trip)
+        return total[-1]

@@ -17,8 +17,10 @@ Needs, as on this machine kind: `python3.11`, `$PDK_ROOT` holding `ihp-sg13g2`,
 `ngspice` and `iverilog` on PATH.
 
 Other targets: `make cells` (cells, CDL, Verilog, LEF only, seconds), `make drc` / `make lvs`
-(one kit run over all cells, summary per cell), `make sizing` (the unit-inverter bench,
-reports/unit_inverter.md), `make clean`.
+(one kit run over all cells, summary per cell), `make rings` (every ring oscillator: DRC, LVS,
+oscillating inside its Liberty band), `make report` (the ring measurement beside the kit's
+rings, reports/ring_oscillators.md, about 22 minutes on 2 cores), `make sizing` (the
+unit-inverter bench, reports/unit_inverter.md), `make clean`.
 
 ## Layout of the code (data flows one way)
 
@@ -31,7 +33,8 @@ reports/unit_inverter.md), `make clean`.
 | verification | `clusterring/verify/` | gallery and abutment array, the kit's run_drc.py / run_lvs.py, reading .lyrdb/.lvsdb, damaged copies |
 | extraction | `clusterring/extract/` | Magic (kit magicrc): devices, C (sorted: repeatable), and R+C (extresist) |
 | views | `clusterring/views/` | LEF read back from the GDS; Liberty writer |
-| characterisation | `clusterring/characterise/` | ngspice benches with the kit's models: unit inverter, function after extraction, NLDM tables, pin capacitance, leakage |
+| characterisation | `clusterring/characterise/` | ngspice benches with the kit's models: unit inverter, function after extraction, NLDM tables, pin capacitance, leakage, the ring bench |
+| rings | `clusterring/rings/` | spec (cell, input, fan-out, held values) -> block netlist -> layout (rows, taps, guard ring, Metal2/Metal3 router) -> flat R+C extraction and ngspice (`measure.py`) -> fit and report; `kit.py` builds the same rings from sg13g2_stdcell for the comparison (docs/rings.md) |
 
 Generated files go to `build/` (ignored). Committed views: `views/clusterring.cdl`,
 `views/clusterring.v`, `views/clusterring.lef`, `views/clusterring_typ_1p20V_25C.lib`,
@@ -95,5 +98,11 @@ tielo, tap, fill 1/2/4: `clusterring/catalog.py`; sizes and kit comparison in
   shows every output switching through every input; ties at their rail; fill and tap draw no
   supply current. Benches tie the substrate and NWell and refuse a netlist with any other bulk.
 - LEF against GDS (sizes, every pin rectangle on its labelled Metal1); a pin moved off its
-  shape is caught. Liberty regenerated equals committed; OpenSTA reads both corners and times
+  shape is caught.
+- Rings (docs/rings.md): the set (every cell, input and fan-out), every stage held through
+  tie cells so it passes the edge (checked against the Verilog model), one kit DRC and one
+  kit LVS run over all 106 rings, every ring's flat R+C netlist oscillating at typ and slow
+  within 0.9-1.6 x the period its cells' Liberty predicts, a ring tied to the wrong values
+  caught, a kit counterpart in the same stack position for every ring, the least-squares
+  fit on known data. Liberty regenerated equals committed; OpenSTA reads both corners and times
   a chain through every logic cell; a halved delay is caught by the independent bench.

@@ -1,0 +1,65 @@
+# Ring oscillators
+
+`clusterring/rings/`: spec -> block netlist -> layout -> GDS; `measure.py` extracts and
+simulates; `report.py` writes `reports/ring_oscillators.md` (`make report`).
+
+## What a ring is
+
+- One ring per logic cell (every drive), per input position, at fan-out 1; also FO2 and
+  FO4 for cr_inv_1 and every input of cr_nand2/3/4_1 and cr_nor2/3/4_1: 106 rings.
+- The loop: an enable stage (cr_nand2_1: A from the last stage, B = EN) and 10 stages of
+  the cell, each switching through the same input. Ten inverting stages plus the inverting
+  enable make 11 inversions, so the ring runs when EN is high and rests (n0 high) when low.
+  (A buffer ring inverts once, in the enable.) The issue asks for "an odd number of
+  inverting stages plus one enable stage"; with an inverting NAND2 enable only an even
+  number of stages oscillates, so the loop as a whole is odd: 10 + 1.
+- Held inputs: through cr_tiehi / cr_tielo, one pair per stage, never a rail. The values
+  are the first vector (in counting order of the Verilog truth table) under which the
+  switching input alone sets the output: NAND others high, NOR others low, AOI/OAI and the
+  worked gate as the report's "held" column states. `spec.check` verifies each ring
+  against the Verilog model.
+- Fan-out k: k-1 more copies of the same cell, switching input on the ring node, their
+  other inputs held the same way, outputs open (named in the layout so LVS pairs them).
+- Read-out: cr_buf_1 from the last node to OUT, so nothing outside loads a stage.
+
+## Layout
+
+Two abutted rows of our cells (the second flipped, sharing VDD), tap cells at the row
+ends and every 30 um, a p+ guard ring around (its Metal1 joined to both VSS rails). Nets
+are routed over the cells by `layout/router.py`'s `TwoLayerRouter` (A* search, negotiated
+congestion): Metal2 along the 0.48 um columns, Metal3 along the 0.42 um tracks, Via1 onto
+the cells' pin landings and Via2 between. Metal1 stays the cells' own, so the rows abut
+exactly as in a placed block; the issue's "Metal1/Metal2" became Metal2/Metal3 for that
+reason. Islands of Metal2/3 under Mn.d (a lone via stack) are grown where the spacing
+allows; where none can be, the router runs again without a via at that point. EN, OUT
+(Metal3.pin), VDD, VSS (Metal1.pin) are the ring's pins; the nodes n0..n10 carry text
+labels for the bench.
+
+Checks: one kit DRC run over all 106 rings (0 markers), one kit LVS run over all 106
+against a schematic built from the block netlist (every ring matches).
+
+## Measurement
+
+- Magic flattens each ring and extracts R and C (extresist); resistors under 10 ohm are
+  shorted (their time constants are far below a picosecond; periods move < 0.5 %, and the
+  simulation runs twice as fast).
+- ngspice, kit models, `.nodeset` of the resting state (the operating point otherwise takes
+  long gmin stepping), a 1 Tohm shunt per node (`rshunt`: a floating metal piece, coupled
+  only by capacitance, leaves the DC matrix singular), time step at most 1/8 of a stage
+  delay (report) or 1/4 (CI check). Against a reference at 1/16 with every resistor: 0.5 %
+  and 2.2 % largest period error.
+- From the waveforms: period over whole periods after the first, tpHL / tpLH at every stage,
+  the enable's delay, stage delay = (period/2 - enable delay)/10, energy per transition =
+  energy from VDD per period / 22.
+- CI: every ring at typ and slow must oscillate rail to rail with its period between 0.9 and
+  1.6 times the period predicted by walking an edge round the loop through our own Liberty
+  tables (pin capacitances as loads, no wire). Measured ratios 1.05 to 1.45: the wiring adds
+  what the cell tables cannot know. A ring tied to the wrong values stops and is caught.
+
+## Kit comparison
+
+`rings/kit.py` builds the same bench from sg13g2_stdcell cells (read in place from the kit
+GDS into build/ only), laid out by the same generator with the kit's row (9 tracks, no taps:
+its cells carry their ties) and pin landings found on the kit pins' Metal1 (one kit pin,
+nand4_1's A, is too small for a Via1 and gets a Metal1 patch that keeps M1.b). The input is
+matched by stack position: the kit NOR has A nearest VDD, ours nearest the output.
