@@ -20,7 +20,7 @@ from ..tech.template import SITE_W, TRACK
 from ..verify.kit import pdk
 from .layout import RowStyle
 from .netlist import Parts
-from .spec import RingSpec
+from .spec import RingSpec, sensitising
 
 PARTS = Parts(enable="sg13g2_nand2_1", buffer="sg13g2_buf_1", tiehi="sg13g2_tiehi", tielo="sg13g2_tielo")
 ROW = RowStyle(height=9 * TRACK, rail_w=440, tap=None,
@@ -119,14 +119,11 @@ def kit_spec(spec: RingSpec) -> RingSpec:
     cell, pinmap, held, _ = COUNTERPARTS[spec.cell]
     kc = kit_cells()[cell]
     pin = pinmap[spec.pin]
-    free = [p for p in kc.inputs if p != pin and p not in held]
-    for bits in itertools.product((0, 1), repeat=len(free)):
-        vals = dict(zip(free, bits), **held)
-        lo, hi = kc.evaluate({**vals, pin: 0}), kc.evaluate({**vals, pin: 1})
-        if lo != hi:
-            side = tuple(sorted(vals.items(), key=lambda kv: kc.inputs.index(kv[0])))
-            return RingSpec(cell, pin, kc.inputs.index(pin), spec.fanout, side, hi < lo)
-    raise ValueError(f"{cell}: {pin} never decides the output")
+    table = {bits: {kc.outputs[0]: kc.evaluate(dict(zip(kc.inputs, bits)))}
+             for bits in itertools.product((0, 1), repeat=len(kc.inputs))}
+    j = kc.inputs.index(pin)
+    side, inverting = sensitising(kc, table, j, held)
+    return RingSpec(cell, pin, j, spec.fanout, side, inverting)
 
 
 def kit_rings(ring_list) -> tuple:

@@ -8,7 +8,7 @@ resistance, so the measured period is expected somewhat longer than this.
 """
 import re
 
-from ..verify.liberty_check import parse
+from ..verify.liberty_check import interpolate, parse
 from .spec import STAGES
 
 
@@ -25,17 +25,7 @@ def pin_caps(text: str) -> dict:
 
 def lookup(table, slew, load):
     """Bilinear in the table, extended linearly past its edges."""
-    i1, i2, rows = table
-
-    def at(idx, v):
-        k = 0 if v < idx[0] else min(len(idx) - 2, max(0, next((j for j in range(len(idx) - 1)
-                                                                 if v <= idx[j + 1]), len(idx) - 2)))
-        return k, (v - idx[k]) / (idx[k + 1] - idx[k])
-    a, fa = at(i1, slew)
-    b, fb = at(i2, load)
-    top = rows[a][b] * (1 - fb) + rows[a][b + 1] * fb
-    bot = rows[a + 1][b] * (1 - fb) + rows[a + 1][b + 1] * fb
-    return top * (1 - fa) + bot * fa
+    return interpolate(table, slew, load, extrapolate=True)
 
 
 class Predictor:

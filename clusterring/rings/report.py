@@ -81,7 +81,7 @@ def markdown(rings, ours, theirs, of, fits, plot, times) -> str:
     lines.append("")
     for corner in CORNER_NAMES:
         _, vdd, temp = CORNERS[corner]
-        lines += [f"## {corner}: {kit_corner_name(corner)} ({vdd:g} V, {temp:g} C)", "",
+        lines += [f"## {corner}: {CORNERS[corner][0]} ({vdd:g} V, {temp:g} C)", "",
                   "| ring | cell | input | held | FO | stages | f GHz | tpHL ps | tpLH ps | stage ps | "
                   "energy fJ | kit ring | kit stage ps | kit energy fJ | delay ratio | energy ratio |",
                   "|" + "---|" * 16]
@@ -119,10 +119,6 @@ def markdown(rings, ours, theirs, of, fits, plot, times) -> str:
               f"{t_build:.0f} s; simulated at typ {t_ours['typ']:.0f} s, slow {t_ours['slow']:.0f} s; "
               f"the kit's rings built, extracted and simulated at both corners {t_kit:.0f} s.", ""]
     return "\n".join(lines)
-
-
-def kit_corner_name(corner):
-    return {"typ": "mos_tt", "slow": "mos_ss"}[corner]
 
 
 def draw(rings, ours, path: Path):

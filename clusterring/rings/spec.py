@@ -9,6 +9,8 @@ ring of inverting stages inverts an odd number of times.
 """
 from dataclasses import dataclass
 
+from ..verify.liberty_check import sensitising as sensitising_vector
+
 STAGES = 10
 FANOUT_CELLS = ("cr_inv_1", "cr_nand2_1", "cr_nand3_1", "cr_nand4_1", "cr_nor2_1", "cr_nor3_1", "cr_nor4_1")
 ENABLE = "cr_nand2_1"
@@ -31,16 +33,17 @@ class RingSpec:
         return f"ring_{self.cell[3:]}_{self.pin}_fo{self.fanout}"
 
 
-def sensitising(cell, table, j):
-    """(side values, inverting) under which input j alone decides the output."""
-    for bits in sorted(table):
-        if bits[j] == 0:
-            hi = bits[:j] + (1,) + bits[j + 1:]
-            lo_v, hi_v = table[bits][cell.outputs[0]], table[hi][cell.outputs[0]]
-            if lo_v != hi_v:
-                side = tuple((p, b) for k, (p, b) in enumerate(zip(cell.inputs, bits)) if k != j)
-                return side, hi_v < lo_v
-    raise ValueError(f"{cell.name}: input {cell.inputs[j]} never decides the output")
+def sensitising(cell, table, j, held=None):
+    """(side values, inverting) under which input j alone decides the output: the first
+    such vector in counting order, among those that keep the `held` pins at their values."""
+    held = held or {}
+    keep = {bits: v for bits, v in table.items()
+            if all(bits[cell.inputs.index(p)] == x for p, x in held.items())}
+    pin, out = cell.inputs[j], cell.outputs[0]
+    side = sensitising_vector(cell, pin, keep)
+    lo = keep[tuple(0 if p == pin else side[p] for p in cell.inputs)][out]
+    hi = keep[tuple(1 if p == pin else side[p] for p in cell.inputs)][out]
+    return tuple(side.items()), hi < lo
 
 
 def ring_specs(cells, tables) -> list:

@@ -52,15 +52,19 @@ def parse(text: str) -> dict:
     return cells
 
 
-def interpolate(table, slew, load):
-    """Bilinear interpolation inside the table."""
+def interpolate(table, slew, load, extrapolate=False):
+    """Bilinear interpolation inside the table; outside it an error, or with `extrapolate`
+    the edge segments extended linearly."""
     i1, i2, rows = table
 
     def bracket(idx, v):
         for k in range(len(idx) - 1):
             if idx[k] <= v <= idx[k + 1]:
                 return k, (v - idx[k]) / (idx[k + 1] - idx[k])
-        raise ValueError(f"{v} outside the index {idx}")
+        if not extrapolate:
+            raise ValueError(f"{v} outside the index {idx}")
+        k = 0 if v < idx[0] else len(idx) - 2
+        return k, (v - idx[k]) / (idx[k + 1] - idx[k])
     a, fa = bracket(i1, slew)
     b, fb = bracket(i2, load)
     top = rows[a][b] * (1 - fb) + rows[a][b + 1] * fb
