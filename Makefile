@@ -1,6 +1,7 @@
 # clusterring: cell library and test chip for IHP SG13G2.
 #   make        set up .venv, build every cell (build/gds/clusterring.gds) and every view
-#               (CDL, Verilog, LEF; Liberty at typ and slow from the extracted cells)
+#               (CDL, Verilog, LEF; Liberty at typ and slow from the extracted cells), the SDC
+#               files from the spec, the flip-flop audit and the list of figures not yet met
 #   make test   the test suite (what .ci/run runs)
 #   make chip   the test chip, signed off (README.md, docs/chip.md)
 PYTHON ?= python3.11
@@ -8,9 +9,12 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
-.PHONY: all cells views liberty drc lvs rings report sizing test clean
+.PHONY: all cells views liberty sdc audit unmet drc lvs rings report sizing test clean
 
 all: liberty
+	$(PY) -m clusterring sdc
+	$(PY) -m clusterring.verify.flop_audit
+	$(PY) -m clusterring.unmet
 
 $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -25,6 +29,18 @@ cells views: $(VENV)/.installed
 liberty: $(VENV)/.installed
 	$(PY) -m clusterring liberty
 
+# flow/design/constraint.sdc and flow/chip/constraint.sdc from clusterring/tech/spec.py
+sdc: $(VENV)/.installed
+	$(PY) -m clusterring sdc
+
+# the flip-flop's Liberty against a separate bench: reports/flipflop_audit.md
+audit: $(VENV)/.installed
+	$(PY) -m clusterring.verify.flop_audit
+
+# reports/unmet.md: every figure below its goal (clusterring/tech/goals.py), from the committed reports
+unmet: $(VENV)/.installed
+	$(PY) -m clusterring.unmet
+
 drc: $(VENV)/.installed
 	$(PY) -m clusterring drc
 
@@ -38,6 +54,7 @@ rings: $(VENV)/.installed
 # the full ring measurement beside the kit's rings: reports/ring_oscillators.md
 report: $(VENV)/.installed
 	$(PY) -m clusterring report
+	$(PY) -m clusterring.unmet
 
 # re-run the unit-inverter sizing bench (reports/unit_inverter.md)
 sizing: $(VENV)/.installed
@@ -62,3 +79,4 @@ block: $(VENV)/.installed
 .PHONY: chip
 chip: $(VENV)/.installed
 	$(PY) -m clusterring.chip
+	$(PY) -m clusterring.unmet

@@ -8,7 +8,7 @@ from . import build
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="clusterring")
-    ap.add_argument("step", choices=["cells", "views", "liberty", "drc", "lvs", "rings", "report"])
+    ap.add_argument("step", choices=["cells", "views", "liberty", "sdc", "drc", "lvs", "rings", "report"])
     args = ap.parse_args(argv)
     t0 = time.time()
     if args.step in ("cells", "views"):
@@ -20,6 +20,10 @@ def main(argv=None):
         build.write_views(cells, lays)
         build.write_liberty(cells, lays)
         print(f"Liberty of {len(cells)} cells at {', '.join(build.CORNERS)} -> views/ ({time.time() - t0:.0f} s)")
+    elif args.step == "sdc":
+        from .flow import sdc
+        for p in sdc.write_committed(build.ROOT):
+            print(f"{p.relative_to(build.ROOT)} from clusterring/tech/spec.py")
     elif args.step == "drc":
         from .verify import library_checks
         res = library_checks.drc()

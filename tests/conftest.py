@@ -121,6 +121,35 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
         tr.write_line(f"CI item {k} [{state}] {ITEMS[k][0]}: {passed} passed, {failed} failed, {secs:.0f} s")
         for p in missing if _whole(config) else ():
             tr.write_line(f"    no test ran for {p}")
+    _print_unmet(tr)
+
+
+_UNMET = {}
+
+
+def _regenerate_unmet():
+    """The list of figures not yet met, from the committed inputs and this run's time
+    (reports/ci_times.md as this run wrote it). The test test_unmet.py compares the committed
+    copy with the list regenerated before the run's time was written."""
+    try:
+        from clusterring import unmet
+        _UNMET["rows"] = unmet.rows(unmet.measure())
+    except Exception as e:                       # shown, and the run fails
+        _UNMET["error"] = f"{type(e).__name__}: {e}"
+
+
+def _print_unmet(tr):
+    if "error" in _UNMET:
+        tr.section("figures not yet met: could not be measured")
+        tr.write_line(_UNMET["error"])
+        return
+    rows = _UNMET.get("rows")
+    if rows is None:
+        return
+    tr.section(f"figures not yet met: {len(rows)} (reports/unmet.md; goals in clusterring/tech/goals.py)")
+    for r in rows:
+        area, fig, goal, meas, where, issue = r.cells()
+        tr.write_line(f"[{area}, {issue}] {fig}: goal {goal}; measured {meas} ({where})")
 
 
 def pytest_sessionfinish(session, exitstatus):
@@ -133,6 +162,9 @@ def pytest_sessionfinish(session, exitstatus):
     out = os.environ.get("CR_CI_TIMES")
     if out:
         _write_times(out, verdicts)
+    _regenerate_unmet()
+    if "error" in _UNMET:
+        session.exitstatus = 1
 
 
 def _write_times(path, verdicts):

@@ -9,8 +9,9 @@ from pathlib import Path
 import pytest
 
 from clusterring import build
-from clusterring.flow import damage, platform as plat, run, signoff, sim
-from clusterring.verify import lvs as klvs
+from clusterring.flow import damage, platform as plat, run, sdc, signoff, sim
+from clusterring.tech.spec import LIBERTY_CORNERS
+from clusterring.verify import lvs as klvs, spec_check
 
 
 @pytest.fixture(scope="module")
@@ -65,7 +66,7 @@ def test_kit_lvs_matches(block):
     assert not res.lvs_problems, res.lvs_problems
 
 
-@pytest.mark.parametrize("corner", list(plat.LIBS))
+@pytest.mark.parametrize("corner", LIBERTY_CORNERS)
 def test_sta_reads_our_liberty_and_times_the_block(block, corner):
     res, _ = block
     s = res.sta[corner]
@@ -77,9 +78,13 @@ def test_sta_reads_our_liberty_and_times_the_block(block, corner):
     assert s["hold_ns"] >= 0, "hold is repaired by the flow at both corners"
 
 
-def test_sta_setup_met_at_typ(block):
+@pytest.mark.parametrize("corner", LIBERTY_CORNERS)
+def test_sta_setup_met_at_every_corner_with_the_specs_clock(block, corner):
+    """Each corner timed with its own clock (the fastest ring there), Liberty and RC set."""
     res, _ = block
-    assert res.sta["typ"]["setup_ns"] >= 0, res.summary()
+    assert res.sta[corner]["setup_ns"] >= 0, res.summary()
+    assert spec_check.sta_script((signoff.SIGNOFF / f"sta_{corner}.tcl").read_text(), corner) == []
+    assert sdc.check((signoff.SIGNOFF / f"constraint_{corner}.sdc").read_text(), signoff.TOP, corner) == []
 
 
 def test_everything_signed_off(block):

@@ -9,9 +9,10 @@ import pytest
 
 from clusterring import build
 from clusterring.chip import design, docs, flow, path_sim, signoff
-from clusterring.flow import signoff as fsign
+from clusterring.flow import sdc, signoff as fsign
+from clusterring.tech.spec import CORNERS, LIBERTY_CORNERS
 from clusterring.rings import library as rlib
-from clusterring.verify import drc as kdrc
+from clusterring.verify import drc as kdrc, spec_check
 
 
 @pytest.fixture(scope="module")
@@ -69,6 +70,39 @@ def test_chip_routes_with_every_ring_and_only_our_cells_and_the_kits_io(library,
     assert "sealring_top" in fsign.gds_foreign(gds, set()), "the seal ring is merged into the chip"
 
 
+@pytest.fixture(scope="module")
+def chip_sta(chip):
+    """OpenSTA of the routed chip at every corner of the spec that has a Liberty."""
+    return signoff.sta(flow.DESIGN.results())
+
+
+@pytest.mark.parametrize("corner", LIBERTY_CORNERS)
+def test_chip_meets_setup_and_hold_at_every_corner_of_the_spec(chip_sta, corner):
+    """Each corner's clock is the fastest ring's there; the script loads that corner's Liberty
+    files and its RC set's SPEF; both slacks are read and not negative, without warnings."""
+    s = chip_sta[corner]
+    script = (signoff.SIGNOFF / f"sta_{corner}.tcl").read_text()
+    assert spec_check.sta_script(script, corner) == []
+    assert sdc.check((signoff.SIGNOFF / f"constraint_{corner}.sdc").read_text(), signoff.TOP, corner) == []
+    assert s["problems"] == [], s["problems"][:10]
+    assert s["setup_ns"] is not None and s["setup_ns"] >= 0, s
+    assert s["hold_ns"] is not None and s["hold_ns"] >= 0, s
+
+
+def test_chip_signoff_fails_on_a_negative_slack():
+    """The sign of the slack is read: 0 passes, just below it fails, on each side."""
+    ok = {"problems": [], "setup_ns": 0.0, "hold_ns": 0.0}
+    assert fsign.sta_met(ok)
+    assert not fsign.sta_met(dict(ok, setup_ns=-0.001))
+    assert not fsign.sta_met(dict(ok, hold_ns=-0.001))
+    assert not fsign.sta_met(dict(ok, hold_ns=None))
+    assert not fsign.sta_met(dict(ok, problems=["Warning: unclocked register"]))
+    res = signoff.ChipSignoff(route_drc=0, lvs_top="Match", sta={k: dict(ok, period_ns=1.0) for k in LIBERTY_CORNERS})
+    assert res.ok
+    res.sta[LIBERTY_CORNERS[-1]]["setup_ns"] = -0.001
+    assert not res.ok
+
+
 def test_chip_lvs_matches(chip_lvs):
     lv = chip_lvs
     assert lv.circuits.get(signoff.TOP) == "Match" and not lv.problems, lv.problems[:10]
@@ -117,7 +151,7 @@ def test_selected_path_follows_the_fastest_ring_at_the_fast_corner(library, trut
     cells, _ = library
     addr, res, ghz, path = path_sim.fastest_path(
         cells, ring_list, truth, flow.DESIGN.results(), flow.CHIP / "rings.gds",
-        flow.CHIP / "io" / "sg13g2_io_typ_1p2V_3p3V_25C.lib", flow.CHIP / "path_ci", ring_netlists=ring_netlists)
+        flow.CHIP / "io" / CORNERS["typ"].io_liberty, flow.CHIP / "path_ci", ring_netlists=ring_netlists)
     print(f"address {addr}: {res}")
     assert len(path.flops) == path_sim.DIV_STAGES
     # the chip's wire loads the ring a little, never speeds it up

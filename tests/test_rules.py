@@ -5,7 +5,7 @@ import re
 import pytest
 
 from clusterring.tech import rules
-from clusterring.verify.kit import klayout_tech
+from clusterring.tech.pdk import klayout_tech
 
 
 def kit_rules():

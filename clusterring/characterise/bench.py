@@ -8,7 +8,8 @@ any other bulk node.
 from pathlib import Path
 
 from ..extract.magic import read_subckt
-from .spice import CORNERS, lib_line
+from ..tech.spec import CORNERS
+from .spice import lib_line
 
 
 class BenchError(RuntimeError):
@@ -16,7 +17,7 @@ class BenchError(RuntimeError):
 
 
 def header(corner: str, title: str) -> str:
-    _, vdd, temp = CORNERS[corner]
+    vdd, temp = CORNERS[corner].vdd, CORNERS[corner].temp_c
     return "\n".join([f"* {title} ({corner})", lib_line(corner), f".temp {temp}",
                       ".global sub", "Vsub sub 0 0", f"Vdd vdd 0 {vdd}", "Vss vss 0 0", ""])
 

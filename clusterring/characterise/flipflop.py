@@ -37,7 +37,8 @@ from pathlib import Path
 from .bench import header, instance, load
 from .function import FunctionResult
 from .nldm import EDGE_POINTS, SLEWS, ArcTables, loads, ramp_time
-from .spice import CORNERS, ngspice
+from ..tech.spec import CORNERS
+from .spice import ngspice
 from .verilog_model import simulate as simulate_verilog
 
 LO, HI = 0.2, 0.8                  # transition thresholds
@@ -119,7 +120,7 @@ class Deck:
     """Sources, flip-flop instances and measurements of one deck."""
 
     def __init__(self, sc, corner: str, title: str):
-        self.sc, self.vdd = sc, CORNERS[corner][1]
+        self.sc, self.vdd = sc, CORNERS[corner].vdd
         self.lines = [header(corner, title), f".include {sc.path}"]
         self.meas = []
         self.options = []
@@ -236,7 +237,7 @@ KEYS = ("dr", "df", "nf", "nr", "cf", "cr", "tr", "tf", "ntr", "ntf", "ctf", "ct
 def edge_rows(sc, p, corner, i, group, run_dir: Path) -> dict:
     """Loads `group` of slew row i: {key: {j: value}} (ns, pJ), and the clock's own
     energies when the group holds the lightest load. A window that proves too short is doubled."""
-    _, vdd, _ = CORNERS[corner]
+    vdd = CORNERS[corner].vdd
     n = GROUPS.index(group)
     window = WINDOW[n] * SCALE[corner]
     for _ in range(3):
@@ -443,7 +444,7 @@ def search(sc, p, corner, points: list, run_dir: Path, name: str) -> list:
     """The smallest passing offset of every point (ns, to RESOLUTION); each step one deck.
     The bracket's ends are never simulated on their own: a point whose search ends at one
     of them had its limit outside the bracket, and is searched again in the wider one."""
-    _, vdd, _ = CORNERS[corner]
+    vdd = CORNERS[corner].vdd
     refs = [None] * len(points)
     capture = [n for n, pt in enumerate(points) if pt.check in CAPTURE]
     if capture:     # the push-out references: a lead (width) of LONG
@@ -506,7 +507,7 @@ def constraints(sc, p, corner, chain, run_dir: Path) -> dict:
 def pin_caps(sc, p, corner, run_dir: Path) -> dict:
     """pin -> (rise, fall) pF: the charge an input takes over its edge (SLEWS[1]) / VDD, the
     flop holding 0 (no output moves), CLK low while D and RESET_B move."""
-    _, vdd, _ = CORNERS[corner]
+    vdd = CORNERS[corner].vdd
     deck = Deck(sc, corner, f"pin capacitance {sc.name}")
     t_r, t_f, t_end = 0.5, 2.5, 4.5
     f = ramp_time(SLEWS[1])
@@ -537,7 +538,7 @@ def leakage(sc, p, corner, run_dir: Path) -> dict:
     rule a node of some states rings undamped, and a single time point of the current is
     off by microamps (averages over 3 ns and 70 ns agree to 0.1 %, and a reset state agrees
     with a DC operating point)."""
-    _, vdd, _ = CORNERS[corner]
+    vdd = CORNERS[corner].vdd
     deck = Deck(sc, corner, f"leakage {sc.name}")
     deck.options.append(".option method=gear")    # the trapezoidal rule leaves some nodes ringing
     for n, (d, clk, rb, q) in enumerate(LEAK_STATES):
@@ -700,7 +701,7 @@ def sequence_check(cell, netlist: Path, corner: str, run_dir: Path, verilog_path
     times = sample_times()
     deck.meas += [f".meas tran s{n}_{o} find v({o}0) at={t}n" for n, t in enumerate(times) for o in ("q", "qn")]
     m = simulate(lambda st: deck.text(st, times[-1] + 0.1), Path(run_dir), f"seq_{cell.name}_{corner}", 0.01)
-    _, vdd, _ = CORNERS[corner]
+    vdd = CORNERS[corner].vdd
     for n, (t, w) in enumerate(zip(times, want)):
         for o, pin, bit in (("q", p["q"], w[0]), ("qn", p["qn"], w[1])):
             v = m.get(f"s{n}_{o}")

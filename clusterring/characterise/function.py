@@ -10,7 +10,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .bench import header, instance, load
-from .spice import CORNERS, jobs, ngspice
+from ..tech.spec import CORNERS
+from .spice import jobs, ngspice
 
 HIGH, LOW = 0.9, 0.1          # fractions of VDD an output must pass at DC
 VERILOG = Path(__file__).resolve().parents[2] / "views" / "clusterring.v"   # the committed model
@@ -45,7 +46,7 @@ def _dc_deck(cell, sc, corner, table):
 
 def _tran_deck(cell, sc, corner, table):
     """For each input, a vector in which it alone decides the output: pulse it."""
-    _, vdd, _ = CORNERS[corner]
+    vdd = CORNERS[corner].vdd
     lines = [header(corner, f"switching of {cell.name}"), f".include {sc.path}"]
     meas = []
     for j, pin in enumerate(cell.inputs):
@@ -78,7 +79,7 @@ def check_cell(cell, netlist: Path, corner: str, table: dict, run_dir: Path, ver
     res = FunctionResult(cell.name, corner)
     sc = load(netlist)
     sc.path = Path(netlist).resolve()
-    _, vdd, _ = CORNERS[corner]
+    vdd = CORNERS[corner].vdd
     if cell.kind in ("fill", "tap"):
         # stated DC test: powered, the cell draws no supply current
         if sc.devices:

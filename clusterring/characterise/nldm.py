@@ -9,7 +9,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .bench import header, instance
-from .spice import CORNERS, ngspice
+from ..tech.spec import CORNERS
+from .spice import ngspice
 
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)      # ns, as the kit's tables
 LOADS_1X = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)          # pF at drive 1
@@ -85,7 +86,7 @@ class ArcTables:
 def slew_deck(sc, arcs, corner, drive, i, group, t_out, step):
     """For every arc of a cell, one input ramp (slew index i) up and down, into one
     instance per load of `group`, each instance on its own supply."""
-    _, vdd, _ = CORNERS[corner]
+    vdd = CORNERS[corner].vdd
     slew = SLEWS[i]
     full = ramp_time(slew)
     t_r = T_SETTLE
@@ -137,7 +138,7 @@ def characterise_rows(sc, arcs, corner, drive, i, run_dir: Path, group=tuple(ran
         t_out *= 2       # an output had not settled in the window: give it room
     else:
         raise RuntimeError(f"{name}: no complete run (see its log)")
-    _, vdd, _ = CORNERS[corner]
+    vdd = CORNERS[corner].vdd
     out = []
     for a, arc in enumerate(arcs):
         rows = {key: {} for key in ArcTables.KEYS}
@@ -252,7 +253,7 @@ def tables(rows) -> ArcTables:
 def pin_caps(sc, cell, arcs, corner, run_dir: Path) -> dict:
     """pin -> (rise_cap, fall_cap) in pF: the charge the input takes over an edge, /VDD,
     with the output lightly loaded and the input sensitised (Miller included)."""
-    _, vdd, _ = CORNERS[corner]
+    vdd = CORNERS[corner].vdd
     lines = [header(corner, f"pin capacitance {cell.name}"), f".include {sc.path}"]
     meas, seen = [], []
     t_r, t_f, t_end = T_SETTLE, T_SETTLE + 2.0, T_SETTLE + 4.0
@@ -277,7 +278,7 @@ def pin_caps(sc, cell, arcs, corner, run_dir: Path) -> dict:
 
 def leakage(sc, cell, table, corner, run_dir: Path) -> dict:
     """input bits -> leakage power in pW (VDD times the current from its own supply)."""
-    _, vdd, _ = CORNERS[corner]
+    vdd = CORNERS[corner].vdd
     lines = [header(corner, f"leakage {cell.name}"), f".include {sc.path}"]
     keys = sorted(table) if table else [()]
     for n, bits in enumerate(keys):

@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from ..extract.magic import read_subckt
-from .spice import CORNERS, lib_line, ngspice
+from ..tech.spec import CORNERS
+from .spice import lib_line, ngspice
 
 EN_AT = 0.05         # ns
 SKIP = 1             # periods left out after the start (the ring settles within one)
@@ -34,7 +35,7 @@ def deck(netlist: Path, corner: str, stages: int, t_stop: float, t_max: float, d
          inverting=True) -> str:
     sc = read_subckt(netlist)
     check_bulks(sc, netlist)
-    _, vdd, temp = CORNERS[corner]
+    vdd, temp = CORNERS[corner].vdd, CORNERS[corner].temp_c
     nets = {"EN": "en", "OUT": "out", "VDD": "vdd", "VSS": "0"}
     missing = [p for p in sc.ports if p not in nets]
     if missing:
@@ -92,7 +93,7 @@ class RingResult:
 
 
 def measure(data: Path, corner: str, stages: int, name: str) -> RingResult:
-    _, vdd, _ = CORNERS[corner]
+    vdd = CORNERS[corner].vdd
     a = np.loadtxt(data, skiprows=1)
     t = a[:, 0] * 1e9
     nodes = [a[:, 1 + k] for k in range(stages + 1)]

@@ -5,13 +5,9 @@ import threading
 import subprocess
 from pathlib import Path
 
-from ..verify.kit import pdk
+from ..tech.pdk import pdk
+from ..tech.spec import CORNERS
 
-CORNERS = {  # name -> (model section, VDD, temperature C)
-    "typ": ("mos_tt", 1.20, 25.0),
-    "slow": ("mos_ss", 1.08, 125.0),
-    "fast": ("mos_ff", 1.32, -40.0),
-}
 _MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
@@ -47,7 +43,7 @@ def ngspice(deck: str, run_dir: Path, name="deck", timeout=600) -> dict:
 
 
 def lib_line(corner: str) -> str:
-    return f".lib cornerMOSlv.lib {CORNERS[corner][0]}"
+    return f".lib cornerMOSlv.lib {CORNERS[corner].model}"
 
 
 def jobs() -> int:

@@ -9,13 +9,14 @@ import concurrent.futures as cf
 from pathlib import Path
 
 from ..tech.template import L_MIN, WN_UNIT
-from .spice import CORNERS, jobs, lib_line, ngspice
+from ..tech.spec import CORNERS
+from .spice import jobs, lib_line, ngspice
 
 RATIOS = [1.0, 1.2, 1.4, 1.5, 1.6, 1.8, 2.0, 2.4]
 
 
 def deck(wn_nm, wp_nm, corner="typ"):
-    _, vdd, temp = CORNERS[corner]
+    vdd, temp = CORNERS[corner].vdd, CORNERS[corner].temp_c
     return f"""* FO4 inverter chain, Wn={wn_nm}n Wp={wp_nm}n
 {lib_line(corner)}
 .temp {temp}

@@ -9,6 +9,7 @@ import time
 from .. import build
 from ..characterise.verilog_model import truth_tables
 from ..rings import library as rlib
+from ..tech.spec import CORNERS
 from . import docs, flow, path_sim, picture, signoff
 
 REPORT = build.ROOT / "reports" / "chip.md"
@@ -45,7 +46,7 @@ def main() -> int:
     print(res.summary())
     t = time.time()
     addr, p, ghz, path = path_sim.fastest_path(cells, rings, truth, flow.DESIGN.results(), flow.CHIP / "rings.gds",
-                                               flow.CHIP / "io" / "sg13g2_io_typ_1p2V_3p3V_25C.lib",
+                                               flow.CHIP / "io" / CORNERS["typ"].io_liberty,
                                                flow.CHIP / "path")
     t_path = time.time() - t
     png = picture.render(flow.DESIGN.results() / "6_final.gds", flow.CHIP / "cr_chip.png")

@@ -13,6 +13,7 @@ so a new cell or ring moves the chip along with it:
 """
 from dataclasses import dataclass, field
 
+from ..tech.spec import CHIP, CHIP_TAP_BIT
 from ..tech.template import SITE_W, TEMPLATE, TRACK
 
 ROW = TEMPLATE.height / 1000          # um
@@ -25,8 +26,8 @@ PITCH_Y = TRACK / 1000                 # Metal1/3/5 tracks start at the die orig
 # a clean square wave needs an edge below a tenth of the period, so under 11 MHz. 1.77 GHz / 256
 # = 6.9 MHz. The tap (/16) goes out through sg13g2_IOPadOut16mA (3.5 ns into 10 pF, clean up to
 # 28 MHz): for rings below 450 MHz, eight bits more of resolution in the same gate time.
-DIV_BITS = 8                            # div_out = selected ring / 2**DIV_BITS
-TAP_BIT = 4                             # tap_out = selected ring / 2**TAP_BIT
+DIV_BITS = CHIP.div_stages              # div_out = selected ring / 2**DIV_BITS (tech/spec.py)
+TAP_BIT = CHIP_TAP_BIT                  # tap_out = selected ring / 2**TAP_BIT
 
 # --- floorplan (um) ----------------------------------------------------------------------------
 IO_OFFSET = 70 + 70                    # bondpad + seal-ring offset (pad.tcl, IO_SEALRING_OFFSET)

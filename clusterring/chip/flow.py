@@ -19,12 +19,13 @@ from pathlib import Path
 from .. import build
 from ..flow import platform as plat, run as frun
 from ..rings import library as rlib
-from ..verify.kit import klayout_tech
+from ..tech.pdk import klayout_tech
+from ..tech.spec import CORNERS, LIBERTY_CORNERS
 from . import bondpad, design, macros
 
 CHIP = build.BUILD / "chip"
 DESIGN = frun.Design("cr_chip", build.ROOT / "flow" / "chip" / "config.mk", CHIP / "orfs")
-IO_FILES = ("lef/sg13g2_io.lef", "lib/sg13g2_io_typ_1p2V_3p3V_25C.lib", "lib/sg13g2_io_slow_1p08V_3p0V_125C.lib",
+IO_FILES = ("lef/sg13g2_io.lef", *(f"lib/{CORNERS[k].io_liberty}" for k in LIBERTY_CORNERS),
             "gds/sg13g2_io.gds", "cdl/sg13g2_io.cdl")
 
 
@@ -68,7 +69,7 @@ def prepare(cells, lays, ring_list) -> design.Floorplan:
     sizes = {r.name: (r.layout.width / 1000, r.layout.height / 1000) for r in ring_list}
     for corner, lib in plat.LIBS.items():
         text = (build.VIEWS / lib).read_text()
-        build.atomic_text(CHIP / f"rings_{corner}.lib", macros.rings_liberty(ring_list, sizes, text, corner))
+        build.atomic_text(CHIP / CORNERS[corner].rings_liberty, macros.rings_liberty(ring_list, sizes, text, corner))
     build.atomic_text(CHIP / "rings.cdl", macros.rings_cdl(cells, ring_list))
     fp = design.floorplan(sizes)
     build.atomic_text(CHIP / "cr_chip.v", design.verilog(names))

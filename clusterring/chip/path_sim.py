@@ -25,7 +25,8 @@ import numpy as np
 
 from ..characterise import bench
 from ..characterise.ring_bench import EN_AT, check_bulks, crossings
-from ..characterise.spice import CORNERS, ngspice
+from ..tech.spec import CORNERS
+from ..characterise.spice import ngspice
 from ..extract.magic import read_subckt
 from ..rings.spec import STAGES
 
@@ -204,7 +205,7 @@ def deck(path: Path_, insts, netlists: dict, ring_netlist: Path, caps: dict, pin
          corner: str, t_stop: float, t_max: float, data: str) -> str:
     """netlists: cell -> its extracted R+C netlist; caps: net -> SPEF wire pF; pins: (cell,
     pin) -> input pF of cells that stay out of the bench."""
-    _, vdd, _ = CORNERS[corner]
+    vdd = CORNERS[corner].vdd
     lines = [bench.header(corner, f"chip path from {path.ring_inst} ({path.ring_master})"),
              ".option rshunt=1e12"]
     subs = {}
@@ -271,7 +272,7 @@ def frequency(t, v, level, t_from):
 
 
 def measure(data: Path, path: Path_, corner: str, t_from: float) -> PathResult:
-    _, vdd, _ = CORNERS[corner]
+    vdd = CORNERS[corner].vdd
     a = np.loadtxt(data, skiprows=1)
     t = a[:, 0] * 1e9
     f_ring, _ = frequency(t, a[:, 1], vdd / 2, t_from)

@@ -1,7 +1,7 @@
 """A picture of the chip, rendered by KLayout (headless LayoutView) with the kit's layer colours."""
 from pathlib import Path
 
-from ..verify.kit import klayout_tech
+from ..tech.pdk import klayout_tech
 
 # drawn in this order; the rest of the kit's layers stay hidden so the rings stay readable
 SHOWN = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2", "Passiv")

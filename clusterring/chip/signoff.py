@@ -8,7 +8,9 @@
   The kit's IO cells are black boxes down to their core-side pin (lvs_abstract.py says why).
 - Contents: every ring placed once, as a macro; no master but ours, the rings, our bond
   pad and the kit's IO cells; the detailed router ended with 0 violations.
-- OpenSTA at typ: the divider's setup and hold with our, the rings' and the pads' Liberty.
+- OpenSTA at every corner of the spec with a Liberty: the divider's setup and hold with our,
+  the rings' and the pads' Liberty of that corner, its clock from the fastest ring there
+  (flow/sdc.py); a negative slack fails.
 """
 import json
 import re
@@ -20,7 +22,9 @@ from .. import build
 from ..flow import platform as plat, signoff as fsign
 from ..netlist.cdl import library_cdl
 from ..verify import drc as kdrc, lvs as klvs
-from ..verify.kit import eda_python, klayout_tech, run_klayout_script
+from ..tech.pdk import eda_python, klayout_tech
+from ..tech.spec import CORNERS, LIBERTY_CORNERS
+from ..verify.kit import run_klayout_script
 from . import bondpad, flow as cflow, lvs_abstract
 
 SIGNOFF = cflow.CHIP / "signoff"
@@ -54,7 +58,7 @@ class ChipSignoff:
     def ok(self):
         return (not self.missing_rings and not self.foreign and self.route_drc == 0 and not self.drc
                 and self.lvs_top == "Match" and not self.lvs_problems
-                and all(not s["problems"] and s["setup_ns"] is not None for s in self.sta.values()))
+                and set(self.sta) == set(LIBERTY_CORNERS) and all(fsign.sta_met(s) for s in self.sta.values()))
 
     def summary(self) -> str:
         pads = sum(self.pads.values())
@@ -76,6 +80,7 @@ class ChipSignoff:
         lines += [f"    {c}: {m}" for c, m in self.lvs_problems[:20]]
         for k, s in self.sta.items():
             lines.append(f"  STA {k}: worst setup slack {s['setup_ns']} ns, worst hold slack {s['hold_ns']} ns"
+                         f" (clock {s['period_ns']:g} ns)"
                          + ("" if not s["problems"] else f"; {len(s['problems'])} warnings/errors"))
             lines += [f"    {l}" for l in s["problems"][:10]]
         lines.append("  stages: " + ", ".join(f"{k} {v:.0f} s" for k, v in self.stage_s.items()))
@@ -150,6 +155,16 @@ def lvs(cells, results: Path, out: Path, edit=None):
     return klvs.run_lvs(gds, sch, TOP, out / "lvs")
 
 
+def sta(results: Path) -> dict:
+    """OpenSTA of the routed chip at every corner of the spec that has a Liberty."""
+    return {k: fsign.run_sta(k, results, TOP, SIGNOFF, extra_libs(k)) for k in LIBERTY_CORNERS}
+
+
+def extra_libs(corner: str) -> list:
+    """The chip's other Liberty files at a corner: the kit's IO cells, our ring macros."""
+    return [cflow.CHIP / "io" / CORNERS[corner].io_liberty, cflow.CHIP / CORNERS[corner].rings_liberty]
+
+
 def signoff(ring_names, stage_s=None, with_density=True) -> ChipSignoff:
     results = cflow.DESIGN.results()
     SIGNOFF.mkdir(parents=True, exist_ok=True)
@@ -171,7 +186,6 @@ def signoff(ring_names, stage_s=None, with_density=True) -> ChipSignoff:
         res.density = density(gds, SIGNOFF / "density")
         res.density_s = time.time() - t
 
-    extra = [cflow.CHIP / "io" / "sg13g2_io_typ_1p2V_3p3V_25C.lib", cflow.CHIP / "rings_typ.lib"]
-    res.sta["typ"] = fsign.run_sta(plat.PLATFORM_DIR / "lib" / plat.LIBS["typ"], results, TOP, SIGNOFF, extra)
+    res.sta = sta(results)
     (SIGNOFF / "signoff.json").write_text(json.dumps(asdict(res), indent=1))
     return res

@@ -11,7 +11,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..verify.kit import pdk
+from ..tech.pdk import pdk
 
 KINDS = ("lvs", "pex", "rcx")
 

@@ -14,7 +14,8 @@ from pathlib import Path
 
 from .. import build
 from ..netlist.cdl import library_cdl
-from ..verify.kit import pdk
+from ..tech.pdk import pdk
+from ..tech.spec import CORNERS, LIBERTY_CORNERS
 
 FLOW_SRC = build.ROOT / "flow"
 PLATFORM_SRC = FLOW_SRC / "platform"
@@ -22,7 +23,7 @@ DESIGN_SRC = FLOW_SRC / "design"
 FLOW_BUILD = build.BUILD / "flow"
 PLATFORM_DIR = FLOW_BUILD / "platform"
 PLATFORM = "clusterring"
-LIBS = {"typ": "clusterring_typ_1p20V_25C.lib", "slow": "clusterring_slow_1p08V_125C.lib"}
+LIBS = {k: CORNERS[k].liberty for k in LIBERTY_CORNERS}       # corner -> our Liberty (tech/spec.py)
 # from $FLOW_HOME/platforms/ihp-sg13g2: KLayout tech and layer map, RC values
 ORFS_FILES = ("sg13g2.lyt", "sg13g2.map", "setRC.tcl", "rcx_patterns.rules")
 

@@ -12,8 +12,10 @@
   holds no cell but ours, the top and the flow's vias;
 - the detailed router ended with 0 violations;
 - tap distances: no transistor band further than 20 um (LU.a/LU.b) from a tie it is tied by;
-- OpenSTA at typ and slow: our Liberty, the routed netlist, its SPEF and SDC; worst setup and
-  hold paths, and no warnings: a missing arc shows as an unconstrained endpoint or an unclocked
+- OpenSTA at every corner of the spec that has a Liberty (tech/spec.py): our Liberty, the
+  routed netlist, the SPEF of the corner's RC set and the corner's SDC (flow/sdc.py: its
+  clock from the fastest ring at that corner, the spec's derates and limits); worst setup
+  and hold slack not negative, and no warnings: a missing arc shows as an unconstrained endpoint or an unclocked
   register in check_setup. Its missing-input-delay check is left out: the ring[*] inputs only
   reach the clock's definition point (keep_clkbuf/X) through the mux and carry no data
   (the SDC declares them, and the asynchronous rst_n, false paths).
@@ -27,7 +29,8 @@ from pathlib import Path
 
 from .. import build
 from ..verify import drc as kdrc, lvs as klvs, sta as ksta
-from . import platform as plat, run as frun
+from ..tech.spec import CORNERS, LIBERTY_CORNERS, RC_SETS
+from . import platform as plat, run as frun, sdc
 
 SIGNOFF = plat.FLOW_BUILD / "signoff"
 TOP = frun.BLOCK.name
@@ -160,7 +163,8 @@ def write_cdl(odb: Path, out: Path, masters: Path):
 
 
 # --- STA --------------------------------------------------------------------------------------
-STA_SCRIPT = """{read_libs}
+STA_SCRIPT = """# {top} at {corner}: written by clusterring/flow/signoff.py from tech/spec.py
+{read_libs}
 read_verilog {v}
 link_design {top}
 read_sdc {sdc}
@@ -175,15 +179,27 @@ check_setup -verbose -no_clock -unconstrained_endpoints -loops -generated_clocks
 """
 
 
-def run_sta(lib: Path, results: Path, top: str = TOP, out_dir: Path = SIGNOFF, extra_libs=()) -> dict:
-    """OpenSTA on the routed netlist with our Liberty at one corner (and, for the chip, the
-    Liberty of its pads and ring macros)."""
-    out = out_dir / f"sta_{lib.stem}.log"
-    read_libs = "\n".join(f"read_liberty {f}" for f in (lib, *extra_libs))
-    script = STA_SCRIPT.format(read_libs=read_libs, v=results / "6_final.v", top=top, sdc=results / "6_final.sdc",
-                               spef=results / "6_final.spef")
+def spef_for(results: Path, corner: str) -> Path:
+    """The SPEF of the RC set the corner is timed with (tech/spec.py pairs each corner with
+    one; the kit has one OpenRCX rule set, which ORFS extracts 6_final.spef with)."""
+    return results / RC_SETS[CORNERS[corner].rc].spef
+
+
+def sta_script(corner: str, results: Path, top: str, sdc_path: Path, extra_libs=()) -> str:
+    """The OpenSTA script of one corner: our Liberty of that corner (and, for the chip, its
+    pads' and ring macros' of the same corner), the corner's SDC and its RC set's SPEF."""
+    libs = (plat.PLATFORM_DIR / "lib" / CORNERS[corner].liberty, *extra_libs)
+    return STA_SCRIPT.format(corner=corner, read_libs="\n".join(f"read_liberty {f}" for f in libs),
+                             v=results / "6_final.v", top=top, sdc=sdc_path, spef=spef_for(results, corner))
+
+
+def run_sta(corner: str, results: Path, top: str = TOP, out_dir: Path = SIGNOFF, extra_libs=()) -> dict:
+    """OpenSTA on the routed netlist at one corner of the spec."""
+    out = out_dir / f"sta_{corner}.log"
+    sdc_path = out_dir / f"constraint_{corner}.sdc"
+    sdc_path.write_text(sdc.sdc(top, corner))
     tcl = out.with_suffix(".tcl")
-    tcl.write_text(script)
+    tcl.write_text(sta_script(corner, results, top, sdc_path, extra_libs))
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
                        timeout=300)
     text = p.stdout + p.stderr
@@ -195,7 +211,13 @@ def run_sta(lib: Path, results: Path, top: str = TOP, out_dir: Path = SIGNOFF, e
             "setup_path": " -> ".join(ends[0]) if ends else None,
             "hold_path": " -> ".join(ends[1]) if len(ends) > 1 else None,
             "problems": ksta.problems(text) + ([f"sta exit {p.returncode}"] if p.returncode else []),
-            "log": str(out)}
+            "period_ns": CORNERS[corner].clock_period_ns, "log": str(out)}
+
+
+def sta_met(s: dict) -> bool:
+    """A corner's timing holds: both slacks read and not negative, no warning."""
+    return (not s["problems"] and s["setup_ns"] is not None and s["hold_ns"] is not None
+            and s["setup_ns"] >= 0 and s["hold_ns"] >= 0)
 
 
 # --- everything ---------------------------------------------------------------------------------
@@ -225,7 +247,7 @@ class Signoff:
         return (not self.missing and not self.foreign and not self.gds_foreign and self.route_drc == 0 and not self.drc and self.tap_worst_um <= LU_UM
                 and self.lvs_circuits and not self.lvs_problems
                 and all(v == "Match" for v in self.lvs_circuits.values())
-                and all(not s["problems"] and s["setup_ns"] is not None for s in self.sta.values()))
+                and set(self.sta) == set(LIBERTY_CORNERS) and all(sta_met(s) for s in self.sta.values()))
 
     def summary(self) -> str:
         lines = [f"block {TOP}: {self.cells} cells + {self.taps} taps + {self.fills} fills, "
@@ -300,8 +322,8 @@ def signoff(stage_s=None) -> Signoff:
     res.lvs_circuits, res.lvs_problems = lv.circuits, lv.problems
 
     t = time.time()
-    for corner, f in plat.LIBS.items():
-        res.sta[corner] = run_sta(plat.PLATFORM_DIR / "lib" / f, results)
+    for corner in LIBERTY_CORNERS:
+        res.sta[corner] = run_sta(corner, results)
     res.sta_s = time.time() - t
     (SIGNOFF / "signoff.json").write_text(json.dumps(asdict(res), indent=1))
     return res

@@ -17,7 +17,8 @@ from pathlib import Path
 from ..layout.geometry import Rect
 from ..tech.rules import layer, nm
 from ..tech.template import SITE_W, TRACK
-from ..verify.kit import pdk
+from ..tech.pdk import pdk, stdcell_lib
+from ..tech.spec import CORNERS
 from .layout import RowStyle
 from .netlist import Parts
 from .spec import RingSpec, sensitising
@@ -72,8 +73,7 @@ def kit_gds() -> Path:
 
 
 def kit_liberty(corner="typ") -> Path:
-    name = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}[corner]
-    return pdk() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{name}.lib"
+    return stdcell_lib(CORNERS[corner].kit_liberty)
 
 
 @dataclass

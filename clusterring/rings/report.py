@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from .. import build
-from ..characterise.spice import CORNERS
+from ..tech.spec import CORNERS
 from ..characterise.verilog_model import truth_tables
 from . import fit, kit, measure
 from .spec import STAGES
@@ -80,8 +80,8 @@ def markdown(rings, ours, theirs, of, fits, plot, times) -> str:
             lines.append(f"- {ours_cell}: sg13g2 {kc[7:]}, {note}")
     lines.append("")
     for corner in CORNER_NAMES:
-        _, vdd, temp = CORNERS[corner]
-        lines += [f"## {corner}: {CORNERS[corner][0]} ({vdd:g} V, {temp:g} C)", "",
+        vdd, temp = CORNERS[corner].vdd, CORNERS[corner].temp_c
+        lines += [f"## {corner}: {CORNERS[corner].model} ({vdd:g} V, {temp:g} C)", "",
                   "| ring | cell | input | held | FO | stages | f GHz | tpHL ps | tpLH ps | stage ps | "
                   "energy fJ | kit ring | kit stage ps | kit energy fJ | delay ratio | energy ratio |",
                   "|" + "---|" * 16]

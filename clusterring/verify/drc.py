@@ -5,7 +5,8 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from .kit import eda_python, klayout_tech, run_klayout_script
+from ..tech.pdk import eda_python, klayout_tech
+from .kit import run_klayout_script
 
 
 # the deck's thread count that runs it in KLayout's main thread, with no worker threads

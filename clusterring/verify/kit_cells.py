@@ -2,7 +2,7 @@
 import re
 from functools import lru_cache
 
-from .kit import pdk
+from ..tech.pdk import pdk
 
 
 @lru_cache(maxsize=1)

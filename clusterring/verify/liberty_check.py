@@ -13,9 +13,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..characterise.bench import header, instance, load
-from ..characterise.spice import CORNERS, ngspice
+from ..tech.spec import CORNERS
+from ..characterise.spice import ngspice
 
 TOLERANCE = 0.10
+# what this bench re-simulates (reports/unmet.md counts it against what the Liberty holds)
+ENTRY_TYPES = ("cell_rise", "cell_fall")
 COS_SHARE = (math.acos(-0.6) - math.acos(0.6)) / math.pi    # 20-80 % share of a raised-cosine edge
 
 
@@ -102,7 +105,7 @@ class Check:
 
 
 def bench(cell, netlist: Path, pin, out, inverting, side, corner, slew, load_pf, run_dir: Path) -> dict:
-    _, vdd, _ = CORNERS[corner]
+    vdd = CORNERS[corner].vdd
     sc = load(netlist)
     sc.path = Path(netlist).resolve()
     full = slew / COS_SHARE
@@ -119,7 +122,7 @@ def bench(cell, netlist: Path, pin, out, inverting, side, corner, slew, load_pf,
 def _delays(cell, sc, corner, arc, sources, nets, load_pf, t_end, edges, run_dir: Path) -> dict:
     """One instance (input node a, output y under load_pf), the given sources; edges:
     output edge -> (trigger edge of a, target edge of y). Returns cell_rise / cell_fall, ns."""
-    _, vdd, _ = CORNERS[corner]
+    vdd = CORNERS[corner].vdd
     meas = [f".meas tran d_{k} trig v(a) val={vdd / 2} {tr} targ v(y) val={vdd / 2} {tg}"
             for k, (tr, tg) in edges.items()]
     deck = "\n".join([header(corner, f"check {cell.name} {arc}"), f".include {sc.path}", *sources,
@@ -135,7 +138,7 @@ def _cos_edge(t0, full, v0, v1):
 def flop_bench(cell, netlist: Path, corner, slew, load_pf, run_dir: Path) -> dict:
     """clk->Q of a flip-flop: cleared, D = 1, a raised-cosine clock edge (Q rises); D = 0
     while the clock is low, the next edge (Q falls). One instance, B-source clock."""
-    _, vdd, _ = CORNERS[corner]
+    vdd = CORNERS[corner].vdd
     sc = load(netlist)
     sc.path = Path(netlist).resolve()
     full = slew / COS_SHARE
@@ -157,6 +160,11 @@ def _between(tabs):
     i1, i2, _ = tabs["cell_rise"]
     # between the 3rd and 4th index values
     return round(math.sqrt(i1[2] * i1[3]), 4), round(math.sqrt(i2[2] * i2[3]), 5)
+
+
+def arcs_checked(cells) -> int:
+    """The arcs check_library re-simulates: the first of every logic cell, a flip-flop's clk->Q."""
+    return sum(1 for c in cells if c.kind in ("logic", "seq"))
 
 
 def check_library(lib_text: str, cells, netlists: dict, truth: dict, corner: str, run_dir: Path) -> list:

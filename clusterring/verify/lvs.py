@@ -8,7 +8,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .kit import eda_python, klayout_tech, run_klayout_script
+from ..tech.pdk import eda_python, klayout_tech
+from .kit import run_klayout_script
 
 
 @dataclass

@@ -4,6 +4,9 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from ..tech.spec import (DERATE, STA_CHECK_INPUT_TRANSITION_NS, STA_CHECK_IO_DELAY_NS,
+                         STA_CHECK_PERIOD_NS)
+
 
 def chain_netlist(cells, truth: dict, top="cr_sta_chain") -> str:
     """A chain through the first input of every logic cell; the other inputs come from the
@@ -64,10 +67,13 @@ def register_netlist(cells, top="cr_sta_regs") -> str:
     return "\n".join(lines) + "\n"
 
 
-REGISTER_CHECKS = """create_clock -name clk -period 2.0 [get_ports clk]
-set_input_delay 0.1 -clock clk [get_ports {d rst_n}]
-set_output_delay 0.1 -clock clk [get_ports q]
-set_input_transition 0.05 [all_inputs]
+# the library's register check: a relaxed clock, its values from tech/spec.py
+REGISTER_CHECKS = f"""create_clock -name clk -period {STA_CHECK_PERIOD_NS:g} [get_ports clk]
+set_input_delay {STA_CHECK_IO_DELAY_NS:g} -clock clk [get_ports {{d rst_n}}]
+set_output_delay {STA_CHECK_IO_DELAY_NS:g} -clock clk [get_ports q]
+set_input_transition {STA_CHECK_INPUT_TRANSITION_NS:g} [all_inputs]
+set_timing_derate -early {DERATE.early:g}
+set_timing_derate -late {DERATE.late:g}
 report_checks -path_delay max -from [get_pins r0/CLK] -format full
 report_checks -path_delay min -from [get_pins r0/CLK] -format full
 report_checks -path_delay max -to [get_pins r0/RESET_B] -format full

@@ -4,7 +4,7 @@ corner of their boundaries, as drawn and mirrored. The kit GDS is read in place.
 import klayout.db as kdb
 
 from ..tech.rules import layer
-from .kit import pdk
+from ..tech.pdk import pdk
 
 LAYERS = ("Activ", "GatPoly", "Metal1")
 BOUNDARIES = ((189, 0), (189, 4))     # prBoundary drawing / boundary purpose (the kit uses 189/4)

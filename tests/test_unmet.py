@@ -1,0 +1,117 @@
+"""The list of figures not yet met (reports/unmet.md): committed as regenerated, each row
+leaving only when its figure meets its goal and coming back when it no longer does."""
+import math
+import re
+import shutil
+
+import pytest
+
+from clusterring import unmet
+from clusterring.tech.goals import GOALS, Goal
+
+
+def test_committed_unmet_list_is_the_regenerated_one():
+    assert unmet.REPORT.read_text() == unmet.text(), \
+        "reports/unmet.md is behind its inputs: run `python -m clusterring.unmet`"
+
+
+# --- the gate: a goal, a value just inside and just past it, on each side ------------------------------
+@pytest.mark.parametrize("key", ["area_vs_kit", "ring_vs_liberty", "ci_minutes"])      # at most
+def test_at_most_goal_just_inside_passes_just_past_fails(key):
+    g = GOALS[key]
+    assert g.sense == "<="
+    assert g.met(g.limit) and g.met(g.limit - 1e-6)
+    assert not g.met(g.limit + 1e-6)
+
+
+@pytest.mark.parametrize("key", ["fit_r2", "liberty_corners", "ff_constraint_slew_range"])  # at least
+def test_at_least_goal_just_inside_passes_just_past_fails(key):
+    g = GOALS[key]
+    assert g.sense == ">="
+    assert g.met(g.limit) and g.met(g.limit + 1e-6)
+    assert not g.met(g.limit - 1e-6)
+
+
+def test_a_figure_not_measured_is_never_met():
+    assert not any(g.met(float("nan")) for g in GOALS.values())
+
+
+def test_rows_appear_and_leave_with_the_measured_value():
+    ms = unmet.measure()
+    base = {(r.goal.key, r.m.subject) for r in unmet.rows(ms)}
+    # a figure that meets its goal today, moved just past it: its row appears
+    met = next(m for m in ms if GOALS[m.key].met(m.value) and not math.isnan(m.value))
+    g = GOALS[met.key]
+    past = g.limit + (1e-3 if g.sense == "<=" else -1e-3)
+    moved = [unmet.Measured(m.key, m.subject, past, m.text, m.where) if m is met else m for m in ms]
+    assert {(r.goal.key, r.m.subject) for r in unmet.rows(moved)} == base | {(met.key, met.subject)}
+    # a figure that misses its goal, brought exactly to it: its row leaves, nothing else moves
+    miss = next(m for m in ms if (m.key, m.subject) in base)
+    fixed = [unmet.Measured(m.key, m.subject, GOALS[m.key].limit, m.text, m.where) if m is miss else m for m in ms]
+    assert {(r.goal.key, r.m.subject) for r in unmet.rows(fixed)} == base - {(miss.key, miss.subject)}
+
+
+@pytest.fixture()
+def inputs(tmp_path):
+    """A copy of the list's committed inputs, to damage."""
+    for sub in ("reports", "views"):
+        shutil.copytree(unmet.build.ROOT / sub, tmp_path / sub)
+    return tmp_path
+
+
+def _keys(root):
+    return {(r.goal.key, r.m.subject) for r in unmet.rows(unmet.measure(root))}
+
+
+def test_damaged_inputs_move_rows(inputs):
+    base = _keys(inputs)
+    assert ("area_vs_kit", "") in base and ("ci_minutes", "") not in base
+    # the CI time just past its goal on 2 cores, and a run on more cores: the row appears
+    times = inputs / "reports" / "ci_times.md"
+    text = times.read_text()
+    old = next(l for l in text.splitlines() if l.startswith("Whole run:"))
+    times.write_text(text.replace(old, "Whole run: 60.1 min wall on 2 CPUs, x"))
+    assert ("ci_minutes", "") in _keys(inputs)
+    times.write_text(text.replace(old, "Whole run: 60.0 min wall on 2 CPUs, x"))
+    assert ("ci_minutes", "") not in _keys(inputs)
+    times.write_text(text.replace(old, "Whole run: 20.0 min wall on 8 CPUs, x"))
+    assert ("ci_minutes", "") in _keys(inputs)
+    times.write_text(text)
+    # every cell's area ratio at the goal: the area row leaves
+    cells = inputs / "reports" / "cells.md"
+    cells.write_text(re.sub(r"\| (\d\.\d\d) \|$", "| 1.50 |", cells.read_text(), flags=re.M))
+    assert ("area_vs_kit", "") not in _keys(inputs)
+    # the chip timed at every corner with positive slack: the chip row leaves; a negative slack brings it back
+    chip = inputs / "reports" / "chip.md"
+    ctext = chip.read_text()
+    sta = "".join(f"  STA {k}: worst setup slack 0.100 ns, worst hold slack 0.050 ns (clock 1 ns)\n"
+                  for k in ("typ", "slow", "fast"))
+    chip.write_text(re.sub(r"^  STA .*\n", "", ctext, flags=re.M).replace("```\n\n", sta + "```\n\n", 1))
+    assert ("chip_sta_corners", "") not in _keys(inputs)
+    chip.write_text(chip.read_text().replace("slack 0.050 ns (clock 1 ns)\n  STA slow",
+                                             "slack -0.001 ns (clock 1 ns)\n  STA slow"))
+    assert ("chip_sta_corners", "") in _keys(inputs)
+
+
+# --- what the measurements count --------------------------------------------------------------------
+def test_inverting_states_of_a_nand2():
+    class Cell:
+        inputs, outputs = ["A", "B"], ["Y"]
+    table = {(a, b): {"Y": 1 - (a & b)} for a in (0, 1) for b in (0, 1)}
+    assert sorted(unmet.inverting_states(Cell, table)) == [(("A",), (("B", 1),)), (("A", "B"), ()),
+                                                           (("B",), (("A", 1),))]
+
+
+def test_flop_chains_finds_shift_registers_not_ripple_dividers():
+    chain = "\n".join(f"cr_dfrbp_1 s{k} (.D(d{k}), .CLK(clk), .RESET_B(r), .Q(d{k + 1}), .Q_N());" for k in range(3))
+    ripple = "\n".join(f"cr_dfrbp_1 r{k} (.D(n{k}), .CLK(c{k}), .RESET_B(r), .Q(c{k + 1}), .Q_N(n{k}));"
+                       for k in range(3))
+    assert unmet.flop_chains(chain) == [3]
+    assert unmet.flop_chains(ripple) == []
+    cut = chain.replace(".D(d2)", ".D(x)")
+    assert unmet.flop_chains(cut) == [2]
+
+
+def test_goal_text_states_its_sense():
+    assert Goal("k", "a", 0, "f", "<=", 1.5).text() == "at most 1.5"
+    assert Goal("k", "a", 0, "f", ">=", 3, "corners").text() == "at least 3 corners"

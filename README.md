@@ -8,7 +8,8 @@ kit's rule values, checked with the kit's own DRC and LVS.
 
 ```sh
 make        # creates .venv (pinned: requirements.txt), builds every cell -> build/gds/clusterring.gds,
-            # extracts them with Magic and writes views/ (CDL, Verilog, LEF, Liberty typ + slow) and reports/
+            # extracts them with Magic and writes views/ (CDL, Verilog, LEF, Liberty typ + slow), the
+            # SDC files from the spec, reports/ (cells, the flip-flop audit) and reports/unmet.md
 make test   # the test suite (pytest); .ci/run runs exactly this
 ```
 
@@ -26,7 +27,7 @@ unit-inverter bench, reports/unit_inverter.md), `make clean`.
 
 | stage | where | what |
 |---|---|---|
-| rules and template | `clusterring/tech/` | `rules.py`: SG13G2 rule values by the deck's names, layers; `template.py`: the 19-track row (docs/template.md) |
+| rules, template, spec | `clusterring/tech/` | `rules.py`: SG13G2 rule values by the deck's names, layers; `template.py`: the 19-track row (docs/template.md); `pdk.py`: where the kit is; `spec.py`: corners, their RC set, SDC values, derates, limits; `goals.py`: the goal of every figure of reports/unmet.md |
 | catalogue | `clusterring/catalog.py` | every cell as a Boolean function (`Y = !(A & B)`), drives, ties, tap, fill |
 | netlist | `clusterring/netlist/` | expression -> series-parallel tree -> pull-down, dual pull-up, W = l x Wunit; CDL and Verilog |
 | layout | `clusterring/layout/` | placement (shared gate columns, Euler order) -> devices (Activ, GatPoly, contacts) -> router (Metal1, rule-checked pieces, negotiated congestion) -> gdstk |
@@ -37,6 +38,7 @@ unit-inverter bench, reports/unit_inverter.md), `make clean`.
 | rings | `clusterring/rings/` | spec (cell, input, fan-out, held values) -> block netlist -> layout (rows, taps, guard ring, Metal2/Metal3 router) -> flat R+C extraction and ngspice (`measure.py`) -> fit and report; `kit.py` builds the same rings from sg13g2_stdcell for the comparison (docs/rings.md) |
 | flow | `clusterring/flow/`, `flow/` | our ORFS platform (`flow/platform`), the routed block `cr_readout` (`flow/design`), its sign-off |
 | chip | `clusterring/chip/`, `flow/chip/` | rings as macros, floorplan and pads, the chip through ORFS, sign-off, the selected path in ngspice, docs/chip.md |
+| unmet list | `clusterring/unmet.py` | every figure of `tech/goals.py` measured from the committed reports and views -> reports/unmet.md |
 
 Generated files go to `build/` (ignored). Committed views: `views/clusterring.cdl`,
 `views/clusterring.v`, `views/clusterring.lef`, `views/clusterring_typ_1p20V_25C.lib`,
@@ -149,8 +151,10 @@ After `make`, `make block` runs `python -m clusterring.flow` (about 3 minutes on
 - sign-off (`build/flow/signoff/`): router violations, the kit's `run_drc.py --no_density`
   (0 markers), the kit's `run_lvs.py` against OpenROAD's `write_cdl -include_fillers` with each
   logic cell's NW/SUB pins on VDD/VSS (tied through `cr_tap`), every catalogue cell placed and
-  no other cell in the GDS, every transistor within 20 um of a tie (LU.a/LU.b), OpenSTA at typ
-  and slow without warnings.
+  no other cell in the GDS, every transistor within 20 um of a tie (LU.a/LU.b), OpenSTA at
+  every corner of the spec with a Liberty (typ and slow), each with its own SDC (flow/sdc.py:
+  the clock of the fastest ring at that corner), Liberty and RC set: both slacks not negative,
+  no warnings.
 
 `tests/test_block.py` runs the same, simulates the RTL and the routed netlist, and checks that
 LVS rejects damaged copies (taps without ties, an open wire, an NWell off VDD).
@@ -176,7 +180,8 @@ pad frequency to stage delay; `reports/chip.md` the measured figures):
   Metal5 straps that cross every ring's Metal4 straps) into `build/chip/orfs/`;
 - sign-off (`build/chip/signoff/`): the kit's `run_drc.py --no_density` over the whole chip,
   `run_drc.py --density_only` reported (density fill is a tape-out step), the kit's
-  `run_lvs.py` against OpenROAD's netlist, OpenSTA at typ;
+  `run_lvs.py` against OpenROAD's netlist, OpenSTA at typ and slow (each corner's clock, our,
+  the pads' and the rings' Liberty of that corner; a negative slack fails);
 - the selected path (`clusterring/chip/path_sim.py`): the fastest ring at the fast corner,
   addressed in the routed netlist (a three-valued evaluation with our truth tables finds the
   cells its edge reaches and the values of their other inputs), simulated in ngspice from
@@ -199,3 +204,53 @@ the IO cells most of it), LVS (match; two rings exchanged and two address pads' 
 exchanged both caught), every address running its ring alone to the divider, the
 selected-path simulation at the fast corner, the floorplan, and `docs/chip.md` current. The
 density report stays with `make chip`: it is a tape-out fill step, not a verdict.
+
+## The spec: corners, RC, SDC, derates, limits (`clusterring/tech/spec.py`)
+
+One module holds every value that more than one file carries:
+- corners: typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C), fast (mos_ff, 1.32 V,
+  -40 C): the kit's three 1.2 V corners (its Liberty has three more, for 1.5 V cores). Our
+  Liberty, the kit's and the IO cells' file names follow from each. `make` characterises typ
+  and slow (`LIBERTY_CORNERS`); the fast corner has no Liberty yet (a row of reports/unmet.md).
+- RC: the kit (through ORFS's ihp-sg13g2 platform) gives one OpenRCX rule set,
+  `rcx_patterns.rules`, and one `setRC.tcl`: typical interconnect. Every corner is paired with
+  it explicitly, and each corner's STA reads the SPEF extracted with it.
+- SDC: the ring clock of the block and the chip at each corner is the period of the fastest
+  ring there, rounded down to 10 ps (typ 1.174 GHz -> 0.85 ns, slow 0.742 GHz -> 1.34 ns,
+  fast 1.768 GHz -> 0.56 ns; the figures come from reports/ring_oscillators.md and
+  reports/chip.md and a test reads them back there); the divider's generated clocks, I/O
+  delays (0.2 of the prescaled period in the block), input transition 0.1 ns, load 10 fF.
+  `flow/sdc.py` writes `flow/design/constraint.sdc` and `flow/chip/constraint.sdc` (at typ,
+  the corner ORFS optimises at; `make sdc`) and one per corner for sign-off.
+- derates: `set_timing_derate -early 0.95 -late 1.05` on cells and nets (no kit figure; they
+  differ from 1 so an exchange is visible).
+- limits: max_transition 2.5074 ns (the top of the slew index), max_capacitance 0.3 pF per
+  unit of drive (the top of the load index), max_fanout 32; in the Liberty and the SDC. The
+  kit's 8 made the chip's flow buffer 14 more nets and then stop on a flip-flop's CLK access
+  (DRT-0206: cr_dfrbp_1's pin access, issue 16); 16 made it buffer the block's addr[1], which
+  ends on a dont_touch keep_ cell (RSZ-3006).
+
+`tests/test_spec.py` reads back every SDC (committed, per corner, the library's OpenSTA
+check), every STA script (the Liberty files and SPEF each corner loads), the Liberty limits,
+the corner-RC pairs of the platform and the chip's config, and the fastest-ring figures; a
+damaged copy of each (a period one step off, early and late derates exchanged, a limit
+changed, a corner given another corner's Liberty, another SPEF) must fail.
+
+## Figures not yet met (`reports/unmet.md`)
+
+`clusterring/tech/goals.py` gives every figure its goal; `python -m clusterring.unmet`
+(`make unmet`; `make`, `make chip` and `make report` end with it) measures each from the
+committed reports and views, the catalogue, the chip's netlist generator and the kit's
+Liberty, and writes every figure that misses its goal as a row: area, figure, goal, measured
+value, where, issue. Nothing in it is typed by hand; a row leaves only when its figure meets
+its goal. Phase 2 counts what the chip holds (flip-flops in shift-register chains of at least
+64; rings for every switching set and held state of the drive-1 multi-input cells).
+
+CI (`tests/test_unmet.py`) fails when the committed list is not the one regenerated from the
+committed inputs, and at the end of every run prints the list again with the run's own time
+(reports/ci_times.md as the run wrote it: the CI-time row counts only a run on 2 cores).
+
+The flip-flop rows come from `reports/flipflop_audit.md` (`make audit`,
+`clusterring/verify/flop_audit.py`): a separate bench on the C-extracted flip-flop, hold
+checked by the captured value, both capture directions of the clock pulse widths, the
+energy of a whole toggle cycle and RESET_B's charge while it clears a flop.
