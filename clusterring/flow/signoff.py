@@ -195,6 +195,7 @@ def sta_script(corner: str, results: Path, top: str, sdc_path: Path, extra_libs=
 
 def run_sta(corner: str, results: Path, top: str = TOP, out_dir: Path = SIGNOFF, extra_libs=()) -> dict:
     """OpenSTA on the routed netlist at one corner of the spec."""
+    out_dir.mkdir(parents=True, exist_ok=True)
     out = out_dir / f"sta_{corner}.log"
     sdc_path = out_dir / f"constraint_{corner}.sdc"
     sdc_path.write_text(sdc.sdc(top, corner))

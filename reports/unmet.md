@@ -42,4 +42,4 @@ Goals: clusterring/tech/goals.py, one per figure. Measured from the committed re
 | Rings | fit coefficients reported with their standard error | all | 0 of 4 coefficients (a1, a2, a3, c) with a standard error | reports/ring_oscillators.md | #22 |
 | LEF | signal pins with antenna data (ANTENNAGATEAREA on inputs, ANTENNADIFFAREA on outputs) | all | 0 of 100 signal pins | views/clusterring.lef | #16 |
 | LEF | antenna diode cells (LEF CLASS CORE ANTENNACELL) | at least 1 cells | 0 | views/clusterring.lef | #16 |
-| Chip | corners of the spec at which the chip is timed (setup and hold, slack not negative) | at least 3 corners | 1 (typ); slow: not timed; fast: no Liberty | reports/chip.md | #19 |
+| Chip | corners of the spec at which the chip is timed (setup and hold, slack not negative) | at least 3 corners | 2 (typ, slow); fast: no Liberty | reports/chip.md | #19 |
