@@ -19,7 +19,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from .. import build
-from ..flow import platform as plat, signoff as fsign
+from ..flow import signoff as fsign
 from ..netlist.cdl import library_cdl
 from ..verify import drc as kdrc, lvs as klvs
 from ..tech.pdk import eda_python, klayout_tech
