@@ -322,7 +322,7 @@ def fastest_path(cells, ring_list, truth, results: Path, chip_gds: Path, io_lib:
     path = trace(insts, cells, truth, address, addr_nets=[f"addr[{k}]" for k in range(ADDR_BITS)])
     used = sorted({i.master for i in path.cells})
     lib = build.extract([c for c in cells if c.name in used], gds=chip_gds, out=run_dir / "cells")
-    views = [(build.VIEWS / "clusterring_typ_1p20V_25C.lib").read_text(), Path(io_lib).read_text()]
+    views = [(build.VIEWS / CORNERS["typ"].liberty).read_text(), Path(io_lib).read_text()]
     res = simulate(path, insts, lib, ring_netlists[name], spef_caps(results / "6_final.spef"), pin_caps(views),
                    corner, ghz, run_dir / "sim")
     return address, res, ghz, path

@@ -7,6 +7,7 @@ SDC (or OpenSTA script) and names every value that differs from the spec, so a c
 edited by hand, or a period, derate or limit that drifted, is caught.
 """
 import re
+from pathlib import Path
 
 from ..tech.spec import BLOCK, CHIP, CHIP_TAP_BIT, CORNERS, DERATE, FLOW_CORNER, LIMITS, Constraints
 
@@ -176,7 +177,6 @@ COMMITTED = {BLOCK.design: "flow/design/constraint.sdc", CHIP.design: "flow/chip
 
 def write_committed(root) -> list:
     """flow/design/constraint.sdc and flow/chip/constraint.sdc at the flow's corner."""
-    from pathlib import Path
     out = []
     for design, rel in COMMITTED.items():
         p = Path(root) / rel

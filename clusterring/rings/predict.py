@@ -9,18 +9,14 @@ resistance, so the measured period is expected somewhat longer than this.
 import re
 
 from ..verify.liberty_check import interpolate, parse
+from ..views import liberty_read as lr
 from .spec import STAGES
 
 
 def pin_caps(text: str) -> dict:
     """(cell, pin) -> capacitance, pF."""
-    out = {}
-    for m in re.finditer(r"\n  cell \((\w+)\) \{(.*?)\n  \}", text, re.S):
-        for pm in re.finditer(r"\n    pin \((\w+)\) \{(.*?)\n    \}", m.group(2), re.S):
-            c = re.search(r"\n      capacitance : ([\d.e-]+);", pm.group(2))
-            if c:
-                out[(m.group(1), pm.group(1))] = float(c.group(1))
-    return out
+    return {(name, p.args[0]): float(p.attr("capacitance"))
+            for name, c in lr.cells(lr.read(text)).items() for p in c.children("pin") if p.attr("capacitance")}
 
 
 def lookup(table, slew, load):

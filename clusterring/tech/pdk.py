@@ -29,7 +29,3 @@ def eda_python() -> str:
 def stdcell_lib(name: str) -> Path:
     """A Liberty file of the kit's sg13g2_stdcell (name: e.g. sg13g2_stdcell_typ_1p20V_25C.lib)."""
     return pdk() / "libs.ref" / "sg13g2_stdcell" / "lib" / name
-
-
-def io_lib(name: str) -> Path:
-    return pdk() / "libs.ref" / "sg13g2_io" / "lib" / name

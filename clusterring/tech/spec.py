@@ -83,8 +83,6 @@ CORNERS = {c.name: c for c in (
     Corner("slow", "mos_ss", 1.08, 125.0, RC_TYP.name, "slow_1p08V_3p0V_125C", 0.742),
     Corner("fast", "mos_ff", 1.32, -40.0, RC_TYP.name, "fast_1p32V_3p6V_m40C", 1.768),
 )}
-KIT_LIBERTY_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C",
-                       "typ_1p50V_25C", "slow_1p35V_125C", "fast_1p65V_m40C")
 # the corners `make` characterises into views/ (the fast corner's Liberty is still to come:
 # a row of reports/unmet.md until it lands); the flow and sign-off time these
 LIBERTY_CORNERS = ("typ", "slow")
@@ -152,7 +150,3 @@ CHIP_TAP_BIT = 4              # tap_PAD = ring / 2**CHIP_TAP_BIT
 STA_CHECK_PERIOD_NS = 2.0
 STA_CHECK_IO_DELAY_NS = 0.1
 STA_CHECK_INPUT_TRANSITION_NS = 0.05
-
-
-def sta_corners():
-    return [CORNERS[k] for k in LIBERTY_CORNERS]

@@ -15,6 +15,7 @@ from pathlib import Path
 from ..characterise.bench import header, instance, load
 from ..tech.spec import CORNERS
 from ..characterise.spice import ngspice
+from ..views import liberty_read as lr
 
 TOLERANCE = 0.10
 # what this bench re-simulates (reports/unmet.md counts it against what the Liberty holds)
@@ -22,36 +23,20 @@ ENTRY_TYPES = ("cell_rise", "cell_fall")
 COS_SHARE = (math.acos(-0.6) - math.acos(0.6)) / math.pi    # 20-80 % share of a raised-cosine edge
 
 
-# --- reading the Liberty text ---------------------------------------------------------
-def _floats(s):
-    return [float(v) for v in re.findall(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", s)]
+# --- reading the Liberty text (views/liberty_read.py) ------------------------------------
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def parse(text: str) -> dict:
     """cell -> {"arcs": [(related pin, output, sense, {table: (idx1, idx2, rows)})], "area": a}."""
-    templates = {}
-    for name, body in re.findall(r"lu_table_template \((\w+)\) \{(.*?)\}", text, re.S):
-        i1 = _floats(re.search(r"index_1 \(\"(.*?)\"\)", body).group(1))
-        i2 = _floats(re.search(r"index_2 \(\"(.*?)\"\)", body).group(1))
-        templates[name] = (i1, i2)
+    lib = lr.read(text)
+    tmpl = lr.templates(lib)
     cells = {}
-    for m in re.finditer(r"\n  cell \((\w+)\) \{(.*?)\n  \}", text, re.S):
-        name, body = m.group(1), m.group(2)
-        entry = {"arcs": [], "area": float(re.search(r"area : ([\d.e-]+);", body).group(1))}
-        for pm in re.finditer(r"\n    pin \((\w+)\) \{(.*?)\n    \}", body, re.S):
-            pin, pbody = pm.group(1), pm.group(2)
-            for tm in re.finditer(r"timing \(\) \{(.*?)\n      \}", pbody, re.S):
-                tb = tm.group(1)
-                rel = re.search(r'related_pin : "(\w+)"', tb).group(1)
-                sense = re.search(r"timing_sense : (\w+);", tb).group(1)
-                tabs = {}
-                for key, tmpl, vals in re.findall(r"(cell_rise|cell_fall|rise_transition|fall_transition) "
-                                                  r"\((\w+)\) \{\s*values \((.*?)\);", tb, re.S):
-                    i1, i2 = templates[tmpl]
-                    flat = _floats(vals.replace("\\", ""))
-                    tabs[key] = (i1, i2, [flat[r * len(i2):(r + 1) * len(i2)] for r in range(len(i1))])
-                entry["arcs"].append((rel, pin, sense, tabs))
-        cells[name] = entry
+    for name, c in lr.cells(lib).items():
+        arcs = [(t.attr("related_pin"), pin.args[0], t.attr("timing_sense"),
+                 {g.name: lr.table(g, tmpl) for g in t.groups if g.name in TABLES})
+                for pin in c.children("pin") for t in pin.children("timing")]
+        cells[name] = {"arcs": arcs, "area": float(c.attr("area"))}
     return cells
 
 
@@ -68,11 +53,7 @@ def interpolate(table, slew, load, extrapolate=False):
             raise ValueError(f"{v} outside the index {idx}")
         k = 0 if v < idx[0] else len(idx) - 2
         return k, (v - idx[k]) / (idx[k + 1] - idx[k])
-    a, fa = bracket(i1, slew)
-    b, fb = bracket(i2, load)
-    top = rows[a][b] * (1 - fb) + rows[a][b + 1] * fb
-    bot = rows[a + 1][b] * (1 - fb) + rows[a + 1][b + 1] * fb
-    return top * (1 - fa) + bot * fa
+    return lr.blend(rows, *bracket(i1, slew), *bracket(i2, load))
 
 
 # --- the separate bench -------------------------------------------------------------------
@@ -162,9 +143,12 @@ def _between(tabs):
     return round(math.sqrt(i1[2] * i1[3]), 4), round(math.sqrt(i2[2] * i2[3]), 5)
 
 
+CHECKED_KINDS = ("logic", "seq")     # a logic cell's first arc, a flip-flop's clk->Q
+
+
 def arcs_checked(cells) -> int:
-    """The arcs check_library re-simulates: the first of every logic cell, a flip-flop's clk->Q."""
-    return sum(1 for c in cells if c.kind in ("logic", "seq"))
+    """The arcs check_library re-simulates: one per cell of CHECKED_KINDS."""
+    return sum(1 for c in cells if c.kind in CHECKED_KINDS)
 
 
 def check_library(lib_text: str, cells, netlists: dict, truth: dict, corner: str, run_dir: Path) -> list:
@@ -181,7 +165,7 @@ def check_library(lib_text: str, cells, netlists: dict, truth: dict, corner: str
             table = {k: interpolate(tabs[k], slew, load_pf) for k in ("cell_rise", "cell_fall")}
             out.append(Check(c.name, f"{clk}->{q}", slew, load_pf, meas, table))
             continue
-        if c.kind != "logic":
+        if c.kind not in CHECKED_KINDS:
             continue
         rel, pin_out, sense, tabs = lib[c.name]["arcs"][0]
         slew, load_pf = _between(tabs)

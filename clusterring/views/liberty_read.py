@@ -127,7 +127,7 @@ def table(g: Group, tmpl: dict):
     return i1, i2, [flat[k:k + width] for k in range(0, len(flat), width)]
 
 
-def _blend(rows, a: int, fa: float, b: int, fb: float) -> float:
+def blend(rows, a: int, fa: float, b: int, fb: float) -> float:
     """Bilinear between rows a, a + 1 and columns b, b + 1 (the last row and column stand in
     for the ones past the edge) at fractions fa, fb."""
     r0, r1 = rows[a], rows[min(a + 1, len(rows) - 1)]
@@ -147,7 +147,7 @@ def interpolate(tab, x1: float, x2: float) -> float:
         v = min(max(v, idx[0]), idx[-1])
         k = max(j for j in range(len(idx) - 1) if idx[j] <= v)
         return k, (v - idx[k]) / (idx[k + 1] - idx[k])
-    return _blend(rows, *at(i1, x1), *at(i2, x2))
+    return blend(rows, *at(i1, x1), *at(i2, x2))
 
 
 def _bracket(idx: list, v: float) -> tuple:
@@ -189,8 +189,8 @@ class Table:
         """Value at {variable: value}, bilinear inside the table (an error outside it)."""
         where = [_bracket(idx, point[v]) for v, idx in zip(self.variables, self.index)]
         if len(where) == 1:
-            return _blend(self.rows, 0, 0.0, *where[0])
-        return _blend(self.rows, *where[0], *where[1])
+            return blend(self.rows, 0, 0.0, *where[0])
+        return blend(self.rows, *where[0], *where[1])
 
 
 def cells(lib: Group) -> dict:
