@@ -180,3 +180,15 @@ def test_a_faster_ring_in_the_report_fails():
     texts["reports/chip.md"] = texts["reports/chip.md"].replace("GHz alone", "GHz in the bench").replace(
         f"({CORNERS['fast'].fastest_ring_ghz:.3f} GHz in the bench", "(1.801 GHz alone")
     assert spec_check.fastest_rings(texts)
+
+
+@pytest.mark.parametrize("printed, caught", [("1.1744", False), ("1.1746", True),      # faster, inside / past
+                                             ("1.1736", False), ("1.1734", True)])     # slower, inside / past
+def test_fastest_ring_tolerance_at_its_limit_on_each_side(printed, caught):
+    """The spec's typ figure against a report whose fastest ring reads just inside or just
+    past half a unit of the report's last printed digit, faster and slower."""
+    assert spec_check.RING_GHZ_TOL == 5e-4
+    texts = _sources()
+    rep = "reports/ring_oscillators.md"
+    texts[rep] = texts[rep].replace("| 1.174 |", f"| {printed} |", 1)
+    assert bool(spec_check.fastest_rings(texts)) == caught

@@ -10,6 +10,7 @@ from ..tech.spec import CORNERS, FASTEST_RING_SOURCE, LIMITS, RC_SETS, max_capac
 from ..views import liberty_read as lr
 
 SIG = 4          # the Liberty's precision (views/liberty.py writes 4 significant digits)
+RING_GHZ_TOL = 5e-4   # the reports print GHz to 3 decimals: half their last digit
 
 
 def _same(a: float, b: float) -> bool:
@@ -105,6 +106,6 @@ def fastest_rings(texts: dict) -> list:
             got = max(ring_frequencies(text, name).values())
         else:
             got = float(re.search(r"\(([\d.]+) GHz alone", text).group(1))
-        if abs(got - CORNERS[name].fastest_ring_ghz) > 5e-4:
+        if abs(got - CORNERS[name].fastest_ring_ghz) > RING_GHZ_TOL:
             bad.append(f"{name}: fastest ring {got} GHz in {src}, the spec says {CORNERS[name].fastest_ring_ghz}")
     return bad
