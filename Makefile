@@ -51,9 +51,11 @@ lvs: $(VENV)/.installed
 rings: $(VENV)/.installed
 	$(PY) -m clusterring rings
 
-# the full ring measurement beside the kit's rings: reports/ring_oscillators.md
+# the full ring measurement beside the kit's rings: reports/ring_oscillators.md; then R+C against
+# C-only per net for every cell and ring, and the models' layout switch: reports/extraction.md
 report: $(VENV)/.installed
 	$(PY) -m clusterring report
+	$(PY) -m clusterring.verify.rc_check
 	$(PY) -m clusterring.unmet
 
 # re-run the unit-inverter sizing bench (reports/unit_inverter.md)

@@ -382,6 +382,25 @@ def m_lef(root: Path) -> list:
             Measured("antenna_cell", "", cells, f"{cells}", "views/clusterring.lef")]
 
 
+def m_extraction(root: Path) -> list:
+    """reports/extraction.md (make report): R+C against C-only per net, the layout switch."""
+    where = "reports/extraction.md"
+    path = root / "reports" / "extraction.md"
+    text = path.read_text() if path.exists() else ""
+    m = re.search(r"Largest deviation over every cell and ring: ([\d.]+) % \((every cell and ring checked)?([^)]*)\)", text)
+    if not m:
+        rc = Measured("rc_vs_c_per_net", "", float("nan"), "not measured", where)
+    else:
+        full = bool(m.group(2)) and "errors" not in m.group(3)
+        rc = Measured("rc_vs_c_per_net", "", float(m.group(1)) if full else float("nan"),
+                      f"{m.group(1)} %" + ("" if full else " (not every cell and ring checked, or netlist errors)"),
+                      where)
+    s = re.search(r"MOS instances with their switch: (\d+) of (\d+)\.", text)
+    switch = _frac(int(s.group(1)), int(s.group(2)), "pre_layout_set", "MOS instances", where) if s else \
+        Measured("pre_layout_set", "", float("nan"), "not measured", where)
+    return [rc, switch]
+
+
 # --- chip and CI ------------------------------------------------------------------------------------------
 def m_chip_sta(root: Path) -> Measured:
     text = (root / "reports" / "chip.md").read_text()
@@ -412,7 +431,7 @@ def measure(root: Path = build.ROOT) -> list:
     root = Path(root)
     return [m_chains(), m_data_dependent(), m_state_arcs(root), m_corners(root), *m_referee(root),
             m_constraint_range(root), *m_flop_audit(root), *m_transition_limit(root), m_area(root),
-            *m_delay(root), m_ring_band(root), m_ring_positions(), *m_fit(root), *m_lef(root),
+            *m_delay(root), m_ring_band(root), m_ring_positions(), *m_fit(root), *m_extraction(root), *m_lef(root),
             m_chip_sta(root), m_ci(root)]
 
 

@@ -63,3 +63,147 @@ def test_c_extraction_is_repeatable(library, extracted_c, tmp_path):
     again = build.extract(cells, out=tmp_path / "elsewhere", kind="pex")
     for c in cells:
         assert again[c.name].read_text() == extracted_c[c.name].read_text(), c.name
+
+
+# --- R+C counts each capacitance once (clusterring/extract/rc.py, clusterring/verify/rc_check.py) ---
+from collections import defaultdict
+from dataclasses import replace
+
+from clusterring.characterise.spice import SwitchError, check_switch, switch_faults
+from clusterring.extract import subckt
+from clusterring.extract.rc import net_of, substrate
+from clusterring.tech.spec import PRE_LAYOUT
+from clusterring.verify import rc_check
+
+PLANT = ("cr_nand4_1", "Y", "A")      # cell, net, the net it couples to in the pair case
+
+
+def test_rc_equals_c_per_net_every_cell(library, extracted, extracted_c):
+    """Every cell, tap and fill included: per net, R+C equals C-only within the limit."""
+    cells, _ = library
+    checks = {c.name: rc_check.compare_files(extracted_c[c.name], extracted[c.name]) for c in cells}
+    bad = {n: (c.errors, c.failing()[:3]) for n, c in checks.items() if not c.ok()}
+    assert not bad, bad
+    assert all(c.pairs for n, c in checks.items()), [n for n, c in checks.items() if not c.pairs]
+
+
+def _scaled(sc, nets, net, other, factor):
+    """The R+C netlist with every capacitor between `net`'s nodes and `other`'s scaled
+    (nets: the C-only netlist's, which name the R+C nodes' nets)."""
+    caps = tuple((a, b, c * factor if {net_of(a, nets), net_of(b, nets)} == {net, other} else c)
+                 for a, b, c in sc.caps)
+    return replace(sc, caps=caps)
+
+
+def _coupling_doubled(c_only, rc, net):
+    """What extresist does: the net's coupling total once more as capacitance to the substrate."""
+    total = sum(c for a, b, c in c_only.caps if net in (a, b) and "sub" not in (a, b))
+    return replace(rc, caps=rc.caps + ((net, "sub", total),))
+
+
+@pytest.mark.parametrize("case, factor, passes", [
+    ("ground", 1.011, False), ("ground", 0.989, False), ("pair", 1.011, False), ("pair", 0.989, False),
+    ("ground", 1.009, True), ("ground", 0.991, True), ("pair", 1.009, True), ("pair", 0.991, True),
+    ("coupling doubled", None, False)])
+def test_rc_check_planted_on_one_net(library, extracted, extracted_c, case, factor, passes):
+    """One net of one cell changed: only that net-pair fails (or, just inside the limit,
+    passes), every other net of every cell passes."""
+    cells, _ = library
+    cell, net, other = PLANT
+    c_only, rc = subckt.read(extracted_c[cell]), subckt.read(extracted[cell])
+    if case == "coupling doubled":
+        rc, pair = _coupling_doubled(c_only, rc, net), (net, "sub")
+    else:
+        pair = (net, "sub") if case == "ground" else (other, net)
+        rc = _scaled(rc, c_only.nodes(), *pair, factor)
+    failing = []
+    for c in cells:
+        chk = rc_check.compare(c_only, rc) if c.name == cell else \
+            rc_check.compare_files(extracted_c[c.name], extracted[c.name])
+        assert not chk.errors
+        failing += [(c.name, p.net, p.other) for p in chk.failing()]
+    assert failing == ([] if passes else [(cell, *sorted(pair))])
+
+
+def test_magic_rc_held_each_coupling_twice(library, extracted, extracted_c):
+    """What the assembly leaves out: in Magic's own R+C netlist each net that extresist renames
+    (an unlabelled a_*# node) has, as capacitance to the substrate, its coupling total (within
+    2 aF) and none of its couplings; over the library it holds about twice the C-only total."""
+    cells, _ = library
+    renamed, c_sum, raw_sum = 0, 0.0, 0.0
+    for c in cells:
+        pex = subckt.read(extracted_c[c.name])
+        raw_path = extracted[c.name].with_name(f"{c.name}_extresist.spice")
+        raw, nets = subckt.read(raw_path), pex.nodes()
+        sub_raw = substrate(extracted[c.name].with_name(f"{c.name}.ext"))
+        sub = sub_raw if sub_raw in nets else "sub"
+        ground, couple = defaultdict(float), defaultdict(float)
+        for a, b, v in pex.caps:
+            if sub in (a, b):
+                ground[b if a == sub else a] += v
+            else:
+                couple[a] += v
+                couple[b] += v
+        c_sum += sum(v for *_, v in pex.caps)
+        raw_sum += sum(v for *_, v in raw.caps)
+        raw_nodes = raw.nodes()
+        for n in couple:
+            if n in raw_nodes or n == sub:
+                continue
+            renamed += 1
+            got = sum(v for a, b, v in raw.caps if sub_raw in (a, b) and net_of(b if a == sub_raw else a, nets) == n)
+            assert abs(got - couple[n]) < 2e-18, (c.name, n, got, couple[n])
+            assert not [1 for a, b, _ in raw.caps if sub_raw not in (a, b) and n in (net_of(a, nets), net_of(b, nets))]
+    assert renamed > 20
+    assert raw_sum > 1.9 * c_sum, (raw_sum, c_sum)
+
+
+def test_rc_extraction_is_repeatable(library, extracted, tmp_path):
+    """One layout, one R+C netlist text: the whole library extracted four more times in fresh
+    folders gives the same C, R+C and LVS netlists, byte for byte."""
+    cells, _ = library
+    for k in range(4):
+        again = build.extract(cells, out=tmp_path / f"run{k}")
+        for c in cells:
+            for kind in ("rcx", "pex", "lvs"):
+                mine = extracted[c.name].with_name(f"{c.name}_{kind}.spice")
+                assert again[c.name].with_name(mine.name).read_text() == mine.read_text(), (k, c.name, kind)
+
+
+def test_tap_keeps_its_vss_port(extracted, extracted_c):
+    """cr_tap's substrate is its VSS: the R+C netlist keeps VSS a port (not renamed `sub`)."""
+    for path in (extracted["cr_tap"], extracted_c["cr_tap"]):
+        sc = subckt.read(path)
+        assert sc.ports == ("VSS", "VDD") and "sub" not in sc.nodes(), path.name
+
+
+# --- the models' layout switch (tech/spec.py PRE_LAYOUT) -----------------------------------------------------
+def test_every_extracted_instance_sets_the_switch(extracted, extracted_c):
+    for path in list(extracted.values()) + list(extracted_c.values()):
+        count, faults = switch_faults(path.read_text(), path)
+        assert not faults, faults
+        assert count == len(subckt.read(path).devices)
+    assert sum(len(subckt.read(p).devices) for p in extracted.values()) > 200
+
+
+@pytest.mark.parametrize("damage", ["unset", "opposite", "twice"])
+def test_switch_check_catches_one_instance(extracted, tmp_path, damage):
+    """One instance of one included extracted netlist without its switch, with the schematic
+    value, or with two values: the deck is refused; the undamaged deck is taken."""
+    text = extracted["cr_nand2_1"].read_text()
+    on = f"pre_layout={PRE_LAYOUT['extracted']}"
+    new = {"unset": "", "opposite": f" pre_layout={PRE_LAYOUT['schematic']}", "twice": f" {on} {on}"}[damage]
+    good, bad = tmp_path / "good.spice", tmp_path / "bad.spice"
+    good.write_text(text)
+    bad.write_text(text.replace(f" {on}\n", new + "\n", 1))
+    check_switch(f"* deck\n.include {good.name}\n", tmp_path)
+    with pytest.raises(SwitchError, match="1 MOS instances"):
+        check_switch(f"* deck\n.include {bad.name}\n", tmp_path)
+
+
+def test_switch_check_holds_schematic_decks_to_their_value(tmp_path):
+    ok = f"XN y a 0 0 sg13_lv_nmos w=0.5u l=0.13u pre_layout={PRE_LAYOUT['schematic']}\n"
+    check_switch("* schematic\n" + ok, tmp_path)
+    with pytest.raises(SwitchError):
+        check_switch("* schematic\n" + ok.replace(f"pre_layout={PRE_LAYOUT['schematic']}",
+                                                  f"pre_layout={PRE_LAYOUT['extracted']}"), tmp_path)

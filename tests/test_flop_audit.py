@@ -1,6 +1,8 @@
 """The independent flip-flop audit (clusterring/verify/flop_audit.py, reports/flipflop_audit.md):
 one hold point of the committed report re-simulated now, the report's summary read back with
 every figure at both corners, and the 2 % rule of the verdicts at its limit."""
+import re
+
 import pytest
 
 from clusterring.verify import flop_audit as fa
@@ -76,7 +78,9 @@ def test_liberty_reader_refuses_damaged_copies():
     text = (fa.ROOT / fa.liberty_path("typ")).read_text()
     cell = text[text.index(f"  cell ({fa.CELL})"):]
     cell = cell[:cell.index("\n  }\n") + 5]
-    row = '"-0.2627, -0.2119, -0.1338"'
+    hold = text[text.index("timing_type : hold_rising;"):]
+    hold = hold[hold.index("rise_constraint"):]
+    row = re.findall(r'"[^"]*"', hold[:hold.index(");")])[-1]     # the hold table's last row
     end = ' \\\n          );\n        }\n'
     assert text.count(row) == 1 and text.count(row + end) == 1
     damaged = {
@@ -85,7 +89,7 @@ def test_liberty_reader_refuses_damaged_copies():
         "2 library": text + text,
         "2 rise_constraint": text.replace(row + end, row + end + "        rise_constraint (constraint_3x3) {\n"
                                           '          values ("0, 0, 0", "0, 0, 0", "0, 0, 0");\n        }\n', 1),
-        "8 values for index": text.replace(row, '"-0.2627, -0.2119"'),
+        "8 values for index": text.replace(row, row.rsplit(",", 1)[0] + '"'),
         "unexpected": text.replace('time_unit : "1ns";', 'time_unit : "1ns"; stray'),
     }
     for why, bad in damaged.items():

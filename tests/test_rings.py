@@ -80,6 +80,21 @@ def _wrongly_tied(spec):
     return dataclasses.replace(spec, side=tuple((p, 1 - v) for p, v in spec.side))
 
 
+def test_every_ring_counts_each_capacitance_once(rings, ring_netlists):
+    """The netlist each ring is simulated with (R+C, small resistors shorted) holds, per net, the
+    capacitance of the ring's C-only extraction, to the substrate and to each other net."""
+    from clusterring.extract.subckt import read
+    from clusterring.verify import rc_check
+    assert set(ring_netlists) == {r.name for r in rings}
+    bad = {}
+    for name, path in ring_netlists.items():
+        chk = rc_check.compare_files(path.with_name(f"{name}_pex.spice"), path)
+        if not chk.ok() or not chk.pairs:
+            bad[name] = (chk.errors[:3], chk.failing()[:3])
+        assert read(path).resistors, name
+    assert not bad, bad
+
+
 def test_a_ring_tied_to_the_wrong_value_is_caught(library_cells, rings):
     cells, lays, truth = library_cells
     cmap = {c.name: c for c in cells}

@@ -61,7 +61,8 @@ def _damages(design):
            ("output load changed", _swap(t, "set_load 0.01", "set_load 0.02")),
            ("derate missing", "\n".join(l for l in t.splitlines() if "-late" not in l))]
     if design == spec.BLOCK.design:
-        out.append(("an I/O delay changed", _swap(t, "set_input_delay 2.72", "set_input_delay 2.73")))
+        io = re.search(r"set_input_delay (\S+)", t).group(1)
+        out.append(("an I/O delay changed", _swap(t, f"set_input_delay {io}", f"set_input_delay {float(io) + 0.01:g}")))
     else:
         out.append(("div_PAD timed on another clock", _swap(t, "-clock ring_div128 [get_ports div_PAD]",
                                                             "-clock ring_div256 [get_ports div_PAD]")))
@@ -174,7 +175,8 @@ def test_fastest_ring_figures_are_the_reports():
 def test_a_faster_ring_in_the_report_fails():
     texts = _sources()
     rep = "reports/ring_oscillators.md"
-    texts[rep] = re.sub(r"\| 1\.174 \|", "| 1.180 |", texts[rep], count=1)
+    typ = CORNERS["typ"].fastest_ring_ghz
+    texts[rep] = texts[rep].replace(f"| {typ:.3f} |", f"| {typ + 0.006:.3f} |", 1)
     assert spec_check.fastest_rings(texts)
     texts = _sources()
     texts["reports/chip.md"] = texts["reports/chip.md"].replace("GHz alone", "GHz in the bench").replace(
@@ -182,13 +184,15 @@ def test_a_faster_ring_in_the_report_fails():
     assert spec_check.fastest_rings(texts)
 
 
-@pytest.mark.parametrize("printed, caught", [("1.1744", False), ("1.1746", True),      # faster, inside / past
-                                             ("1.1736", False), ("1.1734", True)])     # slower, inside / past
-def test_fastest_ring_tolerance_at_its_limit_on_each_side(printed, caught):
+@pytest.mark.parametrize("offset, caught", [(+0.0004, False), (+0.0006, True),      # faster, inside / past
+                                            (-0.0004, False), (-0.0006, True)])     # slower, inside / past
+def test_fastest_ring_tolerance_at_its_limit_on_each_side(offset, caught):
     """The spec's typ figure against a report whose fastest ring reads just inside or just
     past half a unit of the report's last printed digit, faster and slower."""
     assert spec_check.RING_GHZ_TOL == 5e-4
+    typ = CORNERS["typ"].fastest_ring_ghz
     texts = _sources()
     rep = "reports/ring_oscillators.md"
-    texts[rep] = texts[rep].replace("| 1.174 |", f"| {printed} |", 1)
+    assert f"| {typ:.3f} |" in texts[rep]
+    texts[rep] = texts[rep].replace(f"| {typ:.3f} |", f"| {typ + offset:.4f} |", 1)
     assert bool(spec_check.fastest_rings(texts)) == caught

@@ -16,7 +16,7 @@ def test_committed_unmet_list_is_the_regenerated_one():
 
 
 # --- the gate: a goal, a value just inside and just past it, on each side ------------------------------
-@pytest.mark.parametrize("key", ["area_vs_kit", "ring_vs_liberty", "ci_minutes"])      # at most
+@pytest.mark.parametrize("key", ["area_vs_kit", "ring_vs_liberty", "ci_minutes", "rc_vs_c_per_net"])  # at most
 def test_at_most_goal_just_inside_passes_just_past_fails(key):
     g = GOALS[key]
     assert g.sense == "<="
@@ -24,7 +24,7 @@ def test_at_most_goal_just_inside_passes_just_past_fails(key):
     assert not g.met(g.limit + 1e-6)
 
 
-@pytest.mark.parametrize("key", ["fit_r2", "liberty_corners", "ff_constraint_slew_range"])  # at least
+@pytest.mark.parametrize("key", ["fit_r2", "liberty_corners", "ff_constraint_slew_range", "pre_layout_set"])  # at least
 def test_at_least_goal_just_inside_passes_just_past_fails(key):
     g = GOALS[key]
     assert g.sense == ">="
@@ -91,6 +91,29 @@ def test_damaged_inputs_move_rows(inputs):
     chip.write_text(chip.read_text().replace("slack 0.050 ns (clock 1 ns)\n  STA slow",
                                              "slack -0.001 ns (clock 1 ns)\n  STA slow"))
     assert ("chip_sta_corners", "") in _keys(inputs)
+
+
+@pytest.mark.parametrize("worst, complete, right, rc_row, switch_row", [
+    ("1.000", True, "all", False, False),       # at the limit, every netlist checked: no row
+    ("1.001", True, "all", True, False),        # just past the limit
+    ("0.000", False, "all", True, False),       # a ring missing from the check
+    ("0.000", True, "one less", False, True),   # one MOS instance without its switch
+])
+def test_extraction_report_moves_its_rows(inputs, worst, complete, right, rc_row, switch_row):
+    path = inputs / "reports" / "extraction.md"
+    text = path.read_text()
+    m = re.search(r"MOS instances with their switch: (\d+) of (\d+)\.", text)
+    total = int(m.group(2))
+    assert int(m.group(1)) == total
+    text = re.sub(r"Largest deviation over every cell and ring: [\d.]+ % \(every cell and ring checked",
+                  f"Largest deviation over every cell and ring: {worst} % (" +
+                  ("every cell and ring checked" if complete else "NOT every cell and ring checked"), text)
+    if right == "one less":
+        text = text.replace(m.group(0), f"MOS instances with their switch: {total - 1} of {total}.")
+    path.write_text(text)
+    keys = _keys(inputs)
+    assert (("rc_vs_c_per_net", "") in keys) is rc_row
+    assert (("pre_layout_set", "") in keys) is switch_row
 
 
 # --- what the measurements count --------------------------------------------------------------------

@@ -7,7 +7,7 @@ any other bulk node.
 """
 from pathlib import Path
 
-from ..extract.magic import read_subckt
+from ..extract.subckt import read as read_subckt
 from ..tech.spec import CORNERS
 from .spice import lib_line
 
@@ -25,7 +25,8 @@ def header(corner: str, title: str) -> str:
 def load(netlist: Path):
     """The subckt, after checking that every bulk is the substrate or a supply port."""
     sc = read_subckt(netlist)
-    for name, d, g, s, b, model, _ in sc.devices:
+    for k, dev in enumerate(sc.devices):
+        name, b, model = f"X{k}", dev.nodes[3], dev.model
         base = b.split(".")[0]
         ok = (model == "sg13_lv_nmos" and base in ("sub", "VSS")) or \
              (model == "sg13_lv_pmos" and base in ("NW", "VDD") and base in sc.ports)

@@ -99,9 +99,7 @@ def wave(start: int, edges, vdd: float) -> str:
 
 
 def subckt(netlist: Path):
-    sc = load(netlist)
-    sc.path = Path(netlist).resolve()
-    return sc
+    return load(netlist)
 
 
 def simulate(build, run_dir: Path, name: str, step: float) -> dict:

@@ -78,7 +78,6 @@ def check_cell(cell, netlist: Path, corner: str, table: dict, run_dir: Path, ver
         return sequence_check(cell, netlist, corner, run_dir, verilog)
     res = FunctionResult(cell.name, corner)
     sc = load(netlist)
-    sc.path = Path(netlist).resolve()
     vdd = CORNERS[corner].vdd
     if cell.kind in ("fill", "tap"):
         # stated DC test: powered, the cell draws no supply current

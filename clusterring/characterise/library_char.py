@@ -38,9 +38,7 @@ def characterise(cells, widths: dict, netlists: dict, tables: dict, corner: str,
     for c in cells:
         out[c.name] = CellChar(c, widths[c.name] * TEMPLATE.height / 1e6, drive_of(c))
         if c.devices:
-            sc = load(netlists[c.name])
-            sc.path = Path(netlists[c.name]).resolve()
-            subs[c.name] = sc
+            subs[c.name] = load(netlists[c.name])
     last = len(nldm.SLEWS) - 1
     flops = [c for c in cells if c.name in subs and c.kind == "seq"]
     arcs = {c.name: cell_arcs(c, tables.get(c.name, {})) for c in cells if c.name in subs and c.kind != "seq"}

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..extract.magic import read_subckt
+from ..extract.subckt import read as read_subckt
 from ..tech.spec import CORNERS
 from .spice import lib_line, ngspice
 
@@ -24,7 +24,8 @@ class RingBenchError(RuntimeError):
 
 def check_bulks(sc, netlist):
     """Every bulk is a supply net: the ring carries its own taps and guard ring."""
-    for name, d, g, s, b, model, _ in sc.devices:
+    for k, dev in enumerate(sc.devices):
+        name, b, model = f"X{k}", dev.nodes[3], dev.model
         base = b.split(".")[0]
         want = "VSS" if model == "sg13_lv_nmos" else "VDD"
         if base != want:

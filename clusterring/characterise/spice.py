@@ -5,8 +5,9 @@ import threading
 import subprocess
 from pathlib import Path
 
+from ..extract.subckt import EXTRACTED, MOS
 from ..tech.pdk import pdk
-from ..tech.spec import CORNERS
+from ..tech.spec import CORNERS, PRE_LAYOUT
 
 _MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
@@ -27,10 +28,55 @@ def prepare(run_dir: Path) -> Path:
     return run_dir
 
 
+class SwitchError(RuntimeError):
+    pass
+
+
+_INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.M | re.I)
+
+
+def _sources(deck: str, run_dir: Path):
+    """(where, text) of the deck and of every netlist it includes, however deep."""
+    todo, seen = [("deck", deck)], set()
+    while todo:
+        where, text = todo.pop()
+        yield where, text
+        for inc in _INCLUDE.findall(text):
+            path = (Path(run_dir) / inc.strip("'\"")).resolve()
+            if path not in seen:
+                seen.add(path)
+                todo.append((str(path), path.read_text()))
+
+
+def switch_faults(text: str, where="deck") -> tuple:
+    """(MOS instances, faults) of one netlist text: each instance must set pre_layout to the
+    value of its netlist's kind (tech/spec.py PRE_LAYOUT): a netlist made from an extraction
+    (its EXTRACTED line) at the extracted value, anything else at the schematic one."""
+    want = str(PRE_LAYOUT["extracted" if EXTRACTED in text else "schematic"])
+    count, faults = 0, []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        f = line.split()
+        if len(f) > 5 and f[0][:1] in "Xx" and any(m in f[1:] for m in MOS):
+            count += 1
+            got = [p.partition("=")[2] for p in f if p.lower().startswith("pre_layout=")]
+            if got != [want]:
+                faults.append(f"{Path(where).name}: {f[0]} has pre_layout={','.join(got) or 'unset'}, not {want}")
+    return count, faults
+
+
+def check_switch(deck: str, run_dir: Path):
+    """Every MOS instance of the deck and of the netlists it includes sets its layout switch."""
+    bad = [f for where, text in _sources(deck, run_dir) for f in switch_faults(text, where)[1]]
+    if bad:
+        raise SwitchError(f"{len(bad)} MOS instances without their layout switch: " + "; ".join(bad[:5]))
+
+
 def ngspice(deck: str, run_dir: Path, name="deck", timeout=600) -> dict:
     """Run one deck in batch mode; returns every `.meas` result. A measurement that
-    ngspice could not make is absent (callers must check what they need)."""
+    ngspice could not make is absent (callers must check what they need). A deck with a
+    MOS instance whose layout switch is missing or wrong is refused (check_switch)."""
     prepare(run_dir)
+    check_switch(deck, run_dir)
     path = run_dir / f"{name}.sp"
     path.write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2")

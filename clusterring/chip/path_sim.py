@@ -27,7 +27,7 @@ from ..characterise import bench
 from ..characterise.ring_bench import EN_AT, check_bulks, crossings
 from ..tech.spec import CORNERS
 from ..characterise.spice import ngspice
-from ..extract.magic import read_subckt
+from ..extract.subckt import read as read_subckt
 from ..rings.spec import STAGES
 
 DIV_STAGES = 4

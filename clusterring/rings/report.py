@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from .. import build
-from ..tech.spec import CORNERS
+from ..tech.spec import CORNERS, PRE_LAYOUT
 from ..characterise.verilog_model import truth_tables
 from . import fit, kit, measure
 from .spec import STAGES
@@ -64,8 +64,9 @@ def markdown(rings, ours, theirs, of, fits, plot, times) -> str:
              f"an enable stage (cr_nand2_1, B = EN) and {STAGES} stages of the cell in one loop, the other "
              "inputs held by cr_tiehi / cr_tielo at the values given, read out by cr_buf_1. "
              "Layout: two abutted rows with taps, a substrate guard ring, Metal2/Metal3 wiring; "
-             "Magic R+C extraction of the whole ring, flat (resistors under "
-             f"{measure.R_MIN:g} ohm shorted: periods change < 0.5 %); ngspice with the kit's models, "
+             "Magic R+C extraction of the whole ring, flat, each capacitance counted once (docs/extraction.md; "
+             f"resistors under {measure.R_MIN:g} ohm shorted: periods change < 0.5 %); ngspice with the kit's "
+             f"models at pre_layout={PRE_LAYOUT['extracted']} (the extraction holds the layout parasitics), "
              "time step at most 1/8 of a stage delay (within 0.5 % of 1/16). "
              "Stage delay = (period/2 - enable stage delay) / stages; tpHL and tpLH are measured at every "
              "stage (input at VDD/2 to output at VDD/2) and averaged. Toggle rate = the ring frequency. "

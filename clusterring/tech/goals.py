@@ -85,6 +85,13 @@ GOALS = {g.key: g for g in (
          ">=", 0.98),
     Goal("fit_std_errors", "Rings", 22,
          "fit coefficients reported with their standard error", ">=", 1.0, "of all"),
+    # --- extraction --------------------------------------------------------------------------------------
+    Goal("rc_vs_c_per_net", "Extraction", 28,
+         "R+C against C-only extraction per net, to the substrate and to each other net: the largest "
+         "deviation over every cell and ring", "<=", 1, "%"),
+    Goal("pre_layout_set", "Extraction", 28,
+         "MOS instances the project simulates that set the models' pre_layout switch to their "
+         "netlist's value", ">=", 1.0, "of all"),
     # --- LEF ---------------------------------------------------------------------------------------------
     Goal("lef_antenna", "LEF", 16,
          "signal pins with antenna data (ANTENNAGATEAREA on inputs, ANTENNADIFFAREA on outputs)",

@@ -29,6 +29,15 @@ RC_TYP = RCSet("sg13g2_rc_typ", "rcx_patterns.rules", "setRC.tcl",
 RC_SETS = {RC_TYP.name: RC_TYP}
 
 
+# --- the kit's MOS models: the layout switch ---------------------------------------------------
+# sg13_lv_nmos / sg13_lv_pmos take pre_layout (default 1): 1 lengthens the gate overlap (lov) and
+# the charge length (dlq) in sg13g2_moslv_parm.lib to stand in for the layout parasitics that a
+# schematic lacks. An extracted netlist holds them itself (gate to contact and to Metal1 by
+# extraction), so it runs at 0; a schematic bench at 1 (docs/extraction.md). Every MOS instance
+# the project simulates sets it: characterise/spice.py refuses a deck in which one does not.
+PRE_LAYOUT = {"extracted": 0, "schematic": 1}
+
+
 # --- corners ------------------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Corner:
@@ -79,8 +88,8 @@ FASTEST_RING_SOURCE = {"typ": "reports/ring_oscillators.md", "slow": "reports/ri
 # The kit's three 1.2 V corners (its Liberty also has three for 1.5 V cores: typ 1.50 V,
 # slow 1.35 V, fast 1.65 V; the mission's cells are 1.2 V cells).
 CORNERS = {c.name: c for c in (
-    Corner("typ", "mos_tt", 1.20, 25.0, RC_TYP.name, "typ_1p2V_3p3V_25C", 1.174),
-    Corner("slow", "mos_ss", 1.08, 125.0, RC_TYP.name, "slow_1p08V_3p0V_125C", 0.742),
+    Corner("typ", "mos_tt", 1.20, 25.0, RC_TYP.name, "typ_1p2V_3p3V_25C", 1.645),
+    Corner("slow", "mos_ss", 1.08, 125.0, RC_TYP.name, "slow_1p08V_3p0V_125C", 1.030),
     Corner("fast", "mos_ff", 1.32, -40.0, RC_TYP.name, "fast_1p32V_3p6V_m40C", 1.768),
 )}
 # the corners `make` characterises into views/ (the fast corner's Liberty is still to come:

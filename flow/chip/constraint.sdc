@@ -1,9 +1,9 @@
 # cr_chip at typ (mos_tt, 1.20 V, 25 C): written by clusterring/flow/sdc.py
 # from clusterring/tech/spec.py; do not edit (tests/test_spec.py reads it back).
 # cr_chip: the selected ring, after the output mux and keep_clkbuf, clocks the ripple divider.
-# The ring clock: the fastest ring at this corner (1.174 GHz), its period rounded down.
+# The ring clock: the fastest ring at this corner (1.645 GHz), its period rounded down.
 current_design cr_chip
-set clk_period 0.85
+set clk_period 0.6
 create_clock -name ring_clk -period $clk_period [get_pins keep_clkbuf/X]
 # the ripple divider: each stage's Q clocks the next (all with the master's source pin:
 # OpenSTA did not return from timing with -source on each stage's own CLK pin)

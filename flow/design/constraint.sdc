@@ -1,9 +1,9 @@
 # cr_readout at typ (mos_tt, 1.20 V, 25 C): written by clusterring/flow/sdc.py
 # from clusterring/tech/spec.py; do not edit (tests/test_spec.py reads it back).
 # cr_readout: the selected ring, after the output mux and keep_clkbuf, clocks a ripple prescaler.
-# The ring clock: the fastest ring at this corner (1.174 GHz), its period rounded down.
+# The ring clock: the fastest ring at this corner (1.645 GHz), its period rounded down.
 current_design cr_readout
-set clk_period 0.85
+set clk_period 0.6
 create_clock -name ring_clk -period $clk_period [get_pins keep_clkbuf/X]
 # the ripple divider: each stage's Q clocks the next (all with the master's source pin:
 # OpenSTA did not return from timing with -source on each stage's own CLK pin)
@@ -12,8 +12,8 @@ create_generated_clock -name ring_div4 -source [get_pins keep_clkbuf/X] -divide_
 create_generated_clock -name ring_div8 -source [get_pins keep_clkbuf/X] -divide_by 8 [get_pins keep_div2/Q]
 create_generated_clock -name ring_div16 -source [get_pins keep_clkbuf/X] -divide_by 16 [get_pins keep_div3/Q]
 # the control inputs and the outputs: 0.2 of the prescaled clock's period
-set_input_delay 2.72 -clock ring_div16 [get_ports {rst_n en addr[*] div_sel[*]}]
-set_output_delay 2.72 -clock ring_div16 [get_ports {ring_en[*] div_out probe probe_n id[*]}]
+set_input_delay 1.92 -clock ring_div16 [get_ports {rst_n en addr[*] div_sel[*]}]
+set_output_delay 1.92 -clock ring_div16 [get_ports {ring_en[*] div_out probe probe_n id[*]}]
 # rst_n is asynchronous to the rings: its release cannot be timed against a free-running
 # oscillator (a prescaler stage that misses the first edge only shifts the count by one)
 set_false_path -from [get_ports rst_n]

@@ -32,7 +32,7 @@ unit-inverter bench, reports/unit_inverter.md), `make clean`.
 | netlist | `clusterring/netlist/` | expression -> series-parallel tree -> pull-down, dual pull-up, W = l x Wunit; CDL and Verilog |
 | layout | `clusterring/layout/` | placement (shared gate columns, Euler order) -> devices (Activ, GatPoly, contacts) -> router (Metal1, rule-checked pieces, negotiated congestion) -> gdstk |
 | verification | `clusterring/verify/` | gallery and abutment array, the kit's run_drc.py / run_lvs.py, reading .lyrdb/.lvsdb, damaged copies |
-| extraction | `clusterring/extract/` | Magic (kit magicrc): devices, C (sorted: repeatable), and R+C (extresist) |
+| extraction | `clusterring/extract/` | Magic (kit magicrc): devices, C, and R+C assembled from extresist's network and the C-only capacitances (`rc.py`: each capacitance once, one text per layout); one reader and writer (`subckt.py`); docs/extraction.md |
 | views | `clusterring/views/` | LEF read back from the GDS; Liberty writer |
 | characterisation | `clusterring/characterise/` | ngspice benches with the kit's models: unit inverter, function after extraction, NLDM tables, pin capacitance, leakage, the ring bench |
 | rings | `clusterring/rings/` | spec (cell, input, fan-out, held values) -> block netlist -> layout (rows, taps, guard ring, Metal2/Metal3 router) -> flat R+C extraction and ngspice (`measure.py`) -> fit and report; `kit.py` builds the same rings from sg13g2_stdcell for the comparison (docs/rings.md) |
@@ -46,7 +46,7 @@ Generated files go to `build/` (ignored). Committed views: `views/clusterring.cd
 
 ## Characterisation: why our own
 
-The issue asked to try the well-kept characterisers first. On this machine:
+The well-kept characterisers were tried first. On this machine:
 - **lctime** (librecell): PyPI refuses it (`lctime` and `librecell-lib`: 403), so it could
   not be tried.
 - **CharLib** 1.0.0 (the only PyPI release): does not run as installed. It needs a PySpice
@@ -63,11 +63,11 @@ time steps are sized from the slowest row. Both corners of the whole library, th
 flip-flop's bisections included, take about 14 minutes on 2 cores (CI's regeneration); `make`
 as a whole (venv, cells, extraction, Liberty, the flip-flop's toggle rate at three corners)
 took 22 minutes on 2 cores from a clean checkout. Values are written with 4 significant digits. The Liberty is
-characterised on the C-extracted netlists: Magic writes elements in an order that follows
-memory addresses (sorted afterwards, so one layout gives one netlist text), but extresist's
-lumping of capacitance onto the R network itself follows that order, so R+C netlists of one
-layout differ slightly from run to run and could not give a regenerable Liberty. The R+C
-netlists are used for the function checks and the ring oscillators. `clusterring/verify/liberty_check.py` re-simulates one arc per cell with a
+characterised on the C-extracted netlists; the R+C netlists (each capacitance counted once,
+one text per layout: docs/extraction.md) are used for the function checks, the ring
+oscillators and the chip's selected path. Every MOS instance runs at `pre_layout=0` (the kit
+models' layout switch: the extraction holds the layout parasitics; docs/extraction.md), and
+every ngspice run refuses a deck that does not set it. `clusterring/verify/liberty_check.py` re-simulates one arc per cell with a
 separate single-instance bench (behavioural source) at a point between index values: within
 10 % (measured: within 0.6 %).
 
@@ -125,6 +125,13 @@ C-extracted netlist; its highest toggle rate per corner is in `reports/cells.md`
   tables of views/clusterring.v (iverilog); outputs within 10 % of the rails; a transient
   shows every output switching through every input; ties at their rail; fill and tap draw no
   supply current. Benches tie the substrate and NWell and refuse a netlist with any other bulk.
+- R+C against C-only per net (docs/extraction.md): every cell's and every ring's simulated
+  R+C netlist holds each net's C-only capacitance to the substrate and to each other net within
+  1 %; planted cases on one net (its coupling doubled, its ground or one coupling pair 1.1 % off)
+  fail while every other net passes, 0.9 % passes; five extractions of the library in fresh
+  folders give the same netlists byte for byte; a deck with a MOS instance without its
+  `pre_layout` switch, or with the other kind's value, is refused. `make report` writes the
+  figures to reports/extraction.md.
 - LEF against GDS (sizes, every pin rectangle on its labelled Metal1); a pin moved off its
   shape is caught.
 - Rings (docs/rings.md): the set (every cell, input and fan-out), every stage held through

@@ -10,7 +10,7 @@ simulates; `report.py` writes `reports/ring_oscillators.md` (`make report`).
 - The loop: an enable stage (cr_nand2_1: A from the last stage, B = EN) and 10 stages of
   the cell, each switching through the same input. Ten inverting stages plus the inverting
   enable make 11 inversions, so the ring runs when EN is high and rests (n0 high) when low.
-  (A buffer ring inverts once, in the enable.) The issue asks for "an odd number of
+  (A buffer ring inverts once, in the enable.) The specification reads "an odd number of
   inverting stages plus one enable stage"; with an inverting NAND2 enable only an even
   number of stages oscillates, so the loop as a whole is odd: 10 + 1.
 - Held inputs: through cr_tiehi / cr_tielo, one pair per stage, never a rail. The values
@@ -44,7 +44,9 @@ against a schematic built from the block netlist (every ring matches).
 
 ## Measurement
 
-- Magic flattens each ring and extracts R and C (extresist); resistors under 10 ohm are
+- Magic flattens each ring and extracts C, and R with extresist; the R+C netlist is assembled
+  from the two so that each capacitance counts once (docs/extraction.md); every transistor at
+  the models' `pre_layout=0`, as every extracted netlist. Resistors under 10 ohm are
   shorted (their time constants are far below a picosecond; periods move < 0.5 %, and the
   simulation runs twice as fast).
 - ngspice, kit models, `.nodeset` of the resting state (the operating point otherwise takes
@@ -57,7 +59,8 @@ against a schematic built from the block netlist (every ring matches).
   energy from VDD per period / 22.
 - CI: every ring at typ and slow must oscillate rail to rail with its period between 0.9 and
   1.6 times the period predicted by walking an edge round the loop through our own Liberty
-  tables (pin capacitances as loads, no wire). Measured ratios 1.05 to 1.45: the wiring adds
+  tables (pin capacitances as loads, no wire). Measured ratios 1.06 to 1.28 (1.05 to 1.45 before the R+C netlists counted each
+  capacitance once and the switch was set): the wiring adds
   what the cell tables cannot know. A ring tied to the wrong values stops and is caught.
 
 ## Kit comparison

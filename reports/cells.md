@@ -41,4 +41,4 @@ Highest toggle rate of each flip-flop as a divide-by-two (Q_N fed back to D), on
 
 | cell | typ | slow | fast |
 |---|---|---|---|
-| cr_dfrbp_1 | 2.43 | 1.49 | 3.86 |
+| cr_dfrbp_1 | 2.86 | 1.73 | 4.60 |

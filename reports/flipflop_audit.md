@@ -42,86 +42,86 @@ not positive; hold_optimism_min positive means every point is optimistic), its p
 width at least the needed one, its energy and capacitance not below the measured by more
 than 2 %; decided on the numbers as printed (4 significant digits).
 
-Inputs: `build/extract/cr_dfrbp_1_pex.spice` sha256 c7a231ffd62f24f7 (first 16 hex); `views/clusterring_typ_1p20V_25C.lib` b718a4d17bccb2c7 (digest of the values read); `views/clusterring_slow_1p08V_125C.lib` ddff17ab2e0efaab (digest of the values read).
+Inputs: `build/extract/cr_dfrbp_1_pex.spice` sha256 a6ad84b514b65160 (first 16 hex); `views/clusterring_typ_1p20V_25C.lib` 202881010e3334e4 (digest of the values read); `views/clusterring_slow_1p08V_125C.lib` b85d7c87ffed766c (digest of the values read).
 
 ## Summary
 
 | corner | figure | measured | liberty | unit | verdict |
 |---|---|---|---|---|---|
 | typ | hold_wrong_captures | 18 | 18 | points | optimistic |
-| typ | hold_optimism_max | 139.5 | - | ps | optimistic |
-| typ | hold_optimism_min | 17.97 | - | ps | optimistic |
-| typ | mpw_low_capture0 | 213.5 | 170.7 | ps | optimistic |
-| typ | mpw_low_capture1 | 171.4 | 170.7 | ps | optimistic |
-| typ | mpw_high_capture0 | 160.2 | 190.9 | ps | safe |
-| typ | mpw_high_capture1 | 190.7 | 190.9 | ps | safe |
-| typ | toggle_energy | 0.1628 | 0.1313 | pJ | optimistic |
-| typ | reset_b_cap_fall | 10.27 | 8.677 | fF | optimistic |
-| typ | reset_b_cap_rise | 9.957 | 8.922 | fF | optimistic |
+| typ | hold_optimism_max | 128.2 | - | ps | optimistic |
+| typ | hold_optimism_min | 14.45 | - | ps | optimistic |
+| typ | mpw_low_capture0 | 181.6 | 145.2 | ps | optimistic |
+| typ | mpw_low_capture1 | 145.5 | 145.2 | ps | optimistic |
+| typ | mpw_high_capture0 | 135.3 | 162.8 | ps | safe |
+| typ | mpw_high_capture1 | 162.8 | 162.8 | ps | safe |
+| typ | toggle_energy | 0.1405 | 0.1094 | pJ | optimistic |
+| typ | reset_b_cap_fall | 8.426 | 7.146 | fF | optimistic |
+| typ | reset_b_cap_rise | 8.198 | 7.331 | fF | optimistic |
 | slow | hold_wrong_captures | 18 | 18 | points | optimistic |
-| slow | hold_optimism_max | 206.5 | - | ps | optimistic |
-| slow | hold_optimism_min | 34.73 | - | ps | optimistic |
-| slow | mpw_low_capture0 | 345.0 | 270.8 | ps | optimistic |
-| slow | mpw_low_capture1 | 270.7 | 270.8 | ps | safe |
-| slow | mpw_high_capture0 | 266.5 | 308.6 | ps | safe |
-| slow | mpw_high_capture1 | 308.2 | 308.6 | ps | safe |
-| slow | toggle_energy | 0.1308 | 0.1061 | pJ | optimistic |
-| slow | reset_b_cap_fall | 9.918 | 8.352 | fF | optimistic |
-| slow | reset_b_cap_rise | 9.611 | 8.586 | fF | optimistic |
+| slow | hold_optimism_max | 189.1 | - | ps | optimistic |
+| slow | hold_optimism_min | 28.63 | - | ps | optimistic |
+| slow | mpw_low_capture0 | 296.4 | 232.2 | ps | optimistic |
+| slow | mpw_low_capture1 | 232.0 | 232.2 | ps | safe |
+| slow | mpw_high_capture0 | 225.9 | 264.7 | ps | safe |
+| slow | mpw_high_capture1 | 265.0 | 264.7 | ps | optimistic |
+| slow | toggle_energy | 0.1137 | 0.08874 | pJ | optimistic |
+| slow | reset_b_cap_fall | 8.206 | 6.942 | fF | optimistic |
+| slow | reset_b_cap_rise | 7.982 | 7.118 | fF | optimistic |
 
 ## Hold of D (hold_rising), per point
 
 | corner | table | D slew (ns) | CLK slew (ns) | liberty hold (ps) | captured at liberty hold | CLK->Q, D quiet (ps) | true hold (ps) | optimism (ps) |
 |---|---|---|---|---|---|---|---|---|
-| typ | rise_constraint | 0.0186 | 0.0186 | -70.31 | no (wrong value) | 357.5 | -49.80 | 20.51 |
-| typ | rise_constraint | 0.0186 | 0.174 | -26.37 | no (wrong value) | 429.4 | -5.566 | 20.80 |
-| typ | rise_constraint | 0.0186 | 0.6408 | 48.83 | no (wrong value) | 571.8 | 66.80 | 17.97 |
-| typ | rise_constraint | 0.174 | 0.0186 | -137.7 | no (wrong value) | 357.5 | -114.8 | 22.86 |
-| typ | rise_constraint | 0.174 | 0.174 | -91.80 | no (wrong value) | 429.4 | -70.31 | 21.49 |
-| typ | rise_constraint | 0.174 | 0.6408 | -16.60 | no (wrong value) | 571.8 | 2.637 | 19.24 |
-| typ | rise_constraint | 0.6408 | 0.0186 | -262.7 | no (wrong value) | 357.5 | -228.8 | 33.89 |
-| typ | rise_constraint | 0.6408 | 0.174 | -211.9 | no (wrong value) | 429.4 | -183.1 | 28.79 |
-| typ | rise_constraint | 0.6408 | 0.6408 | -133.8 | no (wrong value) | 571.8 | -110.4 | 23.35 |
-| typ | fall_constraint | 0.0186 | 0.0186 | -70.31 | no (wrong value) | 309.8 | 16.70 | 87.01 |
-| typ | fall_constraint | 0.0186 | 0.174 | 1.953 | no (wrong value) | 381.2 | 83.20 | 81.25 |
-| typ | fall_constraint | 0.0186 | 0.6408 | 135.7 | no (wrong value) | 522.0 | 203.0 | 67.33 |
-| typ | fall_constraint | 0.174 | 0.0186 | -136.7 | no (wrong value) | 309.8 | -37.79 | 98.91 |
-| typ | fall_constraint | 0.174 | 0.174 | -63.48 | no (wrong value) | 381.2 | 24.90 | 88.38 |
-| typ | fall_constraint | 0.174 | 0.6408 | 72.27 | no (wrong value) | 522.0 | 143.0 | 70.70 |
-| typ | fall_constraint | 0.6408 | 0.0186 | -264.6 | no (wrong value) | 309.8 | -125.1 | 139.5 |
-| typ | fall_constraint | 0.6408 | 0.174 | -191.4 | no (wrong value) | 381.2 | -68.26 | 123.1 |
-| typ | fall_constraint | 0.6408 | 0.6408 | -51.76 | no (wrong value) | 522.0 | 45.41 | 97.17 |
-| slow | rise_constraint | 0.0186 | 0.0186 | -118.2 | no (wrong value) | 576.5 | -82.50 | 35.70 |
-| slow | rise_constraint | 0.0186 | 0.174 | -67.38 | no (wrong value) | 654.0 | -30.47 | 36.91 |
-| slow | rise_constraint | 0.0186 | 0.6408 | 34.18 | no (wrong value) | 842.8 | 68.91 | 34.73 |
-| slow | rise_constraint | 0.174 | 0.0186 | -193.4 | no (wrong value) | 576.5 | -157.0 | 36.37 |
-| slow | rise_constraint | 0.174 | 0.174 | -141.6 | no (wrong value) | 654.0 | -104.5 | 37.07 |
-| slow | rise_constraint | 0.174 | 0.6408 | -40.04 | no (wrong value) | 842.8 | -4.688 | 35.35 |
-| slow | rise_constraint | 0.6408 | 0.0186 | -363.3 | no (wrong value) | 576.5 | -314.1 | 49.24 |
-| slow | rise_constraint | 0.6408 | 0.174 | -304.7 | no (wrong value) | 654.0 | -259.7 | 45.01 |
-| slow | rise_constraint | 0.6408 | 0.6408 | -201.2 | no (wrong value) | 842.8 | -160.8 | 40.42 |
-| slow | fall_constraint | 0.0186 | 0.0186 | -115.2 | no (wrong value) | 490.3 | 36.09 | 151.3 |
-| slow | fall_constraint | 0.0186 | 0.174 | -31.25 | no (wrong value) | 568.6 | 109.7 | 140.9 |
-| slow | fall_constraint | 0.0186 | 0.6408 | 143.6 | no (wrong value) | 753.4 | 274.2 | 130.6 |
-| slow | fall_constraint | 0.174 | 0.0186 | -187.5 | no (wrong value) | 490.2 | -27.66 | 159.8 |
-| slow | fall_constraint | 0.174 | 0.174 | -104.5 | no (wrong value) | 568.6 | 41.72 | 146.2 |
-| slow | fall_constraint | 0.174 | 0.6408 | 72.27 | no (wrong value) | 753.4 | 201.1 | 128.8 |
-| slow | fall_constraint | 0.6408 | 0.0186 | -358.4 | no (wrong value) | 490.3 | -151.9 | 206.5 |
-| slow | fall_constraint | 0.6408 | 0.174 | -276.4 | no (wrong value) | 568.6 | -85.78 | 190.6 |
-| slow | fall_constraint | 0.6408 | 0.6408 | -92.77 | no (wrong value) | 753.4 | 66.56 | 159.3 |
+| typ | rise_constraint | 0.0186 | 0.0186 | -59.57 | no (wrong value) | 305.2 | -43.07 | 16.50 |
+| typ | rise_constraint | 0.0186 | 0.174 | -16.60 | no (wrong value) | 375.9 | 0.2930 | 16.89 |
+| typ | rise_constraint | 0.0186 | 0.6408 | 54.69 | no (wrong value) | 508.6 | 69.14 | 14.45 |
+| typ | rise_constraint | 0.174 | 0.0186 | -126.0 | no (wrong value) | 305.2 | -106.6 | 19.36 |
+| typ | rise_constraint | 0.174 | 0.174 | -81.05 | no (wrong value) | 375.9 | -62.99 | 18.06 |
+| typ | rise_constraint | 0.174 | 0.6408 | -9.766 | no (wrong value) | 508.6 | 6.738 | 16.50 |
+| typ | rise_constraint | 0.6408 | 0.0186 | -243.2 | no (wrong value) | 305.2 | -212.1 | 31.09 |
+| typ | rise_constraint | 0.6408 | 0.174 | -193.4 | no (wrong value) | 375.9 | -168.8 | 24.65 |
+| typ | rise_constraint | 0.6408 | 0.6408 | -119.1 | no (wrong value) | 508.6 | -99.61 | 19.49 |
+| typ | fall_constraint | 0.0186 | 0.0186 | -57.62 | no (wrong value) | 263.5 | 16.11 | 73.73 |
+| typ | fall_constraint | 0.0186 | 0.174 | 10.74 | no (wrong value) | 333.5 | 80.86 | 70.12 |
+| typ | fall_constraint | 0.0186 | 0.6408 | 135.7 | no (wrong value) | 465.2 | 192.2 | 56.49 |
+| typ | fall_constraint | 0.174 | 0.0186 | -123.0 | no (wrong value) | 263.6 | -36.62 | 86.38 |
+| typ | fall_constraint | 0.174 | 0.174 | -52.73 | no (wrong value) | 333.5 | 24.32 | 77.05 |
+| typ | fall_constraint | 0.174 | 0.6408 | 74.22 | no (wrong value) | 465.2 | 133.6 | 59.37 |
+| typ | fall_constraint | 0.6408 | 0.0186 | -242.2 | no (wrong value) | 263.5 | -114.0 | 128.2 |
+| typ | fall_constraint | 0.6408 | 0.174 | -170.9 | no (wrong value) | 333.5 | -61.52 | 109.4 |
+| typ | fall_constraint | 0.6408 | 0.6408 | -40.04 | no (wrong value) | 465.2 | 43.07 | 83.11 |
+| slow | rise_constraint | 0.0186 | 0.0186 | -102.5 | no (wrong value) | 495.5 | -72.19 | 30.31 |
+| slow | rise_constraint | 0.0186 | 0.174 | -51.76 | no (wrong value) | 573.1 | -20.62 | 31.14 |
+| slow | rise_constraint | 0.0186 | 0.6408 | 45.90 | no (wrong value) | 752.8 | 74.53 | 28.63 |
+| slow | rise_constraint | 0.174 | 0.0186 | -176.8 | no (wrong value) | 495.5 | -145.8 | 31.02 |
+| slow | rise_constraint | 0.174 | 0.174 | -126.0 | no (wrong value) | 573.1 | -94.22 | 31.78 |
+| slow | rise_constraint | 0.174 | 0.6408 | -28.32 | no (wrong value) | 752.8 | 1.875 | 30.20 |
+| slow | rise_constraint | 0.6408 | 0.0186 | -338.9 | no (wrong value) | 495.5 | -294.8 | 44.06 |
+| slow | rise_constraint | 0.6408 | 0.174 | -281.2 | no (wrong value) | 573.1 | -241.9 | 39.32 |
+| slow | rise_constraint | 0.6408 | 0.6408 | -181.6 | no (wrong value) | 752.8 | -147.2 | 34.41 |
+| slow | fall_constraint | 0.0186 | 0.0186 | -95.70 | no (wrong value) | 419.8 | 33.75 | 129.5 |
+| slow | fall_constraint | 0.0186 | 0.174 | -15.62 | no (wrong value) | 498.1 | 107.3 | 123.0 |
+| slow | fall_constraint | 0.0186 | 0.6408 | 151.4 | no (wrong value) | 673.9 | 262.0 | 110.6 |
+| slow | fall_constraint | 0.174 | 0.0186 | -168.9 | no (wrong value) | 419.8 | -29.06 | 139.8 |
+| slow | fall_constraint | 0.174 | 0.174 | -87.89 | no (wrong value) | 498.1 | 39.37 | 127.3 |
+| slow | fall_constraint | 0.174 | 0.6408 | 80.08 | no (wrong value) | 673.9 | 190.3 | 110.2 |
+| slow | fall_constraint | 0.6408 | 0.0186 | -331.1 | no (wrong value) | 419.8 | -142.0 | 189.1 |
+| slow | fall_constraint | 0.6408 | 0.174 | -250.0 | no (wrong value) | 498.1 | -79.22 | 170.8 |
+| slow | fall_constraint | 0.6408 | 0.6408 | -76.17 | no (wrong value) | 673.9 | 62.81 | 139.0 |
 
 ## CLK minimum pulse widths
 
 | corner | pulse | capture | needed, capture and push-out (ps) | needed, value only (ps) | CLK->Q after a long pulse (ps) | liberty (ps) |
 |---|---|---|---|---|---|---|
-| typ | low | 0 | 213.5 | 193.7 | 357.5 | 170.7 |
-| typ | low | 1 | 171.4 | 152.8 | 309.8 | 170.7 |
-| typ | high | 0 | 160.2 | 147.2 | 357.5 | 190.9 |
-| typ | high | 1 | 190.7 | 176.0 | 309.8 | 190.9 |
-| slow | low | 0 | 345.0 | 307.8 | 576.5 | 270.8 |
-| slow | low | 1 | 270.7 | 240.3 | 490.3 | 270.8 |
-| slow | high | 0 | 266.5 | 240.7 | 576.5 | 308.6 |
-| slow | high | 1 | 308.2 | 281.7 | 490.3 | 308.6 |
+| typ | low | 0 | 181.6 | 164.8 | 305.2 | 145.2 |
+| typ | low | 1 | 145.5 | 130.9 | 263.5 | 145.2 |
+| typ | high | 0 | 135.3 | 125.5 | 305.2 | 162.8 |
+| typ | high | 1 | 162.8 | 149.7 | 263.5 | 162.8 |
+| slow | low | 0 | 296.4 | 264.2 | 495.5 | 232.2 |
+| slow | low | 1 | 232.0 | 207.4 | 419.8 | 232.2 |
+| slow | high | 0 | 225.9 | 205.8 | 495.5 | 264.7 |
+| slow | high | 1 | 265.0 | 241.5 | 419.8 | 264.7 |
 
 ## Internal energy per toggle cycle, by event (pJ)
 
@@ -129,61 +129,61 @@ Each window runs from just before its event to just before the next one.
 
 | corner | D moves at | event | supply energy | internal (load C V^2 taken off) |
 |---|---|---|---|---|
-| typ | 0.25 T (CLK high) | CLK rise, Q rises | 0.03822 | 0.03678 |
-| typ | 0.25 T (CLK high) | D falls | 0.007423 | 0.007423 |
-| typ | 0.25 T (CLK high) | CLK fall | 0.04008 | 0.04008 |
-| typ | 0.25 T (CLK high) | CLK rise, Q falls | 0.04052 | 0.03908 |
-| typ | 0.25 T (CLK high) | D rises | 0.003252 | 0.003252 |
-| typ | 0.25 T (CLK high) | CLK fall | 0.03623 | 0.03623 |
-| typ | 0.25 T (CLK high) | whole toggle cycle (4.000 ns) | 0.1657 | 0.1628 |
-| typ | 0.75 T (CLK low) | CLK rise, Q rises | 0.03843 | 0.03699 |
-| typ | 0.75 T (CLK low) | CLK fall | 0.02033 | 0.02033 |
-| typ | 0.75 T (CLK low) | D falls | 0.02307 | 0.02307 |
-| typ | 0.75 T (CLK low) | CLK rise, Q falls | 0.04062 | 0.03918 |
-| typ | 0.75 T (CLK low) | CLK fall | 0.01985 | 0.01985 |
-| typ | 0.75 T (CLK low) | D rises | 0.01834 | 0.01834 |
-| typ | 0.75 T (CLK low) | whole toggle cycle (4.000 ns) | 0.1606 | 0.1578 |
-| slow | 0.25 T (CLK high) | CLK rise, Q rises | 0.03068 | 0.02952 |
-| slow | 0.25 T (CLK high) | D falls | 0.005941 | 0.005941 |
-| slow | 0.25 T (CLK high) | CLK fall | 0.03212 | 0.03212 |
-| slow | 0.25 T (CLK high) | CLK rise, Q falls | 0.03252 | 0.03136 |
-| slow | 0.25 T (CLK high) | D rises | 0.002765 | 0.002765 |
-| slow | 0.25 T (CLK high) | CLK fall | 0.02905 | 0.02905 |
-| slow | 0.25 T (CLK high) | whole toggle cycle (6.400 ns) | 0.1331 | 0.1308 |
-| slow | 0.75 T (CLK low) | CLK rise, Q rises | 0.03077 | 0.02960 |
-| slow | 0.75 T (CLK low) | CLK fall | 0.01623 | 0.01623 |
-| slow | 0.75 T (CLK low) | D falls | 0.01864 | 0.01864 |
-| slow | 0.75 T (CLK low) | CLK rise, Q falls | 0.03256 | 0.03140 |
-| slow | 0.75 T (CLK low) | CLK fall | 0.01584 | 0.01584 |
-| slow | 0.75 T (CLK low) | D rises | 0.01490 | 0.01490 |
-| slow | 0.75 T (CLK low) | whole toggle cycle (6.400 ns) | 0.1290 | 0.1266 |
+| typ | 0.25 T (CLK high) | CLK rise, Q rises | 0.03304 | 0.03160 |
+| typ | 0.25 T (CLK high) | D falls | 0.006330 | 0.006330 |
+| typ | 0.25 T (CLK high) | CLK fall | 0.03450 | 0.03450 |
+| typ | 0.25 T (CLK high) | CLK rise, Q falls | 0.03495 | 0.03351 |
+| typ | 0.25 T (CLK high) | D rises | 0.003383 | 0.003383 |
+| typ | 0.25 T (CLK high) | CLK fall | 0.03121 | 0.03121 |
+| typ | 0.25 T (CLK high) | whole toggle cycle (4.000 ns) | 0.1434 | 0.1405 |
+| typ | 0.75 T (CLK low) | CLK rise, Q rises | 0.03308 | 0.03164 |
+| typ | 0.75 T (CLK low) | CLK fall | 0.01748 | 0.01748 |
+| typ | 0.75 T (CLK low) | D falls | 0.01973 | 0.01973 |
+| typ | 0.75 T (CLK low) | CLK rise, Q falls | 0.03496 | 0.03352 |
+| typ | 0.75 T (CLK low) | CLK fall | 0.01701 | 0.01701 |
+| typ | 0.75 T (CLK low) | D rises | 0.01624 | 0.01624 |
+| typ | 0.75 T (CLK low) | whole toggle cycle (4.000 ns) | 0.1385 | 0.1356 |
+| slow | 0.25 T (CLK high) | CLK rise, Q rises | 0.02669 | 0.02552 |
+| slow | 0.25 T (CLK high) | D falls | 0.005160 | 0.005160 |
+| slow | 0.25 T (CLK high) | CLK fall | 0.02788 | 0.02788 |
+| slow | 0.25 T (CLK high) | CLK rise, Q falls | 0.02825 | 0.02708 |
+| slow | 0.25 T (CLK high) | D rises | 0.002880 | 0.002880 |
+| slow | 0.25 T (CLK high) | CLK fall | 0.02522 | 0.02522 |
+| slow | 0.25 T (CLK high) | whole toggle cycle (6.400 ns) | 0.1161 | 0.1137 |
+| slow | 0.75 T (CLK low) | CLK rise, Q rises | 0.02670 | 0.02554 |
+| slow | 0.75 T (CLK low) | CLK fall | 0.01406 | 0.01406 |
+| slow | 0.75 T (CLK low) | D falls | 0.01610 | 0.01610 |
+| slow | 0.75 T (CLK low) | CLK rise, Q falls | 0.02825 | 0.02709 |
+| slow | 0.75 T (CLK low) | CLK fall | 0.01367 | 0.01367 |
+| slow | 0.75 T (CLK low) | D rises | 0.01330 | 0.01330 |
+| slow | 0.75 T (CLK low) | whole toggle cycle (6.400 ns) | 0.1121 | 0.1098 |
 
 Liberty entries summed for the toggle cycle (pJ, at the bench's CLK slew and load):
 
 | corner | entry | energy |
 |---|---|---|
-| typ | CLK fall_power x2 | 0.03968 |
-| typ | Q fall_power (related CLK) | 0.04739 |
-| typ | Q rise_power (related CLK) | 0.04424 |
+| typ | CLK fall_power x2 | 0.03406 |
+| typ | Q fall_power (related CLK) | 0.03744 |
+| typ | Q rise_power (related CLK) | 0.03794 |
 | typ | CLK rise_power when (D&Q)\|(!D&!Q) | not used: D is never Q at a clock edge of a toggling flop |
-| typ | sum | 0.1313 |
-| slow | CLK fall_power x2 | 0.03168 |
-| slow | Q fall_power (related CLK) | 0.03885 |
-| slow | Q rise_power (related CLK) | 0.03553 |
+| typ | sum | 0.1094 |
+| slow | CLK fall_power x2 | 0.02734 |
+| slow | Q fall_power (related CLK) | 0.03070 |
+| slow | Q rise_power (related CLK) | 0.03070 |
 | slow | CLK rise_power when (D&Q)\|(!D&!Q) | not used: D is never Q at a clock edge of a toggling flop |
-| slow | sum | 0.1061 |
+| slow | sum | 0.08874 |
 
 ## RESET_B charge / VDD (fF)
 
 | corner | state | falling edge | rising edge | liberty fall_capacitance | liberty rise_capacitance | liberty capacitance |
 |---|---|---|---|---|---|---|
-| typ | holds 1, CLK low, D = 1 | 10.27 | 9.957 | 8.677 | 8.922 | 8.800 |
-| typ | holds 1, CLK low, D = 0 | 9.210 | 8.897 | 8.677 | 8.922 | 8.800 |
-| typ | holds 1, CLK high, D = 1 | 9.673 | 9.151 | 8.677 | 8.922 | 8.800 |
-| typ | holds 0, CLK low, D = 0 (no output moves) | 8.677 | 8.677 | 8.677 | 8.922 | 8.800 |
-| typ | in reset since the DC operating point, CLK low, D = 0: its first release | - | 8.921 | 8.677 | 8.922 | 8.800 |
-| slow | holds 1, CLK low, D = 1 | 9.918 | 9.611 | 8.352 | 8.586 | 8.469 |
-| slow | holds 1, CLK low, D = 0 | 8.881 | 8.573 | 8.352 | 8.586 | 8.469 |
-| slow | holds 1, CLK high, D = 1 | 9.328 | 8.817 | 8.352 | 8.586 | 8.469 |
-| slow | holds 0, CLK low, D = 0 (no output moves) | 8.363 | 8.362 | 8.352 | 8.586 | 8.469 |
-| slow | in reset since the DC operating point, CLK low, D = 0: its first release | - | 8.587 | 8.352 | 8.586 | 8.469 |
+| typ | holds 1, CLK low, D = 1 | 8.426 | 8.198 | 7.146 | 7.331 | 7.238 |
+| typ | holds 1, CLK low, D = 0 | 7.554 | 7.326 | 7.146 | 7.331 | 7.238 |
+| typ | holds 1, CLK high, D = 1 | 7.884 | 7.532 | 7.146 | 7.331 | 7.238 |
+| typ | holds 0, CLK low, D = 0 (no output moves) | 7.146 | 7.146 | 7.146 | 7.331 | 7.238 |
+| typ | in reset since the DC operating point, CLK low, D = 0: its first release | - | 7.328 | 7.146 | 7.331 | 7.238 |
+| slow | holds 1, CLK low, D = 1 | 8.206 | 7.982 | 6.942 | 7.118 | 7.030 |
+| slow | holds 1, CLK low, D = 0 | 7.349 | 7.125 | 6.942 | 7.118 | 7.030 |
+| slow | holds 1, CLK high, D = 1 | 7.669 | 7.325 | 6.942 | 7.118 | 7.030 |
+| slow | holds 0, CLK low, D = 0 (no output moves) | 6.949 | 6.950 | 6.942 | 7.118 | 7.030 |
+| slow | in reset since the DC operating point, CLK low, D = 0: its first release | - | 7.119 | 6.942 | 7.118 | 7.030 |
