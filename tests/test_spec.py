@@ -37,7 +37,7 @@ def test_clock_period_comes_from_the_fastest_ring_at_each_corner():
     for k in CORNERS.values():
         ring = 1.0 / k.fastest_ring_ghz
         assert k.clock_period_ns <= ring < k.clock_period_ns + spec.CLOCK_STEP_NS, k.name
-    assert [CORNERS[k].clock_period_ns for k in ("typ", "slow", "fast")] == [0.85, 1.34, 0.56]
+    assert [CORNERS[k].clock_period_ns for k in ("typ", "slow", "fast")] == [0.6, 0.97, 0.4]
 
 
 def _swap(text, old, new, count=1):

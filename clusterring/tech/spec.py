@@ -90,7 +90,7 @@ FASTEST_RING_SOURCE = {"typ": "reports/ring_oscillators.md", "slow": "reports/ri
 CORNERS = {c.name: c for c in (
     Corner("typ", "mos_tt", 1.20, 25.0, RC_TYP.name, "typ_1p2V_3p3V_25C", 1.645),
     Corner("slow", "mos_ss", 1.08, 125.0, RC_TYP.name, "slow_1p08V_3p0V_125C", 1.030),
-    Corner("fast", "mos_ff", 1.32, -40.0, RC_TYP.name, "fast_1p32V_3p6V_m40C", 1.768),
+    Corner("fast", "mos_ff", 1.32, -40.0, RC_TYP.name, "fast_1p32V_3p6V_m40C", 2.499),
 )}
 # the corners `make` characterises into views/ (the fast corner's Liberty is still to come:
 # a row of reports/unmet.md until it lands); the flow and sign-off time these

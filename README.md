@@ -223,8 +223,8 @@ One module holds every value that more than one file carries:
   `rcx_patterns.rules`, and one `setRC.tcl`: typical interconnect. Every corner is paired with
   it explicitly, and each corner's STA reads the SPEF extracted with it.
 - SDC: the ring clock of the block and the chip at each corner is the period of the fastest
-  ring there, rounded down to 10 ps (typ 1.174 GHz -> 0.85 ns, slow 0.742 GHz -> 1.34 ns,
-  fast 1.768 GHz -> 0.56 ns; the figures come from reports/ring_oscillators.md and
+  ring there, rounded down to 10 ps (typ 1.645 GHz -> 0.60 ns, slow 1.030 GHz -> 0.97 ns,
+  fast 2.499 GHz -> 0.40 ns; the figures come from reports/ring_oscillators.md and
   reports/chip.md and a test reads them back there); the divider's generated clocks, I/O
   delays (0.2 of the prescaled period in the block), input transition 0.1 ns, load 10 fF.
   `flow/sdc.py` writes `flow/design/constraint.sdc` and `flow/chip/constraint.sdc` (at typ,
