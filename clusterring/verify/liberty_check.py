@@ -88,7 +88,6 @@ class Check:
 def bench(cell, netlist: Path, pin, out, inverting, side, corner, slew, load_pf, run_dir: Path) -> dict:
     vdd = CORNERS[corner].vdd
     sc = load(netlist)
-    sc.path = Path(netlist).resolve()
     full = slew / COS_SHARE
     t1, t2 = 0.5, 0.5 + full + 8.0
     edge = (f"(time < {t1}n ? 0 : (time < {t1 + full}n ? {vdd} * (1 - cos(pi * (time - {t1}n) / {full}n)) / 2 : "
@@ -121,7 +120,6 @@ def flop_bench(cell, netlist: Path, corner, slew, load_pf, run_dir: Path) -> dic
     while the clock is low, the next edge (Q falls). One instance, B-source clock."""
     vdd = CORNERS[corner].vdd
     sc = load(netlist)
-    sc.path = Path(netlist).resolve()
     full = slew / COS_SHARE
     d, clk, rb = (cell.seq[k] for k in ("data", "clock", "reset"))
     q = cell.outputs[0]
