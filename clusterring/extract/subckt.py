@@ -46,13 +46,6 @@ class Device:
     def line(self) -> str:
         return " ".join(self.nodes + (self.model,) + self.params)
 
-    def param(self, key: str):
-        for p in self.params:
-            k, _, v = p.partition("=")
-            if k == key:
-                return v
-        return None
-
 
 @dataclass(frozen=True)
 class Subckt:
