@@ -65,8 +65,9 @@ def _keys(root):
 
 def test_damaged_inputs_move_rows(inputs):
     base = _keys(inputs)
-    assert ("area_vs_kit", "") in base and ("ci_minutes", "") not in base
-    # the CI time just past its goal on 2 cores, and a run on more cores: the row appears
+    assert ("area_vs_kit", "") in base
+    # the CI time just past its goal on 2 cores, and a run on more cores: the row appears;
+    # at its goal the row leaves (whatever the committed run measured)
     times = inputs / "reports" / "ci_times.md"
     text = times.read_text()
     old = next(l for l in text.splitlines() if l.startswith("Whole run:"))
