@@ -6,7 +6,7 @@ layout/gds.py writes with gdstk. Nothing here is specific to one cell.
 from dataclasses import dataclass, field
 
 from ..tech.rules import nm
-from ..tech.template import SITE_W, TEMPLATE as T, TRACK, WIRE_W
+from ..tech.template import SITE_W, TEMPLATE as T, TRACK, VIA1_PATCH_HALF_L, VIA1_PATCH_HALF_W, WIRE_W
 from . import devices as dv
 from .geometry import Rect
 from .placement import RAILS, placements
@@ -19,6 +19,12 @@ EDGE_ACTIV = -(-nm("Act.b") // 2 // nm("grid")) * nm("grid")
 V1_REACH = nm("V1.a") // 2 + nm("V1.c1")              # pin Metal1 past a Metal2 track centre
 CNT_HALF = nm("Cnt.a") // 2
 FLEX_PAD_HALF_Y = CNT_HALF + nm("M1.c1")              # one contact's Metal1, endcaps along y
+# A Via1 in a two-layer cell costs as much wire as 64 tracks: the router then takes Metal2
+# only where Metal1 cannot pass. Measured on cr_dfrbp_1 (Metal2 on track columns only): at 2
+# tracks it drew 21 Metal2 strips on 19 of 24 tracks and its CLK->Q fall was 19 ps slower
+# than before; at 64, 14 strips on 13 of 25 tracks (one site wider) and CLK->Q 21 ps faster
+# on both edges (typ, smallest slew and load), with less Metal2 and fewer vias on its nodes.
+FLOP_VIA_COST = 64 * TRACK
 
 
 @dataclass
@@ -172,8 +178,11 @@ def _draw(cell, geom, width, strong) -> CellLayout:
         # Metal2 and its vias may stand on any column whose via pad (Metal2) and landing
         # (Metal1) keep half their space from the cell edge
         edge = max(nm("Mn.b") // 2 + nm("V1.a") // 2 + nm("Mn.c"), EDGE_M1 + CellRouter12.LANDING_REACH)
-        m2 = [i for i, x in enumerate(xs) if edge <= x <= width - edge]
-        router = CellRouter12(xs, T.tracks, fixed, m2, via_cost=2 * TRACK)
+        # Metal2 only on the block's vertical tracks (site centres): a strip between two
+        # tracks would take both from the block router, one on a track leaves the others free
+        on_track = set(m2_tracks(width))
+        m2 = [i for i, x in enumerate(xs) if x in on_track and edge <= x <= width - edge]
+        router = CellRouter12(xs, T.tracks, fixed, m2, via_cost=FLOP_VIA_COST)
         # a pin landing holds the room of the block router's Via1 pad: no Metal2 of another
         # net may come near it (the pad is only reserved while routing, not drawn)
         pads = {}
@@ -287,10 +296,11 @@ def _centre(r):
 
 
 def _via1_pad(c):
-    """The Metal2 pad a Via1 on this pin landing would need (M2.c1 endcaps along the column)."""
+    """The Metal2 a block router's Via1 on this pin landing needs: the via's pad stretched
+    along the column to the minimum area (Mn.a wide, Mn.d / Mn.a long: the tech LEF's
+    Via1_YY_s), as verify/pin_access.py measures a landing."""
     x, y = _centre(c.shapes[0][1])
-    hx, hy = nm("V1.a") // 2 + nm("Mn.c"), nm("V1.a") // 2 + nm("M2.c1")
-    return Rect(x - hx, y - hy, x + hx, y + hy)
+    return Rect(x - VIA1_PATCH_HALF_W, y - VIA1_PATCH_HALF_L, x + VIA1_PATCH_HALF_W, y + VIA1_PATCH_HALF_L)
 
 
 def _pin_access(width, xs):

@@ -20,6 +20,12 @@ PBAND = 3000         # height of the pmos band: an unfolded NOR4_1 stack (4 x Wp
 WIRE_W = 240         # Metal1 wire width on a track (wide enough for a Via1 landing)
 STUB_W = nm("Cnt.a") + 2 * nm("M1.c")  # vertical Metal1 over a contact column
 SITE_NAME = "clusterring_site"
+# the block router's Via1 on a pin, with its Metal2 stretched along the track to the minimum
+# area (Mn.a wide, Mn.d / Mn.a long, on the grid: 0.20 x 0.72 um, the tech LEF's Via1_YY_s);
+# the cell generator keeps room for it and verify/pin_access.py measures landings with it
+VIA1_PATCH_HALF_W = nm("Mn.a") // 2
+_PATCH_L = -(-round(rule("Mn.d") * 1e6) // nm("Mn.a"))
+VIA1_PATCH_HALF_L = -(-_PATCH_L // (2 * nm("grid"))) * nm("grid")
 
 # unit inverter widths, chosen by clusterring.characterise.unit_inverter
 WN_UNIT = 500

@@ -1,21 +1,23 @@
-"""LEF against GDS: every macro's SIZE is its boundary, and every pin rectangle lies on
-the Metal1 that the GDS labels with that pin's name. Reads the LEF text, not our data."""
+"""LEF against GDS: every macro's SIZE is its boundary, and every pin rectangle lies on the
+metal of that pin's net in the GDS (the labelled Metal1 and what Via1 joins to it). Reads
+the LEF text, not our data."""
 import re
 
 import klayout.db as kdb
 
-from ..views.lef import BOUNDARY, pin_shapes
+from ..views.lef import BOUNDARY, pin_nets
 
 
 def parse_lef(text: str) -> dict:
-    """macro -> {"size": (w, h) nm, "pins": {pin: [(x0, y0, x1, y1) nm]}}."""
-    out, macro, pin, layer = {}, None, None, None
+    """macro -> {"size": (w, h) nm, "pins": {pin: [Metal1 rect]}, "ports": {pin: {layer: [rect]}},
+    "obs": {layer: [rect]}}; rectangles (x0, y0, x1, y1) in nm."""
+    out, macro, pin, layer, in_obs = {}, None, None, None, False
     for line in text.splitlines():
         f = line.split()
         if not f:
             continue
         if f[0] == "MACRO":
-            macro = out.setdefault(f[1], {"size": None, "pins": {}})
+            macro = out.setdefault(f[1], {"size": None, "pins": {}, "ports": {}, "obs": {}})
         elif f[0] == "END" and macro is not None and len(f) > 1 and f[1] in out:
             macro = None
         elif macro is None:
@@ -23,16 +25,25 @@ def parse_lef(text: str) -> dict:
         elif f[0] == "SIZE":
             macro["size"] = (round(float(f[1]) * 1000), round(float(f[3]) * 1000))
         elif f[0] == "PIN":
-            pin = f[1]
+            pin, in_obs = f[1], False
             macro["pins"][pin] = []
+            macro["ports"][pin] = {}
         elif f[0] == "OBS":
-            pin = None
+            pin, in_obs = None, True
         elif f[0] == "LAYER":
             layer = f[1]
-        elif f[0] == "RECT" and pin is not None and layer == "Metal1":
-            macro["pins"][pin].append(tuple(round(float(v) * 1000) for v in f[1:5]))
+        elif f[0] == "RECT":
+            r = tuple(round(float(v) * 1000) for v in f[1:5])
+            if pin is not None:
+                macro["ports"][pin].setdefault(layer, []).append(r)
+                if layer == "Metal1":
+                    macro["pins"][pin].append(r)
+            elif in_obs:
+                macro["obs"].setdefault(layer, []).append(r)
         elif f[0] == "END" and len(f) > 1 and f[1] == pin:
             pin = None
+        elif f[0] == "END" and len(f) == 1 and in_obs:
+            in_obs = False
     return out
 
 
@@ -51,16 +62,17 @@ def check(lef_text: str, gds_path, cells) -> list:
         box = kdb.Region(cell.begin_shapes_rec(ly.find_layer(*BOUNDARY))).bbox()
         if m["size"] != (box.width(), box.height()):
             problems.append(f"{c.name}: SIZE {m['size']} but boundary {box.width()} x {box.height()}")
-        nets = pin_shapes(ly, cell)
+        nets = pin_nets(ly, cell)
         for pin in c.outputs + c.inputs + ["VDD", "VSS"]:
-            rects = m["pins"].get(pin)
-            if not rects:
+            ports = m["ports"].get(pin)
+            if not ports or not ports.get("Metal1"):
                 problems.append(f"{c.name}.{pin}: no PORT rectangles")
                 continue
-            metal = nets.get(pin, kdb.Region())
-            for r in rects:
-                if not (kdb.Region(kdb.Box(*r)) - metal).is_empty():
-                    problems.append(f"{c.name}.{pin}: RECT {r} is not on its Metal1 in the GDS")
+            for lname, rects in ports.items():
+                metal = nets.get(pin, {}).get(lname, kdb.Region())
+                for r in rects:
+                    if not (kdb.Region(kdb.Box(*r)) - metal).is_empty():
+                        problems.append(f"{c.name}.{pin}: RECT {r} is not on its {lname} in the GDS")
     return problems
 
 

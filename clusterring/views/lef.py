@@ -1,8 +1,9 @@
 """LEF of the library, read back from the GDS (not from the generator's own data).
 
 SITE of our row template; one MACRO per cell with its CLASS, SIZE (the prBoundary),
-SYMMETRY X Y, pins from the labelled Metal1 (the whole merged shape under a label),
-USE and DIRECTION from the catalogue, and OBS for every other Metal1 and Metal2.
+SYMMETRY X Y, pins from the labelled Metal1 (the whole merged shape under a label) and all
+metal joined to it through Via1, USE and DIRECTION from the catalogue, and OBS for every
+other Metal1 and Metal2.
 Coordinates are rounded to the database unit (1 nm), rectangles sorted: the text is
 deterministic, so CI can regenerate it and compare.
 """
@@ -56,6 +57,25 @@ def pin_shapes(ly, cell) -> dict:
     return out
 
 
+def pin_nets(ly, cell) -> dict:
+    """net -> {"Metal1": region, "Metal2": region}: the labelled Metal1 and everything joined
+    to it through Via1 (Metal2, and Metal1 beyond it), so a pin's PORT holds all its metal
+    and the router never sees the pin's own wires as an obstruction."""
+    m1, v1, m2 = (_region(ly, cell, n) for n in ("Metal1", "Via1", "Metal2"))
+    out = {}
+    for net, reg1 in pin_shapes(ly, cell).items():
+        reg2 = kdb.Region()
+        while True:
+            vias = v1.interacting(reg1)
+            new2 = m2.interacting(vias)
+            new1 = (reg1 + m1.interacting(v1.interacting(new2))).merged()
+            if (new1 ^ reg1).is_empty() and (new2 ^ reg2).is_empty():
+                break
+            reg1, reg2 = new1, new2
+        out[net] = {"Metal1": reg1, "Metal2": reg2}
+    return out
+
+
 def macro(ly, cell, net) -> str:
     """net: the CellNetlist of this cell (for class, directions)."""
     bl = ly.find_layer(*BOUNDARY)
@@ -63,22 +83,25 @@ def macro(ly, cell, net) -> str:
     cls = CLASS[net.kind] or ("CORE TIEHIGH" if net.tie_value else "CORE TIELOW")
     lines = [f"MACRO {cell.name}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell.name} 0 0 ;",
              f"  SIZE {um(box.width())} BY {um(box.height())} ;", "  SYMMETRY X Y ;", f"  SITE {SITE_NAME} ;"]
-    pins = pin_shapes(ly, cell)
-    used = kdb.Region()
+    pins = pin_nets(ly, cell)
+    used = {"Metal1": kdb.Region(), "Metal2": kdb.Region()}
     for name in net.outputs + net.inputs + ["VDD", "VSS"]:
         if name not in pins:
             raise ValueError(f"{cell.name}: pin {name} has no labelled Metal1")
-        reg = pins[name]
-        used += reg
         lines.append(f"  PIN {name}")
         if name in ("VDD", "VSS"):
             lines += ["    DIRECTION INOUT ;", f"    USE {'POWER' if name == 'VDD' else 'GROUND'} ;", "    SHAPE ABUTMENT ;"]
         else:
             lines += [f"    DIRECTION {'OUTPUT' if name in net.outputs else 'INPUT'} ;", "    USE SIGNAL ;"]
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += [f"        RECT {um(a)} {um(b)} {um(c)} {um(d)} ;" for a, b, c, d in _rects(reg)]
+        lines.append("    PORT")
+        for lname, reg in pins[name].items():
+            if reg.is_empty():
+                continue
+            used[lname] += reg
+            lines.append(f"      LAYER {lname} ;")
+            lines += [f"        RECT {um(a)} {um(b)} {um(c)} {um(d)} ;" for a, b, c, d in _rects(reg)]
         lines += ["    END", f"  END {name}"]
-    obs = {"Metal1": _region(ly, cell, "Metal1") - used.merged(), "Metal2": _region(ly, cell, "Metal2")}
+    obs = {n: _region(ly, cell, n) - used[n].merged() for n in ("Metal1", "Metal2")}
     if any(not r.is_empty() for r in obs.values()):
         lines.append("  OBS")
         for lname, reg in obs.items():

@@ -23,10 +23,22 @@ One generator draws every transistor cell; nothing is drawn per cell.
    negotiated congestion, and same-net notches are filled at the end.
    The flip-flop (`kind == "seq"`) cannot be wired in Metal1 alone: its two clock phases reach
    both latches and cross every latch node. It is routed by `CellRouter12`: the same Metal1
-   grid plus Metal2 on the cell's Metal2 track columns (site centres), joined by Via1. While
-   it routes, every pin landing reserves the Metal2 pad a block router's Via1 would need, so
-   the cell's own Metal2 never blocks its pins; islands below M1.d / Mn.d are grown after.
-   The LEF carries that Metal2 as OBS.
+   grid plus Metal2 on the block's Metal2 tracks only (site centres), joined by Via1. A strip
+   between two tracks would take both from the block router; one on a track leaves its
+   neighbours free (0.48 um pitch, 0.20 um wire: 0.28 um apart, above Mn.b). A via costs as
+   much as 64 tracks of wire, so Metal2 is used only where Metal1 cannot pass: cr_dfrbp_1
+   draws 14 Metal2 strips on 13 of its 25 tracks and leaves 12 free over its whole height.
+   While it routes, every pin landing reserves the Metal2 a block router's Via1 would need
+   with its minimum-area stretch (0.20 x 0.72 um, the tech LEF's Via1_YY_s), so the cell's
+   own Metal2 never blocks its pins; islands below M1.d / Mn.d are grown after.
+   The LEF writes the metal of a pin's own net (Metal2 and the Metal1 beyond it) in that
+   pin's PORT, and only other nets' metal as OBS.
+   **Landings** (`verify/pin_access.py`) are measured on the LEF as the router reads it: a
+   Via1 at a Metal2 track and a row track whose Metal1 enclosure sits on the pin and keeps
+   M1.b from other nets, whose minimum-area Metal2 keeps Mn.b from every Metal2 of the cell
+   (its own net's only if it does not touch) and half of Mn.b from the cell edge. Every signal
+   pin has landings on two tracks; OpenROAD's own pin access on the same LEF is in
+   reports/cells.md beside them.
 5. **Writing** (`gds.py`): rectangles per kit layer and Metal1.text labels with gdstk.
 
 If no placement routes at the narrowest width, the cell is widened by a site (at most two).
