@@ -1,6 +1,8 @@
 """Run OpenROAD-flow-scripts on the block with our platform, timed per stage.
 
 Everything the flow writes goes to build/flow/orfs (WORK_HOME); nothing under $FLOW_HOME.
+Another design names its own config, work folder and platform (the big block,
+clusterring/flow/bigblock.py: its own copy of our platform, and the kit's platform).
 """
 import json
 import os
@@ -29,16 +31,21 @@ NUM_CORES = int(os.environ.get("CR_FLOW_CORES", "0")) or min(len(os.sched_getaff
 
 @dataclass(frozen=True)
 class Design:
-    """One design run by ORFS on our platform: its config.mk and its work folder in build/."""
+    """One design run by ORFS: its config.mk, its work folder in build/ and the name of the
+    platform its config sets (ours unless said)."""
     name: str
     config: Path
     work: Path
+    platform: str = plat.PLATFORM
 
     def results(self) -> Path:
-        return self.work / "results" / plat.PLATFORM / self.name / "base"
+        return self.work / "results" / self.platform / self.name / "base"
 
     def logs(self) -> Path:
-        return self.work / "logs" / plat.PLATFORM / self.name / "base"
+        return self.work / "logs" / self.platform / self.name / "base"
+
+    def reports(self) -> Path:
+        return self.work / "reports" / self.platform / self.name / "base"
 
     def route_violations(self) -> int:
         """The detailed router's last violation count (-1: it never reported one)."""
@@ -55,10 +62,12 @@ def make_args(extra=(), design: Design = BLOCK, platform_dir: Path = plat.PLATFO
             *(f"{k}={v}" for k, v in (variables or {}).items()), *extra]
 
 
-def run_flow(clean=True, design: Design = BLOCK, make_platform=plat.generate, variables=None) -> dict:
-    """Platform, then the whole flow in one make call (one call avoids the Makefile's
-    start-up per stage). Returns {stage: seconds} from the flow's own logs (tool wall time
-    per step, summed per stage) and 'total' (wall time of the make call)."""
+def run_flow(clean=True, design: Design = BLOCK, make_platform=plat.generate, variables=None,
+             target: str = "finish") -> dict:
+    """Platform, then the flow up to `target` (an ORFS make target: synth, floorplan, place,
+    cts, grt, route, finish) in one make call (one call avoids the Makefile's start-up per
+    stage). Returns {stage: seconds} from the flow's own logs (tool wall time per step, summed
+    per stage) and 'total' (wall time of the make call)."""
     t0 = time.time()
     platform_dir = make_platform()
     times = {"platform": time.time() - t0}
@@ -68,7 +77,7 @@ def run_flow(clean=True, design: Design = BLOCK, make_platform=plat.generate, va
     t = time.time()
     with open(design.work / "make.log", "w") as f:
         # hung-run guard only: the chip, the longest flow, took 10 to 20 min on 2 cores
-        p = run_guarded(make_args(["finish"], design, platform_dir, variables), 4 * 3600,
+        p = run_guarded(make_args([target], design, platform_dir, variables), 4 * 3600,
                         f"ORFS for {design.config}", stdout=f, stderr=subprocess.STDOUT)
     if p.returncode != 0:
         raise RuntimeError(f"ORFS failed (exit {p.returncode}); see {design.work / 'make.log'} and {design.logs()}")

@@ -19,6 +19,11 @@
   register in check_setup. Its missing-input-delay check is left out: the ring[*] inputs only
   reach the clock's definition point (keep_clkbuf/X) through the mux and carry no data
   (the SDC declares them, and the asynchronous rst_n, false paths).
+
+The same layout checks (contents, taps, the router's count, DRC, LVS) sign off another
+routed design on our platform: signoff(design=..., platform_dir=..., out=..., sta=False,
+every_cell=False) (the big block, clusterring/flow/bigblock.py, whose SDC is not the spec's
+ring-clock SDC and which need not hold every library cell).
 """
 import json
 import re
@@ -101,13 +106,13 @@ def tap_distances(insts, widths, dbu) -> float:
     return worst
 
 
-def gds_foreign(gds: Path, ours: set) -> list:
+def gds_foreign(gds: Path, ours: set, top: str = TOP) -> list:
     """Cells of the merged GDS that are neither ours, nor the top, nor a via the flow made."""
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(gds))
     return sorted(c.name for c in ly.each_cell()
-                  if c.name not in ours and c.name != TOP and not c.name.startswith("VIA_"))
+                  if c.name not in ours and c.name != top and not c.name.startswith("VIA_"))
 
 
 # --- LVS schematic ----------------------------------------------------------------------------
@@ -224,6 +229,8 @@ def sta_met(s: dict) -> bool:
 # --- everything ---------------------------------------------------------------------------------
 @dataclass
 class Signoff:
+    top: str = TOP
+    every_cell: bool = True                           # the design is to hold every library cell
     stage_s: dict = field(default_factory=dict)
     counts: dict = field(default_factory=dict)        # master -> instances
     missing: list = field(default_factory=list)       # catalogue cells not in the block
@@ -244,16 +251,24 @@ class Signoff:
     sta_s: float = 0.0
 
     @property
+    def layout_ok(self):
+        """Everything but the library's full set and the timing: only our cells, the router
+        clean, kit DRC clean, taps within reach, kit LVS matching."""
+        return bool(not self.foreign and not self.gds_foreign and self.route_drc == 0 and not self.drc
+                    and self.tap_worst_um <= LU_UM and self.lvs_circuits and not self.lvs_problems
+                    and all(v == "Match" for v in self.lvs_circuits.values()))
+
+    @property
     def ok(self):
-        return (not self.missing and not self.foreign and not self.gds_foreign and self.route_drc == 0 and not self.drc and self.tap_worst_um <= LU_UM
-                and self.lvs_circuits and not self.lvs_problems
-                and all(v == "Match" for v in self.lvs_circuits.values())
+        return (self.layout_ok and not self.missing
                 and set(self.sta) == set(LIBERTY_CORNERS) and all(sta_met(s) for s in self.sta.values()))
 
     def summary(self) -> str:
-        lines = [f"block {TOP}: {self.cells} cells + {self.taps} taps + {self.fills} fills, "
+        lines = [f"block {self.top}: {self.cells} cells + {self.taps} taps + {self.fills} fills, "
                  f"utilisation {self.utilisation:.1%}, farthest cell from a tap {self.tap_worst_um:.2f} um",
-                 "  every library cell placed" if not self.missing else f"  MISSING: {', '.join(self.missing)}"]
+                 "  every library cell placed" if not self.missing else
+                 f"  MISSING: {', '.join(self.missing)}" if self.every_cell else
+                 f"  library cells it does not use: {', '.join(self.missing)}"]
         if self.foreign or self.gds_foreign:
             lines.append(f"  NOT OURS: {', '.join(self.foreign + self.gds_foreign)}")
         lines.append(f"  detailed router: {self.route_drc} violations")
@@ -272,15 +287,20 @@ class Signoff:
         return "\n".join(lines)
 
 
-def signoff(stage_s=None) -> Signoff:
-    results = frun.BLOCK.results()
-    SIGNOFF.mkdir(parents=True, exist_ok=True)
-    res = Signoff(stage_s=dict(stage_s or {}))
+def signoff(stage_s=None, design: frun.Design = frun.BLOCK, platform_dir: Path = plat.PLATFORM_DIR,
+            out: Path = SIGNOFF, sta: bool = True, every_cell: bool = True) -> Signoff:
+    """The routed design's sign-off (the block, cr_readout, unless said): contents, taps, the
+    router's count, kit DRC and LVS, and with sta OpenSTA at every corner of the spec with
+    the spec's SDC. Writes out/signoff.json."""
+    results = design.results()
+    top = design.name
+    out.mkdir(parents=True, exist_ok=True)
+    res = Signoff(top=top, every_cell=every_cell, stage_s=dict(stage_s or {}))
     cells = build.netlists()
 
     # cells in the block
     dbu, insts = read_def(results / "6_final.def")
-    widths = lef_widths(plat.PLATFORM_DIR / "lef" / "clusterring.lef", dbu)
+    widths = lef_widths(platform_dir / "lef" / "clusterring.lef", dbu)
     for p in insts:
         res.counts[p.master] = res.counts.get(p.master, 0) + 1
     res.missing = sorted({c.name for c in cells} - set(res.counts))
@@ -294,24 +314,24 @@ def signoff(stage_s=None) -> Signoff:
     res.utilisation = used / rows
     res.tap_worst_um = tap_distances(insts, widths, dbu)
 
-    res.route_drc = frun.BLOCK.route_violations()
+    res.route_drc = design.route_violations()
 
     gds = results / "6_final.gds"
-    res.gds_foreign = gds_foreign(gds, {c.name for c in cells})
-    masters = plat.PLATFORM_DIR / "cdl" / "clusterring.cdl"
+    res.gds_foreign = gds_foreign(gds, {c.name for c in cells}, top)
+    masters = platform_dir / "cdl" / "clusterring.cdl"
 
     def drc():
         t = time.time()
-        markers = kdrc.run_drc(gds, TOP, SIGNOFF / "drc")
+        markers = kdrc.run_drc(gds, top, out / "drc")
         return dict(kdrc.by_rule(markers)), time.time() - t
 
     def lvs():
         t = time.time()
-        or_cdl = SIGNOFF / f"{TOP}_openroad.cdl"
+        or_cdl = out / f"{top}_openroad.cdl"
         write_cdl(results / "6_final.odb", or_cdl, masters)
-        sch = SIGNOFF / f"{TOP}.cdl"
+        sch = out / f"{top}.cdl"
         sch.write_text(tie_bulk(or_cdl.read_text(), masters.read_text()))
-        lv = klvs.run_lvs(gds, sch, TOP, SIGNOFF / "lvs")
+        lv = klvs.run_lvs(gds, sch, top, out / "lvs")
         return lv, time.time() - t
 
     # DRC (about a minute, one thread) and LVS side by side
@@ -322,9 +342,10 @@ def signoff(stage_s=None) -> Signoff:
         lv, res.lvs_s = fl.result()
     res.lvs_circuits, res.lvs_problems = lv.circuits, lv.problems
 
-    t = time.time()
-    for corner in LIBERTY_CORNERS:
-        res.sta[corner] = run_sta(corner, results)
-    res.sta_s = time.time() - t
-    (SIGNOFF / "signoff.json").write_text(json.dumps(asdict(res), indent=1))
+    if sta:
+        t = time.time()
+        for corner in LIBERTY_CORNERS:
+            res.sta[corner] = run_sta(corner, results, top, out)
+        res.sta_s = time.time() - t
+    (out / "signoff.json").write_text(json.dumps(asdict(res), indent=1))
     return res
