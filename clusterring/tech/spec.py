@@ -159,3 +159,24 @@ CHIP_TAP_BIT = 4              # tap_PAD = ring / 2**CHIP_TAP_BIT
 STA_CHECK_PERIOD_NS = 2.0
 STA_CHECK_IO_DELAY_NS = 0.1
 STA_CHECK_INPUT_TRANSITION_NS = 0.05
+
+
+# --- the big block ------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class BigBlock:
+    """The big block (flow/bigblock/, clusterring/flow/bigblock.py): a design of our own that
+    uses the library as a real design does. Its minimums are read from the synthesised
+    netlist (every instance counted); its clock is a relaxed one, the same on our platform and
+    on the kit's, from which each platform's best closing period is measured (the period minus
+    the worst setup slack after routing, at the flow's corner)."""
+    design: str
+    min_cells: int                # instances in the synthesised netlist, at least
+    min_flop_share: float         # flip-flops among them, at least
+    period_ns: float              # the relaxed clock of both platforms' runs
+    io_delay_share: float         # input and output delay = share x period
+    input_transition_ns: float
+    output_load_pf: float
+
+
+BIGBLOCK = BigBlock("cr_engine", min_cells=4000, min_flop_share=0.20, period_ns=10.0, io_delay_share=0.2,
+                    input_transition_ns=0.1, output_load_pf=0.01)
