@@ -4,6 +4,7 @@
 #               files from the spec, the flip-flop audit and the list of figures not yet met
 #   make test   the test suite (what .ci/run runs)
 #   make chip   the test chip, signed off (README.md, docs/chip.md)
+#   make bigblock  the big block (cr_engine) on our platform, signed off, and on the kit's (reports/bigblock.md)
 PYTHON ?= python3.11
 VENV   := .venv
 PY     := $(VENV)/bin/python
@@ -89,3 +90,11 @@ block: tools $(VENV)/.installed
 chip: tools $(VENV)/.installed
 	$(PY) -m clusterring.chip
 	$(PY) -m clusterring.unmet
+
+# the big block: cr_engine (flow/bigblock/) through ORFS on its own copy of our platform
+# (build/flow/bigblock/), kit DRC and LVS of the merged GDS, then the same RTL on the kit's ORFS
+# platform for the comparison in reports/bigblock.md (clusterring/flow/bigblock.py); the list of
+# figures not yet met follows even when the sign-off fails. Needs the views of `make` and $FLOW_HOME.
+.PHONY: bigblock
+bigblock: tools $(VENV)/.installed
+	$(PY) -m clusterring.flow.bigblock; status=$$?; $(PY) -m clusterring.unmet; exit $$status

@@ -180,6 +180,37 @@ After `make`, `make block` runs `python -m clusterring.flow` (about 3 minutes on
 `tests/test_block.py` runs the same, simulates the RTL and the routed netlist, and checks that
 LVS rejects damaged copies (taps without ties, an open wire, an NWell off VDD).
 
+## The big block (`make bigblock`)
+
+`make bigblock` runs `python -m clusterring.flow.bigblock`: a design of our own,
+`flow/bigblock/cr_engine.v`, through the whole flow on our platform and on the kit's, with the
+figures in `reports/bigblock.md` (written by the code) and four rows of `reports/unmet.md`.
+- cr_engine: a word-serial vector engine. Two vectors of 16 x 32-bit words circulate, one
+  element a clock, through a two-stage datapath: a 32-bit adder (add, subtract, add a scalar
+  or a tap element), an 8 x 8 multiplier with a 32-bit accumulator, a 32-bit barrel rotator,
+  xor, and an operand tap multiplexer over four ring positions. Host port: bytes in and out
+  with a ready handshake (21 pins). About 5,000 cells after synthesis, a quarter of them
+  `cr_dfrbp_1` (every register with the asynchronous reset): spec `BIGBLOCK` asks at least
+  4,000 and 20 %. Storage circulates instead of holding: with no enable flip-flop and no clock
+  gate in the library, a held register costs a multiplexer per bit.
+- our platform: its own copy in `build/flow/bigblock/platform/` (so it never shares
+  `build/flow/platform/` with `make block` or `make chip`), ORFS in `build/flow/bigblock/orfs/`,
+  then the sign-off of `clusterring/flow/signoff.py` (the kit's DRC `--no_density` and LVS of
+  the merged GDS, our masters only, taps within reach, the router's count; no STA there: this
+  design's timing is the flow's own at typ).
+- the kit's ORFS platform: `flow/bigblock_kit/config.mk`, the same RTL and SDC
+  (`flow/bigblock/constraint.sdc`, written from the spec: a relaxed clock), the same core
+  utilisation and placement density, in `build/flow/bigblock/kit/`.
+- the report compares cells, area, core and die, the global route (overflow, antenna), the
+  detailed router's count, the best closing period (the period minus the worst setup slack at
+  typ, from that one run) and the stage times.
+
+`tests/test_bigblock.py` runs the flow on our platform up to global routing (synthesis,
+floorplan, placement, clock tree, global route), checks the synthesised netlist against the
+spec's minimums, every placed cell ours, 0 overflow, and runs the RTL and the synthesised
+netlist through a directed bench (`tests/cases/cr_engine_tb.v`) against a model of the
+engine written from its header (`tests/cases/engine_model.py`).
+
 ## The test chip (`make chip`)
 
 `make chip` runs `python -m clusterring.chip` (18 minutes on 6 cores from a clean checkout,
