@@ -429,6 +429,50 @@ def m_chip_sta(root: Path) -> Measured:
                     + (f"; {'; '.join(why)}" if why else ""), "reports/chip.md")
 
 
+def m_bigblock(root: Path) -> list:
+    """The big block's figures from its committed report (reports/bigblock.md, written by
+    clusterring/flow/bigblock.py): our platform's router and antenna counts, and area and
+    best closing period over the kit platform's."""
+    from .flow import bigblock as bb
+    where = "reports/bigblock.md"
+    path = root / "reports" / "bigblock.md"
+    keys = ("bigblock_route_drc", "bigblock_antenna", "bigblock_area_vs_kit", "bigblock_period_vs_kit")
+    if not path.exists():
+        return [Measured(k, "", float("nan"), "not measured (no report)", where) for k in keys]
+    t = bb.read_report(path.read_text())
+
+    def cell(row, i):
+        return t.get(row, ("-", "-", "-"))[i]
+
+    out = []
+    drc = bb.number(cell(bb.ROW_DRT, 0))
+    out.append(Measured("bigblock_route_drc", "", drc, "not measured (the block did not reach detailed routing)"
+                        if drc != drc else f"{cell(bb.ROW_DRT, 0)}; the kit platform: {cell(bb.ROW_DRT, 1)}", where))
+    ant, lef = cell(bb.ROW_ANT_DRT, 0), cell(bb.ROW_ANT_LEF, 0)
+    nets = bb.number(ant)
+    why = ([] if nets == nets else ["the detailed router did not reach its antenna check"]) + \
+          ([f"the run's LEF carried antenna data on {lef} signal pins: nothing to check"] if bb.number(lef) == 0 else [])
+    out.append(Measured("bigblock_antenna", "", float("nan") if why else nets,
+                        f"not measured ({'; '.join(why)})" if why else
+                        f"{ant} nets / pins (antenna data on {lef} signal pins of the LEF)", where))
+    a, b = bb.number(cell(bb.ROW_AREA, 0)), bb.number(cell(bb.ROW_AREA, 1))
+    ratio = a / b if b == b and b else float("nan")
+    out.append(Measured("bigblock_area_vs_kit", "", ratio, "not measured (a platform's run did not reach global "
+                        "routing)" if ratio != ratio else f"{ratio:.2f} ({cell(bb.ROW_AREA, 0)} against "
+                        f"{cell(bb.ROW_AREA, 1)} um2, after global routing)", where))
+    # after routing where both platforms routed; else both after global routing, and said so
+    for row, stage in ((bb.ROW_BEST, "after routing"), (bb.ROW_GRT_BEST, "after global routing: ours was not routed")):
+        a, b = bb.number(cell(row, 0)), bb.number(cell(row, 1))
+        if a == a and b == b and b:
+            out.append(Measured("bigblock_period_vs_kit", "", a / b, f"{a / b:.2f} ({cell(row, 0)} against "
+                                f"{cell(row, 1)} ns, {stage})", where))
+            break
+    else:
+        out.append(Measured("bigblock_period_vs_kit", "", float("nan"), "not measured (a platform's run did not "
+                            "reach global routing)", where))
+    return out
+
+
 def m_ci(root: Path) -> Measured:
     text = (root / "reports" / "ci_times.md").read_text()
     m = re.search(r"Whole run: ([\d.]+) min wall on (\d+) CPUs", text)
@@ -446,7 +490,7 @@ def measure(root: Path = build.ROOT) -> list:
     return [m_chains(), m_data_dependent(), m_state_arcs(root), m_corners(root), *m_referee(root),
             m_constraint_range(root), *m_flop_audit(root), *m_transition_limit(root), m_area(root),
             *m_delay(root), m_ring_band(root), m_ring_positions(), *m_fit(root), *m_extraction(root), *m_lef(root),
-            m_chip_sta(root), m_ci(root)]
+            m_chip_sta(root), *m_bigblock(root), m_ci(root)]
 
 
 def markdown(row_list: list) -> str:

@@ -156,3 +156,55 @@ def test_flop_chains_finds_shift_registers_not_ripple_dividers():
 def test_goal_text_states_its_sense():
     assert Goal("k", "a", 0, "f", "<=", 1.5).text() == "at most 1.5"
     assert Goal("k", "a", 0, "f", ">=", 3, "corners").text() == "at least 3 corners"
+
+
+# --- the big block's rows (reports/bigblock.md) ----------------------------------------------------
+def _bigblock_report(root, drc=0, antenna=(0, 0), lef=(100, 100), area=(150000.0, 100000.0),
+                     best=(11.0, 10.0), routed=True):
+    """A report as clusterring/flow/bigblock.py writes it, with the figures planted: best
+    closing periods after routing (routed) or, ours not routed, after global routing only."""
+    from clusterring.flow import bigblock as bb
+    nan = float("nan")
+
+    def fig(platform, a, p, drc_, ant, lef_, route):
+        return bb.Figures(platform, cells=5000, flops=1250, overflow=0, antenna_grt=(0, 0), antenna_drt=ant,
+                          antenna_lef=lef_, route_drc=drc_, grt_cell_area_um2=a, grt_instances=6000,
+                          core_area_um2=4e5, die_area_um2=4.3e5, period_ns=20.0, grt_setup_ws_ns=20.0 - p,
+                          setup_ws_ns=20.0 - p if route else nan, cell_area_um2=a if route else nan)
+    ours = fig("clusterring", area[0], best[0], drc, antenna, lef, routed)
+    kit = fig("ihp-sg13g2", area[1], best[1], 0, (0, 0), (90, 90), True)
+    (root / "reports" / "bigblock.md").write_text(bb.markdown(ours, kit))
+
+
+@pytest.mark.parametrize("planted, key, row", [
+    ({}, None, False),                                                    # every figure at its goal
+    ({"drc": 1}, "bigblock_route_drc", True),                             # one violation past none
+    ({"antenna": (1, 1)}, "bigblock_antenna", True),                      # one net past none
+    ({"lef": (0, 100)}, "bigblock_antenna", True),                        # no antenna data: nothing checked
+    ({"area": (150000.0, 100000.0)}, "bigblock_area_vs_kit", False),      # 1.5 exactly: inside
+    ({"area": (150002.0, 100000.0)}, "bigblock_area_vs_kit", True),       # 1.50002: just past
+    ({"area": (149998.0, 100000.0)}, "bigblock_area_vs_kit", False),      # just inside
+    ({"best": (11.0, 10.0)}, "bigblock_period_vs_kit", False),            # 1.1 exactly: inside
+    ({"best": (11.001, 10.0)}, "bigblock_period_vs_kit", True),           # 1.1001: just past
+    ({"best": (10.999, 10.0)}, "bigblock_period_vs_kit", False),          # just inside
+    ({"best": (11.0, 10.0), "routed": False}, "bigblock_period_vs_kit", False),    # after global routing:
+    ({"best": (11.001, 10.0), "routed": False}, "bigblock_period_vs_kit", True),   # the same limit
+])
+def test_bigblock_rows_at_their_limits(inputs, planted, key, row):
+    _bigblock_report(inputs, **planted)
+    keys = {k for k, _ in _keys(inputs) if k.startswith("bigblock_")}
+    assert keys == ({key} if row else set()), keys
+
+
+def test_bigblock_rows_not_measured_without_a_report(inputs):
+    (inputs / "reports" / "bigblock.md").unlink(missing_ok=True)
+    assert {k for k, _ in _keys(inputs) if k.startswith("bigblock_")} == {
+        "bigblock_route_drc", "bigblock_antenna", "bigblock_area_vs_kit", "bigblock_period_vs_kit"}
+
+
+@pytest.mark.parametrize("key", ["bigblock_route_drc", "bigblock_antenna", "bigblock_area_vs_kit",
+                                 "bigblock_period_vs_kit"])
+def test_bigblock_goals_are_at_most(key):
+    g = GOALS[key]
+    assert g.sense == "<=" and g.limit == {"bigblock_area_vs_kit": 1.5, "bigblock_period_vs_kit": 1.1}.get(key, 0)
+    assert g.met(g.limit) and not g.met(g.limit + 1e-6)

@@ -104,6 +104,18 @@ GOALS = {g.key: g for g in (
     Goal("chip_sta_corners", "Chip", 19,
          "corners of the spec at which the chip is timed (setup and hold, slack not negative)", ">=", 3,
          "corners"),
+    # --- the big block ----------------------------------------------------------------------------------
+    Goal("bigblock_route_drc", "Big block", 16,
+         "big block (cr_engine) on our platform: the detailed router's violations", "<=", 0, "violations"),
+    Goal("bigblock_antenna", "Big block", 16,
+         "big block on our platform: nets violating the antenna rules after the detailed router's repair, "
+         "checked against antenna data in the LEF", "<=", 0, "nets"),
+    Goal("bigblock_area_vs_kit", "Big block", 0,
+         "big block standard-cell area after global routing (the cells detailed routing keeps), ours over "
+         "the kit platform's (same RTL, SDC, utilisation and placement density)", "<=", 1.5),
+    Goal("bigblock_period_vs_kit", "Big block", 0,
+         "big block best closing period at typ (period minus worst setup slack after routing; after global "
+         "routing on both while ours is not routed), ours over the kit platform's", "<=", 1.1),
     # --- CI --------------------------------------------------------------------------------------------------
     Goal("ci_minutes", "CI", 17, "whole CI run on 2 cores, measured by the run itself", "<=", 60, "min"),
 )}
