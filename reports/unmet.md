@@ -2,7 +2,7 @@
 
 Goals: clusterring/tech/goals.py, one per figure. Measured from the committed reports and views, the catalogue, the chip's netlist generator and the kit's Liberty; the CI time from the run that wrote reports/ci_times.md. CI regenerates this list, prints it at the end of every run and fails when this copy is not the regenerated one. A row leaves only when its figure meets its goal.
 
-35 rows.
+39 rows.
 
 | area | figure | goal | measured | where | issue |
 |---|---|---|---|---|---|
@@ -41,3 +41,7 @@ Goals: clusterring/tech/goals.py, one per figure. Measured from the committed re
 | LEF | signal pins with antenna data (ANTENNAGATEAREA on inputs, ANTENNADIFFAREA on outputs) | all | 0 of 100 signal pins | views/clusterring.lef | #16 |
 | LEF | antenna diode cells (LEF CLASS CORE ANTENNACELL) | at least 1 cells | 0 | views/clusterring.lef | #16 |
 | Chip | corners of the spec at which the chip is timed (setup and hold, slack not negative) | at least 3 corners | 2 (typ, slow); fast: no Liberty | reports/chip.md | #19 |
+| Big block | big block (cr_engine) on our platform: the detailed router's violations | none (violations) | 1532 (the router stopped); the kit platform: 0 | reports/bigblock.md | #16 |
+| Big block | big block on our platform: nets violating the antenna rules after the detailed router's repair, checked against antenna data in the LEF | none (nets) | not measured (the detailed router did not reach its antenna check; the run's LEF carried antenna data on 0 of 100 signal pins: nothing to check) | reports/bigblock.md | #16 |
+| Big block | big block standard-cell area after global routing (the cells detailed routing keeps), ours over the kit platform's (same RTL, SDC, utilisation and placement density) | at most 1.5 | 2.08 (199005 against 95791 um2, after global routing) | reports/bigblock.md | - |
+| Big block | big block best closing period at typ (period minus worst setup slack after routing; after global routing on both while ours is not routed), ours over the kit platform's | at most 1.1 | 1.15 (5.405 against 4.717 ns, after global routing: ours was not routed) | reports/bigblock.md | - |
