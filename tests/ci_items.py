@@ -19,7 +19,7 @@ ITEMS = {
         ["tests/test_extraction.py::*", "tests/test_flipflop.py::test_sequence_*"]),
     5: ("OpenSTA reads the Liberty; OpenROAD places and routes a block of every cell; its merged GDS passes DRC and LVS",
         ["tests/test_liberty.py::test_opensta_*", "tests/test_flipflop.py::test_opensta_*", "tests/test_block.py::*",
-         "tests/test_pin_access.py::*"]),
+         "tests/test_pin_access.py::*", "tests/test_bigblock.py::*"]),
     6: ("Committed LEF and Liberty equal the regenerated ones; one arc a cell re-simulates within 10 %",
         ["tests/test_views.py::test_committed_view_is_current", "tests/test_liberty.py::test_committed_*",
          "tests/test_liberty.py::test_independent_bench_agrees_*", "tests/test_lef.py::test_lef_agrees_*"]),
