@@ -1,9 +1,11 @@
-"""LEF against GDS: every macro's SIZE is its boundary, and every pin rectangle lies on
-the Metal1 that the GDS labels with that pin's name. Reads the LEF text, not our data."""
+"""LEF against GDS: every macro's SIZE is its boundary, every pin rectangle lies on
+the Metal1 that the GDS labels with that pin's name, and every signal pin states the
+antenna area the GDS gives it. Reads the LEF text, not our data."""
 import re
 
 import klayout.db as kdb
 
+from ..views import antenna
 from ..views.lef import BOUNDARY, pin_shapes
 
 
@@ -39,6 +41,7 @@ def parse_lef(text: str) -> dict:
 def check(lef_text: str, gds_path, cells) -> list:
     """Problems found; [] means the LEF agrees with the GDS for every cell."""
     lef = parse_lef(lef_text)
+    ants = antenna.parse(lef_text)
     ly = kdb.Layout()
     ly.read(str(gds_path))
     problems = []
@@ -61,7 +64,46 @@ def check(lef_text: str, gds_path, cells) -> list:
             for r in rects:
                 if not (kdb.Region(kdb.Box(*r)) - metal).is_empty():
                     problems.append(f"{c.name}.{pin}: RECT {r} is not on its Metal1 in the GDS")
+        problems += antenna_problems(ants, ly, cell, c)
     return problems
+
+
+def antenna_problems(ants: dict, ly, cell, c) -> list:
+    """Each signal pin's ANTENNAGATEAREA (inputs) and ANTENNADIFFAREA (outputs, and an input
+    that only reaches diffusion) against the areas of the GDS; a statement the GDS does not
+    call for is a problem too."""
+    areas = antenna.net_areas(ly, cell)
+    out = []
+    for pin in c.outputs + c.inputs:
+        want = {}
+        for line in antenna.pin_lines(areas, pin, "OUTPUT" if pin in c.outputs else "INPUT"):
+            f = line.split()
+            want[f[0]] = float(f[1])
+        got = ants.get((c.name, pin), {})
+        for key in sorted(set(want) | set(got)):
+            if key not in got:
+                out.append(f"{c.name}.{pin}: no {key} (the GDS gives {want[key]:g} um2)")
+            elif key not in want:
+                out.append(f"{c.name}.{pin}: {key} {got[key]:g} but the GDS gives none")
+            elif abs(got[key] - want[key]) > 1e-6:
+                out.append(f"{c.name}.{pin}: {key} {got[key]:g} but the GDS gives {want[key]:g} um2")
+    return out
+
+
+def plant_antenna(lef_text: str, macro: str, pin: str, key: str, value_um2: float) -> str:
+    """Damage: write another figure into one pin's antenna statement."""
+    lines = lef_text.splitlines()
+    inside_macro = inside_pin = False
+    for i, line in enumerate(lines):
+        f = line.split()
+        if f[:2] == ["MACRO", macro]:
+            inside_macro = True
+        elif inside_macro and f[:2] == ["PIN", pin]:
+            inside_pin = True
+        elif inside_pin and f and f[0] == key:
+            lines[i] = re.sub(rf"{key} \S+", f"{key} {value_um2:.6f}", line)
+            return "\n".join(lines) + "\n"
+    raise ValueError(f"{macro}.{pin}: no {key}")
 
 
 def move_pin(lef_text: str, macro: str, pin: str, dx_um: float) -> str:

@@ -2,13 +2,15 @@
 
 SITE of our row template; one MACRO per cell with its CLASS, SIZE (the prBoundary),
 SYMMETRY X Y, pins from the labelled Metal1 (the whole merged shape under a label),
-USE and DIRECTION from the catalogue, and OBS for every other Metal1 and Metal2.
+USE and DIRECTION from the catalogue, each signal pin's antenna areas from the GDS
+(views/antenna.py), and OBS for every other Metal1 and Metal2.
 Coordinates are rounded to the database unit (1 nm), rectangles sorted: the text is
 deterministic, so CI can regenerate it and compare.
 """
 import klayout.db as kdb
 
 from ..tech.rules import layer
+from . import antenna
 from ..tech.template import SITE_NAME, SITE_W, TEMPLATE
 
 CLASS = {"logic": "CORE", "seq": "CORE", "tie": None, "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
@@ -64,6 +66,7 @@ def macro(ly, cell, net) -> str:
     lines = [f"MACRO {cell.name}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell.name} 0 0 ;",
              f"  SIZE {um(box.width())} BY {um(box.height())} ;", "  SYMMETRY X Y ;", f"  SITE {SITE_NAME} ;"]
     pins = pin_shapes(ly, cell)
+    areas = antenna.net_areas(ly, cell)
     used = kdb.Region()
     for name in net.outputs + net.inputs + ["VDD", "VSS"]:
         if name not in pins:
@@ -75,6 +78,7 @@ def macro(ly, cell, net) -> str:
             lines += ["    DIRECTION INOUT ;", f"    USE {'POWER' if name == 'VDD' else 'GROUND'} ;", "    SHAPE ABUTMENT ;"]
         else:
             lines += [f"    DIRECTION {'OUTPUT' if name in net.outputs else 'INPUT'} ;", "    USE SIGNAL ;"]
+            lines += antenna.pin_lines(areas, name, "OUTPUT" if name in net.outputs else "INPUT")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {um(a)} {um(b)} {um(c)} {um(d)} ;" for a, b, c, d in _rects(reg)]
         lines += ["    END", f"  END {name}"]

@@ -2,7 +2,7 @@
 
 Goals: clusterring/tech/goals.py, one per figure. Measured from the committed reports and views, the catalogue, the chip's netlist generator and the kit's Liberty; the CI time from the run that wrote reports/ci_times.md. CI regenerates this list, prints it at the end of every run and fails when this copy is not the regenerated one. A row leaves only when its figure meets its goal.
 
-35 rows.
+34 rows.
 
 | area | figure | goal | measured | where | issue |
 |---|---|---|---|---|---|
@@ -38,6 +38,5 @@ Goals: clusterring/tech/goals.py, one per figure. Measured from the committed re
 | Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO per corner, family and input class (typ NOR nearest output) | at least 0.98 | 0.9499 (with a constant c: the user's form has none) | reports/ring_oscillators.md | #22 |
 | Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO per corner, family and input class (typ NOR nearest rail) | at least 0.98 | 0.9717 (with a constant c: the user's form has none) | reports/ring_oscillators.md | #22 |
 | Rings | fit coefficients reported with their standard error | all | 0 of 4 coefficients (a1, a2, a3, c) with a standard error | reports/ring_oscillators.md | #22 |
-| LEF | signal pins with antenna data (ANTENNAGATEAREA on inputs, ANTENNADIFFAREA on outputs) | all | 0 of 100 signal pins | views/clusterring.lef | #16 |
 | LEF | antenna diode cells (LEF CLASS CORE ANTENNACELL) | at least 1 cells | 0 | views/clusterring.lef | #16 |
 | Chip | corners of the spec at which the chip is timed (setup and hold, slack not negative) | at least 3 corners | 2 (typ, slow); fast: no Liberty | reports/chip.md | #19 |
