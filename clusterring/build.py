@@ -121,7 +121,8 @@ def extract(cells, gds: Path = GDS, out: Path = EXTRACT, kind="rcx") -> dict:
     """Magic extraction of every cell (one run): devices, C, R+C; returns cell -> netlist
     path of the wanted kind (rcx: R and C; pex: C only, repeatable byte for byte)."""
     from .extract.magic import extract as magic_extract
-    magic_extract(gds, [c.name for c in cells], out)
+    # the antenna diode: no resistance pass (extract/magic.py says why)
+    magic_extract(gds, [c.name for c in cells], out, no_resistance=[c.name for c in cells if c.diodes])
     return {c.name: out / f"{c.name}_{kind}.spice" for c in cells}
 
 

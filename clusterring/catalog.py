@@ -1,5 +1,5 @@
 """The clusterring cell catalogue: every cell declared by its function, nothing drawn here."""
-from .netlist.cells import Fill, FlipFlop, Logic, Tap, Tie
+from .netlist.cells import Antenna, Fill, FlipFlop, Logic, Tap, Tie
 
 CATALOG = [
     Logic("inv", ("Y = !A",), drives=(1, 2, 4)),
@@ -39,4 +39,7 @@ CATALOG = [
     Tie("tielo", output="L_LO", high=False),
     Tap("tap", sites=2),
     Fill("fill", sites=(1, 2, 4)),
+    # antenna diode for the router's antenna repair, the kit's pin name; one site cannot hold
+    # a contacted diffusion with half the Activ space to either edge (template.antenna_diode)
+    Antenna("antenna", pin="A", sites=2),
 ]

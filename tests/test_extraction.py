@@ -132,6 +132,8 @@ def test_magic_rc_held_each_coupling_twice(library, extracted, extracted_c):
     cells, _ = library
     renamed, c_sum, raw_sum = 0, 0.0, 0.0
     for c in cells:
+        if c.diodes:            # the antenna cell has no resistance pass (extract/magic.py)
+            continue
         pex = subckt.read(extracted_c[c.name])
         raw_path = extracted[c.name].with_name(f"{c.name}_extresist.spice")
         raw, nets = subckt.read(raw_path), pex.nodes()
@@ -166,8 +168,8 @@ def test_rc_extraction_is_repeatable(library, extracted, tmp_path):
     for k in range(4):
         again = build.extract(cells, out=tmp_path / f"run{k}")
         for c in cells:
-            for name in (f"{c.name}_rcx.spice", f"{c.name}_pex.spice", f"{c.name}_lvs.spice",
-                         f"{c.name}_extresist.spice", f"{c.name}.ext"):
+            raw = () if c.diodes else (f"{c.name}_extresist.spice",)    # no resistance pass: extract/magic.py
+            for name in (f"{c.name}_rcx.spice", f"{c.name}_pex.spice", f"{c.name}_lvs.spice", *raw, f"{c.name}.ext"):
                 mine = extracted[c.name].with_name(name)
                 assert again[c.name].with_name(name).read_bytes() == mine.read_bytes(), (k, name)
 
@@ -184,7 +186,9 @@ def test_every_extracted_instance_sets_the_switch(extracted, extracted_c):
     for path in list(extracted.values()) + list(extracted_c.values()):
         count, faults = switch_faults(path.read_text(), path)
         assert not faults, faults
-        assert count == len(subckt.read(path).devices)
+        devices = subckt.read(path).devices
+        assert count == sum(1 for d in devices if d.model in subckt.MOS)
+        assert all(d.model in subckt.MOS + subckt.DIODES for d in devices), path.name
     assert sum(len(subckt.read(p).devices) for p in extracted.values()) > 200
 
 
@@ -209,3 +213,19 @@ def test_switch_check_holds_schematic_decks_to_their_value(tmp_path):
     with pytest.raises(SwitchError):
         check_switch("* schematic\n" + ok.replace(f"pre_layout={PRE_LAYOUT['schematic']}",
                                                   f"pre_layout={PRE_LAYOUT['extracted']}"), tmp_path)
+
+
+def test_antenna_cell_extracts_its_diode_and_keeps_its_c_netlist_as_rc(library, extracted, extracted_c):
+    """Magic finds the antenna cell's dantenna (substrate to the pin) at the drawn size; the cell
+    has no resistance pass (Magic's extresist stops on a lone diode subcircuit: extract/magic.py),
+    so its R+C netlist is its C netlist, and no extresist output stands for one."""
+    from clusterring.tech.template import antenna_diode
+    cells, _ = library
+    for c in (c for c in cells if c.diodes):
+        (d,) = c.diodes
+        sc = subckt.read(extracted_c[c.name])
+        assert [(x.nodes, x.model) for x in sc.devices] == [(("sub", d.cathode), "dantenna")]
+        side = f"{antenna_diode(c.sites) / 1000:g}u"
+        assert sorted(sc.devices[0].params) == [f"l={side}", f"w={side}"]
+        assert extracted[c.name].read_text() == extracted_c[c.name].read_text()
+        assert not extracted[c.name].with_name(f"{c.name}_extresist.spice").exists()

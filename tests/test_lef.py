@@ -17,7 +17,7 @@ def test_lef_classes(library):
     cells, _ = library
     text = (build.VIEWS / "clusterring.lef").read_text()
     for name, cls in (("cr_tap", "CORE WELLTAP"), ("cr_fill_1", "CORE SPACER"), ("cr_tiehi", "CORE TIEHIGH"),
-                      ("cr_tielo", "CORE TIELOW"), ("cr_nand2_1", "CORE")):
+                      ("cr_tielo", "CORE TIELOW"), ("cr_nand2_1", "CORE"), ("cr_antenna", "CORE ANTENNACELL")):
         block = text.split(f"MACRO {name}\n")[1]
         assert block.splitlines()[0].strip() == f"CLASS {cls} ;", name
 
@@ -48,6 +48,16 @@ def test_inverter_antenna_areas_by_hand(library):
     assert gate_um2 == pytest.approx(0.1625) and drain_um2 == pytest.approx(0.425)
     assert ants[("cr_inv_1", "A")] == {"ANTENNAGATEAREA": pytest.approx(gate_um2, abs=1e-9)}
     assert ants[("cr_inv_1", "Y")] == {"ANTENNADIFFAREA": pytest.approx(drain_um2, abs=1e-9)}
+
+
+def test_antenna_cell_pin_carries_its_diode_area(library):
+    """cr_antenna's pin A reaches no gate, only the diode's n+ diffusion: ANTENNADIFFAREA is the
+    drawn square (the schematic's dantenna, w x l), which the router's repair counts on."""
+    cells, _ = library
+    (cell,) = [c for c in cells if c.kind == "antenna"]
+    (d,) = cell.diodes
+    assert _lef_antennas()[(cell.name, "A")] == {"ANTENNADIFFAREA": pytest.approx(d.w * d.l / 1e6, abs=1e-9)}
+    assert d.w * d.l / 1e6 == pytest.approx(0.5625)
 
 
 def test_every_input_gate_area_is_the_schematics(library):

@@ -234,3 +234,7 @@ endmodule
 
 module cr_fill_4 ();
 endmodule
+
+module cr_antenna (A);
+  input A;
+endmodule

@@ -7,7 +7,7 @@ any other bulk node.
 """
 from pathlib import Path
 
-from ..extract.subckt import read as read_subckt
+from ..extract.subckt import DIODES, read as read_subckt
 from ..tech.spec import CORNERS
 from .spice import lib_line
 
@@ -26,9 +26,11 @@ def load(netlist: Path):
     """The subckt, after checking that every bulk is the substrate or a supply port."""
     sc = read_subckt(netlist)
     for k, dev in enumerate(sc.devices):
-        name, b, model = f"X{k}", dev.nodes[3], dev.model
+        name, model = f"X{k}", dev.model
+        # a MOS instance's bulk is its fourth node, a diode's substrate its anode (first)
+        b = dev.nodes[0] if model in DIODES else dev.nodes[3]
         base = b.split(".")[0]
-        ok = (model == "sg13_lv_nmos" and base in ("sub", "VSS")) or \
+        ok = (model in ("sg13_lv_nmos", *DIODES) and base in ("sub", "VSS")) or \
              (model == "sg13_lv_pmos" and base in ("NW", "VDD") and base in sc.ports)
         if not ok:
             raise BenchError(f"{netlist.name}: {name} ({model}) has bulk {b}, which no bench drives")

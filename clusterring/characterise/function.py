@@ -1,7 +1,8 @@
 """Function after extraction: every input vector of every cell, on its Magic R+C netlist,
 in ngspice, against the Verilog model; outputs must reach the rails. A transient bench
 shows every output switching through every input. Ties: DC level; fill and tap: no
-supply current. Flip-flops: a transient sequence against the Verilog model simulated by
+supply current; the antenna diode: one dantenna, no supply current, and only a reverse
+leakage into its pin held at VDD. Flip-flops: a transient sequence against the Verilog model simulated by
 iverilog (flipflop.sequence_check)."""
 import concurrent.futures as cf
 import itertools
@@ -11,11 +12,15 @@ from pathlib import Path
 
 from .bench import header, instance, load
 from ..tech.spec import CORNERS
-from .spice import jobs, log_path, ngspice
+from .spice import diode_lib_line, jobs, log_path, ngspice
 
 HIGH, LOW = 0.9, 0.1          # fractions of VDD an output must pass at DC
 VERILOG = Path(__file__).resolve().parents[2] / "views" / "clusterring.v"   # the committed model
 MAX_IDLE_CURRENT = 1e-12      # A: a fill or tap cell has no path between the supplies
+# A: the antenna diode reverse biased at VDD. The kit's model gives 0.09 nA (typ) and 0.7 nA
+# (slow, 125 C), mostly its breakdown term; forward, or shorted to a supply, it would be
+# microamperes and more
+MAX_DIODE_LEAKAGE = 1e-8
 
 
 @dataclass
@@ -79,6 +84,8 @@ def check_cell(cell, netlist: Path, corner: str, table: dict, run_dir: Path, ver
     res = FunctionResult(cell.name, corner)
     sc = load(netlist)
     vdd = CORNERS[corner].vdd
+    if cell.kind == "antenna":
+        return _antenna_check(cell, sc, corner, run_dir, res)
     if cell.kind in ("fill", "tap"):
         # stated DC test: powered, the cell draws no supply current
         if sc.devices:
@@ -123,6 +130,33 @@ def check_cell(cell, netlist: Path, corner: str, table: dict, run_dir: Path, ver
                     res.errors.append(f"{o} does not switch when {pin} toggles")
         if res.switched != len(cell.inputs) * len(cell.outputs):
             res.errors.append(f"{res.switched} of {len(cell.inputs) * len(cell.outputs)} arcs switch")
+    return res
+
+
+def _antenna_check(cell, sc, corner, run_dir, res):
+    """Stated DC test of the antenna cell: its netlist is one dantenna from the substrate to
+    the pin; powered, with the pin at VDD (the diode reverse biased) and at VSS, it draws no
+    supply current, and the pin at VDD takes only a reverse leakage."""
+    (pin,) = cell.inputs
+    models = sorted(d.model for d in sc.devices)
+    if models != ["dantenna"]:
+        res.errors.append(f"devices {models}, not one dantenna")
+    deck = "\n".join([header(corner, f"supply and pin current of {cell.name}"), diode_lib_line(corner),
+                      f".include {sc.path}", "Vhi ahi 0 " + str(CORNERS[corner].vdd),
+                      instance(sc, "hi", {pin: "ahi"}), instance(sc, "lo", {pin: "vss"}),
+                      ".control", "op", "print i(vdd) i(vhi)", ".endc", ".end"]) + "\n"
+    name = f"dc_{cell.name}_{corner}"
+    ngspice(deck, run_dir, name)
+    text = log_path(run_dir, name).read_text()
+    got = {k: float(v) for k, v in re.findall(r"i\((vdd|vhi)\)\s*=\s*([-+0-9.eE]+)", text)}
+    if set(got) != {"vdd", "vhi"}:
+        res.errors.append("currents not simulated")
+        return res
+    if abs(got["vdd"]) > MAX_IDLE_CURRENT:
+        res.errors.append(f"draws {got['vdd']:.3g} A from VDD")
+    if not 0 < -got["vhi"] <= MAX_DIODE_LEAKAGE:
+        res.errors.append(f"pin {pin} at VDD takes {-got['vhi']:.3g} A (a reverse-biased diode leaks a little)")
+    res.vectors = 2
     return res
 
 

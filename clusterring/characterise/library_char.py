@@ -51,6 +51,9 @@ def characterise(cells, widths: dict, netlists: dict, tables: dict, corner: str,
                  for n, a in arcs.items() if a}
         static = []
         for c in cells:
+            if c.kind == "antenna":     # the diode's pin: a capacitance, no arc
+                static.append((c.name, "caps", ex.submit(nldm.diode_pin_caps, load(netlists[c.name]), c,
+                                                         corner, run_dir)))
             if c.name in arcs:
                 t = tables.get(c.name, {})
                 static.append((c.name, "leakage", ex.submit(nldm.leakage, subs[c.name], c, t, corner, run_dir)))

@@ -276,6 +276,41 @@ def pin_caps(sc, cell, arcs, corner, run_dir: Path) -> dict:
     return {p: (abs(m[f"qr{n}"]) / vdd * 1e12, abs(m[f"qf{n}"]) / vdd * 1e12) for n, p in enumerate(seen, 1)}
 
 
+AC_HZ = 1e6          # small-signal frequency of the diode's capacitance: far below its RC corner
+BIAS_POINTS = 7      # pin voltages from 0 to VDD at which the diode's capacitance is taken
+
+
+def diode_pin_caps(sc, cell, corner, run_dir: Path) -> dict:
+    """The antenna cell's pin -> (rise_cap, fall_cap) in pF, on its extracted netlist (the
+    dantenna and the pin's wiring capacitance): the charge a 0 -> VDD swing puts on the pin,
+    / VDD, as pin_caps takes it for a gate. A junction's charge is its capacitance integrated
+    over the voltage, so it is taken as the small-signal capacitance (AC, Im(I) / 2 pi f) at
+    BIAS_POINTS pin voltages, averaged by the trapezoid rule; rise and fall are the same
+    charge. (A transient of the kit's diode model takes minutes per edge in ngspice.)"""
+    import math
+    import re
+    from .spice import diode_lib_line
+    vdd = CORNERS[corner].vdd
+    (pin,) = cell.inputs
+    if pin not in sc.ports:
+        raise RuntimeError(f"{sc.path}: the extracted {cell.name} has no port {pin}")
+    lines = [header(corner, f"pin capacitance {cell.name}"), diode_lib_line(corner), f".include {sc.path}"]
+    biases = [vdd * k / (BIAS_POINTS - 1) for k in range(BIAS_POINTS)]
+    for k, v in enumerate(biases):
+        lines += [f"Vp{k} p{k} 0 dc {v:.6f} ac 1", instance(sc, f"p{k}", {pin: f"p{k}"})]
+    lines += [f".ac lin 1 {AC_HZ:g} {AC_HZ:g}", ".control", "run",
+              "print " + " ".join(f"imag(i(vp{k}))" for k in range(BIAS_POINTS)), ".endc", ".end"]
+    name = f"cap_{cell.name}_{corner}"
+    ngspice("\n".join(lines) + "\n", run_dir, name)
+    text = log_path(run_dir, name).read_text()
+    got = {int(k): float(v) for k, v in re.findall(r"imag\(i\(vp(\d+)\)\)\s*=\s*([-+0-9.eE]+)", text)}
+    if len(got) != BIAS_POINTS:
+        raise RuntimeError(f"{cell.name} {corner}: the pin capacitance was not simulated at every bias")
+    caps = [abs(got[k]) / (2 * math.pi * AC_HZ) for k in range(BIAS_POINTS)]
+    mean = sum((a + b) / 2 for a, b in zip(caps, caps[1:])) / (BIAS_POINTS - 1)
+    return {pin: (mean * 1e12, mean * 1e12)}
+
+
 def leakage(sc, cell, table, corner, run_dir: Path) -> dict:
     """input bits -> leakage power in pW (VDD times the current from its own supply)."""
     vdd = CORNERS[corner].vdd

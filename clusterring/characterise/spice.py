@@ -129,6 +129,11 @@ def lib_line(corner: str) -> str:
     return f".lib cornerMOSlv.lib {CORNERS[corner].model}"
 
 
+def diode_lib_line(corner: str) -> str:
+    """The kit's diode models (dantenna) at the corner's section of cornerDIO.lib (mos_tt -> dio_tt)."""
+    return f".lib cornerDIO.lib {CORNERS[corner].model.replace('mos_', 'dio_')}"
+
+
 def jobs() -> int:
     """Parallel ngspice runs: the CPUs this process may actually use."""
     return max(1, len(os.sched_getaffinity(0)))

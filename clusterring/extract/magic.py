@@ -6,6 +6,10 @@ For each cell three netlists go to build/extract/: <cell>_lvs.spice (devices onl
 resistance, <cell>_rcx.spice (extresist's resistor network with the C-only capacitances,
 each once: extract/rc.py, docs/extraction.md). Ports come from the GDS labels; the NWell of
 a logic cell is its port NW (label NWell.text), the substrate is Magic's global `sub`.
+
+The antenna cell has no resistance pass: Magic's extresist stops the whole process (a
+segmentation fault) on a cell whose only device is a diode subcircuit (dantenna). Its one
+signal net is a Metal1 plate over the diode's contacts, so its R+C netlist is its C netlist.
 """
 import concurrent.futures as cf
 import os
@@ -30,13 +34,13 @@ def magicrc() -> Path:
     return pdk() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 
 
-def _script(gds: Path, cells, out: Path, resistance: bool) -> str:
+def _script(gds: Path, cells, out: Path, resistance: bool, no_resistance=()) -> str:
     lines = [f"gds read {gds}"]
     for c in cells:
         lines += [f"load {c}", "select top cell", "extract do local", "extract all",
                   "ext2spice lvs", f"ext2spice -o {out / (c + '_lvs.spice')}",
                   "ext2spice cthresh 0", f"ext2spice -o {out / (c + '_pex.spice')}"]
-        if resistance:
+        if resistance and c not in no_resistance:
             # the substrate is not a wire: keep it one node, not a resistor mesh
             lines += ["extract do resistance", "extract all", "ext2sim labels on", "ext2sim",
                       f"set f [open {c}.ext]; set ext [read $f]; close $f",
@@ -49,20 +53,24 @@ def _script(gds: Path, cells, out: Path, resistance: bool) -> str:
     return "\n".join(lines) + "\n"
 
 
-def extract(gds: Path, cells, out: Path, resistance=True) -> Path:
+def extract(gds: Path, cells, out: Path, resistance=True, no_resistance=()) -> Path:
     """Extract the named cells of `gds` into `out` (replaced whole), in one Magic process run
-    as each ring's is (_magic_alone), so that Magic's own files repeat too; returns the log."""
+    as each ring's is (_magic_alone), so that Magic's own files repeat too; returns the log.
+    Cells named in `no_resistance` (the antenna cell) get no resistance pass: their R+C
+    netlist is their C netlist."""
     out = Path(out).resolve()
-    script = _script(Path("layout.gds"), cells, Path("."), resistance)
+    script = _script(Path("layout.gds"), cells, Path("."), resistance, no_resistance)
     _magic_alone(lambda d: shutil.copyfile(gds, d / "layout.gds"), script, out)
     log = out / "magic.log"
     missing = [c for c in cells if not (out / f"{c}_pex.spice").exists()
-               or resistance and not (out / f"{c}_extresist.spice").exists()]
+               or resistance and c not in no_resistance and not (out / f"{c}_extresist.spice").exists()]
     if missing:
         raise RuntimeError(f"Magic did not extract {', '.join(missing)}; see {log}")
     for c in cells:
         canonical(out / f"{c}_lvs.spice")
-        finish(out, c, out / c if resistance else None)
+        finish(out, c, out / c if resistance and c not in no_resistance else None)
+        if resistance and c in no_resistance:
+            shutil.copyfile(out / f"{c}_pex.spice", out / f"{c}_rcx.spice")
     return log
 
 

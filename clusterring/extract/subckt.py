@@ -1,5 +1,5 @@
 """The one reader and writer of extracted SPICE netlists (Magic's ext2spice output and the
-netlists made from it): one .subckt of X (MOS), R and C elements.
+netlists made from it): one .subckt of X (MOS, and the antenna cell's diode), R and C elements.
 
 The writer is canonical: elements sorted, each capacitor's and resistor's two nodes in
 order, numbered afresh, values in one format. Capacitance is written in fF with 5 decimals
@@ -14,6 +14,7 @@ from ..tech.spec import PRE_LAYOUT
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s*(.*)$", re.I)
 _UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "k": 1e3}
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+DIODES = ("dantenna",)    # the kit's antenna diode, (anode, cathode) = (substrate, n+)
 # the first comment line of every netlist the project makes from an extraction: its MOS
 # instances carry the switch of an extracted netlist (tech/spec.py PRE_LAYOUT)
 EXTRACTED = f"* layout-extracted netlist: pre_layout={PRE_LAYOUT['extracted']} on every MOS instance"
@@ -39,7 +40,7 @@ def ohm_text(ohm: float) -> str:
 
 @dataclass(frozen=True)
 class Device:
-    nodes: tuple          # drain, gate, source, bulk
+    nodes: tuple          # drain, gate, source, bulk (MOS); anode, cathode (diode)
     model: str
     params: tuple         # "w=1u", "l=0.13u", ...
 
@@ -80,8 +81,12 @@ def parse(text: str, path: Path = None) -> Subckt:
         if f[0].lower() == ".ends":
             break
         kind = f[0][0].upper()
-        if kind == "X" and len(f) >= 6:
-            devices.append(Device(tuple(f[1:5]), f[5], tuple(f[6:])))
+        if kind == "X" and len(f) >= 4:
+            # nodes, the model (the last word without '='), then its parameters
+            k = next((i for i, t in enumerate(f) if "=" in t), len(f))
+            if k < 4:
+                raise ValueError(f"{path or 'netlist'}: element not read: {line}")
+            devices.append(Device(tuple(f[1:k - 1]), f[k - 1], tuple(f[k:])))
         elif kind == "R" and len(f) == 4:
             res.append((f[1], f[2], value(f[3])))
         elif kind == "C" and len(f) == 4:

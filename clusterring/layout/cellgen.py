@@ -6,7 +6,7 @@ layout/gds.py writes with gdstk. Nothing here is specific to one cell.
 from dataclasses import dataclass, field
 
 from ..tech.rules import nm
-from ..tech.template import SITE_W, TEMPLATE as T, TRACK, WIRE_W
+from ..tech.template import SITE_W, TEMPLATE as T, TRACK, WIRE_W, activ_edge
 from . import devices as dv
 from .geometry import Rect
 from .placement import RAILS, placements
@@ -15,7 +15,7 @@ from .router import Candidate, CellRouter12, Group, RouteError, Router, min_area
 PAD_M1_HALF_X = nm("Cnt.a") // 2 + nm("M1.c1")      # gate contact Metal1: endcaps along x
 POLY_PAD_HALF = nm("Cnt.a") // 2 + nm("Cnt.d")
 EDGE_M1 = nm("M1.b") // 2                             # Metal1 keeps half a space from the cell edge
-EDGE_ACTIV = -(-nm("Act.b") // 2 // nm("grid")) * nm("grid")
+EDGE_ACTIV = activ_edge()
 V1_REACH = nm("V1.a") // 2 + nm("V1.c1")              # pin Metal1 past a Metal2 track centre
 CNT_HALF = nm("Cnt.a") // 2
 FLEX_PAD_HALF_Y = CNT_HALF + nm("M1.c1")              # one contact's Metal1, endcaps along y
@@ -57,6 +57,16 @@ def base_layers(lay: CellLayout):
     lay.add("NWell", Rect(0, T.nwell_lo, w, T.nwell_hi))
     lay.add("pSD", Rect(0, T.psd_lo, w, T.psd_hi))
     lay.add("prBoundary", Rect(0, 0, w, T.height))
+
+
+def name_nwell(lay: CellLayout):
+    """Name the cell's own NWell NW: the taps tie it to VDD in a row; extraction and LVS
+    then see it as a port of the cell instead of an anonymous floating node."""
+    nw = Rect(0, T.nwell_lo, lay.width, T.nwell_hi).grown(-nm("NW.e"))
+    mark = Rect(nw.x0, T.height - T.rail_w, nw.x0 + nm("NW.e"), T.height - T.rail_w // 2)
+    lay.add("NWell.pin", mark)
+    for text_layer in ("NWell.text", "NWell.pin"):     # KLayout LVS reads the first, Magic the second
+        lay.labels.append((text_layer, "NW", (mark.x0 + mark.x1) // 2, (mark.y0 + mark.y1) // 2))
 
 
 def _contacted_nodes(columns, pins, devices):
@@ -157,13 +167,7 @@ def _draw(cell, geom, width, strong) -> CellLayout:
     for pin in cell.inputs + cell.outputs:
         nets.setdefault(pin, []).append(Group(f"pin {pin}", _pin_access(width, xs), needs=2))
 
-    # name the cell's own NWell NW: the taps tie it to VDD in a row; extraction and LVS
-    # then see it as a port of the cell instead of an anonymous floating node
-    nw = Rect(0, T.nwell_lo, width, T.nwell_hi).grown(-nm("NW.e"))
-    mark = Rect(nw.x0, T.height - T.rail_w, nw.x0 + nm("NW.e"), T.height - T.rail_w // 2)
-    lay.add("NWell.pin", mark)
-    for text_layer in ("NWell.text", "NWell.pin"):     # KLayout LVS reads the first, Magic the second
-        lay.labels.append((text_layer, "NW", (mark.x0 + mark.x1) // 2, (mark.y0 + mark.y1) // 2))
+    name_nwell(lay)
 
     order = [n for n in ("VSS", "VDD") if n in nets]
     order += sorted((n for n in nets if n not in order), key=lambda n: -len(nets[n]))

@@ -1,6 +1,6 @@
 """Every cell of the catalogue as a layout."""
 from .cellgen import generate
-from .special import fill, tap
+from .special import antenna, fill, tap
 
 
 def layout_cell(cell):
@@ -8,4 +8,6 @@ def layout_cell(cell):
         return tap(cell)
     if cell.kind == "fill":
         return fill(cell)
+    if cell.kind == "antenna":
+        return antenna(cell)
     return generate(cell)

@@ -4,7 +4,7 @@ import itertools
 from dataclasses import dataclass, field
 
 from ..tech.rules import nm
-from ..tech.template import L_MIN, WN_UNIT, WP_UNIT
+from ..tech.template import L_MIN, WN_UNIT, WP_UNIT, antenna_diode
 from .logic import CatalogError, evaluate, from_network, inputs, parse_stage, verilog_expr
 from .network import Device, build_network, dual_conducts
 
@@ -53,6 +53,34 @@ class Fill:
     sites: tuple
 
 
+@dataclass(frozen=True)
+class Antenna:
+    """An antenna diode: n+ diffusion to the substrate on one input pin, for the router's
+    antenna repair (the kit's dantenna device)."""
+    base: str
+    pin: str
+    sites: int
+
+
+# --- devices other than transistors ------------------------------------------
+@dataclass(frozen=True)
+class Diode:
+    name: str
+    model: str      # the kit's device name (its LVS extracts it by this name)
+    anode: str
+    cathode: str
+    w: int          # nm
+    l: int          # nm
+
+    @property
+    def area(self):         # nm2
+        return self.w * self.l
+
+    @property
+    def perimeter(self):    # nm
+        return 2 * (self.w + self.l)
+
+
 # --- the netlist of one cell -----------------------------------------------
 @dataclass
 class Stage:
@@ -63,7 +91,7 @@ class Stage:
 @dataclass
 class CellNetlist:
     name: str
-    kind: str                 # logic | seq | tie | tap | fill
+    kind: str                 # logic | seq | tie | tap | fill | antenna
     inputs: list
     outputs: list
     devices: list
@@ -71,10 +99,17 @@ class CellNetlist:
     tie_value: int = None
     sites: int = None         # fixed width (tap, fill)
     seq: dict = None          # flip-flop roles: data, clock, reset (pin names)
+    diodes: list = field(default_factory=list)   # Diode (the antenna cell)
 
     @property
     def pins(self):
         return self.outputs + self.inputs + ["VDD", "VSS"]
+
+    @property
+    def has_bulk(self) -> bool:
+        """The cell has devices over the substrate or in its NWell, which a row's taps tie:
+        its tapless form has the bulk pins NW and SUB."""
+        return bool(self.devices or self.diodes)
 
     def evaluate(self, values: dict) -> dict:
         """Logic value of every stage output for the given input values."""
@@ -178,6 +213,13 @@ def _tie_cell(entry: Tie) -> CellNetlist:
     return CellNetlist(name, "tie", [], [o], _named(devs), tie_value=int(entry.high))
 
 
+def _antenna_cell(entry: Antenna) -> CellNetlist:
+    # the substrate is the anode: VSS here, the cell's SUB pin in the tapless form
+    side = antenna_diode(entry.sites)
+    d = Diode("D0", "dantenna", "VSS", entry.pin, side, side)
+    return CellNetlist(cell_name(entry.base), "antenna", [entry.pin], [], [], sites=entry.sites, diodes=[d])
+
+
 def build_cells(catalog) -> list[CellNetlist]:
     cells = []
     for entry in catalog:
@@ -191,6 +233,8 @@ def build_cells(catalog) -> list[CellNetlist]:
             cells.append(CellNetlist(cell_name(entry.base), "tap", [], [], [], sites=entry.sites))
         elif isinstance(entry, Fill):
             cells += [CellNetlist(cell_name(entry.base, s), "fill", [], [], [], sites=s) for s in entry.sites]
+        elif isinstance(entry, Antenna):
+            cells.append(_antenna_cell(entry))
         else:
             raise CatalogError(f"unknown catalogue entry {entry!r}")
     names = [c.name for c in cells]

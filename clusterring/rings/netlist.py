@@ -94,7 +94,7 @@ def block_cdl(block: Block, cells: dict) -> str:
     for inst in block.insts:
         c = cells[inst.cell]
         nets = [inst.pins.get(p, p if p in ("VDD", "VSS") else f"{inst.name}_{p}_open") for p in c.pins]
-        if c.devices:
+        if c.has_bulk:
             nets += ["VDD", "VSS"]
         lines.append(f"X{inst.name} {' '.join(nets)} {inst.cell}")
     lines.append(".ENDS")

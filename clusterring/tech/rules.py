@@ -130,6 +130,8 @@ LAYERS = {
     "NWell.pin": (31, 2),
     "NWell.text": (31, 25),
     "TEXT": (63, 0),
+    # the recognition layer of the kit's antenna diodes (its LVS extracts dantenna under it)
+    "Recog.diode": (99, 31),
     "prBoundary": (189, 0),
 }
 

@@ -100,3 +100,19 @@ def _check(t: Template):
 
 
 TEMPLATE = build_template()
+
+
+def activ_edge() -> int:
+    """Activ keeps half its space (Act.b) from a cell edge, on the grid: two cells abut cleanly."""
+    g = nm("grid")
+    return -(-nm("Act.b") // 2 // g) * g
+
+
+def antenna_diode(sites: int) -> int:
+    """Side of the square n+ diode of an antenna cell `sites` wide: as wide as the Activ
+    edge clearance allows, and no taller than the nmos band. A diode that cannot hold a
+    contact with its enclosure (Cnt.a + 2 Cnt.c) does not fit: ValueError."""
+    side = min(sites * SITE_W - 2 * activ_edge(), TEMPLATE.n_hi - TEMPLATE.n_lo)
+    if side < nm("Cnt.a") + 2 * nm("Cnt.c"):
+        raise ValueError(f"an antenna diode does not fit in {sites} site(s)")
+    return side

@@ -102,6 +102,24 @@ def remove_nwell_tie(cell: gdstk.Cell):
         raise ValueError(f"{cell.name}: no NWell tie")
 
 
+def remove_layer(cell: gdstk.Cell, name: str):
+    """Delete every shape of one layer (an antenna diode without its recognition layer)."""
+    gone = [p for p in cell.polygons if _on(p, name)]
+    for p in gone:
+        cell.remove(p)
+    if not gone:
+        raise ValueError(f"{cell.name}: nothing on {name}")
+
+
+def shrink_diode(cell: gdstk.Cell, by_nm: int):
+    """Cut a strip off the top of the diode's Activ: its area and perimeter no longer the schematic's."""
+    (p,) = [p for p in cell.polygons if _on(p, "Activ")]
+    x0, y0, x1, y1 = _box(p)
+    cell.remove(p)
+    ly, dt = layer("Activ")
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1 - by_nm / DBU_PER_UM), layer=ly, datatype=dt))
+
+
 def cell_of(lib: gdstk.Library, name: str) -> gdstk.Cell:
     for c in lib.cells:
         if c.name == name:

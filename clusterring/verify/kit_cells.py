@@ -15,7 +15,12 @@ def kit_areas() -> dict:
     return out
 
 
+# cells whose kit counterpart has another name: the kit's antenna cell holds an n+ diode to the
+# substrate (ours) and a p+ diode to its NWell
+NAMED = {"cr_antenna": "sg13g2_antennanp"}
+
+
 def counterpart(cr_name: str) -> str:
-    """cr_inv_1 -> sg13g2_inv_1 (the nearest kit cell by name; None if the kit has none)."""
-    k = "sg13g2_" + cr_name[len("cr_"):]
+    """cr_inv_1 -> sg13g2_inv_1 (the nearest kit cell by name, or NAMED; None if the kit has none)."""
+    k = NAMED.get(cr_name, "sg13g2_" + cr_name[len("cr_"):])
     return k if k in kit_areas() else None

@@ -90,7 +90,7 @@ class LvsSummary:
         if r.circuits.get(LVS_TOP) != "Match" or self.problems_of(cell.name):
             return False
         # a cell without devices has no circuit of its own: it is checked inside the row
-        return r.circuits.get(cell.name) == "Match" if cell.devices else True
+        return r.circuits.get(cell.name) == "Match" if cell.has_bulk else True
 
     @property
     def clean(self):
@@ -130,7 +130,7 @@ def lvs_row(lib, cells, widths):
         c = cmap[n]
         pins = [f"i{i}_{p}" if p not in ("VDD", "VSS") else p for p in c.pins]
         ports += [p for p in pins if p not in ("VDD", "VSS")]
-        if c.devices:
+        if c.has_bulk:
             pins += ["VDD", "VSS"]      # the cell's NWell and substrate, tied by the taps
         insts.append(f"X{i} {' '.join(pins)} {n}")
         x += widths[n]

@@ -13,7 +13,8 @@ from ..tech.rules import layer
 from . import antenna
 from ..tech.template import SITE_NAME, SITE_W, TEMPLATE
 
-CLASS = {"logic": "CORE", "seq": "CORE", "tie": None, "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+CLASS = {"logic": "CORE", "seq": "CORE", "tie": None, "tap": "CORE WELLTAP", "fill": "CORE SPACER",
+         "antenna": "CORE ANTENNACELL"}
 BOUNDARY = (189, 0)
 
 

@@ -114,10 +114,12 @@ def _input_pin(p, caps):
 
 def _cell(c, ch):
     lines = [f"  cell ({c.name}) {{", f"    area : {num(ch.area)};"]
-    if c.kind in ("fill", "tap"):
+    if c.kind in ("fill", "tap", "antenna"):
         lines += ["    cell_leakage_power : 0;", "    dont_touch : true;", "    dont_use : true;"]
         if c.kind == "fill":
             lines.append("    is_filler_cell : true;")
+        for p in c.inputs:      # the antenna diode's pin: its capacitance only, no arc
+            lines += _input_pin(p, ch.caps[p]) + ["    }"]
         lines.append("  }")
         return lines
     leak = ch.leakage

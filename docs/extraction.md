@@ -15,6 +15,14 @@ One Magic process (the kit's magicrc) for the whole library, one per ring, each 
 | `<cell>_pex.spice` | devices and every capacitance (`ext2spice cthresh 0`), no resistance | Liberty, flip-flop audit, toggle rate |
 | `<cell>_rcx.spice` | devices, resistor network, every capacitance once | function checks, rings, the chip's selected path |
 
+The antenna cell (cr_antenna) extracts as one `dantenna` subcircuit from the substrate to its
+pin, at the drawn size. It has no resistance pass: Magic 8.3.629's extresist ends the whole Magic
+process with a segmentation fault on a cell whose only device is that diode subcircuit. Its one
+signal net is a Metal1 plate over the diode's contacts, so its `_rcx` netlist is its `_pex`
+netlist. Its Liberty pin capacitance is the diode's and the plate's charge over a 0 to VDD swing,
+taken as the small-signal capacitance (AC) at seven pin voltages and averaged: a transient of the
+kit's diode model takes minutes per edge in ngspice (`nldm.diode_pin_caps`).
+
 Every one is written by one writer (`clusterring/extract/subckt.py`): elements sorted, numbered
 afresh, capacitance in fF with 5 decimals (0.01 aF), resistance with 6 significant digits.
 Magic's ext2spice itself writes any capacitor below 1 aF as 0; the R+C assembly never writes a

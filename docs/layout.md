@@ -30,3 +30,12 @@ One generator draws every transistor cell; nothing is drawn per cell.
 5. **Writing** (`gds.py`): rectangles per kit layer and Metal1.text labels with gdstk.
 
 If no placement routes at the narrowest width, the cell is widened by a site (at most two).
+
+Cells without transistors (`special.py`) draw from the same template: the tap, the fills, and
+the antenna diode cr_antenna. The diode is a square of n+ Activ (no pSD, outside the NWell)
+top-aligned in the nmos band, as wide as two sites allow with half the Activ space (Act.b) to
+each edge (`template.antenna_diode`; one site cannot hold a contact with its Activ enclosure),
+under the kit's diode recognition layer (Recog.diode, 99/31) across the nmos band, so the kit's
+LVS extracts its `dantenna` there. A 2 x 2 contact array joins it to a Metal1 plate, and a pin
+bar on the track through the diode's middle reaches under both Metal2 tracks with a Via1
+landing under each, like every signal pin.

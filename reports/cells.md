@@ -36,6 +36,7 @@ Row 7.98 um high (sg13g2_stdcell: 3.78 um), site 0.48 um. Kit cell: the sg13g2_s
 | cr_fill_1 | 0 | 0 | 1 | 3.83 | sg13g2_fill_1 | 1.81 | 2.11 |
 | cr_fill_2 | 0 | 0 | 2 | 7.66 | sg13g2_fill_2 | 3.63 | 2.11 |
 | cr_fill_4 | 0 | 0 | 4 | 15.32 | sg13g2_fill_4 | 7.26 | 2.11 |
+| cr_antenna | 0 | 0 | 2 | 7.66 | sg13g2_antennanp | 5.44 | 1.41 |
 
 Highest toggle rate of each flip-flop as a divide-by-two (Q_N fed back to D), on its C-extracted netlist, clock through two cr_inv_1 (GHz; typ = mos_tt 1.2 V 25 C, slow = mos_ss 1.08 V 125 C, fast = mos_ff 1.32 V -40 C):
 

@@ -2,7 +2,7 @@
 
 Goals: clusterring/tech/goals.py, one per figure. Measured from the committed reports and views, the catalogue, the chip's netlist generator and the kit's Liberty; the CI time from the run that wrote reports/ci_times.md. CI regenerates this list, prints it at the end of every run and fails when this copy is not the regenerated one. A row leaves only when its figure meets its goal.
 
-34 rows.
+33 rows.
 
 | area | figure | goal | measured | where | issue |
 |---|---|---|---|---|---|
@@ -22,7 +22,7 @@ Goals: clusterring/tech/goals.py, one per figure. Measured from the committed re
 | Liberty | RESET_B capacitance in its switching state, Liberty over measured, worse edge (slow) | at least 0.98 | 0.85 (measured 8.206 / 7.982 fF falling / rising, the Liberty 6.942 / 7.118 fF) | reports/flipflop_audit.md | #18 |
 | Liberty | RESET_B capacitance in its switching state, Liberty over measured, worse edge (typ) | at least 0.98 | 0.85 (measured 8.426 / 8.198 fF falling / rising, the Liberty 7.146 / 7.331 fF) | reports/flipflop_audit.md | #18 |
 | Liberty | transition tables that pass max_transition before max_capacitance (slow) | none (tables) | 65 of 142 (up to 3.01 ns) | views/clusterring_slow_1p08V_125C.lib | #18 |
-| Cells vs kit | area ours/kit at the same function and drive (worst cell) | at most 1.5 | 2.11; 21 of 25 cells above the goal | reports/cells.md | - |
+| Cells vs kit | area ours/kit at the same function and drive (worst cell) | at most 1.5 | 2.11; 21 of 26 cells above the goal | reports/cells.md | - |
 | Cells vs kit | worst-arc delay ours/kit at 50 ps input slew and 11.5 fF, typ (cr_buf_1) | at most 1 | 1.10 (103.6 ps against sg13g2_buf_1 94.0 ps) | views/clusterring_typ_1p20V_25C.lib, the kit's sg13g2_stdcell_typ_1p20V_25C.lib | - |
 | Cells vs kit | worst-arc delay ours/kit at 50 ps input slew and 11.5 fF, typ (cr_inv_1) | at most 1 | 1.24 (78.0 ps against sg13g2_inv_1 62.9 ps) | views/clusterring_typ_1p20V_25C.lib, the kit's sg13g2_stdcell_typ_1p20V_25C.lib | - |
 | Cells vs kit | worst-arc delay ours/kit at 50 ps input slew and 11.5 fF, typ (cr_inv_2) | at most 1 | 1.20 (50.4 ps against sg13g2_inv_2 41.9 ps) | views/clusterring_typ_1p20V_25C.lib, the kit's sg13g2_stdcell_typ_1p20V_25C.lib | - |
@@ -38,5 +38,4 @@ Goals: clusterring/tech/goals.py, one per figure. Measured from the committed re
 | Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO per corner, family and input class (typ NOR nearest output) | at least 0.98 | 0.9499 (with a constant c: the user's form has none) | reports/ring_oscillators.md | #22 |
 | Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO per corner, family and input class (typ NOR nearest rail) | at least 0.98 | 0.9717 (with a constant c: the user's form has none) | reports/ring_oscillators.md | #22 |
 | Rings | fit coefficients reported with their standard error | all | 0 of 4 coefficients (a1, a2, a3, c) with a standard error | reports/ring_oscillators.md | #22 |
-| LEF | antenna diode cells (LEF CLASS CORE ANTENNACELL) | at least 1 cells | 0 | views/clusterring.lef | #16 |
 | Chip | corners of the spec at which the chip is timed (setup and hold, slack not negative) | at least 3 corners | 2 (typ, slow); fast: no Liberty | reports/chip.md | #19 |
