@@ -87,6 +87,57 @@ def test_sta_setup_met_at_every_corner_with_the_specs_clock(block, corner):
     assert sdc.check((signoff.SIGNOFF / f"constraint_{corner}.sdc").read_text(), signoff.TOP, corner) == []
 
 
+def test_antennas_checked_on_every_net_and_clean(block):
+    """OpenROAD's check_antennas on the routed block sees the LEF's antenna areas (nets with
+    ratios written out, not an empty check) against the kit's rules, and finds no violation;
+    the flow's own checks after global and detailed routing agree."""
+    res, _ = block
+    a = res.antenna
+    assert a["nets"] >= 100, a
+    assert a["net_violations"] == 0 and a["pin_violations"] == 0, a
+    for stage, f in res.antenna_flow.items():
+        assert f["net_violations"] == 0 and f["pin_violations"] == 0, (stage, f)
+    assert res.counts.get("cr_antenna", 0) >= 1
+
+
+REPAIR_TCL = """read_db {odb}
+source {platform}/fastroute.tcl
+global_route
+repair_antennas -ratio_margin {margin} -iterations 1
+check_placement
+set n 0
+foreach inst [[ord::get_db_block] getInsts] {{ if {{[[$inst getMaster] getName] == "cr_antenna"}} {{ incr n }} }}
+puts "DIODES $n"
+"""
+
+
+def repaired_diodes(margin, folder):
+    """The block after clock-tree synthesis, routed globally and repaired with the kit's antenna
+    ratios tightened by `margin` percent: repair_antennas is given no diode cell and must find
+    ours by its LEF class. Returns the cr_antenna instances afterwards."""
+    import re
+    folder.mkdir(parents=True, exist_ok=True)
+    tcl = folder / "repair.tcl"
+    tcl.write_text(REPAIR_TCL.format(odb=run.BLOCK.results() / "4_cts.odb", platform=plat.PLATFORM_DIR, margin=margin))
+    env = dict(os.environ, MIN_ROUTING_LAYER="Metal2", MAX_ROUTING_LAYER="Metal5")
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                       env=env, timeout=600)
+    m = re.search(r"^DIODES (\d+)$", p.stdout, re.M)
+    assert p.returncode == 0 and m, p.stdout[-2000:] + p.stderr[-2000:]
+    return int(m.group(1))
+
+
+def test_antenna_repair_finds_our_diode_by_its_lef_class(block):
+    """With the ratios at 1 % of the kit's, wires break them and the repair inserts cr_antenna
+    diodes (and legal placement keeps them in the rows); at the kit's ratios it inserts none
+    beyond the hand-placed one."""
+    res, _ = block
+    hand = res.counts.get("cr_antenna", 0)
+    d = plat.FLOW_BUILD / "damage" / "antenna_repair"
+    assert repaired_diodes(0, d / "kit") == hand
+    assert repaired_diodes(99, d / "tight") > hand + 10
+
+
 def test_everything_signed_off(block):
     res, _ = block
     assert res.ok, res.summary()
@@ -186,3 +237,17 @@ def test_tap_distance_counts_only_ties_on_the_cells_rails():
     assert signoff.tap_distances(above, w, 1000) > 29  # the nmos still has no near p+ tie
     below = above + [signoff.Placed("t2", "cr_tap", 30000, -h, "FS")]
     assert signoff.tap_distances(below, w, 1000) < 4   # both rails now have a tap next to the cell
+
+
+def test_antenna_count_takes_only_nets_with_ratios():
+    """A net whose pins have no gate area gets a heading in the verbose report and nothing else:
+    it was not checked (the block's LEF without antenna areas gave 208 such headings, 0 ratios)."""
+    log = "[INFO ANT-0002] Found 1 net violations.\n[INFO ANT-0001] Found 2 pin violations.\n"
+    empty = "Net: a\nNet: b\n"
+    ratios = ("Net: a\n  Pin:   u1/A (cr_inv_1)\n    Layer: Metal2\n      Partial area ratio:    4.40\n"
+              "      Required ratio:    0.00 (Gate area) \n\nNet: b\n")
+    assert signoff.antenna_counts(log, empty) == {"nets": 0, "net_violations": 1, "pin_violations": 2}
+    assert signoff.antenna_counts(log, ratios)["nets"] == 1
+    assert not signoff.antenna_clean(signoff.antenna_counts("", ratios))
+    assert not signoff.antenna_clean(signoff.antenna_counts(log.replace("1 net", "0 net").replace("2 pin", "0 pin"), empty))
+    assert signoff.antenna_clean(signoff.antenna_counts(log.replace("1 net", "0 net").replace("2 pin", "0 pin"), ratios))

@@ -12,8 +12,10 @@
   holds no cell but ours, the top and the flow's vias;
 - the detailed router ended with 0 violations;
 - tap distances: no transistor band further than 20 um (LU.a/LU.b) from a tie it is tied by;
+- antennas: OpenROAD's check_antennas on the routed block, with the LEF's antenna areas and the
+  kit's rules of the tech LEF: nets checked, none violating; and what the flow's repair did;
 - OpenSTA at every corner of the spec that has a Liberty (tech/spec.py): our Liberty, the
-  routed netlist, the SPEF of the corner's RC set and the corner's SDC (flow/sdc.py: its
+  routed netlist (every instance, written from the routed database), the SPEF of the corner's RC set and the corner's SDC (flow/sdc.py: its
   clock from the fastest ring at that corner, the spec's derates and limits); worst setup
   and hold slack not negative, and no warnings: a missing arc shows as an unconstrained endpoint or an unclocked
   register in check_setup. Its missing-input-delay check is left out: the ring[*] inputs only
@@ -162,6 +164,52 @@ def write_cdl(odb: Path, out: Path, masters: Path):
         raise RuntimeError(f"write_cdl failed: {p.stdout[-2000:]}{p.stderr[-2000:]}")
 
 
+# --- the routed database: the netlist OpenSTA reads, and the antenna check --------------------
+ANTENNA_TCL = """read_db {odb}
+write_verilog {verilog}
+check_antennas -verbose -report_file {report}
+"""
+
+
+def netlist_and_antennas(odb: Path, verilog: Path, report: Path) -> dict:
+    """From the routed database: every instance's netlist (ORFS's 6_final.v leaves out the
+    physical-only cells, the antenna diodes among them, whose pins the SPEF still names: OpenSTA
+    would warn), and OpenROAD's check_antennas over every net with its ratios written out:
+    {"nets": nets checked, "net_violations", "pin_violations"}."""
+    tcl = report.with_suffix(".tcl")
+    tcl.write_text(ANTENNA_TCL.format(odb=odb, verilog=verilog, report=report))
+    p = run_guarded(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], 600, f"antenna check of {odb.name}",
+                    capture_output=True, text=True)
+    text = p.stdout + p.stderr
+    if p.returncode != 0 or not verilog.exists() or not report.exists():
+        raise RuntimeError(f"write_verilog / check_antennas failed: {text[-2000:]}")
+    return antenna_counts(text, report.read_text())
+
+
+def antenna_counts(log: str, report: str) -> dict:
+    """A net counts as checked when the verbose report gives it a pin with area ratios: the net
+    heading alone is written for every net, also when no pin has a gate area to divide by."""
+    blocks = re.split(r"^Net: ", report, flags=re.M)[1:]
+    nets = {b.split()[0] for b in blocks if re.search(r"^\s*Pin: .*\n(?:.*\n)*?\s*Partial area ratio:", b, re.M)}
+    found = {k: re.findall(rf"\[INFO ANT-000{n}\] Found (\d+) {k} violations", log) for n, k in ((2, "net"), (1, "pin"))}
+    return {"nets": len(nets),
+            "net_violations": int(found["net"][-1]) if found["net"] else -1,
+            "pin_violations": int(found["pin"][-1]) if found["pin"] else -1}
+
+
+def flow_antennas(logs: Path) -> dict:
+    """What the flow's own antenna steps did: diodes inserted and violations left after global
+    and after detailed routing (ORFS metrics of 5_1_grt and 5_2_route; -1 where not reported)."""
+    out = {}
+    for stage, key in (("5_1_grt", "globalroute"), ("5_2_route", "detailedroute")):
+        f = logs / f"{stage}.json"
+        m = json.loads(f.read_text()) if f.exists() else {}
+        out[stage] = {k: m.get(f"{key}__antenna{s}", -1) for k, s in
+                      (("diodes", "_diodes_count"), ("net_violations", "__violating__nets"),
+                       ("pin_violations", "__violating__pins"))}
+    return out
+
+
 # --- STA --------------------------------------------------------------------------------------
 STA_SCRIPT = """# {top} at {corner}: written by clusterring/flow/signoff.py from tech/spec.py
 {read_libs}
@@ -185,22 +233,25 @@ def spef_for(results: Path, corner: str) -> Path:
     return results / RC_SETS[CORNERS[corner].rc].spef
 
 
-def sta_script(corner: str, results: Path, top: str, sdc_path: Path, extra_libs=()) -> str:
+def sta_script(corner: str, results: Path, top: str, sdc_path: Path, extra_libs=(), netlist: Path = None) -> str:
     """The OpenSTA script of one corner: our Liberty of that corner (and, for the chip, its
-    pads' and ring macros' of the same corner), the corner's SDC and its RC set's SPEF."""
+    pads' and ring macros' of the same corner), the corner's SDC and its RC set's SPEF; the
+    routed netlist (ORFS's 6_final.v unless another is given)."""
     libs = (plat.PLATFORM_DIR / "lib" / CORNERS[corner].liberty, *extra_libs)
     return STA_SCRIPT.format(corner=corner, read_libs="\n".join(f"read_liberty {f}" for f in libs),
-                             v=results / "6_final.v", top=top, sdc=sdc_path, spef=spef_for(results, corner))
+                             v=netlist or results / "6_final.v", top=top, sdc=sdc_path,
+                             spef=spef_for(results, corner))
 
 
-def run_sta(corner: str, results: Path, top: str = TOP, out_dir: Path = SIGNOFF, extra_libs=()) -> dict:
+def run_sta(corner: str, results: Path, top: str = TOP, out_dir: Path = SIGNOFF, extra_libs=(),
+            netlist: Path = None) -> dict:
     """OpenSTA on the routed netlist at one corner of the spec."""
     out_dir.mkdir(parents=True, exist_ok=True)
     out = out_dir / f"sta_{corner}.log"
     sdc_path = out_dir / f"constraint_{corner}.sdc"
     sdc_path.write_text(sdc.sdc(top, corner))
     tcl = out.with_suffix(".tcl")
-    tcl.write_text(sta_script(corner, results, top, sdc_path, extra_libs))
+    tcl.write_text(sta_script(corner, results, top, sdc_path, extra_libs, netlist))
     p = run_guarded(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], 600, f"OpenSTA of {top} ({corner})",
                     capture_output=True, text=True)
     text = p.stdout + p.stderr
@@ -213,6 +264,11 @@ def run_sta(corner: str, results: Path, top: str = TOP, out_dir: Path = SIGNOFF,
             "hold_path": " -> ".join(ends[1]) if len(ends) > 1 else None,
             "problems": ksta.problems(text) + ([f"sta exit {p.returncode}"] if p.returncode else []),
             "period_ns": CORNERS[corner].clock_period_ns, "log": str(out)}
+
+
+def antenna_clean(a: dict) -> bool:
+    """Nets were checked (the LEF's antenna areas reached OpenROAD) and none violates."""
+    return a.get("nets", 0) > 0 and a.get("net_violations") == 0 and a.get("pin_violations") == 0
 
 
 def sta_met(s: dict) -> bool:
@@ -242,13 +298,16 @@ class Signoff:
     lvs_s: float = 0.0
     sta: dict = field(default_factory=dict)
     sta_s: float = 0.0
+    antenna: dict = field(default_factory=dict)       # check_antennas on the routed block (netlist_and_antennas)
+    antenna_flow: dict = field(default_factory=dict)  # the flow's repair: diodes, violations left (flow_antennas)
 
     @property
     def ok(self):
         return (not self.missing and not self.foreign and not self.gds_foreign and self.route_drc == 0 and not self.drc and self.tap_worst_um <= LU_UM
                 and self.lvs_circuits and not self.lvs_problems
                 and all(v == "Match" for v in self.lvs_circuits.values())
-                and set(self.sta) == set(LIBERTY_CORNERS) and all(sta_met(s) for s in self.sta.values()))
+                and set(self.sta) == set(LIBERTY_CORNERS) and all(sta_met(s) for s in self.sta.values())
+                and antenna_clean(self.antenna))
 
     def summary(self) -> str:
         lines = [f"block {TOP}: {self.cells} cells + {self.taps} taps + {self.fills} fills, "
@@ -268,6 +327,10 @@ class Signoff:
                          f"worst hold slack {s['hold_ns']} ns ({s['hold_path']})"
                          + ("" if not s["problems"] else f"; {len(s['problems'])} warnings/errors"))
             lines += [f"    {l}" for l in s["problems"][:10]]
+        a = self.antenna
+        lines.append(f"  antennas (check_antennas): {a.get('nets', 0)} nets checked, {a.get('net_violations')} net and "
+                     f"{a.get('pin_violations')} pin violations; repair: " + ", ".join(
+                         f"{k} {v['diodes']} diodes, {v['net_violations']} nets left" for k, v in self.antenna_flow.items()))
         lines.append("  stages: " + ", ".join(f"{k} {v:.0f} s" for k, v in self.stage_s.items()))
         return "\n".join(lines)
 
@@ -322,9 +385,12 @@ def signoff(stage_s=None) -> Signoff:
         lv, res.lvs_s = fl.result()
     res.lvs_circuits, res.lvs_problems = lv.circuits, lv.problems
 
+    sta_v = SIGNOFF / f"{TOP}_sta.v"
+    res.antenna = netlist_and_antennas(results / "6_final.odb", sta_v, SIGNOFF / "antennas.rpt")
+    res.antenna_flow = flow_antennas(frun.BLOCK.logs())
     t = time.time()
     for corner in LIBERTY_CORNERS:
-        res.sta[corner] = run_sta(corner, results)
+        res.sta[corner] = run_sta(corner, results, netlist=sta_v)
     res.sta_s = time.time() - t
     (SIGNOFF / "signoff.json").write_text(json.dumps(asdict(res), indent=1))
     return res

@@ -7,7 +7,8 @@
 //     clock (mapped by synthesis); div_sel picks the ring divided by 64, 256, 1024 or 4096,
 //     registered to div_out
 //   - keep_*: one hand instance of every library cell, chained from the control inputs to a
-//     hand-instantiated flip-flop (probe, probe_n), and the tie cells driving the chip id;
+//     hand-instantiated flip-flop (probe, probe_n), the tie cells driving the chip id, and the
+//     antenna diode on the reset net;
 //     synthesis may not choose every cell by itself, these make sure the block holds them all.
 //     PRE_FLOORPLAN_TCL marks keep_* (but the flip-flops) dont_touch so the resizer keeps them.
 module cr_readout (
@@ -93,4 +94,7 @@ module cr_readout (
   cr_dfrbp_1  keep_dfrbp_1  (.D(k[24]), .CLK(pre), .RESET_B(rst_n), .Q(probe), .Q_N(probe_n));
   cr_tiehi    keep_tiehi    (.L_HI(id[1]));
   cr_tielo    keep_tielo    (.L_LO(id[0]));
+  // the antenna diode: the routers' repair inserts it only where a net breaks the kit's antenna
+  // rules (none does here), so one stands by hand on the reset net, which reaches every flip-flop
+  (* keep *) cr_antenna keep_antenna (.A(rst_n));
 endmodule

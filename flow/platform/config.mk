@@ -15,8 +15,11 @@ export GDS_FILES = $(PLATFORM_DIR)/gds/clusterring.gds
 # the tapless form: logic cells have NW and SUB pins, tied by cr_tap (see clusterring/flow/signoff.py)
 export CDL_FILE = $(PLATFORM_DIR)/cdl/clusterring.cdl
 
-# every cell in the Liberty is ours; tap and fills carry dont_use there already
-export DONT_USE_CELLS += cr_tap cr_fill_1 cr_fill_2 cr_fill_4
+# every cell in the Liberty is ours; tap, fills and the antenna diode carry dont_use there
+# already. The diode is not for synthesis: repair_antennas (global and detailed routing) finds
+# it by its LEF class, CORE ANTENNACELL, and its pin's ANTENNADIFFAREA, against the kit's
+# antenna rules in the tech LEF (ANTENNAAREARATIO, ANTENNADIFFAREARATIO per layer)
+export DONT_USE_CELLS += cr_tap cr_fill_1 cr_fill_2 cr_fill_4 cr_antenna
 export FILL_CELLS = cr_fill_1 cr_fill_2 cr_fill_4
 
 # --- synthesis --------------------------------------------------------------------
@@ -36,6 +39,20 @@ export MATCH_CELL_FOOTPRINT = 0
 
 # --- floorplan --------------------------------------------------------------------
 export PLACE_SITE = clusterring_site
+# With CORE_UTILIZATION, the margin between core and die, {bottom top left right}: one row
+# (7.98 um, 19 tracks of 0.42 um) below and above, 16 sites (7.68 um, 0.48 um each) left and
+# right. Whole rows and sites keep the core origin on both track grids (make_tracks.tcl), and
+# 7.68 um holds the Metal4/Metal5 core ring of pdn.tcl: 1.0 um offset from the core, two
+# 2.0 um rings 1.0 um apart, 6.0 um in all (ORFS's 1 um default fails with PDN-0351).
+export CORE_MARGIN ?= 7.98 7.98 7.68 7.68
+# No transistor more than 20 um from a tie (LU.a, LU.b). tapcell.tcl puts cr_tap at both row
+# ends and every 2 x TAP_DISTANCE um along a row, staggered by TAP_DISTANCE between rows;
+# rows share their rails and so their ties, so along a rail a tie stands every TAP_DISTANCE
+# um. A transistor's distance to the nearest tie on its rail is then at most half of that
+# plus the width of the widest cell (counted whole; cr_dfrbp_1) across, and its band's far
+# edge (3.0 um for the pmos band) up: 18 um measured at most 14.1 um on cr_readout
+# (clusterring/flow/signoff.py tap_distances), 20 um would leave no room for the cells' widths.
+export TAP_DISTANCE ?= 18
 export IO_PLACER_V ?= Metal2
 export IO_PLACER_H ?= Metal3
 export MAKE_TRACKS = $(PLATFORM_DIR)/make_tracks.tcl
@@ -47,6 +64,12 @@ export PLACE_DENSITY ?= 0.60
 export MIN_ROUTING_LAYER ?= Metal2
 export MAX_ROUTING_LAYER ?= Metal5
 export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
+
+# --- metal fill (USE_FILL=1 at 6_1_fill) ------------------------------------------
+# our density-fill rules: filler squares on Metal1..Metal5 and TopMetal1/2 on the kit's filler
+# datatype (22), within the kit's filler width and space rules (M1Fil.a1, MFil.a2, M1Fil.b,
+# MFil.c; TM1Fil.a, .a1, .b, .c, .d); tests/test_platform.py holds them to the kit's deck
+export FILL_CONFIG ?= $(PLATFORM_DIR)/fill.json
 
 # --- KLayout merge, RC ------------------------------------------------------------
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/sg13g2.lyt

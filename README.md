@@ -89,7 +89,9 @@ separate single-instance bench (behavioural source) at a point between index val
 Inverters and buffers (drives 1, 2, 4), NAND2/3/4 and NOR2/3/4 (drives 1, 2), a21oi,
 a22oi, a211oi, o21ai, o22ai, o211ai, the worked gate a21oai (Y = !((A + B.C).D)), the
 flip-flop dfrbp_1 (positive edge, active-low asynchronous reset, transmission-gate
-master-slave, below), tiehi, tielo, tap, fill 1/2/4: `clusterring/catalog.py`; sizes and kit comparison in
+master-slave, below), tiehi, tielo, tap, fill 1/2/4, and the antenna diode cr_antenna (2 sites: an
+n+ diffusion to the substrate, 0.75 x 0.75 um, under the kit's diode recognition layer, which the
+kit's LVS extracts as its `dantenna`; LEF `CLASS CORE ANTENNACELL`): `clusterring/catalog.py`; sizes and kit comparison in
 `reports/cells.md`; how they are drawn in `docs/layout.md`.
 
 ## The flip-flop cr_dfrbp_1
@@ -146,8 +148,10 @@ C-extracted netlist; its highest toggle rate per corner is in `reports/cells.md`
   own Magic process; `make report`), eight of them again in CI; a deck with a MOS instance without its
   `pre_layout` switch, or with the other kind's value, is refused. `make report` writes the
   figures to reports/extraction.md.
-- LEF against GDS (sizes, every pin rectangle on its labelled Metal1); a pin moved off its
-  shape is caught.
+- LEF against GDS (sizes, every pin rectangle on its labelled Metal1, every signal pin's
+  ANTENNAGATEAREA / ANTENNADIFFAREA as the GDS gives it: `clusterring/views/antenna.py`, the
+  inverter's checked by hand, every input's against the schematic's W x L); a pin moved off its
+  shape, a planted or a missing antenna figure are caught.
 - Rings (docs/rings.md): the set (every cell, input and fan-out), every stage held through
   tie cells so it passes the edge (checked against the Verilog model), one kit DRC and one
   kit LVS run over all 106 rings, every ring's flat R+C netlist oscillating at typ and slow
@@ -163,8 +167,21 @@ After `make`, `make block` runs `python -m clusterring.flow` (about 3 minutes on
   PDN, tracks) plus our LEF, Liberty typ and slow, GDS and tapless CDL, the kit's tech LEF, and
   the KLayout tech, layer map and RC values of `$FLOW_HOME/platforms/ihp-sg13g2`. Only `cr_*`
   cells: `cr_tap` as welltap and row end cap (`tapcell -distance 18`), `cr_fill_*` fillers,
-  `cr_tiehi/lo` ties, `cr_buf_*` for buffering and CTS. PDN: Metal1 rails, Metal4 straps,
-  Metal4/5 ring.
+  `cr_tiehi/lo` ties, `cr_buf_*` for buffering and CTS, `cr_antenna` for the routers' antenna
+  repair (found by its LEF class, against the kit's antenna rules in the tech LEF). PDN: Metal1
+  rails, Metal4 straps, Metal4/5 ring. The platform's defaults (TAP_DISTANCE, CORE_MARGIN in
+  whole rows and sites around the core ring, PLACE_DENSITY, FILL_CONFIG: our density-fill rules
+  `flow/platform/fill.json` for USE_FILL=1) leave a design's config.mk only the design's own
+  variables; `tests/test_platform.py` floorplans a design that names only itself. With
+  USE_FILL=1, cr_readout took 3,490 filler squares on Metal1..TopMetal2, the kit's DRC
+  (`--no_density`) stayed at 0 markers, and its density check put every metal layer inside its
+  bounds (Metal1 40 %, Metal2 39 %, Metal3 48 %, Metal4 54 %, Metal5 55 %, TopMetal1/2 58 %);
+  Activ and GatPoly stay below theirs (front-end fill is a tape-out step, not the router's).
+- antennas: the LEF's antenna areas against the kit's rules of the tech LEF. On cr_readout
+  OpenROAD's `check_antennas` gives 186 of its 207 nets area ratios (without the areas it gave
+  none of 208) and finds no violation, so the routers' repair inserts no diode; `keep_antenna`
+  stands by hand on the reset net. With the ratios tightened to 1 % the repair finds
+  `cr_antenna` by its class and inserts diodes (`tests/test_block.py`).
 - block `flow/design/cr_readout.v`: ring-select decoder, output mux clocking a divider chain of
   `cr_dfrbp_1` (4-stage ripple prescaler, then an 8-bit counter), and one hand instance
   `keep_*` of every library cell. ORFS (NUM_CORES = available cores, at most 4) writes
@@ -172,7 +189,8 @@ After `make`, `make block` runs `python -m clusterring.flow` (about 3 minutes on
 - sign-off (`build/flow/signoff/`): router violations, the kit's `run_drc.py --no_density`
   (0 markers), the kit's `run_lvs.py` against OpenROAD's `write_cdl -include_fillers` with each
   logic cell's NW/SUB pins on VDD/VSS (tied through `cr_tap`), every catalogue cell placed and
-  no other cell in the GDS, every transistor within 20 um of a tie (LU.a/LU.b), OpenSTA at
+  no other cell in the GDS, every transistor within 20 um of a tie (LU.a/LU.b), antennas
+  (`check_antennas` with every net's ratios: nets checked, no violation), OpenSTA at
   every corner of the spec with a Liberty (typ and slow), each with its own SDC (flow/sdc.py:
   the clock of the fastest ring at that corner), Liberty and RC set: both slacks not negative,
   no warnings.
