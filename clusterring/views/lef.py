@@ -2,17 +2,19 @@
 
 SITE of our row template; one MACRO per cell with its CLASS, SIZE (the prBoundary),
 SYMMETRY X Y, pins from the labelled Metal1 (the whole merged shape under a label) and all
-metal joined to it through Via1, USE and DIRECTION from the catalogue, and OBS for every
-other Metal1 and Metal2.
+metal joined to it through Via1, USE and DIRECTION from the catalogue, each signal pin's
+antenna areas from the GDS (views/antenna.py), and OBS for every other Metal1 and Metal2.
 Coordinates are rounded to the database unit (1 nm), rectangles sorted: the text is
 deterministic, so CI can regenerate it and compare.
 """
 import klayout.db as kdb
 
 from ..tech.rules import layer
+from . import antenna
 from ..tech.template import SITE_NAME, SITE_W, TEMPLATE
 
-CLASS = {"logic": "CORE", "seq": "CORE", "tie": None, "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+CLASS = {"logic": "CORE", "seq": "CORE", "tie": None, "tap": "CORE WELLTAP", "fill": "CORE SPACER",
+         "antenna": "CORE ANTENNACELL"}
 BOUNDARY = (189, 0)
 
 
@@ -84,6 +86,7 @@ def macro(ly, cell, net) -> str:
     lines = [f"MACRO {cell.name}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell.name} 0 0 ;",
              f"  SIZE {um(box.width())} BY {um(box.height())} ;", "  SYMMETRY X Y ;", f"  SITE {SITE_NAME} ;"]
     pins = pin_nets(ly, cell)
+    areas = antenna.net_areas(ly, cell)
     used = {"Metal1": kdb.Region(), "Metal2": kdb.Region()}
     for name in net.outputs + net.inputs + ["VDD", "VSS"]:
         if name not in pins:
@@ -93,6 +96,7 @@ def macro(ly, cell, net) -> str:
             lines += ["    DIRECTION INOUT ;", f"    USE {'POWER' if name == 'VDD' else 'GROUND'} ;", "    SHAPE ABUTMENT ;"]
         else:
             lines += [f"    DIRECTION {'OUTPUT' if name in net.outputs else 'INPUT'} ;", "    USE SIGNAL ;"]
+            lines += antenna.pin_lines(areas, name, "OUTPUT" if name in net.outputs else "INPUT")
         lines.append("    PORT")
         for lname, reg in pins[name].items():
             if reg.is_empty():

@@ -12,14 +12,10 @@ export PLATFORM = clusterring
 export VERILOG_FILES = $(DESIGN_DIR)/cr_engine.v
 export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
 
-# core area from the synthesised cell area (the same on both platforms); the margin holds the
-# Metal4/Metal5 core ring (flow/platform/pdn.tcl)
+# core area from the synthesised cell area (the same on both platforms); CORE_MARGIN (holding
+# the Metal4/Metal5 core ring), TAP_DISTANCE and FILL_CONFIG are the platform's defaults
+# (flow/platform/config.mk)
 export CORE_UTILIZATION = 45
-export CORE_MARGIN = 8
-
-# no transistor more than 20 um from a tie (LU.a, LU.b), as in the other blocks
-export TAP_DISTANCE = 18
-
 export PLACE_DENSITY = 0.60
 export TNS_END_PERCENT = 100
 
