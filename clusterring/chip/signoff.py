@@ -156,8 +156,11 @@ def lvs(cells, results: Path, out: Path, edit=None):
 
 
 def sta(results: Path) -> dict:
-    """OpenSTA of the routed chip at every corner of the spec that has a Liberty."""
-    return {k: fsign.run_sta(k, results, TOP, SIGNOFF, extra_libs(k)) for k in LIBERTY_CORNERS}
+    """OpenSTA of the routed chip at every corner of the spec that has a Liberty, on the routed
+    netlist with the antenna diodes the repair inserted (flow/signoff.py sta_netlist)."""
+    SIGNOFF.mkdir(parents=True, exist_ok=True)
+    v = fsign.sta_netlist(results / "6_final.odb", SIGNOFF / f"{TOP}_sta.v")
+    return {k: fsign.run_sta(k, results, TOP, SIGNOFF, extra_libs(k), netlist=v) for k in LIBERTY_CORNERS}
 
 
 def extra_libs(corner: str) -> list:

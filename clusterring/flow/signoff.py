@@ -15,7 +15,7 @@
 - antennas: OpenROAD's check_antennas on the routed block, with the LEF's antenna areas and the
   kit's rules of the tech LEF: nets checked, none violating; and what the flow's repair did;
 - OpenSTA at every corner of the spec that has a Liberty (tech/spec.py): our Liberty, the
-  routed netlist (every instance, written from the routed database), the SPEF of the corner's RC set and the corner's SDC (flow/sdc.py: its
+  routed netlist (ORFS's, with the antenna diodes its 6_final.v leaves out), the SPEF of the corner's RC set and the corner's SDC (flow/sdc.py: its
   clock from the fastest ring at that corner, the spec's derates and limits); worst setup
   and hold slack not negative, and no warnings: a missing arc shows as an unconstrained endpoint or an unclocked
   register in check_setup. Its missing-input-delay check is left out: the ring[*] inputs only
@@ -165,24 +165,47 @@ def write_cdl(odb: Path, out: Path, masters: Path):
 
 
 # --- the routed database: the netlist OpenSTA reads, and the antenna check --------------------
-ANTENNA_TCL = """read_db {odb}
-write_verilog {verilog}
-check_antennas -verbose -report_file {report}
+# ORFS's 6_final.v leaves out every physical-only master (its final_report.tcl,
+# find_physical_only_masters), the antenna diodes among them, whose pins the SPEF still names:
+# OpenSTA warns. The netlist for STA leaves out the same classes but keeps the diodes.
+STA_NETLIST_TCL = """set remove {{}}
+foreach lib [[ord::get_db] getLibs] {{
+  foreach m [$lib getMasters] {{
+    set type [$m getType]
+    if {{$type == "CORE_ANTENNACELL"}} {{ continue }}
+    foreach p {{COVER COVER_BUMP RING PAD_SPACER CORE_FEEDTHRU CORE_SPACER CORE_WELLTAP ENDCAP*}} {{
+      if {{[string match $p $type]}} {{ lappend remove [$m getName]; break }}
+    }}
+  }}
+}}
+write_verilog -remove_cells $remove {verilog}
 """
+ANTENNA_TCL = "read_db {odb}\n" + STA_NETLIST_TCL + "check_antennas -verbose -report_file {report}\n"
+
+
+def _openroad(tcl: Path, text: str, what: str) -> str:
+    tcl.write_text(text)
+    p = run_guarded(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], 600, what, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise RuntimeError(f"{what} failed: {(p.stdout + p.stderr)[-2000:]}")
+    return p.stdout + p.stderr
+
+
+def sta_netlist(odb: Path, verilog: Path) -> Path:
+    """The routed netlist OpenSTA reads: ORFS's 6_final.v with the antenna diodes kept."""
+    _openroad(verilog.with_suffix(".tcl"), f"read_db {odb}\n" + STA_NETLIST_TCL.format(verilog=verilog),
+              f"the STA netlist of {odb.name}")
+    return verilog
 
 
 def netlist_and_antennas(odb: Path, verilog: Path, report: Path) -> dict:
-    """From the routed database: every instance's netlist (ORFS's 6_final.v leaves out the
-    physical-only cells, the antenna diodes among them, whose pins the SPEF still names: OpenSTA
-    would warn), and OpenROAD's check_antennas over every net with its ratios written out:
+    """From the routed database: the netlist for STA (sta_netlist), and OpenROAD's
+    check_antennas over every net with its ratios written out:
     {"nets": nets checked, "net_violations", "pin_violations"}."""
-    tcl = report.with_suffix(".tcl")
-    tcl.write_text(ANTENNA_TCL.format(odb=odb, verilog=verilog, report=report))
-    p = run_guarded(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], 600, f"antenna check of {odb.name}",
-                    capture_output=True, text=True)
-    text = p.stdout + p.stderr
-    if p.returncode != 0 or not verilog.exists() or not report.exists():
-        raise RuntimeError(f"write_verilog / check_antennas failed: {text[-2000:]}")
+    text = _openroad(report.with_suffix(".tcl"), ANTENNA_TCL.format(odb=odb, verilog=verilog, report=report),
+                     f"antenna check of {odb.name}")
+    if not verilog.exists() or not report.exists():
+        raise RuntimeError(f"write_verilog / check_antennas wrote nothing: {text[-2000:]}")
     return antenna_counts(text, report.read_text())
 
 
