@@ -37,8 +37,7 @@ def grt(library):
 
 def test_flow_writes_nothing_under_flow_home(grt):
     _, start = grt
-    newer = subprocess.run(["find", str(plat.flow_home()), "-newermt", f"@{start}"], capture_output=True,
-                           text=True).stdout.split()
+    newer = plat.written_under_flow_home(start)
     assert not newer, newer[:10]
 
 

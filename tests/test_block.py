@@ -29,8 +29,7 @@ def block(library):
 
 def test_flow_writes_nothing_under_flow_home(block):
     _, start = block
-    newer = subprocess.run(["find", str(plat.flow_home()), "-newermt", f"@{start}"], capture_output=True,
-                           text=True).stdout.split()
+    newer = plat.written_under_flow_home(start)
     assert not newer, newer[:10]
 
 

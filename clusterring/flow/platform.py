@@ -35,6 +35,15 @@ def flow_home() -> Path:
     return Path(home)
 
 
+def written_under_flow_home(since: float) -> list:
+    """Files and folders under $FLOW_HOME changed after `since` (epoch s): a run on our
+    platform writes none."""
+    out = []
+    for root, dirs, files in os.walk(flow_home()):
+        out += [str(Path(root) / n) for n in dirs + files if os.lstat(Path(root) / n).st_mtime > since]
+    return out
+
+
 def liberty_cells(path: Path) -> set:
     return set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", Path(path).read_text(), flags=re.M))
 

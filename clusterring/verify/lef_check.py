@@ -101,8 +101,8 @@ def antenna_problems(ants: dict, ly, cell, c) -> list:
     return out
 
 
-def plant_antenna(lef_text: str, macro: str, pin: str, key: str, value_um2: float) -> str:
-    """Damage: write another figure into one pin's antenna statement."""
+def _edit_first(lef_text: str, macro: str, pin: str, key: str, edit) -> str:
+    """Damage: the first line of one pin that starts with `key`, rewritten by edit(line, fields)."""
     lines = lef_text.splitlines()
     inside_macro = inside_pin = False
     for i, line in enumerate(lines):
@@ -112,23 +112,19 @@ def plant_antenna(lef_text: str, macro: str, pin: str, key: str, value_um2: floa
         elif inside_macro and f[:2] == ["PIN", pin]:
             inside_pin = True
         elif inside_pin and f and f[0] == key:
-            lines[i] = re.sub(rf"{key} \S+", f"{key} {value_um2:.6f}", line)
+            lines[i] = edit(line, f)
             return "\n".join(lines) + "\n"
     raise ValueError(f"{macro}.{pin}: no {key}")
 
 
+def plant_antenna(lef_text: str, macro: str, pin: str, key: str, value_um2: float) -> str:
+    """Damage: write another figure into one pin's antenna statement."""
+    return _edit_first(lef_text, macro, pin, key, lambda line, f: re.sub(rf"{key} \S+", f"{key} {value_um2:.6f}", line))
+
+
 def move_pin(lef_text: str, macro: str, pin: str, dx_um: float) -> str:
     """Damage: shift the first rectangle of one pin sideways."""
-    lines = lef_text.splitlines()
-    inside_macro = inside_pin = False
-    for i, line in enumerate(lines):
-        f = line.split()
-        if f[:2] == ["MACRO", macro]:
-            inside_macro = True
-        elif inside_macro and f[:2] == ["PIN", pin]:
-            inside_pin = True
-        elif inside_pin and f and f[0] == "RECT":
-            x0, y0, x1, y1 = (float(v) for v in f[1:5])
-            lines[i] = re.sub(r"RECT .*;", f"RECT {x0 + dx_um:.3f} {y0:.3f} {x1 + dx_um:.3f} {y1:.3f} ;", line)
-            return "\n".join(lines) + "\n"
-    raise ValueError(f"{macro}.{pin}: no RECT to move")
+    def shift(line, f):
+        x0, y0, x1, y1 = (float(v) for v in f[1:5])
+        return re.sub(r"RECT .*;", f"RECT {x0 + dx_um:.3f} {y0:.3f} {x1 + dx_um:.3f} {y1:.3f} ;", line)
+    return _edit_first(lef_text, macro, pin, "RECT", shift)

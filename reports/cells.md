@@ -29,7 +29,7 @@ Row 7.98 um high (sg13g2_stdcell: 3.78 um), site 0.48 um. Kit cell: the sg13g2_s
 | cr_o22ai_1 | 8 | 10 | 7 | 26.81 | none | - | - |
 | cr_o211ai_1 | 8 | 10.5 | 7 | 26.81 | none | - | - |
 | cr_a21oai_1 | 8 | 10.75 | 6 | 22.98 | none | - | - |
-| cr_dfrbp_1 | 30 | 20.75 | 24 | 91.93 | sg13g2_dfrbp_1 | 52.62 | 1.75 |
+| cr_dfrbp_1 | 30 | 20.75 | 25 | 95.76 | sg13g2_dfrbp_1 | 52.62 | 1.82 |
 | cr_tiehi | 2 | 1.25 | 3 | 11.49 | sg13g2_tiehi | 7.26 | 1.58 |
 | cr_tielo | 2 | 1.25 | 3 | 11.49 | sg13g2_tielo | 7.26 | 1.58 |
 | cr_tap | 0 | 0 | 2 | 7.66 | none | - | - |
@@ -42,4 +42,110 @@ Highest toggle rate of each flip-flop as a divide-by-two (Q_N fed back to D), on
 
 | cell | typ | slow | fast |
 |---|---|---|---|
-| cr_dfrbp_1 | 2.86 | 1.73 | 4.60 |
+| cr_dfrbp_1 | 2.94 | 1.79 | 4.65 |
+
+Router access to every signal pin (clusterring/verify/pin_access.py). Landing: a Via1 at a Metal2 track (x) and a row track (y) whose Metal1 enclosure sits on the pin and whose minimum-area Metal2 (0.20 x 0.72 um) keeps Mn.b from every other Metal2 of the cell; a pin needs landings on 2 tracks. OpenROAD: the access points its detailed router's pin access finds on the LEF (all of them; on a Metal2 and a row track; on how many Metal2 tracks).
+
+| cell | pin | landing tracks | landings | OpenROAD access points | on track | on tracks |
+|---|---|---|---|---|---|---|
+| cr_inv_1 | Y | 2 | 2 | 5 | 5 | 2 |
+| cr_inv_1 | A | 2 | 2 | 7 | 2 | 2 |
+| cr_inv_2 | Y | 2 | 2 | 5 | 5 | 2 |
+| cr_inv_2 | A | 2 | 2 | 7 | 2 | 2 |
+| cr_inv_4 | Y | 2 | 2 | 5 | 5 | 2 |
+| cr_inv_4 | A | 2 | 2 | 7 | 2 | 2 |
+| cr_buf_1 | X | 2 | 2 | 5 | 5 | 2 |
+| cr_buf_1 | A | 2 | 2 | 7 | 2 | 2 |
+| cr_buf_2 | X | 2 | 2 | 7 | 7 | 2 |
+| cr_buf_2 | A | 2 | 2 | 7 | 2 | 2 |
+| cr_buf_4 | X | 2 | 2 | 9 | 9 | 2 |
+| cr_buf_4 | A | 2 | 2 | 7 | 2 | 2 |
+| cr_nand2_1 | Y | 2 | 2 | 9 | 9 | 3 |
+| cr_nand2_1 | A | 2 | 2 | 7 | 2 | 2 |
+| cr_nand2_1 | B | 2 | 2 | 7 | 2 | 2 |
+| cr_nand2_2 | Y | 2 | 2 | 11 | 11 | 3 |
+| cr_nand2_2 | A | 2 | 2 | 7 | 2 | 2 |
+| cr_nand2_2 | B | 2 | 2 | 7 | 2 | 2 |
+| cr_nand3_1 | Y | 3 | 3 | 8 | 8 | 3 |
+| cr_nand3_1 | A | 2 | 2 | 3 | 3 | 2 |
+| cr_nand3_1 | B | 2 | 2 | 7 | 2 | 2 |
+| cr_nand3_1 | C | 2 | 2 | 7 | 2 | 2 |
+| cr_nand3_2 | Y | 7 | 8 | 28 | 28 | 8 |
+| cr_nand3_2 | A | 2 | 2 | 7 | 2 | 2 |
+| cr_nand3_2 | B | 2 | 2 | 3 | 3 | 2 |
+| cr_nand3_2 | C | 2 | 2 | 7 | 2 | 2 |
+| cr_nand4_1 | Y | 3 | 3 | 9 | 9 | 4 |
+| cr_nand4_1 | A | 2 | 2 | 3 | 3 | 2 |
+| cr_nand4_1 | B | 2 | 2 | 7 | 2 | 2 |
+| cr_nand4_1 | C | 2 | 2 | 7 | 2 | 2 |
+| cr_nand4_1 | D | 2 | 2 | 7 | 2 | 2 |
+| cr_nand4_2 | Y | 9 | 11 | 27 | 27 | 10 |
+| cr_nand4_2 | A | 2 | 2 | 7 | 2 | 2 |
+| cr_nand4_2 | B | 2 | 2 | 7 | 2 | 2 |
+| cr_nand4_2 | C | 2 | 2 | 7 | 2 | 2 |
+| cr_nand4_2 | D | 2 | 2 | 7 | 2 | 2 |
+| cr_nor2_1 | Y | 2 | 2 | 5 | 5 | 3 |
+| cr_nor2_1 | A | 2 | 2 | 7 | 2 | 2 |
+| cr_nor2_1 | B | 2 | 2 | 7 | 2 | 2 |
+| cr_nor2_2 | Y | 2 | 2 | 5 | 5 | 3 |
+| cr_nor2_2 | A | 2 | 2 | 7 | 2 | 2 |
+| cr_nor2_2 | B | 2 | 2 | 7 | 2 | 2 |
+| cr_nor3_1 | Y | 3 | 3 | 6 | 6 | 3 |
+| cr_nor3_1 | A | 2 | 2 | 7 | 2 | 2 |
+| cr_nor3_1 | B | 2 | 2 | 7 | 2 | 2 |
+| cr_nor3_1 | C | 2 | 2 | 7 | 2 | 2 |
+| cr_nor3_2 | Y | 7 | 7 | 9 | 9 | 7 |
+| cr_nor3_2 | A | 2 | 2 | 7 | 2 | 2 |
+| cr_nor3_2 | B | 2 | 2 | 7 | 2 | 2 |
+| cr_nor3_2 | C | 2 | 2 | 7 | 2 | 2 |
+| cr_nor4_1 | Y | 3 | 3 | 6 | 6 | 4 |
+| cr_nor4_1 | A | 2 | 2 | 7 | 2 | 2 |
+| cr_nor4_1 | B | 2 | 2 | 7 | 2 | 2 |
+| cr_nor4_1 | C | 2 | 2 | 7 | 2 | 2 |
+| cr_nor4_1 | D | 2 | 2 | 7 | 2 | 2 |
+| cr_nor4_2 | Y | 9 | 11 | 22 | 22 | 10 |
+| cr_nor4_2 | A | 2 | 2 | 7 | 2 | 2 |
+| cr_nor4_2 | B | 2 | 2 | 7 | 2 | 2 |
+| cr_nor4_2 | C | 2 | 2 | 7 | 2 | 2 |
+| cr_nor4_2 | D | 2 | 2 | 7 | 2 | 2 |
+| cr_a21oi_1 | Y | 2 | 2 | 8 | 8 | 3 |
+| cr_a21oi_1 | A1 | 2 | 2 | 7 | 2 | 2 |
+| cr_a21oi_1 | A2 | 2 | 2 | 7 | 2 | 2 |
+| cr_a21oi_1 | B1 | 2 | 2 | 7 | 2 | 2 |
+| cr_a22oi_1 | Y | 2 | 2 | 9 | 9 | 3 |
+| cr_a22oi_1 | A1 | 2 | 2 | 7 | 2 | 2 |
+| cr_a22oi_1 | A2 | 2 | 2 | 7 | 2 | 2 |
+| cr_a22oi_1 | B1 | 2 | 2 | 3 | 3 | 2 |
+| cr_a22oi_1 | B2 | 2 | 2 | 7 | 2 | 2 |
+| cr_a211oi_1 | Y | 4 | 4 | 9 | 9 | 4 |
+| cr_a211oi_1 | A1 | 2 | 2 | 7 | 2 | 2 |
+| cr_a211oi_1 | A2 | 2 | 2 | 7 | 2 | 2 |
+| cr_a211oi_1 | B1 | 2 | 2 | 3 | 3 | 2 |
+| cr_a211oi_1 | C1 | 2 | 2 | 7 | 2 | 2 |
+| cr_o21ai_1 | Y | 2 | 2 | 8 | 8 | 3 |
+| cr_o21ai_1 | A1 | 2 | 2 | 7 | 2 | 2 |
+| cr_o21ai_1 | A2 | 2 | 2 | 7 | 2 | 2 |
+| cr_o21ai_1 | B1 | 2 | 2 | 7 | 2 | 2 |
+| cr_o22ai_1 | Y | 3 | 5 | 10 | 10 | 4 |
+| cr_o22ai_1 | A1 | 2 | 2 | 7 | 2 | 2 |
+| cr_o22ai_1 | A2 | 2 | 2 | 7 | 2 | 2 |
+| cr_o22ai_1 | B1 | 2 | 2 | 7 | 2 | 2 |
+| cr_o22ai_1 | B2 | 2 | 2 | 7 | 2 | 2 |
+| cr_o211ai_1 | Y | 5 | 7 | 27 | 27 | 6 |
+| cr_o211ai_1 | A1 | 2 | 2 | 3 | 3 | 2 |
+| cr_o211ai_1 | A2 | 2 | 2 | 7 | 2 | 2 |
+| cr_o211ai_1 | B1 | 2 | 2 | 7 | 2 | 2 |
+| cr_o211ai_1 | C1 | 2 | 2 | 7 | 2 | 2 |
+| cr_a21oai_1 | Y | 2 | 2 | 9 | 9 | 4 |
+| cr_a21oai_1 | A | 2 | 2 | 7 | 2 | 2 |
+| cr_a21oai_1 | B | 2 | 2 | 3 | 3 | 2 |
+| cr_a21oai_1 | C | 2 | 2 | 7 | 2 | 2 |
+| cr_a21oai_1 | D | 2 | 2 | 7 | 2 | 2 |
+| cr_dfrbp_1 | Q | 2 | 4 | 8 | 8 | 2 |
+| cr_dfrbp_1 | Q_N | 2 | 2 | 10 | 10 | 2 |
+| cr_dfrbp_1 | D | 2 | 2 | 7 | 2 | 2 |
+| cr_dfrbp_1 | CLK | 2 | 2 | 3 | 3 | 2 |
+| cr_dfrbp_1 | RESET_B | 8 | 10 | 22 | 22 | 8 |
+| cr_tiehi | L_HI | 2 | 2 | 9 | 2 | 2 |
+| cr_tielo | L_LO | 2 | 2 | 9 | 2 | 2 |
+| cr_antenna | A | 2 | 2 | 6 | 2 | 2 |

@@ -42,86 +42,86 @@ not positive; hold_optimism_min positive means every point is optimistic), its p
 width at least the needed one, its energy and capacitance not below the measured by more
 than 2 %; decided on the numbers as printed (4 significant digits).
 
-Inputs: `build/extract/cr_dfrbp_1_pex.spice` sha256 a6ad84b514b65160 (first 16 hex); `views/clusterring_typ_1p20V_25C.lib` 202881010e3334e4 (digest of the values read); `views/clusterring_slow_1p08V_125C.lib` b85d7c87ffed766c (digest of the values read).
+Inputs: `build/extract/cr_dfrbp_1_pex.spice` sha256 814cee216fa98cd3 (first 16 hex); `views/clusterring_typ_1p20V_25C.lib` a95422f1ea75bbdb (digest of the values read); `views/clusterring_slow_1p08V_125C.lib` edc631a5d22c119a (digest of the values read).
 
 ## Summary
 
 | corner | figure | measured | liberty | unit | verdict |
 |---|---|---|---|---|---|
 | typ | hold_wrong_captures | 18 | 18 | points | optimistic |
-| typ | hold_optimism_max | 128.2 | - | ps | optimistic |
-| typ | hold_optimism_min | 14.45 | - | ps | optimistic |
-| typ | mpw_low_capture0 | 181.6 | 145.2 | ps | optimistic |
-| typ | mpw_low_capture1 | 145.5 | 145.2 | ps | optimistic |
-| typ | mpw_high_capture0 | 135.3 | 162.8 | ps | safe |
-| typ | mpw_high_capture1 | 162.8 | 162.8 | ps | safe |
-| typ | toggle_energy | 0.1405 | 0.1094 | pJ | optimistic |
-| typ | reset_b_cap_fall | 8.426 | 7.146 | fF | optimistic |
-| typ | reset_b_cap_rise | 8.198 | 7.331 | fF | optimistic |
+| typ | hold_optimism_max | 111.8 | - | ps | optimistic |
+| typ | hold_optimism_min | 11.33 | - | ps | optimistic |
+| typ | mpw_low_capture0 | 177.2 | 149.6 | ps | optimistic |
+| typ | mpw_low_capture1 | 149.5 | 149.6 | ps | safe |
+| typ | mpw_high_capture0 | 124.4 | 137.3 | ps | safe |
+| typ | mpw_high_capture1 | 137.4 | 137.3 | ps | optimistic |
+| typ | toggle_energy | 0.1328 | 0.1019 | pJ | optimistic |
+| typ | reset_b_cap_fall | 8.794 | 7.713 | fF | optimistic |
+| typ | reset_b_cap_rise | 8.590 | 7.896 | fF | optimistic |
 | slow | hold_wrong_captures | 18 | 18 | points | optimistic |
-| slow | hold_optimism_max | 189.1 | - | ps | optimistic |
-| slow | hold_optimism_min | 28.63 | - | ps | optimistic |
-| slow | mpw_low_capture0 | 296.4 | 232.2 | ps | optimistic |
-| slow | mpw_low_capture1 | 232.0 | 232.2 | ps | safe |
-| slow | mpw_high_capture0 | 225.9 | 264.7 | ps | safe |
-| slow | mpw_high_capture1 | 265.0 | 264.7 | ps | optimistic |
-| slow | toggle_energy | 0.1137 | 0.08874 | pJ | optimistic |
-| slow | reset_b_cap_fall | 8.206 | 6.942 | fF | optimistic |
-| slow | reset_b_cap_rise | 7.982 | 7.118 | fF | optimistic |
+| slow | hold_optimism_max | 167.3 | - | ps | optimistic |
+| slow | hold_optimism_min | 24.29 | - | ps | optimistic |
+| slow | mpw_low_capture0 | 287.7 | 237.4 | ps | optimistic |
+| slow | mpw_low_capture1 | 237.3 | 237.4 | ps | safe |
+| slow | mpw_high_capture0 | 207.4 | 224.3 | ps | safe |
+| slow | mpw_high_capture1 | 224.4 | 224.3 | ps | optimistic |
+| slow | toggle_energy | 0.1074 | 0.08245 | pJ | optimistic |
+| slow | reset_b_cap_fall | 8.574 | 7.509 | fF | optimistic |
+| slow | reset_b_cap_rise | 8.375 | 7.683 | fF | optimistic |
 
 ## Hold of D (hold_rising), per point
 
 | corner | table | D slew (ns) | CLK slew (ns) | liberty hold (ps) | captured at liberty hold | CLK->Q, D quiet (ps) | true hold (ps) | optimism (ps) |
 |---|---|---|---|---|---|---|---|---|
-| typ | rise_constraint | 0.0186 | 0.0186 | -59.57 | no (wrong value) | 305.2 | -43.07 | 16.50 |
-| typ | rise_constraint | 0.0186 | 0.174 | -16.60 | no (wrong value) | 375.9 | 0.2930 | 16.89 |
-| typ | rise_constraint | 0.0186 | 0.6408 | 54.69 | no (wrong value) | 508.6 | 69.14 | 14.45 |
-| typ | rise_constraint | 0.174 | 0.0186 | -126.0 | no (wrong value) | 305.2 | -106.6 | 19.36 |
-| typ | rise_constraint | 0.174 | 0.174 | -81.05 | no (wrong value) | 375.9 | -62.99 | 18.06 |
-| typ | rise_constraint | 0.174 | 0.6408 | -9.766 | no (wrong value) | 508.6 | 6.738 | 16.50 |
-| typ | rise_constraint | 0.6408 | 0.0186 | -243.2 | no (wrong value) | 305.2 | -212.1 | 31.09 |
-| typ | rise_constraint | 0.6408 | 0.174 | -193.4 | no (wrong value) | 375.9 | -168.8 | 24.65 |
-| typ | rise_constraint | 0.6408 | 0.6408 | -119.1 | no (wrong value) | 508.6 | -99.61 | 19.49 |
-| typ | fall_constraint | 0.0186 | 0.0186 | -57.62 | no (wrong value) | 263.5 | 16.11 | 73.73 |
-| typ | fall_constraint | 0.0186 | 0.174 | 10.74 | no (wrong value) | 333.5 | 80.86 | 70.12 |
-| typ | fall_constraint | 0.0186 | 0.6408 | 135.7 | no (wrong value) | 465.2 | 192.2 | 56.49 |
-| typ | fall_constraint | 0.174 | 0.0186 | -123.0 | no (wrong value) | 263.6 | -36.62 | 86.38 |
-| typ | fall_constraint | 0.174 | 0.174 | -52.73 | no (wrong value) | 333.5 | 24.32 | 77.05 |
-| typ | fall_constraint | 0.174 | 0.6408 | 74.22 | no (wrong value) | 465.2 | 133.6 | 59.37 |
-| typ | fall_constraint | 0.6408 | 0.0186 | -242.2 | no (wrong value) | 263.5 | -114.0 | 128.2 |
-| typ | fall_constraint | 0.6408 | 0.174 | -170.9 | no (wrong value) | 333.5 | -61.52 | 109.4 |
-| typ | fall_constraint | 0.6408 | 0.6408 | -40.04 | no (wrong value) | 465.2 | 43.07 | 83.11 |
-| slow | rise_constraint | 0.0186 | 0.0186 | -102.5 | no (wrong value) | 495.5 | -72.19 | 30.31 |
-| slow | rise_constraint | 0.0186 | 0.174 | -51.76 | no (wrong value) | 573.1 | -20.62 | 31.14 |
-| slow | rise_constraint | 0.0186 | 0.6408 | 45.90 | no (wrong value) | 752.8 | 74.53 | 28.63 |
-| slow | rise_constraint | 0.174 | 0.0186 | -176.8 | no (wrong value) | 495.5 | -145.8 | 31.02 |
-| slow | rise_constraint | 0.174 | 0.174 | -126.0 | no (wrong value) | 573.1 | -94.22 | 31.78 |
-| slow | rise_constraint | 0.174 | 0.6408 | -28.32 | no (wrong value) | 752.8 | 1.875 | 30.20 |
-| slow | rise_constraint | 0.6408 | 0.0186 | -338.9 | no (wrong value) | 495.5 | -294.8 | 44.06 |
-| slow | rise_constraint | 0.6408 | 0.174 | -281.2 | no (wrong value) | 573.1 | -241.9 | 39.32 |
-| slow | rise_constraint | 0.6408 | 0.6408 | -181.6 | no (wrong value) | 752.8 | -147.2 | 34.41 |
-| slow | fall_constraint | 0.0186 | 0.0186 | -95.70 | no (wrong value) | 419.8 | 33.75 | 129.5 |
-| slow | fall_constraint | 0.0186 | 0.174 | -15.62 | no (wrong value) | 498.1 | 107.3 | 123.0 |
-| slow | fall_constraint | 0.0186 | 0.6408 | 151.4 | no (wrong value) | 673.9 | 262.0 | 110.6 |
-| slow | fall_constraint | 0.174 | 0.0186 | -168.9 | no (wrong value) | 419.8 | -29.06 | 139.8 |
-| slow | fall_constraint | 0.174 | 0.174 | -87.89 | no (wrong value) | 498.1 | 39.37 | 127.3 |
-| slow | fall_constraint | 0.174 | 0.6408 | 80.08 | no (wrong value) | 673.9 | 190.3 | 110.2 |
-| slow | fall_constraint | 0.6408 | 0.0186 | -331.1 | no (wrong value) | 419.8 | -142.0 | 189.1 |
-| slow | fall_constraint | 0.6408 | 0.174 | -250.0 | no (wrong value) | 498.1 | -79.22 | 170.8 |
-| slow | fall_constraint | 0.6408 | 0.6408 | -76.17 | no (wrong value) | 673.9 | 62.81 | 139.0 |
+| typ | rise_constraint | 0.0186 | 0.0186 | -56.64 | no (wrong value) | 280.4 | -41.02 | 15.62 |
+| typ | rise_constraint | 0.0186 | 0.174 | -10.74 | no (wrong value) | 352.5 | 4.395 | 15.13 |
+| typ | rise_constraint | 0.0186 | 0.6408 | 65.43 | no (wrong value) | 488.6 | 76.76 | 11.33 |
+| typ | rise_constraint | 0.174 | 0.0186 | -121.1 | no (wrong value) | 280.4 | -103.4 | 17.68 |
+| typ | rise_constraint | 0.174 | 0.174 | -74.22 | no (wrong value) | 352.5 | -58.01 | 16.21 |
+| typ | rise_constraint | 0.174 | 0.6408 | 1.953 | no (wrong value) | 488.6 | 14.94 | 12.99 |
+| typ | rise_constraint | 0.6408 | 0.0186 | -234.4 | no (wrong value) | 280.4 | -207.4 | 26.98 |
+| typ | rise_constraint | 0.6408 | 0.174 | -182.6 | no (wrong value) | 352.5 | -161.1 | 21.47 |
+| typ | rise_constraint | 0.6408 | 0.6408 | -104.5 | no (wrong value) | 488.6 | -88.77 | 15.73 |
+| typ | fall_constraint | 0.0186 | 0.0186 | -51.76 | no (wrong value) | 241.7 | 16.41 | 68.17 |
+| typ | fall_constraint | 0.0186 | 0.174 | 18.55 | no (wrong value) | 312.8 | 82.03 | 63.48 |
+| typ | fall_constraint | 0.0186 | 0.6408 | 148.4 | no (wrong value) | 449.6 | 198.6 | 50.23 |
+| typ | fall_constraint | 0.174 | 0.0186 | -115.2 | no (wrong value) | 241.7 | -36.91 | 78.29 |
+| typ | fall_constraint | 0.174 | 0.174 | -43.95 | no (wrong value) | 312.8 | 26.07 | 70.02 |
+| typ | fall_constraint | 0.174 | 0.6408 | 87.89 | no (wrong value) | 449.6 | 141.5 | 53.61 |
+| typ | fall_constraint | 0.6408 | 0.0186 | -230.5 | no (wrong value) | 241.7 | -118.7 | 111.8 |
+| typ | fall_constraint | 0.6408 | 0.174 | -158.2 | no (wrong value) | 312.8 | -60.64 | 97.56 |
+| typ | fall_constraint | 0.6408 | 0.6408 | -21.48 | no (wrong value) | 449.6 | 52.44 | 73.92 |
+| slow | rise_constraint | 0.0186 | 0.0186 | -95.70 | no (wrong value) | 454.7 | -68.44 | 27.26 |
+| slow | rise_constraint | 0.0186 | 0.174 | -41.99 | no (wrong value) | 533.2 | -14.53 | 27.46 |
+| slow | rise_constraint | 0.0186 | 0.6408 | 60.55 | no (wrong value) | 717.2 | 84.84 | 24.29 |
+| slow | rise_constraint | 0.174 | 0.0186 | -169.9 | no (wrong value) | 454.7 | -141.6 | 28.34 |
+| slow | rise_constraint | 0.174 | 0.174 | -116.2 | no (wrong value) | 533.2 | -88.12 | 28.08 |
+| slow | rise_constraint | 0.174 | 0.6408 | -12.70 | no (wrong value) | 717.2 | 12.19 | 24.89 |
+| slow | rise_constraint | 0.6408 | 0.0186 | -327.1 | no (wrong value) | 454.7 | -287.8 | 39.29 |
+| slow | rise_constraint | 0.6408 | 0.174 | -267.6 | no (wrong value) | 533.2 | -232.5 | 35.10 |
+| slow | rise_constraint | 0.6408 | 0.6408 | -163.1 | no (wrong value) | 717.2 | -133.6 | 29.51 |
+| slow | fall_constraint | 0.0186 | 0.0186 | -83.98 | no (wrong value) | 385.7 | 34.22 | 118.2 |
+| slow | fall_constraint | 0.0186 | 0.174 | -4.883 | no (wrong value) | 463.8 | 107.8 | 112.7 |
+| slow | fall_constraint | 0.0186 | 0.6408 | 168.0 | no (wrong value) | 646.1 | 267.7 | 99.66 |
+| slow | fall_constraint | 0.174 | 0.0186 | -156.2 | no (wrong value) | 385.7 | -29.06 | 127.1 |
+| slow | fall_constraint | 0.174 | 0.174 | -76.17 | no (wrong value) | 463.8 | 40.78 | 117.0 |
+| slow | fall_constraint | 0.174 | 0.6408 | 97.66 | no (wrong value) | 646.1 | 197.3 | 99.68 |
+| slow | fall_constraint | 0.6408 | 0.0186 | -314.5 | no (wrong value) | 385.7 | -147.2 | 167.3 |
+| slow | fall_constraint | 0.6408 | 0.174 | -233.4 | no (wrong value) | 463.8 | -80.16 | 153.2 |
+| slow | fall_constraint | 0.6408 | 0.6408 | -53.71 | no (wrong value) | 646.1 | 71.25 | 125.0 |
 
 ## CLK minimum pulse widths
 
 | corner | pulse | capture | needed, capture and push-out (ps) | needed, value only (ps) | CLK->Q after a long pulse (ps) | liberty (ps) |
 |---|---|---|---|---|---|---|
-| typ | low | 0 | 181.6 | 164.8 | 305.2 | 145.2 |
-| typ | low | 1 | 145.5 | 130.9 | 263.5 | 145.2 |
-| typ | high | 0 | 135.3 | 125.5 | 305.2 | 162.8 |
-| typ | high | 1 | 162.8 | 149.7 | 263.5 | 162.8 |
-| slow | low | 0 | 296.4 | 264.2 | 495.5 | 232.2 |
-| slow | low | 1 | 232.0 | 207.4 | 419.8 | 232.2 |
-| slow | high | 0 | 225.9 | 205.8 | 495.5 | 264.7 |
-| slow | high | 1 | 265.0 | 241.5 | 419.8 | 264.7 |
+| typ | low | 0 | 177.2 | 159.0 | 280.4 | 149.6 |
+| typ | low | 1 | 149.5 | 131.8 | 241.7 | 149.6 |
+| typ | high | 0 | 124.4 | 116.2 | 280.4 | 137.3 |
+| typ | high | 1 | 137.4 | 129.7 | 241.7 | 137.3 |
+| slow | low | 0 | 287.7 | 253.2 | 454.7 | 237.4 |
+| slow | low | 1 | 237.3 | 208.1 | 385.6 | 237.4 |
+| slow | high | 0 | 207.4 | 191.1 | 454.7 | 224.3 |
+| slow | high | 1 | 224.4 | 210.0 | 385.6 | 224.3 |
 
 ## Internal energy per toggle cycle, by event (pJ)
 
@@ -129,61 +129,61 @@ Each window runs from just before its event to just before the next one.
 
 | corner | D moves at | event | supply energy | internal (load C V^2 taken off) |
 |---|---|---|---|---|
-| typ | 0.25 T (CLK high) | CLK rise, Q rises | 0.03304 | 0.03160 |
-| typ | 0.25 T (CLK high) | D falls | 0.006330 | 0.006330 |
-| typ | 0.25 T (CLK high) | CLK fall | 0.03450 | 0.03450 |
-| typ | 0.25 T (CLK high) | CLK rise, Q falls | 0.03495 | 0.03351 |
-| typ | 0.25 T (CLK high) | D rises | 0.003383 | 0.003383 |
-| typ | 0.25 T (CLK high) | CLK fall | 0.03121 | 0.03121 |
-| typ | 0.25 T (CLK high) | whole toggle cycle (4.000 ns) | 0.1434 | 0.1405 |
-| typ | 0.75 T (CLK low) | CLK rise, Q rises | 0.03308 | 0.03164 |
-| typ | 0.75 T (CLK low) | CLK fall | 0.01748 | 0.01748 |
-| typ | 0.75 T (CLK low) | D falls | 0.01973 | 0.01973 |
-| typ | 0.75 T (CLK low) | CLK rise, Q falls | 0.03496 | 0.03352 |
-| typ | 0.75 T (CLK low) | CLK fall | 0.01701 | 0.01701 |
-| typ | 0.75 T (CLK low) | D rises | 0.01624 | 0.01624 |
-| typ | 0.75 T (CLK low) | whole toggle cycle (4.000 ns) | 0.1385 | 0.1356 |
-| slow | 0.25 T (CLK high) | CLK rise, Q rises | 0.02669 | 0.02552 |
-| slow | 0.25 T (CLK high) | D falls | 0.005160 | 0.005160 |
-| slow | 0.25 T (CLK high) | CLK fall | 0.02788 | 0.02788 |
-| slow | 0.25 T (CLK high) | CLK rise, Q falls | 0.02825 | 0.02708 |
-| slow | 0.25 T (CLK high) | D rises | 0.002880 | 0.002880 |
-| slow | 0.25 T (CLK high) | CLK fall | 0.02522 | 0.02522 |
-| slow | 0.25 T (CLK high) | whole toggle cycle (6.400 ns) | 0.1161 | 0.1137 |
-| slow | 0.75 T (CLK low) | CLK rise, Q rises | 0.02670 | 0.02554 |
-| slow | 0.75 T (CLK low) | CLK fall | 0.01406 | 0.01406 |
-| slow | 0.75 T (CLK low) | D falls | 0.01610 | 0.01610 |
-| slow | 0.75 T (CLK low) | CLK rise, Q falls | 0.02825 | 0.02709 |
-| slow | 0.75 T (CLK low) | CLK fall | 0.01367 | 0.01367 |
-| slow | 0.75 T (CLK low) | D rises | 0.01330 | 0.01330 |
-| slow | 0.75 T (CLK low) | whole toggle cycle (6.400 ns) | 0.1121 | 0.1098 |
+| typ | 0.25 T (CLK high) | CLK rise, Q rises | 0.03166 | 0.03022 |
+| typ | 0.25 T (CLK high) | D falls | 0.005140 | 0.005140 |
+| typ | 0.25 T (CLK high) | CLK fall | 0.03209 | 0.03209 |
+| typ | 0.25 T (CLK high) | CLK rise, Q falls | 0.03281 | 0.03137 |
+| typ | 0.25 T (CLK high) | D rises | 0.002002 | 0.002002 |
+| typ | 0.25 T (CLK high) | CLK fall | 0.03193 | 0.03193 |
+| typ | 0.25 T (CLK high) | whole toggle cycle (4.000 ns) | 0.1356 | 0.1328 |
+| typ | 0.75 T (CLK low) | CLK rise, Q rises | 0.03166 | 0.03022 |
+| typ | 0.75 T (CLK low) | CLK fall | 0.01532 | 0.01532 |
+| typ | 0.75 T (CLK low) | D falls | 0.01920 | 0.01920 |
+| typ | 0.75 T (CLK low) | CLK rise, Q falls | 0.03281 | 0.03137 |
+| typ | 0.75 T (CLK low) | CLK fall | 0.01632 | 0.01632 |
+| typ | 0.75 T (CLK low) | D rises | 0.01695 | 0.01695 |
+| typ | 0.75 T (CLK low) | whole toggle cycle (4.000 ns) | 0.1323 | 0.1294 |
+| slow | 0.25 T (CLK high) | CLK rise, Q rises | 0.02556 | 0.02439 |
+| slow | 0.25 T (CLK high) | D falls | 0.004216 | 0.004216 |
+| slow | 0.25 T (CLK high) | CLK fall | 0.02590 | 0.02590 |
+| slow | 0.25 T (CLK high) | CLK rise, Q falls | 0.02652 | 0.02535 |
+| slow | 0.25 T (CLK high) | D rises | 0.001771 | 0.001771 |
+| slow | 0.25 T (CLK high) | CLK fall | 0.02580 | 0.02580 |
+| slow | 0.25 T (CLK high) | whole toggle cycle (6.400 ns) | 0.1098 | 0.1074 |
+| slow | 0.75 T (CLK low) | CLK rise, Q rises | 0.02556 | 0.02439 |
+| slow | 0.75 T (CLK low) | CLK fall | 0.01230 | 0.01230 |
+| slow | 0.75 T (CLK low) | D falls | 0.01567 | 0.01567 |
+| slow | 0.75 T (CLK low) | CLK rise, Q falls | 0.02652 | 0.02535 |
+| slow | 0.75 T (CLK low) | CLK fall | 0.01310 | 0.01310 |
+| slow | 0.75 T (CLK low) | D rises | 0.01387 | 0.01387 |
+| slow | 0.75 T (CLK low) | whole toggle cycle (6.400 ns) | 0.1070 | 0.1047 |
 
 Liberty entries summed for the toggle cycle (pJ, at the bench's CLK slew and load):
 
 | corner | entry | energy |
 |---|---|---|
-| typ | CLK fall_power x2 | 0.03406 |
-| typ | Q fall_power (related CLK) | 0.03744 |
-| typ | Q rise_power (related CLK) | 0.03794 |
+| typ | CLK fall_power x2 | 0.03272 |
+| typ | Q fall_power (related CLK) | 0.03378 |
+| typ | Q rise_power (related CLK) | 0.03536 |
 | typ | CLK rise_power when (D&Q)\|(!D&!Q) | not used: D is never Q at a clock edge of a toggling flop |
-| typ | sum | 0.1094 |
-| slow | CLK fall_power x2 | 0.02734 |
-| slow | Q fall_power (related CLK) | 0.03070 |
-| slow | Q rise_power (related CLK) | 0.03070 |
+| typ | sum | 0.1019 |
+| slow | CLK fall_power x2 | 0.02618 |
+| slow | Q fall_power (related CLK) | 0.02764 |
+| slow | Q rise_power (related CLK) | 0.02863 |
 | slow | CLK rise_power when (D&Q)\|(!D&!Q) | not used: D is never Q at a clock edge of a toggling flop |
-| slow | sum | 0.08874 |
+| slow | sum | 0.08245 |
 
 ## RESET_B charge / VDD (fF)
 
 | corner | state | falling edge | rising edge | liberty fall_capacitance | liberty rise_capacitance | liberty capacitance |
 |---|---|---|---|---|---|---|
-| typ | holds 1, CLK low, D = 1 | 8.426 | 8.198 | 7.146 | 7.331 | 7.238 |
-| typ | holds 1, CLK low, D = 0 | 7.554 | 7.326 | 7.146 | 7.331 | 7.238 |
-| typ | holds 1, CLK high, D = 1 | 7.884 | 7.532 | 7.146 | 7.331 | 7.238 |
-| typ | holds 0, CLK low, D = 0 (no output moves) | 7.146 | 7.146 | 7.146 | 7.331 | 7.238 |
-| typ | in reset since the DC operating point, CLK low, D = 0: its first release | - | 7.328 | 7.146 | 7.331 | 7.238 |
-| slow | holds 1, CLK low, D = 1 | 8.206 | 7.982 | 6.942 | 7.118 | 7.030 |
-| slow | holds 1, CLK low, D = 0 | 7.349 | 7.125 | 6.942 | 7.118 | 7.030 |
-| slow | holds 1, CLK high, D = 1 | 7.669 | 7.325 | 6.942 | 7.118 | 7.030 |
-| slow | holds 0, CLK low, D = 0 (no output moves) | 6.949 | 6.950 | 6.942 | 7.118 | 7.030 |
-| slow | in reset since the DC operating point, CLK low, D = 0: its first release | - | 7.119 | 6.942 | 7.118 | 7.030 |
+| typ | holds 1, CLK low, D = 1 | 8.794 | 8.590 | 7.713 | 7.896 | 7.805 |
+| typ | holds 1, CLK low, D = 0 | 8.086 | 7.882 | 7.713 | 7.896 | 7.805 |
+| typ | holds 1, CLK high, D = 1 | 8.342 | 8.078 | 7.713 | 7.896 | 7.805 |
+| typ | holds 0, CLK low, D = 0 (no output moves) | 7.714 | 7.714 | 7.713 | 7.896 | 7.805 |
+| typ | in reset since the DC operating point, CLK low, D = 0: its first release | - | 7.893 | 7.713 | 7.896 | 7.805 |
+| slow | holds 1, CLK low, D = 1 | 8.574 | 8.375 | 7.509 | 7.683 | 7.596 |
+| slow | holds 1, CLK low, D = 0 | 7.881 | 7.682 | 7.509 | 7.683 | 7.596 |
+| slow | holds 1, CLK high, D = 1 | 8.129 | 7.872 | 7.509 | 7.683 | 7.596 |
+| slow | holds 0, CLK low, D = 0 (no output moves) | 7.517 | 7.517 | 7.509 | 7.683 | 7.596 |
+| slow | in reset since the DC operating point, CLK low, D = 0: its first release | - | 7.684 | 7.509 | 7.683 | 7.596 |

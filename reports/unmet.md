@@ -2,7 +2,7 @@
 
 Goals: clusterring/tech/goals.py, one per figure. Measured from the committed reports and views, the catalogue, the chip's netlist generator and the kit's Liberty; the CI time from the run that wrote reports/ci_times.md. CI regenerates this list, prints it at the end of every run and fails when this copy is not the regenerated one. A row leaves only when its figure meets its goal.
 
-33 rows.
+34 rows.
 
 | area | figure | goal | measured | where | issue |
 |---|---|---|---|---|---|
@@ -13,14 +13,14 @@ Goals: clusterring/tech/goals.py, one per figure. Measured from the committed re
 | Liberty | Liberty entry types re-simulated by an independent bench | all | 2 of 26 types (cell_fall, cell_rise) | clusterring/verify/liberty_check.py | #18 |
 | Liberty | timing arcs re-simulated by an independent bench (each at more than one point) | all | 26 of 71 arcs, at one point each | clusterring/verify/liberty_check.py | #18 |
 | Liberty | flip-flop constraint tables reach the largest slew index (max_transition) | at least 2.5074 ns | 3x3 tables up to 0.6408 ns | views/*.lib | #18 |
-| Liberty | flip-flop hold_rising safe: points where D changing at the Liberty's hold value is captured wrongly (slow) | none (points) | 18 of 18 points; the tables 28.63 to 189.1 ps optimistic | reports/flipflop_audit.md | #18 |
-| Liberty | flip-flop hold_rising safe: points where D changing at the Liberty's hold value is captured wrongly (typ) | none (points) | 18 of 18 points; the tables 14.45 to 128.2 ps optimistic | reports/flipflop_audit.md | #18 |
-| Liberty | CLK min_pulse_width_low in both capture directions: needed minus the Liberty's (slow) | none (ps) | needs 296.4 ps capturing 0, 232 ps capturing 1; the Liberty says 232.2 ps | reports/flipflop_audit.md | #18 |
-| Liberty | CLK min_pulse_width_low in both capture directions: needed minus the Liberty's (typ) | none (ps) | needs 181.6 ps capturing 0, 145.5 ps capturing 1; the Liberty says 145.2 ps | reports/flipflop_audit.md | #18 |
-| Liberty | flip-flop internal energy per toggle cycle, Liberty over measured (slow) | at least 0.98 | 0.78 (0.08874 pJ in the Liberty, 0.1137 pJ measured) | reports/flipflop_audit.md | #18 |
-| Liberty | flip-flop internal energy per toggle cycle, Liberty over measured (typ) | at least 0.98 | 0.78 (0.1094 pJ in the Liberty, 0.1405 pJ measured) | reports/flipflop_audit.md | #18 |
-| Liberty | RESET_B capacitance in its switching state, Liberty over measured, worse edge (slow) | at least 0.98 | 0.85 (measured 8.206 / 7.982 fF falling / rising, the Liberty 6.942 / 7.118 fF) | reports/flipflop_audit.md | #18 |
-| Liberty | RESET_B capacitance in its switching state, Liberty over measured, worse edge (typ) | at least 0.98 | 0.85 (measured 8.426 / 8.198 fF falling / rising, the Liberty 7.146 / 7.331 fF) | reports/flipflop_audit.md | #18 |
+| Liberty | flip-flop hold_rising safe: points where D changing at the Liberty's hold value is captured wrongly (slow) | none (points) | 18 of 18 points; the tables 24.29 to 167.3 ps optimistic | reports/flipflop_audit.md | #18 |
+| Liberty | flip-flop hold_rising safe: points where D changing at the Liberty's hold value is captured wrongly (typ) | none (points) | 18 of 18 points; the tables 11.33 to 111.8 ps optimistic | reports/flipflop_audit.md | #18 |
+| Liberty | CLK min_pulse_width_low in both capture directions: needed minus the Liberty's (slow) | none (ps) | needs 287.7 ps capturing 0, 237.3 ps capturing 1; the Liberty says 237.4 ps | reports/flipflop_audit.md | #18 |
+| Liberty | CLK min_pulse_width_low in both capture directions: needed minus the Liberty's (typ) | none (ps) | needs 177.2 ps capturing 0, 149.5 ps capturing 1; the Liberty says 149.6 ps | reports/flipflop_audit.md | #18 |
+| Liberty | flip-flop internal energy per toggle cycle, Liberty over measured (slow) | at least 0.98 | 0.77 (0.08245 pJ in the Liberty, 0.1074 pJ measured) | reports/flipflop_audit.md | #18 |
+| Liberty | flip-flop internal energy per toggle cycle, Liberty over measured (typ) | at least 0.98 | 0.77 (0.1019 pJ in the Liberty, 0.1328 pJ measured) | reports/flipflop_audit.md | #18 |
+| Liberty | RESET_B capacitance in its switching state, Liberty over measured, worse edge (slow) | at least 0.98 | 0.88 (measured 8.574 / 8.375 fF falling / rising, the Liberty 7.509 / 7.683 fF) | reports/flipflop_audit.md | #18 |
+| Liberty | RESET_B capacitance in its switching state, Liberty over measured, worse edge (typ) | at least 0.98 | 0.88 (measured 8.794 / 8.59 fF falling / rising, the Liberty 7.713 / 7.896 fF) | reports/flipflop_audit.md | #18 |
 | Liberty | transition tables that pass max_transition before max_capacitance (slow) | none (tables) | 65 of 142 (up to 3.01 ns) | views/clusterring_slow_1p08V_125C.lib | #18 |
 | Cells vs kit | area ours/kit at the same function and drive (worst cell) | at most 1.5 | 2.11; 21 of 26 cells above the goal | reports/cells.md | - |
 | Cells vs kit | worst-arc delay ours/kit at 50 ps input slew and 11.5 fF, typ (cr_buf_1) | at most 1 | 1.10 (103.6 ps against sg13g2_buf_1 94.0 ps) | views/clusterring_typ_1p20V_25C.lib, the kit's sg13g2_stdcell_typ_1p20V_25C.lib | - |
@@ -28,7 +28,7 @@ Goals: clusterring/tech/goals.py, one per figure. Measured from the committed re
 | Cells vs kit | worst-arc delay ours/kit at 50 ps input slew and 11.5 fF, typ (cr_inv_2) | at most 1 | 1.20 (50.4 ps against sg13g2_inv_2 41.9 ps) | views/clusterring_typ_1p20V_25C.lib, the kit's sg13g2_stdcell_typ_1p20V_25C.lib | - |
 | Cells vs kit | worst-arc delay ours/kit at 50 ps input slew and 11.5 fF, typ (cr_inv_4) | at most 1 | 1.15 (36.2 ps against sg13g2_inv_4 31.4 ps) | views/clusterring_typ_1p20V_25C.lib, the kit's sg13g2_stdcell_typ_1p20V_25C.lib | - |
 | Cells vs kit | worst-arc delay ours/kit at 50 ps input slew and 11.5 fF, typ (cr_nand2_1) | at most 1 | 1.00 (91.1 ps against sg13g2_nand2_1 90.9 ps) | views/clusterring_typ_1p20V_25C.lib, the kit's sg13g2_stdcell_typ_1p20V_25C.lib | - |
-| Cells vs kit | flip-flop CLK->Q ours/kit, worse edge, at 50 ps and 11.5 fF, typ (cr_dfrbp_1) | at most 1 | 1.49 (346 ps against sg13g2_dfrbp_1 233 ps) | views/clusterring_typ_1p20V_25C.lib, the kit's sg13g2_stdcell_typ_1p20V_25C.lib | - |
+| Cells vs kit | flip-flop CLK->Q ours/kit, worse edge, at 50 ps and 11.5 fF, typ (cr_dfrbp_1) | at most 1 | 1.38 (321 ps against sg13g2_dfrbp_1 233 ps) | views/clusterring_typ_1p20V_25C.lib, the kit's sg13g2_stdcell_typ_1p20V_25C.lib | - |
 | Rings | ring period against the period its cells' Liberty predicts: the largest distance of the ratio from 1 | at most 0.1 | 0.28 (periods 1.06 to 1.28 x the prediction, 212 rings at typ, slow) | reports/ring_oscillators.md against views/*.lib (rings/predict.py) | #21 |
 | Rings | ring inputs whose kit counterpart input sits at another physical stack position | none (inputs) | 24 of 65: cr_a21oi_1 A1, cr_a21oi_1 A2, cr_a21oi_1 B1, cr_a22oi_1 A1, cr_a22oi_1 A2, cr_a22oi_1 B1, cr_a22oi_1 B2, cr_o21ai_1 A1, cr_o21ai_1 A2, cr_o21ai_1 B1, cr_a211oi_1 A1, cr_a211oi_1 A2, cr_a211oi_1 B1, cr_a211oi_1 C1, cr_o22ai_1 A1, cr_o22ai_1 A2, cr_o22ai_1 B1, cr_o22ai_1 B2, cr_o211ai_1 A1, cr_o211ai_1 A2, cr_a21oai_1 A, cr_a21oai_1 B, cr_a21oai_1 C, cr_a21oai_1 D | clusterring/rings/positions.py on views/clusterring.cdl and the kit's CDL | #21 |
 | Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO per corner, family and input class (slow NAND nearest output) | at least 0.98 | 0.9685 (with a constant c: the user's form has none) | reports/ring_oscillators.md | #22 |
@@ -39,3 +39,4 @@ Goals: clusterring/tech/goals.py, one per figure. Measured from the committed re
 | Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO per corner, family and input class (typ NOR nearest rail) | at least 0.98 | 0.9717 (with a constant c: the user's form has none) | reports/ring_oscillators.md | #22 |
 | Rings | fit coefficients reported with their standard error | all | 0 of 4 coefficients (a1, a2, a3, c) with a standard error | reports/ring_oscillators.md | #22 |
 | Chip | corners of the spec at which the chip is timed (setup and hold, slack not negative) | at least 3 corners | 2 (typ, slow); fast: no Liberty | reports/chip.md | #19 |
+| Big block | big block standard-cell area after global routing (the cells detailed routing keeps), ours over the kit platform's (same RTL, SDC, utilisation and placement density) | at most 1.5 | 2.14 (204746 against 95791 um2, after global routing) | reports/bigblock.md | - |
