@@ -69,17 +69,17 @@ def test_tap_distance_default_is_within_latch_up_reach():
 # --- density fill ------------------------------------------------------------------------------------
 def kit_filler_rules(layer: str) -> dict:
     """The kit deck's filler rules of one layer, um: min and max filler width, min space between
-    fillers, min space to other metal of the layer (and to the TRANS marker)."""
+    fillers, min space to the layer's other metal. (The fillers' space to the TRANS marker,
+    M1Fil.d / TM1Fil.d, concerns bipolar devices, which no design of ours has.)"""
     from test_rules import kit_rules, maximal_deck_value
     kit = kit_rules()
     if layer.startswith("TopMetal"):
         k = f"TM{layer[-1]}Fil"
         return {"min_w": kit[f"{k}_a"], "max_w": kit[f"{k}_a1"], "fill_space": kit[f"{k}_b"],
-                "metal_space": max(kit[f"{k}_c"], kit[f"{k}_d"])}
+                "metal_space": kit[f"{k}_c"]}
     n = layer[-1]
     return {"min_w": maximal_deck_value(f"M{n}Fil.a1"), "max_w": kit["MFil_a2"],
-            "fill_space": maximal_deck_value(f"M{n}Fil.b"),
-            "metal_space": max(kit["MFil_c"], maximal_deck_value(f"M{n}Fil.d"))}
+            "fill_space": maximal_deck_value(f"M{n}Fil.b"), "metal_space": kit["MFil_c"]}
 
 
 def fill_problems(rules: dict) -> list:
@@ -113,7 +113,8 @@ def test_fill_rules_keep_the_kits_filler_rules():
 
 
 @pytest.mark.parametrize("layer,key,value", [("Metal2", "width", [0.8]), ("Metal3", "height", [6.0]),
-                                             ("Metal1", "space_to_fill", 0.4), ("TopMetal1", "space_to_non_fill", 3.0),
+                                             ("Metal1", "space_to_fill", 0.4), ("Metal5", "space_to_non_fill", 0.4),
+                                             ("TopMetal1", "space_to_non_fill", 2.9), ("TopMetal2", "width", [4.0]),
                                              ("Metal4", "datatype", 0)])
 def test_fill_check_catches_a_rule_broken(layer, key, value):
     rules = json.loads(FILL.read_text())

@@ -68,7 +68,8 @@ export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
 # --- metal fill (USE_FILL=1 at 6_1_fill) ------------------------------------------
 # our density-fill rules: filler squares on Metal1..Metal5 and TopMetal1/2 on the kit's filler
 # datatype (22), within the kit's filler width and space rules (M1Fil.a1, MFil.a2, M1Fil.b,
-# MFil.c; TM1Fil.a, .a1, .b, .c, .d); tests/test_platform.py holds them to the kit's deck
+# MFil.c; TM1Fil.a, .a1, .b, .c); tests/test_platform.py holds them to the kit's deck. On
+# cr_readout they bring every metal layer inside the kit's density bounds (README.md).
 export FILL_CONFIG ?= $(PLATFORM_DIR)/fill.json
 
 # --- KLayout merge, RC ------------------------------------------------------------
