@@ -1,4 +1,5 @@
 """The kit's KLayout DRC (run_drc.py --no_density, extra rules on) and its results per cell."""
+import os
 import re
 import xml.etree.ElementTree as ET
 from collections import Counter
@@ -21,6 +22,11 @@ class Marker:
     y: float
 
 
+def processes() -> int:
+    """KLayout processes for one DRC run: the CPUs this process may use."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
 def run_drc(gds: Path, topcell: str, run_dir: Path) -> list[Marker]:
     """One DRC run over a whole layout. Returns every marker; [] means clean."""
     run_dir = Path(run_dir)
@@ -29,9 +35,13 @@ def run_drc(gds: Path, topcell: str, run_dir: Path) -> list[Marker]:
     # 0.30.8 crashes now and then in the decks (a race on a shared cache, KLayout issues 826
     # and 1907: the gallery in CI, the chip twice in a row with 6 threads) and gains little
     # (the chip: 16 min on none, 13-16 min on 6), so the deck runs in KLayout's main thread.
+    # Without --mp (its default is 1) run_drc.py runs the main deck and then the extra deck
+    # (sg13g2_maximal) in one process: on the chip 390 s and then 742 s, one core waiting. With
+    # --mp it runs every rule table and the extra deck as separate KLayout processes, that many
+    # at a time, each in its main thread as above: the same decks and switches, side by side.
     code = run_klayout_script([eda_python(), deck, f"--path={gds}", f"--topcell={topcell}",
-                               f"--run_dir={run_dir}", "--no_density", f"--density_thr={SERIAL}"],
-                              run_dir, "run_drc.log")
+                               f"--run_dir={run_dir}", "--no_density", f"--density_thr={SERIAL}",
+                               f"--mp={processes()}"], run_dir, "run_drc.log")
     dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
         raise RuntimeError(f"DRC produced no result database (exit {code}); see {run_dir}/run_drc.log")
