@@ -19,6 +19,17 @@ def library():
 
 
 @pytest.fixture(scope="session")
+def pin_access_openroad(library):
+    """OpenROAD's access points on every signal pin of the LEF of the GDS just rebuilt."""
+    from clusterring.verify import pin_access
+    cells, _ = library
+    lef = build.BUILD / "pin_access" / "clusterring.lef"
+    lef.parent.mkdir(parents=True, exist_ok=True)
+    lef.write_text(build.view_texts(cells)["clusterring.lef"])
+    return pin_access.openroad_access(lef, build.BUILD / "pin_access" / "openroad")
+
+
+@pytest.fixture(scope="session")
 def drc_result(library):
     from clusterring.verify import library_checks
     return library_checks.drc(*library)

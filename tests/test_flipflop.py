@@ -7,7 +7,7 @@ import pytest
 from clusterring import build
 from clusterring.characterise import flipflop
 from clusterring.rings import measure
-from clusterring.verify import sta
+from clusterring.verify import pin_access, sta
 from clusterring.views.liberty import lib_name
 
 FLOP = "cr_dfrbp_1"
@@ -86,9 +86,10 @@ def test_flop_toggles_faster_than_the_fastest_ring_at_the_fast_corner(toggles, r
     assert toggles[FLOP]["slow"] < toggles[FLOP]["typ"] < toggles[FLOP]["fast"]
 
 
-def test_cell_report_is_current(library, toggles):
+def test_cell_report_is_current(library, toggles, pin_access_openroad):
     cells, lays = library
-    assert build.CELL_REPORT.read_text() == build.cell_report(cells, lays, toggles), \
+    access = pin_access.access_table(build.view_texts(cells)["clusterring.lef"], pin_access_openroad)
+    assert build.CELL_REPORT.read_text() == build.cell_report(cells, lays, toggles, access), \
         "reports/cells.md is stale: run `make`"
 
 

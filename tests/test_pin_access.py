@@ -45,15 +45,6 @@ def test_openroad_finds_on_track_access_on_two_tracks_for_every_pin(pin_access_o
     assert pin_access_openroad["cr_dfrbp_1"].keys() == {"D", "CLK", "RESET_B", "Q", "Q_N"}
 
 
-@pytest.fixture(scope="module")
-def pin_access_openroad(library):
-    cells, _ = library
-    lef = build.BUILD / "pin_access" / "clusterring.lef"
-    lef.parent.mkdir(parents=True, exist_ok=True)
-    lef.write_text(build.view_texts(cells)["clusterring.lef"])
-    return pa.openroad_access(lef, build.BUILD / "pin_access" / "openroad")
-
-
 # --- planted cases on a small macro: one pin, a bar on track 8 with landings on two tracks ------
 W, H = 1920, 7980
 Y = 8 * 420                       # the bar's track
