@@ -127,9 +127,14 @@ def problems(lef_text: str) -> list:
 SCRIPT = Path(__file__).with_name("openroad_access.py")
 
 
+def on_track(points) -> list:
+    """The access points that stand on a Metal2 track and a row track."""
+    return [(x, y) for x, y in points if (x - SITE_W // 2) % SITE_W == 0 and y % TRACK == 0]
+
+
 def on_track_tracks(points) -> set:
     """x of the access points that stand on a Metal2 track and a row track."""
-    return {x for x, y in points if (x - SITE_W // 2) % SITE_W == 0 and y % TRACK == 0}
+    return {x for x, _ in on_track(points)}
 
 
 def openroad_access(lef: Path, run_dir: Path) -> dict:
@@ -158,7 +163,7 @@ def access_table(lef_text: str, openroad: dict) -> list:
             "|---|---|---|---|---|---|---|"]
     for a in library_access(lef_text):
         pts = openroad.get(a.cell, {}).get(a.pin, [])
-        on = [p for p in pts if (p[0] - SITE_W // 2) % SITE_W == 0 and p[1] % TRACK == 0]
+        on = on_track(pts)
         rows.append(f"| {a.cell} | {a.pin} | {len(a.tracks)} | {len(a.landings)} | {len(pts)} | {len(on)} | "
-                    f"{len(on_track_tracks(pts))} |")
+                    f"{len({x for x, _ in on})} |")
     return rows
