@@ -1,8 +1,15 @@
-"""The kit's KLayout DRC (run_drc.py --no_density, extra rules on) and its results per cell."""
+"""The kit's KLayout DRC (run_drc.py --no_density, extra rules on) and its results per cell.
+
+One run_drc.py call per rule table of the kit's main deck and one for the extra deck, each in a
+folder of its own and each judged by its own report and log: a part that crashed is run again
+(verify/kit.py), and a part without its own report, or whose deck did not reach its last line,
+is no verdict, so the whole check fails, naming it."""
 import os
 import re
+import shutil
 import xml.etree.ElementTree as ET
 from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,6 +20,20 @@ from .kit import run_klayout_script
 # the deck's thread count that runs it in KLayout's main thread, with no worker threads
 SERIAL = 0
 
+# run_drc.py lists the main deck's rule tables as the deck files of these folders, each named by
+# its file name less the section number (get_list_of_tables); so does rule_tables() below
+TABLE_FOLDERS = ("feol", "beol", "forbidden", "geometry", "pin")
+# run_drc.py has a switch for every table group but these two, so the call that runs the extra
+# deck (main deck first, every switchable group off) runs them too: their verdict is that call's
+WITH_EXTRA = ("forbidden", "pin")
+EXTRA = "sg13g2_maximal"
+# the last line each deck logs; a log without it belongs to a deck that did not run to its end
+DONE = {"table": "KLayout DRC run for tables '{}' completed", EXTRA: "KLayout DRC run for maximum ruleSet completed"}
+# run_drc.py logs at ERROR level both its verdict on markers and faults it then steps over (a
+# report it cannot parse is left out of the merged one): only the verdict's lines are allowed
+SCRIPT_ERROR = re.compile(r"\|\s*ERROR\s*\|(.*)")
+VERDICT_LINES = ("Violations were detected", "Violated rules are")
+
 
 @dataclass(frozen=True)
 class Marker:
@@ -22,35 +43,105 @@ class Marker:
     y: float
 
 
+@dataclass(frozen=True)
+class Part:
+    """One run_drc.py call: the switches that choose what it runs, the tables it gives the
+    verdict of, and per KLayout process it starts (by the deck's `tables` value, which names its
+    report and log) the lines its log must hold."""
+    name: str
+    switches: tuple
+    tables: tuple
+    logs: tuple        # ((deck, (line, ...)), ...)
+
+    def report(self, stem: str) -> str:
+        """run_drc.py names a lone deck's report by it and merges two into *_full.lyrdb."""
+        return f"{stem}_{self.logs[0][0] if len(self.logs) == 1 else 'full'}.lyrdb"
+
+
 def processes() -> int:
-    """KLayout processes for one DRC run: the CPUs this process may use."""
+    """KLayout processes at a time for one DRC run: the CPUs this process may use."""
     return max(1, len(os.sched_getaffinity(0)))
 
 
+def rule_tables() -> list[str]:
+    """The main deck's rule tables as run_drc.py lists them, from the kit's deck folders."""
+    decks = klayout_tech() / "drc" / "rule_decks"
+    out = []
+    for folder in TABLE_FOLDERS:
+        for f in sorted((decks / folder).glob("*.drc")):
+            parts = f.stem.split("_")
+            out.append("_".join(parts[2:]) if len(parts) >= 3 else f.stem)
+    missing = [t for t in WITH_EXTRA if t not in out]
+    if not out or missing:
+        raise RuntimeError(f"the kit's rule tables under {decks} are not what run_drc.py lists "
+                           f"(found {len(out)}, missing {missing})")
+    return out
+
+
+def parts() -> list[Part]:
+    """Every table once: the extra deck's call first (the longest), then one call per table."""
+    extra = Part(EXTRA, ("--no_feol", "--no_beol", "--no_offgrid", "--no_angle"), WITH_EXTRA + (EXTRA,),
+                 (("main", (DONE["table"].format("main"),) + tuple(f"{t.upper()} enabled: true" for t in WITH_EXTRA)),
+                  (EXTRA, (DONE[EXTRA],))))
+    return [extra] + [Part(t, (f"--table={t}",), (t,), ((t, (DONE["table"].format(t),)),))
+                      for t in rule_tables() if t not in WITH_EXTRA]
+
+
 def run_drc(gds: Path, topcell: str, run_dir: Path) -> list[Marker]:
-    """One DRC run over a whole layout. Returns every marker; [] means clean."""
-    run_dir = Path(run_dir)
-    deck = klayout_tech() / "drc" / "run_drc.py"
+    """One DRC run over a whole layout. Returns every marker; [] means clean. Raises, naming
+    each part, when any table or deck gave no verdict of its own."""
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
     # run_drc.py takes the deck's thread count from --density_thr. With worker threads KLayout
     # 0.30.8 crashes now and then in the decks (a race on a shared cache, KLayout issues 826
     # and 1907: the gallery in CI, the chip twice in a row with 6 threads) and gains little
     # (the chip: 16 min on none, 13-16 min on 6), so the deck runs in KLayout's main thread.
-    # Without --mp (its default is 1) run_drc.py runs the main deck and then the extra deck
-    # (sg13g2_maximal) in one process: on the chip 390 s and then 742 s, one core waiting. With
-    # --mp it runs every rule table and the extra deck as separate KLayout processes, that many
-    # at a time, each in its main thread as above: the same decks and switches, side by side.
-    code = run_klayout_script([eda_python(), deck, f"--path={gds}", f"--topcell={topcell}",
-                               f"--run_dir={run_dir}", "--no_density", f"--density_thr={SERIAL}",
-                               f"--mp={processes()}"], run_dir, "run_drc.log")
-    dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
-    if not dbs:
-        raise RuntimeError(f"DRC produced no result database (exit {code}); see {run_dir}/run_drc.log")
-    markers = []
-    for db in dbs:
-        markers += read_lyrdb(db)
-    if code != 0 and not markers:
-        raise RuntimeError(f"DRC failed (exit {code}) without markers; see {run_dir}/run_drc.log")
-    return markers
+    # run_drc.py's own --mp runs the tables side by side too, but logs a table whose KLayout
+    # died, leaves it out of the merged report and exits 0 on the rest: so each table is a
+    # call of its own here (--mp=1: a KLayout that dies ends the call with an error), as many
+    # at a time as this process has CPUs.
+    with ThreadPoolExecutor(max_workers=processes()) as pool:
+        results = list(pool.map(lambda p: _run_part(gds, topcell, p, run_dir), parts()))
+    problems = [x for _, probs in results for x in probs]
+    if problems:
+        raise RuntimeError(f"DRC of {gds.name} gave no verdict for {len(problems)} part(s) "
+                           f"(see {run_dir}):\n  " + "\n  ".join(problems))
+    return [m for markers, _ in results for m in markers]
+
+
+def _run_part(gds: Path, topcell: str, part: Part, run_dir: Path):
+    """(markers, problems) of one run_drc.py call, judged by its own report and logs."""
+    out = run_dir / part.name
+    cmd = [eda_python(), klayout_tech() / "drc" / "run_drc.py", f"--path={gds}", f"--topcell={topcell}",
+           f"--run_dir={out}", "--no_density", f"--density_thr={SERIAL}", "--mp=1", *part.switches]
+    try:
+        code = run_klayout_script(cmd, out, "run_drc.log")
+    except RuntimeError as e:                       # it crashed in every attempt
+        return [], [f"{part.name}: {e}"]
+    stem = f"{gds.stem}_{topcell}"
+    problems = [f"{part.name}: run_drc.py logged an error:{e}" for e in _script_errors(out / "run_drc.log")]
+    for deck, lines in part.logs:
+        log = out / f"{stem}_{deck}.log"
+        text = log.read_text(errors="replace") if log.exists() else ""
+        problems += [f"{part.name}: {log.name} lacks '{line}' (exit {code})" for line in lines if line not in text]
+    report = out / part.report(stem)
+    if not report.exists():
+        return [], problems + [f"{part.name}: no report of its own, {report.name} (exit {code})"]
+    try:
+        markers = read_lyrdb(report)
+    except ET.ParseError as e:
+        return [], problems + [f"{part.name}: {report.name} unreadable ({e})"]
+    # run_drc.py exits 1 on markers and 0 on none: anything else is an error of the call
+    if (code, bool(markers)) not in ((0, False), (1, True)):
+        problems.append(f"{part.name}: exit {code} with {len(markers)} markers in {report.name}")
+    return markers, problems
+
+
+def _script_errors(log: Path) -> list[str]:
+    text = log.read_text(errors="replace") if log.exists() else ""
+    return [e for e in SCRIPT_ERROR.findall(text) if e.strip("= ") and not any(v in e for v in VERDICT_LINES)]
 
 
 _NUM = re.compile(r"-?\d+(?:\.\d+)?(?:e-?\d+)?")

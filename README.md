@@ -112,14 +112,27 @@ C-extracted netlist; its highest toggle rate per corner is in `reports/cells.md`
 
 ## Checks
 
-- DRC: one `run_drc.py --no_density` run (extra rules on) over a gallery with every cell
+- DRC: the kit's `run_drc.py --no_density` (extra rules on) over a gallery with every cell
   alone between two taps and an abutment array where every cell stands beside every cell
   on both sides, in normal, flipped (MX) and mirrored rows. Zero markers is the pass.
   Every kit DRC run here (`verify/drc.py`) gives the deck no worker threads
   (`--density_thr=0`): with threads KLayout 0.30.8 crashes now and then inside the decks (a
   race, KLayout issues 826 and 1907; it stopped the gallery in one CI run and the chip twice in
-  a row) and gains little (the whole chip: 16 minutes on one thread, 13 to 16 on six). A run
-  that still crashes (signal 11) is repeated, never read as a verdict.
+  a row) and gains little (the whole chip: 16 minutes on one thread, 13 to 16 on six).
+  run_drc.py's own `--mp` runs the rule tables as separate KLayout processes but, when one of
+  them dies, logs it, leaves it out of the merged report and exits 0 on the rest: a crashed
+  table read as clean. So every DRC here calls run_drc.py once per rule table of the main deck
+  (`--table=<name> --mp=1`, the table list as run_drc.py makes it from the kit's deck folders;
+  a test compares the two) and once for the extra deck (pin and forbidden, which have no
+  switch, run in that call's main deck), as many calls at a time as the process has CPUs, each
+  in a folder of its own. Each call is judged by its own report and logs: a KLayout that dies
+  with signal 11 is run again (three tries); a call without its own report, an unreadable
+  report, a deck log without the deck's last line, an error that run_drc.py logs and steps
+  over, or an exit code that disagrees with the report is no verdict, and the whole DRC fails
+  naming the table. Tests plant each of these in one deck while every other passes (a
+  stand-in `klayout` first on PATH: tests/cases/drc_standin, and the crash case of
+  tests/fixtures/c-drc-table-crash), and a metal1 table that crashes once is run again by the
+  real KLayout and finds M1.b in a damaged inverter.
 - LVS: one `run_lvs.py --run_mode=deep` run over a row of every cell between taps, against
   the generated schematic (never extracted from layout). The logic cells have no ties of
   their own, so the schematic gives them NWell and substrate pins that the row ties to the
