@@ -4,22 +4,25 @@ import pytest
 from clusterring.verify import kit
 
 
-def _script(tmp_path, crashes):
+def _script(tmp_path, crashes, message="ERROR: Signal number: 11"):
     """A stand-in run script that crashes as KLayout does the first `crashes` times, then ends."""
     count = tmp_path / "count"
     count.write_text("0")
     sh = tmp_path / "fake_run.sh"
     sh.write_text(f"""#!/bin/sh
 n=$(cat {count}); echo $((n + 1)) > {count}
-if [ "$n" -lt {crashes} ]; then echo "ERROR: Signal number: 11"; exit 1; fi
+if [ "$n" -lt {crashes} ]; then echo "{message}"; exit 1; fi
 echo verdict > "$1/verdict"; exit 0
 """)
     sh.chmod(0o755)
     return sh, count
 
 
-def test_a_crashed_klayout_run_is_repeated(tmp_path):
-    sh, count = _script(tmp_path, crashes=2)
+# KLayout's own handler, and Ruby's when the fault hits while the deck runs (a SIGSEGV sent to a
+# DRC table's KLayout ends so)
+@pytest.mark.parametrize("message", ["ERROR: Signal number: 11", "-e:1: [BUG] Segmentation fault at 0x00000000000058c4"])
+def test_a_crashed_klayout_run_is_repeated(tmp_path, message):
+    sh, count = _script(tmp_path, crashes=2, message=message)
     run_dir = tmp_path / "run"
     assert kit.run_klayout_script([sh, run_dir], run_dir, "log") == 0
     assert count.read_text().strip() == "3"

@@ -22,8 +22,9 @@ def run(cmd, log: Path, timeout=HUNG_S):
 # KLayout 0.30.8 sometimes dies with signal 11: in the DRC decks' worker threads (so drc.py
 # runs the decks on none) and in the deep-mode shape store's destructor, after the report is
 # written (KLayout issue 1907 tells of random crashes on the IHP decks). The kit's run scripts
-# then stop without a verdict: such a run is repeated, never read.
-KLAYOUT_CRASH = "ERROR: Signal number:"
+# then stop without a verdict: such a run is repeated, never read. KLayout's own handler says
+# the first; a segmentation fault while the deck's Ruby runs is reported by Ruby, the second.
+KLAYOUT_CRASH = ("ERROR: Signal number:", "[BUG] Segmentation fault")
 ATTEMPTS = 3
 
 
@@ -37,7 +38,8 @@ def run_klayout_script(cmd, run_dir: Path, log_name: str) -> int:
         run_dir.mkdir(parents=True)
         log = run_dir / log_name
         code = run(cmd, log)
-        if code == 0 or KLAYOUT_CRASH not in log.read_text(errors="replace"):
+        text = log.read_text(errors="replace")
+        if code == 0 or not any(c in text for c in KLAYOUT_CRASH):
             return code
         # the crashed run's log stays beside the next run, so a repeat is visible
         shutil.copy(log, run_dir.parent / f"{run_dir.name}_crash{attempt}.log")
