@@ -36,15 +36,22 @@ def test_gallery_holds_every_cell_alone_and_every_ordered_pair(drc_result, libra
     assert len(orient) == 4
 
 
-def test_drc_catches_metal1_spacing_below_rule(library):
+def _inv_and_tap(library):
     cells, lays = library
-    pick = [c for c in cells if c.name in ("cr_inv_1", "cr_tap")]
+    return [c for c in cells if c.name in ("cr_inv_1", "cr_tap")], lays
+
+
+def _hurt_inv(lib):
+    damage.narrow_metal1_gap(damage.cell_of(lib, "cr_inv_1"))
+
+
+def test_drc_catches_metal1_spacing_below_rule(library):
     gap = []
 
     def hurt(lib):
         gap.append(damage.narrow_metal1_gap(damage.cell_of(lib, "cr_inv_1")))
 
-    res = library_checks.drc(pick, lays, build.BUILD / "damage" / "drc_spacing", damage=hurt)
+    res = library_checks.drc(*_inv_and_tap(library), build.BUILD / "damage" / "drc_spacing", damage=hurt)
     rules = set()
     for key, counts in res.per_cell.items():
         if "cr_inv_1" in key:
@@ -116,15 +123,6 @@ def test_a_marker_in_one_parts_own_report_is_read(monkeypatch, tmp_path, deck):
     _standin(monkeypatch, tmp_path, deck, "marker")
     markers = kdrc.run_drc(_tiny_gds(tmp_path / "t.gds"), "TOP", tmp_path / "run")
     assert [m.rule for m in markers] == ["M1.b"]
-
-
-def _inv_and_tap(library):
-    cells, lays = library
-    return [c for c in cells if c.name in ("cr_inv_1", "cr_tap")], lays
-
-
-def _hurt_inv(lib):
-    damage.narrow_metal1_gap(damage.cell_of(lib, "cr_inv_1"))
 
 
 def test_a_crashed_table_is_run_again_and_its_own_report_judged(library, monkeypatch, tmp_path):

@@ -1,9 +1,10 @@
 """The kit's KLayout DRC (run_drc.py --no_density, extra rules on) and its results per cell.
 
 One run_drc.py call per rule table of the kit's main deck and one for the extra deck, each in a
-folder of its own and each judged by its own report and log: a part that crashed is run again
-(verify/kit.py), and a part without its own report, or whose deck did not reach its last line,
-is no verdict, so the whole check fails, naming it."""
+folder of its own and each judged by its own report and logs: a part that crashed is run again
+(verify/kit.py); a part without its own report, with an unreadable one, whose deck did not reach
+its last line, for which run_drc.py logged an error it stepped over, or whose exit disagrees
+with its report is no verdict, so the whole check fails, naming it."""
 import os
 import re
 import shutil
@@ -124,8 +125,7 @@ def _run_part(gds: Path, topcell: str, part: Part, run_dir: Path):
     problems = [f"{part.name}: run_drc.py logged an error:{e}" for e in _script_errors(out / "run_drc.log")]
     for deck, lines in part.logs:
         log = out / f"{stem}_{deck}.log"
-        text = log.read_text(errors="replace") if log.exists() else ""
-        problems += [f"{part.name}: {log.name} lacks '{line}' (exit {code})" for line in lines if line not in text]
+        problems += [f"{part.name}: {log.name} lacks '{line}' (exit {code})" for line in lines if line not in _text(log)]
     report = out / part.report(stem)
     if not report.exists():
         return [], problems + [f"{part.name}: no report of its own, {report.name} (exit {code})"]
@@ -139,9 +139,13 @@ def _run_part(gds: Path, topcell: str, part: Part, run_dir: Path):
     return markers, problems
 
 
+def _text(log: Path) -> str:
+    """A log's text; a log that is missing holds nothing, so every line asked of it is missing."""
+    return log.read_text(errors="replace") if log.exists() else ""
+
+
 def _script_errors(log: Path) -> list[str]:
-    text = log.read_text(errors="replace") if log.exists() else ""
-    return [e for e in SCRIPT_ERROR.findall(text) if e.strip("= ") and not any(v in e for v in VERDICT_LINES)]
+    return [e for e in SCRIPT_ERROR.findall(_text(log)) if e.strip("= ") and not any(v in e for v in VERDICT_LINES)]
 
 
 _NUM = re.compile(r"-?\d+(?:\.\d+)?(?:e-?\d+)?")
