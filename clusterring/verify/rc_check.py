@@ -128,7 +128,8 @@ def markdown(groups: list, magic: tuple, census: list, repeat: str = "") -> str:
               f"{'; ' + str(len(errors)) + ' netlist errors' if errors else ''}).", "",
               f"Magic's own R+C netlists of the library (extresist, before assembly) hold {magic[1]:.1f} fF "
               f"against {magic[0]:.1f} fF in the C-only ones: each net's coupling once more as capacitance "
-              "to the substrate, which the assembly leaves out.", "",
+              "to the substrate, which the assembly leaves out (every cell but the antenna diode, which "
+              "gets no resistance pass).", "",
               "## The models' layout switch", "",
               "Every MOS instance of every netlist below sets pre_layout to its netlist's value "
               "(clusterring/tech/spec.py PRE_LAYOUT); ngspice runs of the project refuse a deck in which "
@@ -160,7 +161,9 @@ def main():
     cells = build.netlists()
     rcx = build.extract(cells)
     pex = {n: p.with_name(p.name.replace("_rcx", "_pex")) for n, p in rcx.items()}
-    raw = {n: p.with_name(p.name.replace("_rcx", "_extresist")) for n, p in rcx.items()}
+    # Magic's own R+C netlists: the antenna cell gets no resistance pass (build.extract), so it
+    # has none and is left out of both totals
+    raw = {c.name: rcx[c.name].with_name(f"{c.name}_extresist.spice") for c in cells if not c.diodes}
     ring_names = [r.spec.name for r in rlib.rings(cells, truth_tables(cells, build.VIEWS / "clusterring.v"))]
 
     def rings_in(folder: Path, names):
@@ -173,7 +176,7 @@ def main():
               Group(f"rings (R+C, resistors below {measure.R_MIN:g} ohm shorted)", rings_in(ours, ring_names),
                     len(ring_names)),
               Group("the kit's comparison rings (R+C, the same way)", rings_in(kit, kit_names), len(kit_names))]
-    c_total = sum(sum(c for *_, c in read(pex[n]).caps) for n in pex) * 1e15
+    c_total = sum(sum(c for *_, c in read(pex[n]).caps) for n in raw) * 1e15
     m_total = sum(sum(c for *_, c in read(raw[n]).caps) for n in raw) * 1e15
 
     def texts(paths):

@@ -4,13 +4,13 @@ How the R+C netlists are made and why: docs/extraction.md. Per net, the capacita
 
 | netlists | checked | nets | net pairs | failing | worst deviation | where |
 |---|---|---|---|---|---|---|
-| cells (R+C) | 32 of 32 | 285 | 1001 | 0 | +0.000 % | cr_nand4_1: D to sub |
+| cells (R+C) | 33 of 33 | 290 | 1005 | 0 | +0.000 % | cr_nand4_1: D to sub |
 | rings (R+C, resistors below 10 ohm shorted) | 106 of 106 | 9240 | 47331 | 0 | +0.000 % | ring_inv_1_A_fo4_flat: VDD to VSS |
 | the kit's comparison rings (R+C, the same way) | 87 of 87 | 9904 | 56484 | 0 | +0.000 % | kit_a21oi_1_A2_fo1_flat: VDD to VSS |
 
 Largest deviation over every cell and ring: 0.000 % (every cell and ring checked).
 
-Magic's own R+C netlists of the library (extresist, before assembly) hold 248.8 fF against 123.9 fF in the C-only ones: each net's coupling once more as capacitance to the substrate, which the assembly leaves out.
+Magic's own R+C netlists of the library (extresist, before assembly) hold 243.8 fF against 121.8 fF in the C-only ones: each net's coupling once more as capacitance to the substrate, which the assembly leaves out (every cell but the antenna diode, which gets no resistance pass).
 
 ## The models' layout switch
 
@@ -18,8 +18,8 @@ Every MOS instance of every netlist below sets pre_layout to its netlist's value
 
 | netlists | files | MOS instances | set to their netlist's value |
 |---|---|---|---|
-| cells, C only (Liberty, flip-flop audit) | 32 | 204 | 204 |
-| cells, R+C (function checks, the chip's selected path) | 32 | 204 | 204 |
+| cells, C only (Liberty, flip-flop audit) | 33 | 204 | 204 |
+| cells, R+C (function checks, the chip's selected path) | 33 | 204 | 204 |
 | rings (ring bench) | 106 | 16352 | 16352 |
 | the kit's rings (ring bench) | 87 | 15982 | 15982 |
 | unit-inverter sizing bench (schematic) | 1 | 2 | 2 |
@@ -28,11 +28,11 @@ MOS instances with their switch: 32744 of 32744.
 
 ## Repeatability
 
-Every ring extracted flat 5 times, each run in a fresh folder, the rings in another order each run (clusterring/verify/rc_repeat.py; each ring in its own Magic process: Extraction, One ring, one Magic process); its C-only, R+C and simulated netlists compared byte for byte (4 CPUs).
+Every ring extracted flat 5 times, each run in a fresh folder, the rings in another order each run (clusterring/verify/rc_repeat.py; each ring in its own Magic process: Extraction, One ring, one Magic process); its C-only, R+C and simulated netlists compared byte for byte (8 CPUs).
 
 | rings | runs | Magic processes at once | netlists compared | rings not the same text | seconds per run | Magic's own R+C text differs |
 |---|---|---|---|---|---|---|
-| our rings | 5 | 3, 3, 3, 3, 3 | 1590 | 0 | 34 to 37 | 0 of 106 rings |
-| the kit's comparison rings | 5 | 3, 3, 3, 3, 3 | 1305 | 0 | 36 to 38 | 0 of 87 rings |
+| our rings | 5 | 3, 3, 3, 3, 3 | 1590 | 0 | 27 to 31 | 0 of 106 rings |
+| the kit's comparison rings | 5 | 3, 3, 3, 3, 3 | 1305 | 0 | 32 to 37 | 0 of 87 rings |
 
 Rings whose netlists are the same text in every run: 193 of 193.
