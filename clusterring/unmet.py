@@ -352,11 +352,9 @@ def m_ring_positions() -> Measured:
 
 
 def m_fit(root: Path) -> list:
-    text = (root / "reports" / "ring_oscillators.md").read_text()
-    sec = text.split("## Delay fit", 1)[1]
-    lines = [l for l in sec.splitlines() if l.startswith("|")]
-    head = [h.strip() for h in lines[0].strip("|").split("|")]
-    fits = [dict(zip(head, (c.strip() for c in l.strip("|").split("|")))) for l in lines[2:]]
+    from .rings.report import read
+    rep = read((root / "reports" / "ring_oscillators.md").read_text())
+    head, fits = rep.fit_head, rep.fits
     out = []
     for f in fits:
         r2 = float(f["R²"])

@@ -87,6 +87,20 @@ def ring_netlists(rings):
     return measure.extract(rings, rlib.RING_GDS, measure.RINGS / "extract")
 
 
+@pytest.fixture(scope="session")
+def ring_runs(rings, ring_netlists):
+    """corner -> (ring name -> (Outcome, predicted period, ratio)): every ring measured once per
+    corner, as `make report` measures it (rings/measure.py band_check over report_run)."""
+    from clusterring.rings import measure
+    done = {}
+
+    def run(corner):
+        if corner not in done:
+            done[corner] = measure.band_check(rings, ring_netlists, corner, measure.RINGS / "sim" / corner)
+        return done[corner]
+    return run
+
+
 # --- the user's CI list, item by item (tests/ci_items.py) ----------------------------------------
 import fnmatch
 import os

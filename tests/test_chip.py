@@ -8,11 +8,11 @@ import re
 import pytest
 
 from clusterring import build
-from clusterring.chip import design, docs, flow, path_sim, signoff
+from clusterring.chip import design, docs, flow, path_sim, report as chip_report, signoff
 from clusterring.flow import sdc, signoff as fsign
 from clusterring.tech.spec import CORNERS, LIBERTY_CORNERS
 from clusterring.rings import library as rlib
-from clusterring.verify import drc as kdrc, spec_check
+from clusterring.verify import drc as kdrc, figures, spec_check
 
 
 @pytest.fixture(scope="module")
@@ -108,11 +108,15 @@ def test_chip_lvs_matches(chip_lvs):
     assert lv.circuits.get(signoff.TOP) == "Match" and not lv.problems, lv.problems[:10]
 
 
-def test_chip_drc_clean(chip):
+@pytest.fixture(scope="module")
+def chip_drc(chip):
     """The kit's run_drc.py --no_density (extra rules on) over the whole chip as the flow
     merged it: our cells, the rings, the kit's IO cells, our bond pad and the seal ring."""
-    markers = kdrc.run_drc(flow.DESIGN.results() / "6_final.gds", signoff.TOP, signoff.SIGNOFF / "ci_drc")
-    assert markers == [], dict(kdrc.by_rule(markers))
+    return kdrc.run_drc(flow.DESIGN.results() / "6_final.gds", signoff.TOP, signoff.SIGNOFF / "ci_drc")
+
+
+def test_chip_drc_clean(chip_drc):
+    assert chip_drc == [], dict(kdrc.by_rule(chip_drc))
 
 
 def _exchange(text, a, b):
@@ -147,11 +151,16 @@ def test_chip_lvs_catches_two_address_pads_exchanged(library, chip):
     assert not (lv.circuits.get(signoff.TOP) == "Match" and not lv.problems)
 
 
-def test_selected_path_follows_the_fastest_ring_at_the_fast_corner(library, truth, chip, ring_list, ring_netlists):
+@pytest.fixture(scope="module")
+def chip_path(library, truth, chip, ring_list):
+    """The selected path at the fast corner, as `make chip` simulates it."""
     cells, _ = library
-    addr, res, ghz, path = path_sim.fastest_path(
-        cells, ring_list, truth, flow.DESIGN.results(), flow.CHIP / "rings.gds",
-        flow.CHIP / "io" / CORNERS["typ"].io_liberty, flow.CHIP / "path_ci", ring_netlists=ring_netlists)
+    return path_sim.fastest_path(cells, ring_list, truth, flow.DESIGN.results(), flow.CHIP / "rings.gds",
+                                 flow.CHIP / "io" / CORNERS["typ"].io_liberty, flow.CHIP / "path_ci")
+
+
+def test_selected_path_follows_the_fastest_ring_at_the_fast_corner(chip_path):
+    addr, res, ghz, path = chip_path
     print(f"address {addr}: {res}")
     assert len(path.flops) == path_sim.DIV_STAGES
     # the chip's wire loads the ring a little, never speeds it up
@@ -160,6 +169,22 @@ def test_selected_path_follows_the_fastest_ring_at_the_fast_corner(library, trut
         assert r == pytest.approx(2 ** (k + 1), rel=0.01), f"stage {k}: ring / Q = {r}"
     vdd = 1.32
     assert res.swing[0] < 0.1 * vdd and res.swing[1] > 0.9 * vdd
+
+
+def test_reports_chip_md_gives_this_runs_figures(library, chip, ring_list, chip_lvs, chip_drc, chip_sta, chip_path):
+    """reports/chip.md written from this run (its contents, LVS, DRC, density report, STA at
+    every corner and the selected path) equals the committed one line by line, every figure
+    to its printed digits; only the wall times are not compared."""
+    cells, _ = library
+    res = signoff.contents([r.name for r in ring_list], cells, chip[1])
+    signoff.take_lvs(res, chip_lvs)
+    res.drc = dict(kdrc.by_rule(chip_drc))
+    res.density = signoff.density(flow.DESIGN.results() / "6_final.gds", signoff.SIGNOFF / "ci_density")
+    res.density_s = 1.0
+    res.sta = chip_sta
+    fresh = chip_report.write(res, *chip_path, 0.0, 0.0)
+    diff = figures.line_differences(chip_report.REPORT.read_text(), fresh, ignore=chip_report.WALL_TIME)
+    assert diff == [], "reports/chip.md is not this chip's (run `make chip`):\n" + "\n".join(diff)
 
 
 def test_every_address_runs_its_ring_alone_and_reaches_the_divider(library, truth, chip, ring_list):
@@ -171,3 +196,38 @@ def test_every_address_runs_its_ring_alone_and_reaches_the_divider(library, trut
         path = path_sim.trace(insts, cells, truth, k, addr_nets=[f"addr[{b}]" for b in range(design.ADDR_BITS)])
         assert path.ring_master == r.name
         assert path.flops[0] == "keep_div0"
+
+
+def _figures_of(text):
+    """(start, end) of every figure of the report that is not a wall time."""
+    times = [m.span() for m in chip_report.WALL_TIME.finditer(text)]
+    return [m.span() for m in figures.NUMBER.finditer(text)
+            if not any(a <= m.start() < b for a, b in times)]
+
+
+@pytest.mark.parametrize("offset, caught", [(+0.6, True), (+0.4, False), (-0.6, True), (-0.4, False)])
+def test_each_figure_of_the_chip_report_is_compared_to_its_printed_digits(offset, caught):
+    """Every figure of the committed reports/chip.md in turn, this run's text past or inside
+    half a unit of its last digit, the rest of the report as committed."""
+    text = chip_report.REPORT.read_text()
+    spans = _figures_of(text)
+    assert len(spans) >= 30
+    assert figures.line_differences(text, text, ignore=chip_report.WALL_TIME) == []
+    for a, b in spans:
+        old = text[a:b]
+        planted = text[:a] + f"{float(old) + offset * figures.unit(old):.6f}" + text[b:]
+        diff = figures.line_differences(text, planted, ignore=chip_report.WALL_TIME)
+        assert len(diff) == caught, (old, diff)
+
+
+def test_the_chip_report_comparison_reads_words_and_lines_and_leaves_wall_times():
+    text = chip_report.REPORT.read_text()
+    assert "top Match" in text and "every ring placed" in text and "took" in text
+    for planted in (text.replace("top Match", "top NoMatch"),
+                    text.replace("every ring placed", "MISSING: ring_inv_1_A_fo1"),
+                    text.replace("sg13g2_IOPadIn x9", "sg13g2_IOPadIn x8"),
+                    text.replace("\n| keep_div3", "\n| keep_div4"),
+                    text.rstrip().rsplit("\n", 1)[0] + "\n"):
+        assert figures.line_differences(text, planted, ignore=chip_report.WALL_TIME), planted[-200:]
+    timed = chip_report.WALL_TIME.sub("99999 s", text)
+    assert timed != text and figures.line_differences(text, timed, ignore=chip_report.WALL_TIME) == []

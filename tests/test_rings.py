@@ -64,8 +64,8 @@ def test_every_ring_matches_its_schematic_in_lvs(library_cells, rings):
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_every_ring_oscillates_inside_its_liberty_band(rings, ring_netlists, corner):
-    res = measure.band_check(rings, ring_netlists, corner, measure.RINGS / "check" / corner)
+def test_every_ring_oscillates_inside_its_liberty_band(rings, ring_runs, corner):
+    res = ring_runs(corner)
     assert len(res) == len(rings)
     off = {n: (o.error or f"{ratio:.2f} x the Liberty period") for n, (o, _, ratio) in res.items()
            if not measure.in_band(ratio)}

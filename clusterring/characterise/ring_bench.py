@@ -126,7 +126,12 @@ def measure(data: Path, corner: str, stages: int, name: str) -> RingResult:
     en_hl, en_lh = delays(stages, 0)
     t_en = (en_hl + en_lh) / 2
     win = (t >= start) & (t <= stop)
-    charge = -np.trapezoid(i_vdd[win], t[win])            # nC*1e-9 ... in A*ns
+    # the window's ends interpolated: n0 rises at both, where the supply current peaks, and
+    # the partial steps there, left out, took up to 1 % off the energy of a 2-period window
+    inside = (t > start) & (t < stop)
+    t_w = np.concatenate(([start], t[inside], [stop]))
+    i_w = np.concatenate(([np.interp(start, t, i_vdd)], i_vdd[inside], [np.interp(stop, t, i_vdd)]))
+    charge = -np.trapezoid(i_w, t_w)                      # A*ns
     energy = vdd * charge * 1e6 / n_per / (2 * (stages + 1))   # fJ per transition of one stage
     v0 = nodes[0][win]
     return RingResult(name, corner, n_per, period, float(np.mean([d[0] for d in stage_d])),

@@ -300,21 +300,17 @@ def simulate(path: Path_, insts, netlists, ring_netlist, caps, pins, corner, rin
 
 # --- the whole check ------------------------------------------------------------------------------
 def fastest_path(cells, ring_list, truth, results: Path, chip_gds: Path, io_lib: Path, run_dir: Path,
-                 corner="fast", ring_netlists=None) -> tuple:
+                 corner="fast") -> tuple:
     """(address, PathResult, GHz alone, Path_): the fastest ring at `corner` (rings/measure.py's
-    search among the rings our Liberty predicts fastest) selected in the routed chip and
-    simulated to the divider. ring_netlists: flat R+C netlists of the rings where they are
-    already extracted; else the candidates are extracted from the chip's ring GDS."""
+    search among the rings our Liberty predicts fastest, extracted from the chip's ring GDS)
+    selected in the routed chip and simulated to the divider."""
     from .. import build
     from ..rings import measure
     from .design import ADDR_BITS
     run_dir = Path(run_dir)
-    if ring_netlists is None:
-        pred = measure.predicted(ring_list, "typ")
-        picks = sorted(ring_list, key=lambda r: pred[r.name])[:3]
-        ring_netlists = measure.extract(picks, chip_gds, run_dir / "rings")
-    else:
-        picks = ring_list
+    pred = measure.predicted(ring_list, "typ")
+    picks = sorted(ring_list, key=lambda r: pred[r.name])[:3]
+    ring_netlists = measure.extract(picks, chip_gds, run_dir / "rings")
     name, ghz = measure.fastest(picks, ring_netlists, corner, run_dir / "fastest")
     address = [r.name for r in ring_list].index(name)
     insts = read_verilog(results / "6_final.v")

@@ -155,6 +155,11 @@ def lvs(cells, results: Path, out: Path, edit=None):
     return klvs.run_lvs(gds, sch, TOP, out / "lvs")
 
 
+def take_lvs(res: ChipSignoff, lv):
+    """The LVS verdict into the sign-off record."""
+    res.lvs_circuits, res.lvs_problems, res.lvs_top = len(lv.circuits), lv.problems, lv.circuits.get(TOP, "")
+
+
 def sta(results: Path) -> dict:
     """OpenSTA of the routed chip at every corner of the spec that has a Liberty, on the routed
     netlist with the antenna diodes the repair inserted (flow/signoff.py sta_netlist)."""
@@ -176,8 +181,7 @@ def signoff(ring_names, stage_s=None, with_density=True) -> ChipSignoff:
     gds = results / "6_final.gds"
 
     t = time.time()
-    lv = lvs(cells, results, SIGNOFF)
-    res.lvs_circuits, res.lvs_problems, res.lvs_top = len(lv.circuits), lv.problems, lv.circuits.get(TOP, "")
+    take_lvs(res, lvs(cells, results, SIGNOFF))
     res.lvs_s = time.time() - t
 
     t = time.time()

@@ -1,9 +1,10 @@
 """Rings from layout to numbers: lay out (in parallel), write the GDS, extract flat with
 Magic (R and C), simulate every ring at a corner in parallel ngspice runs.
 
-Two uses: the CI check (every ring oscillates inside the band its cells' Liberty sets, a
-short window and a coarser step) and `make report` (the full measurement, with the kit's
-comparison rings).
+One measurement of our rings (report_run) for two uses: `make report` (with the kit's
+comparison rings) and the CI check, which takes the same run to see every ring oscillate
+inside the band its cells' Liberty sets and to compare every figure with the committed
+report.
 """
 import concurrent.futures as cf
 import os
@@ -26,8 +27,8 @@ RINGS = build.BUILD / "rings"
 # missing, above 1.6 the ring is far off its cells (measured: 1.05 .. 1.45 at typ).
 BAND = (0.9, 1.6)
 R_MIN = 10.0          # ohm: smaller extracted resistors are shorted (changes periods < 0.5 %)
-CHECK = dict(periods=2, steps=4)      # CI: 2.2 % from the fine reference, enough for the band
-REPORT = dict(periods=2, steps=8)     # report: within 0.5 % of 16 steps and every resistor
+REPORT = dict(periods=2, steps=8)     # within 0.5 % of 16 steps and every resistor
+WINDOW = 1.3          # a ring's first window: this times its expected period (then doubled as needed)
 
 
 def workers() -> int:
@@ -87,12 +88,18 @@ def simulate(rings, netlists: dict, corner: str, guesses: dict, periods: int, st
         return {o.name: o for o in ex.map(one, order)}
 
 
-def band_check(rings, netlists, corner, run_dir: Path) -> dict:
-    """name -> (Outcome, predicted period, ratio or None): each ring simulated for a window
-    long enough for CHECK periods at the band's upper edge."""
+def report_run(rings, netlists, corner: str, run_dir: Path) -> dict:
+    """Our rings at one corner as reports/ring_oscillators.md measures them: name -> Outcome.
+    The window starts at WINDOW x the Liberty's period and is doubled up to twice."""
     pred = predicted(rings, corner)
-    guesses = {n: p * BAND[1] for n, p in pred.items()}
-    out = simulate(rings, netlists, corner, guesses, CHECK["periods"], CHECK["steps"], run_dir)
+    return simulate(rings, netlists, corner, {n: p * WINDOW for n, p in pred.items()}, REPORT["periods"],
+                    REPORT["steps"], run_dir, extend=2)
+
+
+def band_check(rings, netlists, corner, run_dir: Path) -> dict:
+    """name -> (Outcome, predicted period, ratio or None), from report_run."""
+    pred = predicted(rings, corner)
+    out = report_run(rings, netlists, corner, run_dir)
     return {n: (o, pred[n], o.result.period / pred[n] if o.result else None) for n, o in out.items()}
 
 

@@ -1,6 +1,8 @@
 """`make report`: every ring measured at typ and slow, beside the kit's comparison rings;
-the delay fit; reports/ring_oscillators.md and a plot in build/rings/."""
+the delay fit; reports/ring_oscillators.md and a plot in build/rings/. read() is the one
+reader of that report."""
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import build
@@ -12,6 +14,27 @@ from .spec import STAGES
 REPORT = build.ROOT / "reports" / "ring_oscillators.md"
 PLOT = measure.RINGS / "ring_delay.png"
 CORNER_NAMES = ("typ", "slow")
+COLUMNS = ("ring", "cell", "input", "held", "FO", "stages", "f GHz", "tpHL ps", "tpLH ps", "stage ps",
+           "energy fJ", "kit ring", "kit stage ps", "kit energy fJ", "delay ratio", "energy ratio")
+OURS = ("f GHz", "tpHL ps", "tpLH ps", "stage ps", "energy fJ")       # our ring's figures
+KIT = ("kit stage ps", "kit energy fJ")                                # the kit ring's beside it
+RATIOS = ("delay ratio", "energy ratio")                               # ours over the kit's
+
+
+def kit_guesses(kit_names, of: dict, ours: dict) -> dict:
+    """A kit ring's window: measure.WINDOW x the period of the first of our rings (in ring
+    order, `of`) it stands beside, 2 ns where none oscillated; extended if the ring is slower."""
+    guess = {}
+    for n, k in of.items():
+        o = ours.get(n)
+        if k not in guess and o is not None and o.result:
+            guess[k] = o.result.period * measure.WINDOW
+    return {k: guess.get(k, 2.0) for k in kit_names}
+
+
+def simulate_kit(kit_rings, netlists, corner: str, of: dict, ours: dict, run_dir: Path) -> dict:
+    guess = kit_guesses([r.spec.name for r in kit_rings], of, ours)
+    return measure.simulate(kit_rings, netlists, corner, guess, extend=3, run_dir=run_dir, **measure.REPORT)
 
 
 def run(report: Path = REPORT, plot: Path = PLOT) -> str:
@@ -23,38 +46,54 @@ def run(report: Path = REPORT, plot: Path = PLOT) -> str:
     ours, t_ours = {}, {}
     for corner in CORNER_NAMES:
         t = time.time()
-        pred = measure.predicted(rings, corner)
-        ours[corner] = measure.simulate(rings, ours_nets, corner, {n: p * 1.3 for n, p in pred.items()},
-                                        extend=2, run_dir=measure.RINGS / "sim" / corner, **measure.REPORT)
+        ours[corner] = measure.report_run(rings, ours_nets, corner, measure.RINGS / "sim" / corner)
         t_ours[corner] = time.time() - t
     t_build = time.time() - t0 - sum(t_ours.values())
     t1 = time.time()
     kit_rings, of = measure.build_kit_rings(rings)
     kit_gds = build.BUILD / "gds" / "kit_rings.gds"
     kit_nets = measure.extract(kit_rings, kit_gds, measure.RINGS / "kit_extract")
-    theirs = {}
-    for corner in CORNER_NAMES:
-        # a kit ring's window from the period of the first of our rings it stands beside
-        guess = {}
-        for n, k in of.items():
-            o = ours[corner][n]
-            if k not in guess and o.result:
-                guess[k] = o.result.period * 1.3
-        for r in kit_rings:
-            guess.setdefault(r.spec.name, 2.0)       # ns; extended if the ring is slower
-        theirs[corner] = measure.simulate(kit_rings, kit_nets, corner, guess, extend=3,
-                                          run_dir=measure.RINGS / "kit_sim" / corner, **measure.REPORT)
+    theirs = {corner: simulate_kit(kit_rings, kit_nets, corner, of, ours[corner], measure.RINGS / "kit_sim" / corner)
+              for corner in CORNER_NAMES}
     t_kit = time.time() - t1
-    fits = {c: fit.fits([r.spec for r in rings], {n: o.result.stage * 1e3 for n, o in ours[c].items() if o.result})
-            for c in CORNER_NAMES}
+    fits = {c: fit.fits([r.spec for r in rings], stage_delays(ours[c])) for c in CORNER_NAMES}
     draw(rings, ours, plot)
     text = markdown(rings, ours, theirs, of, fits, plot, (t_build, t_ours, t_kit))
     build.atomic_text(report, text)
     return text
 
 
+def stage_delays(outcomes: dict) -> dict:
+    """name -> stage delay, ps, of every ring that oscillated, as the table prints it: the fit
+    is made from the printed delays, so it can be redone from the report alone."""
+    return {n: float(f"{o.result.stage * 1e3:.1f}") for n, o in outcomes.items() if o.result}
+
+
 def _side(spec):
     return ", ".join(f"{p}={v}" for p, v in spec.side) or "-"
+
+
+def row(spec, o, kit_name: str, ko) -> list:
+    """One ring's cells of the corner table (COLUMNS): o and ko are measure.Outcome (ko None
+    when the kit ring was not simulated)."""
+    head = [spec.name, spec.cell, spec.pin, _side(spec), str(spec.fanout), f"{STAGES}+1"]
+    if not o.result:
+        return head + [f"failed: {o.error}"] + [""] * (len(COLUMNS) - len(head) - 1)
+    m = o.result
+    k = ko.result if ko and ko.result else None
+    return head + [f"{m.frequency:.3f}", f"{m.tphl * 1e3:.1f}", f"{m.tplh * 1e3:.1f}", f"{m.stage * 1e3:.1f}",
+                   f"{m.energy:.2f}", kit_name,
+                   f"{k.stage * 1e3:.1f}" if k else "failed", f"{k.energy:.2f}" if k else "-",
+                   f"{m.stage / k.stage:.2f}" if k else "-", f"{m.energy / k.energy:.2f}" if k else "-"]
+
+
+FIT_COLUMNS = ("corner", "family", "input", "a1 ps/input", "a2 ps/input²", "a3 ps/fan-out", "c ps", "R²",
+               "largest residual ps", "rings")
+
+
+def fit_row(corner: str, f) -> list:
+    return [corner, f.family, f.klass, f"{f.a1:.2f}", f"{f.a2:.2f}", f"{f.a3:.2f}", f"{f.c:.2f}", f"{f.r2:.4f}",
+            f"{f.worst:.2f}", str(f.points)]
 
 
 def markdown(rings, ours, theirs, of, fits, plot, times) -> str:
@@ -83,37 +122,19 @@ def markdown(rings, ours, theirs, of, fits, plot, times) -> str:
     for corner in CORNER_NAMES:
         vdd, temp = CORNERS[corner].vdd, CORNERS[corner].temp_c
         lines += [f"## {corner}: {CORNERS[corner].model} ({vdd:g} V, {temp:g} C)", "",
-                  "| ring | cell | input | held | FO | stages | f GHz | tpHL ps | tpLH ps | stage ps | "
-                  "energy fJ | kit ring | kit stage ps | kit energy fJ | delay ratio | energy ratio |",
-                  "|" + "---|" * 16]
+                  "| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
         for r in rings:
-            o = ours[corner][r.spec.name]
             k = of[r.spec.name]
-            ko = theirs[corner].get(k)
-            if not o.result:
-                lines.append(f"| {r.spec.name} | {r.spec.cell} | {r.spec.pin} | {_side(r.spec)} | {r.spec.fanout} "
-                             f"| {STAGES}+1 | failed: {o.error} |" + " |" * 9)
-                continue
-            m = o.result
-            kd = f"{ko.result.stage * 1e3:.1f}" if ko and ko.result else "failed"
-            ke = f"{ko.result.energy:.2f}" if ko and ko.result else "-"
-            dr = f"{m.stage / ko.result.stage:.2f}" if ko and ko.result else "-"
-            er = f"{m.energy / ko.result.energy:.2f}" if ko and ko.result else "-"
-            lines.append(f"| {r.spec.name} | {r.spec.cell} | {r.spec.pin} | {_side(r.spec)} | {r.spec.fanout} | "
-                         f"{STAGES}+1 | {m.frequency:.3f} | {m.tphl * 1e3:.1f} | {m.tplh * 1e3:.1f} | "
-                         f"{m.stage * 1e3:.1f} | {m.energy:.2f} | {k} | {kd} | {ke} | {dr} | {er} |")
+            lines.append("| " + " | ".join(row(r.spec, ours[corner][r.spec.name], k, theirs[corner].get(k))) + " |")
         lines.append("")
     lines += ["## Delay fit", "",
               "Delay = a1·FI + a2·FI² + a3·FO + c, least squares over the drive-1 NAND and NOR rings "
               "(cr_inv_1 is FI = 1 in both), per family and per class of switching input: nearest the "
               "output (A) or nearest the rail (the last letter). c is kept: the stage's own drain "
               "capacitance and wiring give a delay no FI or FO term carries.", "",
-              "| corner | family | input | a1 ps/input | a2 ps/input² | a3 ps/fan-out | c ps | R² | "
-              "largest residual ps | rings |", "|" + "---|" * 10]
+              "| " + " | ".join(FIT_COLUMNS) + " |", "|" + "---|" * len(FIT_COLUMNS)]
     for corner in CORNER_NAMES:
-        for f in fits[corner]:
-            lines.append(f"| {corner} | {f.family} | {f.klass} | {f.a1:.2f} | {f.a2:.2f} | {f.a3:.2f} | "
-                         f"{f.c:.2f} | {f.r2:.4f} | {f.worst:.2f} | {f.points} |")
+        lines += ["| " + " | ".join(fit_row(corner, f)) + " |" for f in fits[corner]]
     lines += ["", f"Plot of stage delay against fan-in and stack position: `{plot.relative_to(build.ROOT)}` "
               "(built, not committed).", "",
               f"Wall time on {measure.workers()} CPUs: our rings laid out, extracted and the cells rebuilt "
@@ -131,7 +152,7 @@ def draw(rings, ours, path: Path):
     fig, axes = plt.subplots(2, 2, figsize=(11, 8))
     specs = [r.spec for r in rings]
     for col, corner in enumerate(CORNER_NAMES):
-        delays = {n: o.result.stage * 1e3 for n, o in ours[corner].items() if o.result}
+        delays = stage_delays(ours[corner])
         ax = axes[0][col]
         for fam, mark in (("NAND", "o"), ("NOR", "s")):
             for klass, style in zip(fit.CLASSES, ("-", "--")):
@@ -155,3 +176,49 @@ def draw(rings, ours, path: Path):
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=110)
     plt.close(fig)
+
+
+# --- the reader ------------------------------------------------------------------------------------
+class ReportError(ValueError):
+    pass
+
+
+@dataclass
+class RingReport:
+    rows: dict        # corner -> {ring: {column: text}}, COLUMNS
+    fit_head: list    # the fit table's columns, as written
+    fits: list        # [{column: text}]
+
+
+def _section(text: str, heading: str) -> str:
+    if f"\n{heading}" not in text:
+        raise ReportError(f"no section '{heading}'")
+    return text.split(f"\n{heading}", 1)[1].split("\n## ", 1)[0]
+
+
+def _table(sec: str, where: str) -> tuple:
+    """(header, [row cells]) of the section's first table; a row whose cell count is not the
+    header's is an error."""
+    lines = [l for l in sec.splitlines() if l.startswith("|")]
+    if len(lines) < 2:
+        raise ReportError(f"{where}: no table")
+    cut = [[c.strip() for c in l.strip().strip("|").split("|")] for l in lines]
+    head, rows = cut[0], cut[2:]
+    bad = [r[0] for r in rows if len(r) != len(head)]
+    if bad:
+        raise ReportError(f"{where}: rows {bad[:5]} have not {len(head)} cells")
+    return head, rows
+
+
+def read(text: str) -> RingReport:
+    """Every corner table and the fit table of reports/ring_oscillators.md."""
+    rows = {}
+    for corner in CORNER_NAMES:
+        head, body = _table(_section(text, f"## {corner}:"), corner)
+        if tuple(head) != COLUMNS:
+            raise ReportError(f"{corner}: columns {head}, expected {list(COLUMNS)}")
+        rows[corner] = {r[0]: dict(zip(head, r)) for r in body}
+        if len(rows[corner]) != len(body):
+            raise ReportError(f"{corner}: a ring is listed twice")
+    head, body = _table(_section(text, "## Delay fit"), "Delay fit")
+    return RingReport(rows, head, [dict(zip(head, r)) for r in body])

@@ -88,11 +88,8 @@ def liberty_limits(text: str) -> list:
 
 def ring_frequencies(text: str, corner: str) -> dict:
     """ring -> f GHz, from the table of reports/ring_oscillators.md at one corner."""
-    sec = text.split(f"## {corner}:", 1)[1].split("\n## ", 1)[0]
-    head = next(l for l in sec.splitlines() if l.startswith("| ring |"))
-    col = [h.strip() for h in head.strip("|").split("|")].index("f GHz")
-    return {l.split("|")[1].strip(): float(l.strip("|").split("|")[col]) for l in sec.splitlines()
-            if l.startswith("| ring_")}
+    from ..rings.report import read
+    return {ring: float(row["f GHz"]) for ring, row in read(text).rows[corner].items()}
 
 
 def fastest_rings(texts: dict) -> list:

@@ -1,0 +1,278 @@
+"""reports/ring_oscillators.md against this run and against a second bench.
+
+- This run: every ring at typ and slow measured as `make report` measures it (the session's
+  ring_runs, which the band check uses too); each of our figures in the report must be this
+  run's to its printed digits, every ring's row present. The kit rings beside the rings of
+  ring_recheck.SUBSET are built, extracted and measured the same way: their figures and the
+  ratios likewise. The fit rows must be the fit of this run's delays.
+- A second bench (verify/ring_recheck.py): SUBSET (one ring per cell family and fan-out) and
+  the kit rings beside it at each corner; every figure of the report within TOLERANCE.
+- The report's own arithmetic: each ratio is its row's figures' quotient, each fit row a
+  least-squares fit of the table's delays (normal equations, not the report's lstsq).
+- Planted faults: each comparison at its limit, on each side, for each column, in one ring
+  while the others agree; and two patches to a copy of the report's bench (the stage delay
+  halved, the edges exchanged) read on this run's own waveform.
+"""
+import dataclasses
+import importlib.util
+import shutil
+import subprocess
+
+import pytest
+
+from clusterring import build
+from clusterring.characterise import ring_bench
+from clusterring.rings import fit, kit, measure, report
+from clusterring.rings.predict import Predictor
+from clusterring.rings.spec import STAGES
+from clusterring.verify import figures
+from clusterring.verify import ring_recheck as rr
+
+CORNER_NAMES = report.CORNER_NAMES
+PLANTED = build.ROOT / "tests" / "cases" / "planted"
+
+
+@pytest.fixture(scope="module")
+def committed():
+    return report.read(report.REPORT.read_text())
+
+
+@pytest.fixture(scope="module")
+def kit_of(rings):
+    return kit.kit_rings(rings)[1]
+
+
+@pytest.fixture(scope="module")
+def subset(rings):
+    return [r for r in rings if r.name in rr.SUBSET]
+
+
+def _outcomes(ring_runs, corner):
+    return {n: o for n, (o, _, _) in ring_runs(corner).items()}
+
+
+def _rows(specs, outs, kit_of, kit_outs=None):
+    return {s.name: dict(zip(report.COLUMNS, report.row(s, outs[s.name], kit_of[s.name],
+                                                        (kit_outs or {}).get(kit_of[s.name]))))
+            for s in specs}
+
+
+def test_the_subset_holds_one_ring_of_every_family_and_fan_out(rings):
+    want = {(rr.family(r.spec.cell), r.spec.fanout) for r in rings}
+    got = [(rr.family(r.spec.cell), r.spec.fanout) for r in rings if r.name in rr.SUBSET]
+    assert set(got) == want and len(rr.SUBSET) == len(set(rr.SUBSET)) == len(got)
+    assert {"inv", "buf", "nand", "nor", "aoi", "oai", "a21oai"} == {f for f, _ in want}
+
+
+# --- the report against this run ------------------------------------------------------------------
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_every_rings_figures_in_the_report_are_this_runs(rings, ring_runs, kit_of, committed, corner):
+    fresh = _rows([r.spec for r in rings], _outcomes(ring_runs, corner), kit_of)
+    assert rr.stale(committed.rows[corner], fresh, rr.IDENTITY + report.OURS, every=True) == []
+
+
+@pytest.fixture(scope="module")
+def kit_runs(subset, ring_runs, kit_of):
+    """The kit rings beside SUBSET, laid out, extracted and measured as `make report` does."""
+    gds = build.BUILD / "gds" / "kit_rings_ci.gds"
+    kit_list, _ = measure.build_kit_rings(subset, gds)
+    nets = measure.extract(kit_list, gds, measure.RINGS / "kit_extract_ci")
+    runs = {c: report.simulate_kit(kit_list, nets, c, kit_of, _outcomes(ring_runs, c),
+                                   measure.RINGS / "kit_sim_ci" / c) for c in CORNER_NAMES}
+    return kit_list, nets, runs
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_the_kit_figures_and_ratios_in_the_report_are_this_runs(subset, ring_runs, kit_runs, kit_of, committed,
+                                                                corner):
+    fresh = _rows([r.spec for r in subset], _outcomes(ring_runs, corner), kit_of, kit_runs[2][corner])
+    assert len(fresh) == len(rr.SUBSET)
+    assert rr.stale(committed.rows[corner], fresh, report.KIT + report.RATIOS) == []
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_the_fit_in_the_report_is_this_runs(rings, ring_runs, committed, corner):
+    fits = fit.fits([r.spec for r in rings], report.stage_delays(_outcomes(ring_runs, corner)))
+    fresh = {f"{f.family} {f.klass}": dict(zip(report.FIT_COLUMNS, report.fit_row(corner, f))) for f in fits}
+    old = {f"{f['family']} {f['input']}": f for f in committed.fits if f["corner"] == corner}
+    assert set(old) == set(fresh)
+    assert rr.stale(old, fresh, report.FIT_COLUMNS) == []
+
+
+# --- the report against the second bench ----------------------------------------------------------
+@pytest.fixture(scope="module")
+def bench(subset, ring_netlists, kit_runs):
+    """SUBSET and the kit rings beside it on the second bench at each corner; the window from
+    each ring's Liberty period (ours, and the kit's own Liberty for the kit's rings)."""
+    kit_list, kit_nets, _ = kit_runs
+    jobs = []
+    for c in CORNER_NAMES:
+        ours = measure.predicted(subset, c)
+        theirs = Predictor(kit.kit_liberty(c).read_text())
+        jobs += [(r.name, ring_netlists[r.name], c, STAGES, r.spec.inverting, ours[r.name]) for r in subset]
+        jobs += [(k.name, kit_nets[k.name], c, STAGES, k.spec.inverting, theirs.period(k.block)) for k in kit_list]
+    return rr.run_all(jobs, measure.RINGS / "recheck")
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_a_second_bench_gives_the_reports_figures(bench, committed, corner):
+    ours = {n: v for (n, c), v in bench.items() if c == corner and n.startswith("ring_")}
+    theirs = {n: v for (n, c), v in bench.items() if c == corner and n.startswith("kit_")}
+    assert set(ours) == set(rr.SUBSET)
+    print(corner, {c: f"{100 * d:.2f} %" for c, d in rr.largest_deviations(committed.rows[corner], ours, theirs).items()})
+    assert rr.disagreements(committed.rows[corner], ours, theirs) == []
+
+
+# --- the report's own arithmetic ------------------------------------------------------------------
+def test_every_ratio_in_the_report_is_its_figures_quotient(committed):
+    for corner in CORNER_NAMES:
+        assert rr.ratio_faults(committed.rows[corner]) == []
+
+
+def test_the_reports_fit_is_a_least_squares_fit_of_its_own_table(committed):
+    assert len(committed.fits) == 2 * len(fit.FAMILIES) * len(fit.CLASSES)
+    assert rr.fit_faults(committed) == []
+
+
+# --- planted: each comparison at its limit ------------------------------------------------------------
+RING = "ring_nand4_1_A_fo1"         # tpHL 53.9 and tpLH 73.3 ps at typ: its edges far apart
+
+
+def _with(rows, ring, col, text):
+    out = {r: dict(v) for r, v in rows.items()}
+    out[ring][col] = text
+    return out
+
+
+@pytest.mark.parametrize("col", report.OURS + report.KIT + report.RATIOS)
+@pytest.mark.parametrize("offset, caught", [(+0.6, True), (+0.4, False), (-0.6, True), (-0.4, False)])
+def test_a_figure_off_by_more_than_half_its_last_digit_is_stale(committed, col, offset, caught):
+    """One figure of one ring, this run's text past or inside half a unit of the report's
+    last digit, above and below; every other figure of every ring as in the report."""
+    rows = committed.rows["typ"]
+    text = rows[RING][col]
+    fresh = _with(rows, RING, col, f"{float(text) + offset * figures.unit(text):.6f}")
+    bad = rr.stale(rows, fresh, report.OURS + report.KIT + report.RATIOS, every=True)
+    assert bad == ([f"{RING} {col}: report {text}, this run {fresh[RING][col]}"] if caught else [])
+
+
+def test_a_ring_missing_from_or_added_to_the_report_is_stale(committed):
+    rows = committed.rows["slow"]
+    fresh = {r: v for r, v in rows.items() if r != RING}
+    assert rr.stale(rows, fresh, report.OURS, every=True) == [f"{RING}: in the report, not built by this run"]
+    assert rr.stale(fresh, rows, report.OURS, every=True) == [f"{RING}: not in the report"]
+    assert rr.stale(rows, _with(rows, RING, "held", "B=0, C=1, D=1"), rr.IDENTITY) != []
+
+
+def _bench_from(rows):
+    """Second-bench figures equal to the report's: ours and the kit's."""
+    ours, theirs = {}, {}
+    for ring, row in rows.items():
+        ours[ring] = rr.Figures(*(float(row[c]) for c, _ in rr.PAIRS))
+        theirs[row["kit ring"]] = rr.Figures(0, 0, 0, float(row["kit stage ps"]), float(row["kit energy fJ"]))
+    return ours, theirs
+
+
+@pytest.mark.parametrize("col, attr", rr.PAIRS + rr.KIT_PAIRS)
+@pytest.mark.parametrize("factor, caught", [(1 + 1.01 * rr.TOLERANCE, True), (1 + 0.99 * rr.TOLERANCE, False),
+                                            (1 - 1.01 * rr.TOLERANCE, True), (1 - 0.99 * rr.TOLERANCE, False),
+                                            (2.0, True), (0.5, True)])
+def test_the_second_bench_catches_one_figure_past_its_tolerance(committed, col, attr, factor, caught):
+    rows = committed.rows["typ"]
+    ours, theirs = _bench_from(rows)
+    assert rr.disagreements(rows, ours, theirs) == []
+    if (col, attr) in rr.PAIRS:
+        ours[RING] = dataclasses.replace(ours[RING], **{attr: getattr(ours[RING], attr) / factor})
+    else:
+        k = rows[RING]["kit ring"]
+        theirs[k] = dataclasses.replace(theirs[k], **{attr: getattr(theirs[k], attr) / factor})
+    bad = rr.disagreements(rows, ours, theirs)
+    # a kit ring stands beside several of ours: each of their rows carries its figure
+    assert bool(bad) == caught and all(col in b for b in bad), bad
+
+
+def test_the_second_bench_catches_the_edges_exchanged_and_a_ring_it_could_not_measure(committed):
+    rows = committed.rows["typ"]
+    ours, theirs = _bench_from(rows)
+    swapped = _with(rows, RING, "tpHL ps", rows[RING]["tpLH ps"])
+    swapped[RING]["tpLH ps"] = rows[RING]["tpHL ps"]
+    assert {b.split(":")[0] for b in rr.disagreements(swapped, ours, theirs)} == {f"{RING} tpHL ps", f"{RING} tpLH ps"}
+    ours[RING] = "ngspice made no t_b"
+    assert rr.disagreements(rows, ours, theirs) == [f"{RING}: ngspice made no t_b"]
+    ours, theirs = _bench_from(rows)
+    del theirs[rows[RING]["kit ring"]]
+    assert any("not measured by this bench" in b for b in rr.disagreements(rows, ours, theirs))
+
+
+@pytest.mark.parametrize("col, num, den", rr.RATIOS)
+@pytest.mark.parametrize("offset, caught", [(+1.01, True), (+0.99, False), (-1.01, True), (-0.99, False)])
+def test_a_ratio_past_its_rounding_from_its_figures_is_caught(committed, col, num, den, offset, caught):
+    rows = committed.rows["slow"]
+    row = rows[RING]
+    want = float(row[num]) / float(row[den])
+    text = f"{want:.6f}"
+    text = f"{want + offset * rr.ratio_slack(row[num], row[den], text):.6f}"
+    assert bool(rr.ratio_faults(_with(rows, RING, col, text))) == caught
+    # the ratio written the other way round (the kit's over ours)
+    assert rr.ratio_faults(_with(rows, RING, col, f"{1 / want:.2f}"))
+
+
+@pytest.mark.parametrize("col", ["a1 ps/input", "a2 ps/input²", "a3 ps/fan-out", "c ps", "R²", "largest residual ps"])
+@pytest.mark.parametrize("offset, caught", [(+1.02, True), (+0.98, False), (-1.02, True), (-0.98, False)])
+def test_a_fit_figure_past_half_its_last_digit_from_the_tables_fit_is_caught(committed, col, offset, caught):
+    """One figure of one fit row (of eight: slow NAND nearest rail) written just past or just
+    inside half a unit of its printed digit from the table's fit, above and below."""
+    k = 5
+    fits = [dict(f) for f in committed.fits]
+    f = fits[k]
+    key = col.split()[0]
+    want = rr.table_fit(committed.rows[f["corner"]], f["family"], f["input"], "c ps" in f)[key]
+    f[col] = f"{want + offset * rr.FIT_HALF_UNIT[key]:.8f}"
+    bad = rr.fit_faults(dataclasses.replace(committed, fits=fits))
+    assert len(bad) == caught and all(col in b for b in bad)
+
+
+def test_a_fit_row_of_another_tables_delays_is_caught(committed):
+    """One delay of the table changed by 2 ps: the fit rows over that ring no longer agree."""
+    rows = {c: {r: dict(v) for r, v in t.items()} for c, t in committed.rows.items()}
+    rows["typ"]["ring_nand3_1_A_fo2"]["stage ps"] = f"{float(rows['typ']['ring_nand3_1_A_fo2']['stage ps']) + 2:.1f}"
+    bad = rr.fit_faults(dataclasses.replace(committed, rows=rows))
+    assert bad and all(b.startswith("typ NAND nearest output") for b in bad)
+
+
+@pytest.mark.parametrize("cut", ["## typ:", "## Delay fit", "| tpLH ps ", "| 0.720 "])
+def test_a_report_without_a_section_column_or_cell_cannot_be_read(cut):
+    text = report.REPORT.read_text()
+    assert cut in text
+    with pytest.raises(report.ReportError):
+        report.read(text.replace(cut, "", 1))
+
+
+# --- planted: the report's bench patched -----------------------------------------------------------
+def _patched_bench(patch, tmp_path):
+    """characterise/ring_bench.py with a planted patch, as a module of the package."""
+    shutil.copy(ring_bench.__file__, tmp_path / "ring_bench.py")
+    subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, check=True)
+    spec = importlib.util.spec_from_file_location("clusterring.characterise.ring_bench_planted",
+                                                  tmp_path / "ring_bench.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+@pytest.mark.parametrize("patch", ["ring_bench_half_stage.patch", "ring_bench_edges_exchanged.patch"])
+def test_a_planted_bench_fault_is_stale_against_the_report(rings, ring_runs, kit_of, committed, patch, tmp_path):
+    """This run's waveform of RING at typ read by the report's bench (no finding) and by a
+    copy with a planted fault (its figures stale)."""
+    ring_runs("typ")
+    spec = next(r.spec for r in rings if r.name == RING)
+    data = measure.RINGS / "sim" / "typ" / f"{RING}_typ" / f"{RING}_typ.dat"
+    rows = committed.rows["typ"]
+
+    def finding(bench):
+        o = measure.Outcome(RING, bench.measure(data, "typ", STAGES, RING))
+        return rr.stale(rows, _rows([spec], {RING: o}, kit_of), report.OURS)
+    assert finding(ring_bench) == []
+    bad = finding(_patched_bench(PLANTED / patch, tmp_path))
+    cols = {"ring_bench_half_stage.patch": ["stage ps"], "ring_bench_edges_exchanged.patch": ["tpHL ps", "tpLH ps"]}
+    assert [b.split(":")[0] for b in bad] == [f"{RING} {c}" for c in cols[patch]]

@@ -170,7 +170,25 @@ C-extracted netlist; its highest toggle rate per corner is in `reports/cells.md`
   kit LVS run over all 106 rings, every ring's flat R+C netlist oscillating at typ and slow
   within 0.9-1.6 x the period its cells' Liberty predicts, a ring tied to the wrong values
   caught, a kit counterpart in the same stack position for every ring, the least-squares
-  fit on known data. Liberty regenerated equals committed; OpenSTA reads both corners and times
+  fit on known data.
+- The ring report against this run and a second bench (`tests/test_ring_report.py`,
+  docs/rings.md): CI measures every ring at typ and slow as `make report` does (the band
+  check is that run), and each of our figures in reports/ring_oscillators.md (f, tpHL, tpLH,
+  stage delay, energy) must be this run's to its printed digits, every ring listed; the kit
+  rings beside one ring per cell family and fan-out (13 rings, `verify/ring_recheck.py`
+  SUBSET) are rebuilt and measured the same way, and their figures and the ratios compared
+  likewise; the fit rows must be the fit of this run's delays. A second bench
+  (`clusterring/verify/ring_recheck.py`: the enable stepped from rest, every time an ngspice
+  `meas`, the stage delay the mean of tpHL and tpLH rather than derived from the period)
+  re-measures those 13 rings and their kit rings at both corners: every figure of the report
+  within 1 %. Each ratio must be its row's quotient, each fit row a least-squares fit of the
+  table's own delays. Planted and caught: one figure of one ring 0.6 of its last printed
+  digit off this run's (0.4 passes), 1.01 % off the second bench on either side (0.99 %
+  passes), a factor 2, tpHL and tpLH exchanged, a ratio or a fit figure just past its
+  rounding, a report
+  without a section, column or cell, and two patches to a copy of the report's bench (the
+  stage delay halved, the edges exchanged) read on this run's own waveform.
+- Liberty regenerated equals committed; OpenSTA reads both corners and times
   a chain through every logic cell; a halved delay is caught by the independent bench.
 
 ## The routed block (`make block`)
@@ -244,8 +262,8 @@ engine written from its header (`tests/cases/engine_model.py`).
 
 ## The test chip (`make chip`)
 
-`make chip` runs `python -m clusterring.chip` (18 minutes on 6 cores from a clean checkout,
-15 of them the whole-chip DRC on one thread; `docs/chip.md` is the user's sheet: pin-out, ring addresses, divide ratio,
+`make chip` runs `python -m clusterring.chip` (its wall time is the last line of
+reports/chip.md: 11.5 min on 4 cores, the whole-chip DRC 482 s of it; `docs/chip.md` is the user's sheet: pin-out, ring addresses, divide ratio,
 pad frequency to stage delay; `reports/chip.md` the measured figures):
 - every ring of `docs/rings.md` as a hard macro (`clusterring/chip/macros.py`: LEF read back
   from the rings' GDS, EN/OUT on Metal3 at the left edge, VDD/VSS as Metal4 straps of the
@@ -282,11 +300,16 @@ Every transistor of ours, the rings and the routing is compared.
 
 What CI runs of the chip (`tests/test_chip.py`): the flow, the contents (every ring once,
 only our cells, our bond pad and the kit's IO cells, router clean, seal ring merged), the
-kit's DRC of the whole chip (0 markers; about 15 minutes on one thread, the maximal deck on
-the IO cells most of it), LVS (match; two rings exchanged and two address pads' nets
+kit's DRC of the whole chip (0 markers; the maximal deck on the IO cells is most of it;
+reports/ci_times.md gives the chip stage's time), LVS (match; two rings exchanged and two address pads' nets
 exchanged both caught), every address running its ring alone to the divider, the
-selected-path simulation at the fast corner, the floorplan, and `docs/chip.md` current. The
-density report stays with `make chip`: it is a tape-out fill step, not a verdict.
+selected-path simulation at the fast corner, the floorplan, and `docs/chip.md` current.
+`reports/chip.md` is written from CI's own run (contents, LVS, DRC, the density report, STA at
+typ and slow, the selected path) and must equal the committed report line by line, every
+figure to its printed digits; only wall times (figures in s or min) are not compared
+(`clusterring/verify/figures.py`). The flow gives the same routed DEF with 2 and with 4
+threads, so CI's 2 cores build the chip `make chip` built. The density report is a tape-out
+fill step, reported and compared, not a verdict.
 
 ## The spec: corners, RC, SDC, derates, limits (`clusterring/tech/spec.py`)
 

@@ -52,16 +52,32 @@ against a schematic built from the block netlist (every ring matches).
 - ngspice, kit models, `.nodeset` of the resting state (the operating point otherwise takes
   long gmin stepping), a 1 Tohm shunt per node (`rshunt`: a floating metal piece, coupled
   only by capacitance, leaves the DC matrix singular), time step at most 1/8 of a stage
-  delay (report) or 1/4 (CI check). Against a reference at 1/16 with every resistor: 0.5 %
-  and 2.2 % largest period error.
+  delay. Against a reference at 1/16 with every resistor: 0.5 % largest period error.
 - From the waveforms: period over whole periods after the first, tpHL / tpLH at every stage,
   the enable's delay, stage delay = (period/2 - enable delay)/10, energy per transition =
-  energy from VDD per period / 22.
-- CI: every ring at typ and slow must oscillate rail to rail with its period between 0.9 and
+  energy from VDD per period / 22, the supply current integrated between two rises of n0
+  (each end interpolated: the current peaks there, and leaving out the partial time steps at
+  the ends took up to 1 % off a kit ring's energy over two periods).
+- The fit (reports/ring_oscillators.md, Delay fit) is made from the stage delays as the table
+  prints them (0.1 ps), so it can be redone from the report alone.
+- CI measures every ring at typ and slow as `make report` does (`measure.report_run`). Every
+  ring must oscillate rail to rail with its period between 0.9 and
   1.6 times the period predicted by walking an edge round the loop through our own Liberty
   tables (pin capacitances as loads, no wire). Measured ratios 1.06 to 1.28 (1.05 to 1.45 before the R+C netlists counted each
   capacitance once and the switch was set): the wiring adds
   what the cell tables cannot know. A ring tied to the wrong values stops and is caught.
+- CI compares the committed report with that run (tests/test_ring_report.py): each of our
+  figures (f, tpHL, tpLH, stage delay, energy) of every ring at both corners must be this
+  run's to its printed digits, and the fit rows the fit of this run's delays. The kit rings
+  beside `verify/ring_recheck.py`'s SUBSET (one ring per cell family and fan-out: 13 rings)
+  are rebuilt and measured the same way, and their figures and the ratios compared likewise.
+- A second bench (`verify/ring_recheck.py`), written apart from the report's, re-measures
+  SUBSET and the kit rings beside it at both corners. The enable steps from rest; every time
+  is an ngspice `meas` (each stage's tpHL and tpLH as TRIG/TARG pairs, the charge from VDD as
+  INTEG between two rises of n0); the stage delay is the mean of tpHL and tpLH, not derived
+  from the period. Every figure of the report must be within 1 % of it (measured on the 26
+  rings at both corners: 0.44 % at most, a kit ring's energy; the delays within 0.29 %). The report's ratios must be its own
+  figures' quotients, and each fit row a least-squares fit of the table's own delays.
 
 ## Kit comparison
 
