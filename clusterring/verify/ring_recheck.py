@@ -2,8 +2,8 @@
 figures reports/ring_oscillators.md gives (tests/test_ring_report.py runs it on SUBSET at
 every corner of the report, our rings and the kit's rings beside them).
 
-What it shares with the report's bench is only what defines the ring: the flat R+C netlist,
-the kit's models at the corner, the 2 fF on the read-out output and the ring nodes n0..n10
+What it shares with the report's bench is only what defines the ring: the flat R+C netlist
+(and the project's one reader of it), the kit's models at the corner, the 2 fF on the read-out output and the ring nodes n0..n10
 the layout names. Everything else is its own:
 - the enable starts low (the operating point is the ring at rest, its levels given to ngspice
   as a .nodeset) and steps high at EN_STEP with a ramp of RAMP;
@@ -23,6 +23,7 @@ from pathlib import Path
 import numpy as np
 
 from ..characterise.spice import jobs, lib_line, ngspice
+from ..extract.subckt import read as read_subckt
 from ..tech.spec import CORNERS
 from . import figures as fig_text
 
@@ -72,15 +73,6 @@ class Figures:
     energy_fj: float
 
 
-def subckt(netlist: Path) -> tuple:
-    """(name, ports) from the netlist's .subckt line."""
-    for line in Path(netlist).read_text().splitlines():
-        f = line.split()
-        if f and f[0].lower() == ".subckt":
-            return f[1], f[2:]
-    raise RecheckError(f"{netlist}: no .subckt line")
-
-
 def _edges(inverting: bool) -> list:
     """(input edge, output edge) of a stage: at rest every node sits at a rail, so the m-th
     edge of each kind at a stage's input causes the m-th edge of the kind it turns it into."""
@@ -91,7 +83,8 @@ def deck(netlist: Path, corner: str, stages: int, inverting: bool, expected: flo
     """(deck text, names of the stage delay measures by output direction). expected: the
     ring's period as a Liberty predicts it, ns; the run lasts the start and the measured
     periods at `window` x that."""
-    name, ports = subckt(netlist)
+    sc = read_subckt(netlist)
+    name, ports = sc.name, list(sc.ports)
     nets = {"EN": "en", "OUT": "out", "VDD": "vdd", "VSS": "0"}
     if sorted(ports) != sorted(nets):
         raise RecheckError(f"{name}: ports {ports}, expected {sorted(nets)}")
