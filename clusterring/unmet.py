@@ -237,7 +237,7 @@ def m_flop_audit(root: Path) -> list:
             out.append(Measured(key, k, *fn(k), where))
 
     def hold(k):
-        wrong, pts = rep[(k, "hold_wrong_captures")][:2]
+        wrong, pts = rep[(k, "hold_bad_captures")][:2]
         lo, hi = rep[(k, "hold_optimism_min")][0], rep[(k, "hold_optimism_max")][0]
         return wrong, f"{wrong:g} of {pts:g} points; the tables {lo:g} to {hi:g} ps optimistic"
 

@@ -20,9 +20,40 @@ def test_one_hold_point_resimulated_agrees_with_the_report(extracted_c, tmp_path
     true = row["true"] / 1e3
     got = fa.hold_check(corner, edge, d_slew, clk_slew, {"liberty": "liberty", "true": true, "before": true - 0.001},
                         extracted_c[fa.CELL], tmp_path)
-    assert got["liberty"][0] == row["captured"], (edge, d_slew, clk_slew, got)
+    kind = {(True, True): "good", (True, False): "pushed out", (False, False): "wrong value"}[got["liberty"]]
+    assert kind == row["capture"], (edge, d_slew, clk_slew, got)
     assert got["true"][1], f"no good capture at the reported true hold {row['true']} ps: {got}"
     assert not got["before"][1], f"a good capture 1 ps before the reported true hold {row['true']} ps: {got}"
+
+
+def test_report_was_made_from_this_netlist_and_the_committed_liberty(extracted_c):
+    """The report names the C-extracted netlist (sha256) and each Liberty (digest of the values
+    the audit reads) it measured: they must be CI's fresh extraction and the committed views. A
+    copy naming another digest for one of them, or no inputs at all, is named as stale."""
+    text = REPORT.read_text()
+    netlist = extracted_c[fa.CELL]
+    assert fa.stale(text, netlist) == []
+    line = next(x for x in text.splitlines() if x.startswith("Inputs: "))
+    for name in [fa.NETLIST.as_posix()] + [fa.liberty_path(c).as_posix() for c in fa.AUDIT_CORNERS]:
+        digest = re.search(rf"`{re.escape(name)}` (?:sha256 )?([0-9a-f]{{16}})", line).group(1)
+        bad = text.replace(line, line.replace(f"`{name}` {digest}", f"`{name}` {'0' * 16}")
+                           .replace(f"`{name}` sha256 {digest}", f"`{name}` sha256 {'0' * 16}"))
+        assert bad != text
+        got = fa.stale(bad, netlist)
+        assert len(got) == 1 and got[0].startswith(f"{name}: the report's {'0' * 16}"), got
+    assert fa.stale(text.replace(line, ""), netlist) == ["the report has no Inputs line"]
+
+
+def test_hold_rows_are_read_with_their_capture_verdict(tmp_path):
+    """Every per-point row of both corners is read with its verdict; a verdict the reader does
+    not know stops it."""
+    rows = fa.read_hold_rows(REPORT)
+    assert len(rows) == 36 and {r["capture"] for r in rows.values()} <= {"good", "pushed out", "wrong value"}
+    text = REPORT.read_text()
+    bad = tmp_path / "report.md"
+    bad.write_text(text.replace("| good |", "| fine |", 1))
+    with pytest.raises(ValueError, match="capture 'fine'"):
+        fa.read_hold_rows(bad)
 
 
 def test_report_summary_has_every_figure_at_both_corners():
@@ -50,8 +81,8 @@ def test_timing_verdicts_have_no_tolerance():
     assert fa.verdict("mpw_low_capture0", 170.7, 170.7) == "safe"
     assert fa.verdict("hold_optimism_max", 0.1, None) == "optimistic"
     assert fa.verdict("hold_optimism_max", 0.0, None) == "safe"
-    assert fa.verdict("hold_wrong_captures", 1, 18) == "optimistic"
-    assert fa.verdict("hold_wrong_captures", 0, 18) == "safe"
+    assert fa.verdict("hold_bad_captures", 1, 18) == "optimistic"
+    assert fa.verdict("hold_bad_captures", 0, 18) == "safe"
 
 
 def test_liberty_reader_takes_the_hold_slews_from_the_template():

@@ -17,9 +17,14 @@ raised cosine whose 20-80 % time is the slew. Edges not under test are fast (SLE
   setup / recovery: the shortest time from the D edge (RESET_B release) to the clock edge
     for which the flop still captures the new value with a clk->Q delay at most PUSH_OUT
     times the delay with a LONG (1 ns) lead;
-  hold: the flop holds v and D = v long before the edge; hold is the shortest time from
-    the clock edge to D leaving v for which Q and Q_N stay within GLITCH x VDD of their
-    rails (the edge captured v, undisturbed);
+  hold: the flop holds 1 - v, D moves to v LONG before the clock edge and back to 1 - v
+    after it; hold is the shortest time from the clock edge to D's return for which the edge
+    still captures v with a clk->Q delay at most PUSH_OUT times the delay with D returning
+    LONG after the edge (the setup criterion). A flop that already holds v has no clk->Q
+    to push out: judged by its glitch alone, the hold came out 11 to 112 ps (typ) below
+    the push-out one, short enough for a D change at the table's hold to be captured
+    (the audit of those tables, reports/flipflop_audit.md at fa5f5c1; the case of
+    tests/fixtures/c-flop-hold);
   removal: reset asserted (Q = 0) and D = 1; removal is the shortest time from the clock
     edge to the release of reset for which the edge is ignored: Q and Q_N stay within
     GLITCH x VDD of their rails.
@@ -63,7 +68,14 @@ SPANS = (0.5, 2.0)                  # ns: the search brackets, +-; the wider for
 PUSH_OUT = 1.10                     # clk->Q may grow to this times the reference
 GLITCH = 0.10                       # of VDD
 RESOLUTION = 0.001                  # ns
-PROBE_STEP = 0.02                   # ns: largest .tran step of a search deck
+PROBE_STEP = 0.005                  # ns: largest .tran step of a search deck. A hold grows as the step
+                                    # shrinks: typ, fall, D and CLK 0.6408 ns gave 51.76, 52.37, 52.49 and
+                                    # 52.55 ps at 0.02, 0.01, 0.005 and 0.0025 (`search` at 0.1 ps resolution)
+CHECK_POINTS = 32                   # PWL segments of an edge under test in a search deck. A slow edge of few
+                                    # segments crosses the flop's input thresholds (not 50 %) early or late:
+                                    # slow, rise, D 0.6408 ns, CLK 0.0186 ns gave a hold of -288.15,
+                                    # -287.72 and -287.35 ps with 12, 16 and 32 (`search`, 0.005 ns step)
+TOGGLE_STEP = 0.01                  # ns: largest .tran step of the toggle-rate decks
 SETTLE = 0.5                        # ns (typ) after the last edge of a probe: clk->Q is 0.25-0.45 ns there
 PREP = (0.25, 0.6)                  # ns (typ) after the origin: fast clock edge that first loads a 1, and its fall
 RELEASE = 0.1                       # ns: reset released (fast) in every bench that starts in reset
@@ -82,17 +94,17 @@ def cosine_edge(t0: float, slew: float, v0: float, v1: float, n: int) -> list:
     return [(t0 + full * k / n, v0 + (v1 - v0) * (1 - math.cos(math.pi * k / n)) / 2) for k in range(n + 1)]
 
 
-def wave(start: int, edges, vdd: float) -> str:
+def wave(start: int, edges, vdd: float, points: int = EDGE_POINTS) -> str:
     """PWL of a logic signal at level `start` (0/1), toggled by every edge (t50 ns, slew ns
     [, coarse]), each a raised cosine centred on its 50 % time. A coarse edge (one whose
-    shape is not under test) has SETUP_POINTS segments instead of nldm's EDGE_POINTS: every
+    shape is not under test) has SETUP_POINTS segments instead of `points`: every
     PWL corner is a breakpoint at which ngspice cuts its step."""
     pts, level = [(0.0, start * vdd)], start
     for t50, slew, *coarse in sorted(edges):
         t0 = t50 - ramp_time(slew) / 2
         if t0 <= pts[-1][0]:
             raise ValueError(f"edge at {t50} ns overlaps the one before")
-        n = SETUP_POINTS if coarse and coarse[0] else EDGE_POINTS
+        n = SETUP_POINTS if coarse and coarse[0] else points
         pts += cosine_edge(t0, slew, level * vdd, (1 - level) * vdd, n)
         level = 1 - level
     return "pwl(" + " ".join(f"{t:.6f}n {v:.6f}" for t, v in pts) + ")"
@@ -123,8 +135,8 @@ class Deck:
         self.meas = []
         self.options = []
 
-    def source(self, node: str, start: int, edges=()):
-        v = wave(start, edges, self.vdd) if edges else f"{start * self.vdd}"
+    def source(self, node: str, start: int, edges=(), points: int = EDGE_POINTS):
+        v = wave(start, edges, self.vdd, points) if edges else f"{start * self.vdd}"
         self.lines.append(f"V{node} {node} 0 {v}")
 
     def flop(self, p: dict, k: str, nets: dict, c_load: float, supply=False):
@@ -304,7 +316,7 @@ class Point:
     clk_slew: float     # related pin, CLK (ns)
 
 
-CAPTURE = ("setup", "recovery", "high", "low")      # judged by capture and push-out
+CAPTURE = ("setup", "hold", "recovery", "high", "low")      # judged by capture and push-out
 
 
 def constraint_points(check: str, edge: str) -> list:
@@ -330,8 +342,9 @@ def bracket(pt: Point, span: float) -> tuple:
 
 
 def needs_one(pt: Point) -> bool:
-    """Must the flop hold a 1 before the event (a fast clock edge loads it)?"""
-    return (pt.check in ("setup", "hold") and pt.edge == "fall") or pt.check == "reset"
+    """Must the flop hold a 1 before the event (a fast clock edge loads it)? Setup and hold
+    capture a change of Q: the flop first holds the opposite of the value captured."""
+    return (pt.check in ("setup", "hold") and expected_q(pt) == 0) or pt.check == "reset"
 
 
 def expected_q(pt: Point) -> int:
@@ -363,7 +376,7 @@ def probe(deck: Deck, sig: Signals, k: str, pt: Point, x: float, start: float, c
     levels, the events, and the measurements; returns the slot's end."""
     s = SCALE[corner]
     fc, fs = ramp_time(pt.clk_slew), ramp_time(pt.slew)
-    d0 = 0 if pt.check in ("setup", "hold") and pt.edge == "rise" else 1
+    d0 = 1 - expected_q(pt) if pt.check == "hold" else 0 if pt.check == "setup" and pt.edge == "rise" else 1
     clk0 = 1 if pt.check == "low" else 0
     sig.set("rb", start, 0)                       # reset: whatever the slot before left
     sig.set("clk", start + 0.1, clk0)
@@ -378,7 +391,16 @@ def probe(deck: Deck, sig: Signals, k: str, pt: Point, x: float, start: float, c
         if not (pt.check == "reset" and pt.edge == "high"):
             sig.set("clk", o + PREP[1] * s, 0)
         ready = o + (PREP[1] + 0.2) * s
-    if pt.check in ("setup", "hold", "recovery", "removal"):
+    if pt.check == "hold":
+        # D at the value to capture from LONG (and its two ramps) before the earlier of the
+        # clock edge and D's return, so that setup plays no part; back at CLK 50 % + x
+        t_to = ready + fs / 2 + 0.05
+        t_clk = t_to + fs + LONG + max(0.0, -x)
+        end = t_clk + max(fc / 2, x + fs / 2) + SETTLE * s
+        sig.set("d", t_to, expected_q(pt))
+        sig.set("clk", t_clk, 1, pt.clk_slew)
+        sig.set("d", t_clk + x, 1 - expected_q(pt), pt.slew)
+    elif pt.check in ("setup", "recovery", "removal"):
         lead = x if pt.check in ("setup", "recovery") else -x     # constrained edge before the clock
         t_clk = ready + max(fc / 2, lead + fs / 2) + 0.05
         end = t_clk + max(fc / 2, -lead + fs / 2) + SETTLE * s
@@ -407,7 +429,7 @@ def probe(deck: Deck, sig: Signals, k: str, pt: Point, x: float, start: float, c
         deck.meas.append(f".meas tran dl{k} trig v(clk) val={deck.vdd / 2} td={t0:.6f}n rise=1 "
                          f"targ v({q}) val={deck.vdd / 2} td={t0:.6f}n {'rise' if expected_q(pt) else 'fall'}=1")
     deck.meas += [f".meas tran fq{k} find v({q}) at={end:.6f}n", f".meas tran fn{k} find v({qn}) at={end:.6f}n"]
-    if pt.check in ("hold", "removal"):
+    if pt.check == "removal":
         deck.meas += [f".meas tran {a}{k} {f} v({n}) from={t0:.6f}n to={end:.6f}n"
                       for a, f, n in (("xq", "max", q), ("mq", "min", q), ("xn", "max", qn), ("mn", "min", qn))]
     return end
@@ -421,7 +443,7 @@ def passed(m: dict, k: str, pt: Point, vdd: float, ref) -> bool:
     if pt.check in CAPTURE:
         d = m.get(f"dl{k}")
         return d is not None and (ref is None or d <= PUSH_OUT * ref)
-    if pt.check in ("hold", "removal"):
+    if pt.check == "removal":
         if any(f"{a}{k}" not in m for a in ("xq", "mq", "xn", "mn")):
             return False
         q_dev = m[f"xq{k}"] if want == 0 else vdd - m[f"mq{k}"]
@@ -437,9 +459,9 @@ def run_probes(sc, p, corner, work, run_dir: Path, name: str) -> dict:
     t = 0.0
     for key, pt, x in work:
         t = probe(deck, sig, key, pt, x, t, corner) + 0.05
-    deck.source("d", 0, sig.edges["d"])
-    deck.source("clk", 0, sig.edges["clk"])
-    deck.source("rb", 0, sig.edges["rb"])
+    deck.source("d", 0, sig.edges["d"], CHECK_POINTS)
+    deck.source("clk", 0, sig.edges["clk"], CHECK_POINTS)
+    deck.source("rb", 0, sig.edges["rb"], CHECK_POINTS)
     deck.flop(p, "0", {"d": "d", "clk": "clk", "rb": "rb"}, CHECK_LOAD)
     return simulate(lambda st: deck.text(st, t), run_dir, name, PROBE_STEP)
 
@@ -618,7 +640,7 @@ def max_toggle(netlist: Path, corner: str, run_dir: Path, inv_netlist: Path = No
 
     def ok(period, tag):
         return toggles(simulate(lambda st: toggle_deck(sc, inv, p, corner, period, st), run_dir,
-                                f"{name}_{tag}", PROBE_STEP / 2))
+                                f"{name}_{tag}", TOGGLE_STEP))
     if not ok(hi, "hi") or ok(lo, "lo"):
         raise RuntimeError(f"{name}: the period bracket {lo}-{hi} ns does not hold the limit")
     for step in range(steps_to_resolution(hi - lo) + 1):

@@ -59,7 +59,7 @@ GOALS = {g.key: g for g in (
          LIMITS.max_transition_ns, "ns"),
     Goal("ff_hold_safe", "Liberty", 18,
          "flip-flop hold_rising safe: points where D changing at the Liberty's hold value is "
-         "captured wrongly", "<=", 0, "points"),
+         "captured wrongly or late (clk->Q pushed out)", "<=", 0, "points"),
     Goal("ff_mpw_low", "Liberty", 18,
          "CLK min_pulse_width_low in both capture directions: needed minus the Liberty's", "<=", 0, "ps"),
     Goal("ff_toggle_energy", "Liberty", 18,

@@ -9,9 +9,10 @@ the characteriser does not use).
 
 1. hold_rising of D: at every point of the rise and fall tables the flop holds the opposite
    of the value to capture, D moves to the new value long before the clock edge, CLK rises,
-   and D moves back at (CLK 50 % + the table's hold). Did Q capture the new value? Then the
-   true hold by bisection: the earliest return of D for which Q captures the new value with
-   a CLK->Q at most PUSH_OUT x the CLK->Q with D quiet.
+   and D moves back at (CLK 50 % + the table's hold). Is that a good capture: Q at the new
+   value with a CLK->Q at most PUSH_OUT x the CLK->Q with D quiet? Then the true hold by
+   bisection: the earliest return of D that gives a good capture. `hold_gate` runs only the
+   first question at every point (CI's check of the committed Liberty).
 2. CLK minimum pulse widths (edges FAST, 50 % to 50 %), low (the phase before the capturing
    edge) and high (the capturing pulse), capturing a 0 and capturing a 1, by the same
    capture and push-out criterion (and, as detail, by the captured value alone).
@@ -261,23 +262,64 @@ def bisect(passes, lo: float, hi: float, widen: float = 0.0, steps: int = STEPS)
     return hi
 
 
-def hold_job(corner: str, pt: HoldPoint, netlist: Path, run_dir: Path) -> dict:
-    s = SCALE[corner]
-    ref = hold_probe(corner, pt, None, netlist, run_dir, "ref")
+def at_liberty(corner: str, pt: HoldPoint, netlist: Path, run_dir: Path, probe=None) -> dict:
+    """The quiet reference and D back at the table's hold: {point, ref (s), captured, clk_q,
+    good, runs}. `probe` stands in for hold_probe (the tests' memo of it)."""
+    probe = probe or hold_probe
+    ref = probe(corner, pt, None, netlist, run_dir, "ref")
     if not ref["captured"] or ref["clk_q"] is None:
         raise RuntimeError(f"{run_dir}: the quiet reference does not capture {pt.new}")
-    at_lib = hold_probe(corner, pt, pt.liberty, netlist, run_dir, "liberty")
+    r = probe(corner, pt, pt.liberty, netlist, run_dir, "liberty")
+    return {"point": pt, "ref": ref["clk_q"], "captured": r["captured"], "clk_q": r["clk_q"],
+            "good": good_capture(r, ref["clk_q"]), "runs": 2}
+
+
+def hold_job(corner: str, pt: HoldPoint, netlist: Path, run_dir: Path) -> dict:
+    """at_liberty, and the true hold by bisection. The table's hold, simulated, is one end of
+    the bracket (the upper when it gives a good capture, the lower when not), so the true
+    hold lies above the table's exactly where the table's hold fails."""
+    s = SCALE[corner]
+    out = at_liberty(corner, pt, netlist, run_dir)
     n = [0]
 
     def passes(x):
         n[0] += 1
-        return good_capture(hold_probe(corner, pt, x, netlist, run_dir, f"b{n[0]:02d}"), ref["clk_q"])
-    lo = -HOLD_SPAN * s             # D's pulse at the new value ends this long before the clock edge
-    if passes(lo):
+        return good_capture(hold_probe(corner, pt, x, netlist, run_dir, f"b{n[0]:02d}"), out["ref"])
+    lo, hi = -HOLD_SPAN * s, HOLD_SPAN * s     # lo: D's pulse at the new value ends this long before the edge
+    if out["good"]:
+        if pt.liberty <= lo:
+            raise RuntimeError(f"{run_dir}: the true hold is below {lo} ns (the bench does not reach)")
+        hi = min(hi, pt.liberty)
+    else:
+        lo = max(lo, pt.liberty)
+        hi = max(hi, lo + HOLD_SPAN * s)
+    if lo == -HOLD_SPAN * s and passes(lo):
         raise RuntimeError(f"{run_dir}: the true hold is below {lo} ns (the bench does not reach)")
-    true = bisect(passes, lo, HOLD_SPAN * s, widen=HOLD_SPAN * s)
-    return {"point": pt, "ref": ref["clk_q"], "captured": at_lib["captured"], "clk_q": at_lib["clk_q"],
-            "true": true, "runs": n[0] + 2}
+    out["true"] = bisect(passes, lo, hi, widen=HOLD_SPAN * s)
+    out["runs"] += n[0]
+    return out
+
+
+def hold_gate(corner: str, lib: dict, netlist: Path, run_dir: Path, parallel: int = MAX_PARALLEL,
+              probe=None) -> list:
+    """at_liberty at every hold point of the Liberty `lib`, `parallel` runs at once."""
+    jobs = [(pt, run_dir / f"hold_{pt.edge}_{n % 9}") for n, pt in enumerate(hold_points(lib))]
+    with ThreadPoolExecutor(workers(parallel)) as pool:
+        return list(pool.map(lambda j: at_liberty(corner, j[0], netlist, j[1], probe), jobs))
+
+
+def hold_faults(rows: list) -> list:
+    """One line per point of at_liberty results whose table hold is not a good capture."""
+    out = []
+    for r in rows:
+        p = r["point"]
+        where = f"{p.edge}_constraint D {p.d_slew:g} ns CLK {p.clk_slew:g} ns, hold {sig4(p.liberty * 1e3)} ps"
+        if not r["captured"]:
+            out.append(f"{where}: the edge captures {1 - p.new}, not {p.new}")
+        elif not r["good"]:
+            got = "no clk->Q" if r["clk_q"] is None else f"clk->Q {sig4(r['clk_q'] * 1e12)} ps"
+            out.append(f"{where}: {got}, more than {PUSH_OUT:.2f} x the {sig4(r['ref'] * 1e12)} ps with D quiet")
+    return out
 
 
 def hold_check(corner: str, edge: str, d_slew: float, clk_slew: float, offsets: dict, netlist: Path,
@@ -521,17 +563,18 @@ def toggle_liberty(lib: dict, slew: float, load: float) -> tuple:
 
 
 # --- verdicts and the report ------------------------------------------------------------------------
-FIGURES = ("hold_wrong_captures", "hold_optimism_max", "hold_optimism_min", "mpw_low_capture0",
+FIGURES = ("hold_bad_captures", "hold_optimism_max", "hold_optimism_min", "mpw_low_capture0",
            "mpw_low_capture1", "mpw_high_capture0", "mpw_high_capture1", "toggle_energy",
            "reset_b_cap_fall", "reset_b_cap_rise")
 
 
 def verdict(figure: str, measured: float, liberty) -> str:
-    """'safe' or 'optimistic' for one summary row (as printed). hold_wrong_captures: safe with
-    no wrong capture; hold_optimism_*: safe when it is not positive (the Liberty's hold at
-    least the true one); mpw_*: safe when the Liberty's width is at least the needed one;
+    """'safe' or 'optimistic' for one summary row (as printed). hold_bad_captures: safe with
+    a good capture at every point's table hold; hold_optimism_*: safe when it is not
+    positive (the Liberty's hold at least the true one); mpw_*: safe when the Liberty's width
+    is at least the needed one;
     energy and capacitance: safe unless the Liberty is more than ENERGY_TOL below the measured."""
-    if figure == "hold_wrong_captures":
+    if figure == "hold_bad_captures":
         return "safe" if measured == 0 else "optimistic"
     if figure.startswith("hold_optimism"):
         return "safe" if measured <= 0 else "optimistic"
@@ -576,7 +619,7 @@ def summary_rows(corner: str, res: dict, lib: dict) -> list:
     """[(figure, measured, liberty or None, unit)] as printed (rounded to 4 digits)."""
     holds = res["hold"]
     opt = [(h["true"] - h["point"].liberty) * 1e3 for h in holds]
-    rows = [("hold_wrong_captures", sum(1 for h in holds if not h["captured"]), len(holds), "points"),
+    rows = [("hold_bad_captures", sum(1 for h in holds if not h["good"]), len(holds), "points"),
             ("hold_optimism_max", max(opt), None, "ps"), ("hold_optimism_min", min(opt), None, "ps")]
     for p in res["pulse"]:
         rows.append((f"mpw_{p['kind']}_capture{p['capture']}", p["width"] * 1e3, lib["mpw"][p["kind"]] * 1e3, "ps"))
@@ -606,7 +649,8 @@ benches and {LIGHT_LOAD * 1e3:g} fF in the energy and charge benches. A good cap
 the new value with a CLK->Q at most {PUSH_OUT:.2f} x the CLK->Q of the same edge with D quiet
 (hold) or after a {LEAD:g} ns pulse (pulse widths; the "value only" column drops the
 push-out condition). Searches are bisections of {STEPS} steps after a bracket whose ends
-are simulated (hold: -{HOLD_SPAN:g} to +{HOLD_SPAN:g} ns at typ, x{SCALE['slow']:g} at slow, so 0.3 ps
+are simulated (hold: -{HOLD_SPAN:g} ns to the Liberty's hold where that gives a good capture,
+else from the Liberty's hold to +{HOLD_SPAN:g} ns, at typ, x{SCALE['slow']:g} at slow, so at most 0.3 ps
 and 0.5 ps resolution; pulse widths: two touching edges to {LEAD:g} ns, 0.23 ps and 0.38 ps).
 
 Hold: the flop holds the opposite of the value to capture, D reaches that value at least
@@ -614,7 +658,8 @@ Hold: the flop holds the opposite of the value to capture, D reaches that value 
 at the point's slew at CLK 50 % + hold; rise_constraint is D rising back (capturing 0),
 fall_constraint D falling back (capturing 1); index_1 and index_2 are taken by the
 template's variables (constrained_pin_transition = D, related_pin_transition = CLK).
-Optimism = true hold - Liberty hold (positive: the Liberty is optimistic). Pulse width
+Optimism = true hold - Liberty hold: positive exactly where D back at the Liberty's hold
+gives no good capture (the Liberty is optimistic there). Pulse width
 low: a rising edge has captured the old value, D moves to the new value while CLK is
 high, CLK falls and rises after the width; high: D long settled, CLK rises and falls after
 the width. Energy: the flop on its own supply, toggling (Q rises once and falls once in
@@ -628,8 +673,8 @@ CLK slew {FAST} ns and {LIGHT_LOAD * 1e3:g} fF (an entry whose `when` is false w
 left out). RESET_B: the charge of its source over an edge of {CAP_SLEW} ns (the
 characteriser's pin-capacitance slew; from just before the edge to just before the next
 one) / VDD, the flop holding 1 with CLK low and D = 1 in the summary, other states below.
-Verdict: safe when the Liberty's hold is at least the true hold at every point (optimism
-not positive; hold_optimism_min positive means every point is optimistic), its pulse
+Verdict: safe when the Liberty's hold gives a good capture at every point (hold_bad_captures
+0, optimism not positive; hold_optimism_min positive means every point is optimistic), its pulse
 width at least the needed one, its energy and capacitance not below the measured by more
 than {ENERGY_TOL * 100:g} %; decided on the numbers as printed (4 significant digits)."""
 
@@ -646,13 +691,13 @@ def render(results: dict, libs: dict, netlist: Path) -> str:
             out.append(f"| {corner} | {fig} | {num(m)} | {'-' if l is None else num(l)} | {unit} | "
                        f"{verdict(fig, m, l)} |")
     out += ["", "## Hold of D (hold_rising), per point", "",
-            "| corner | table | D slew (ns) | CLK slew (ns) | liberty hold (ps) | captured at liberty hold | "
+            "| corner | table | D slew (ns) | CLK slew (ns) | liberty hold (ps) | capture at liberty hold | "
             "CLK->Q, D quiet (ps) | true hold (ps) | optimism (ps) |",
             "|---|---|---|---|---|---|---|---|---|"]
     for corner, res in results.items():
         for h in res["hold"]:
             p = h["point"]
-            got = "yes" if h["captured"] else "no (wrong value)"
+            got = "good" if h["good"] else "pushed out" if h["captured"] else "wrong value"
             out.append(f"| {corner} | {p.edge}_constraint | {p.d_slew:g} | {p.clk_slew:g} | {sig4(p.liberty * 1e3)} | "
                        f"{got} | {sig4(h['ref'] * 1e12)} | {sig4(h['true'] * 1e3)} | "
                        f"{sig4((h['true'] - p.liberty) * 1e3)} |")
@@ -696,6 +741,18 @@ def render(results: dict, libs: dict, netlist: Path) -> str:
     return "\n".join(out) + "\n"
 
 
+def stale(text: str, netlist: Path, root: Path = ROOT) -> list:
+    """What a report's Inputs line names that is not what it would read now: the netlist's
+    sha256 and each audited Liberty's digest; [] for a report of these inputs."""
+    m = re.search(r"^Inputs: (.*)$", text, re.M)
+    if not m:
+        return ["the report has no Inputs line"]
+    got = dict(re.findall(r"`([^`]+)` (?:sha256 )?([0-9a-f]{16}) \(", m.group(1)))
+    want = {NETLIST.as_posix(): _sha(netlist)}
+    want.update({liberty_path(c).as_posix(): _digest(read_liberty(root / liberty_path(c))) for c in AUDIT_CORNERS})
+    return [f"{k}: the report's {got.get(k)}, now {v}" for k, v in want.items() if got.get(k) != v]
+
+
 def read_report(path=ROOT / REPORT) -> dict:
     """The summary table: {(corner, figure): (measured, liberty or None, unit, verdict)}."""
     lines = Path(path).read_text().splitlines()
@@ -711,14 +768,16 @@ def read_report(path=ROOT / REPORT) -> dict:
 
 
 def read_hold_rows(path=ROOT / REPORT) -> dict:
-    """The per-point hold table: {(corner, edge, D slew, CLK slew): {liberty, captured, true,
-    optimism}} (ps; captured: at the Liberty's hold)."""
+    """The per-point hold table: {(corner, edge, D slew, CLK slew): {liberty, capture, true,
+    optimism}} (ps; capture at the Liberty's hold: good, pushed out or wrong value)."""
     out = {}
     for line in Path(path).read_text().splitlines():
         c = [x.strip() for x in line.strip("|").split("|")]
         if len(c) == 9 and c[1].endswith("_constraint"):
             out[(c[0], c[1].split("_")[0], float(c[2]), float(c[3]))] = {
-                "liberty": float(c[4]), "captured": c[5] == "yes", "true": float(c[7]), "optimism": float(c[8])}
+                "liberty": float(c[4]), "capture": c[5], "true": float(c[7]), "optimism": float(c[8])}
+            if c[5] not in ("good", "pushed out", "wrong value"):
+                raise ValueError(f"{path}: capture {c[5]!r} in {line!r}")
     return out
 
 
@@ -735,9 +794,14 @@ def work(corner: str, lib: dict, netlist: Path, base: Path) -> list:
     return jobs
 
 
+def workers(parallel: int) -> int:
+    """ngspice runs at once: as asked, at most MAX_PARALLEL and the CPUs this process may use."""
+    return max(1, min(parallel, MAX_PARALLEL, len(os.sched_getaffinity(0))))
+
+
 def audit(corners=AUDIT_CORNERS, parallel: int = MAX_PARALLEL, root: Path = ROOT) -> tuple:
     """Every figure at every corner; returns (results, libs, ngspice runs, the netlist used)."""
-    parallel = max(1, min(parallel, MAX_PARALLEL, len(os.sched_getaffinity(0))))
+    parallel = workers(parallel)
     # a snapshot of the netlist: a `make` running beside the audit rewrites build/extract
     netlist = root / RUN / "netlist" / NETLIST.name
     netlist.parent.mkdir(parents=True, exist_ok=True)
@@ -774,7 +838,7 @@ def main(argv=None) -> int:
     out = ROOT / a.out
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
-    n = max(1, min(a.jobs, MAX_PARALLEL, len(os.sched_getaffinity(0))))
+    n = workers(a.jobs)
     print(f"{a.out}: {runs} ngspice runs, {n} in parallel, {time.time() - t0:.0f} s wall")
     for (corner, fig), (m, l, unit, v) in read_report(out).items():
         print(f"  {corner:5s} {fig:20s} {m:>10g} {'-' if l is None else l:>10} {unit:6s} {v}")

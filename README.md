@@ -108,7 +108,27 @@ gates at unit width (they only charge the next gate). Drawn by the same generato
 columns: annealed order, Metal1 + Metal2 routing, docs/layout.md). Characterised by
 `characterise/flipflop.py`: clk->Q and clear arcs as 7x7 tables, setup/hold of D and
 recovery/removal of RESET_B as 3x3 tables, minimum pulse widths, all by bisection on the
-C-extracted netlist; its highest toggle rate per corner is in `reports/cells.md`.
+C-extracted netlist; its highest toggle rate per corner is in `reports/cells.md`. Setup and
+hold share one criterion: the clock edge captures a change of Q with a clk->Q at most 1.10 x
+that of an undisturbed capture (hold: the flop holds the opposite value, D reaches the value
+to capture long before the edge and goes back after it, at the hold). CI re-simulates every
+point of both hold tables at typ and slow at the committed Liberty's value, on the audit's
+bench (below), and fails when one is not such a capture; it plants one point just below its
+true hold, and one at a value where the wrong value is captured, and each must be named alone
+(`tests/test_flop_hold.py`). It also runs the hold case of `tests/fixtures/c-flop-hold` on a
+bench of its own (linear ramps) at both edges.
+
+Not mended: the removal_rising table of RESET_B is not a measurement to trust. Its criterion
+(after the clock edge Q and Q_N stay within 10 % of their rails) sits on a dip that Q_N takes at
+every clock edge while the flop is in reset. On the C-extracted cell at slow (RESET_B and CLK
+0.0186 ns, 0.005 ns step: one deck of `flipflop.run_probes` with eleven releases, a one-off script
+and not kept), Q_N fell to 0.95 to 0.97 V of 1.08 V
+(the limit is 0.972 V) for releases 0.21 to 0.28 ns after the edge, and passed at 0.20 ns: pass
+and fail are not monotonic in the release time, so the bisection's answer depends on the time
+step and on the other points sharing its deck. When the search step went from 0.02 to
+0.005 ns (the Liberty of fa5f5c1 against the one committed with this paragraph) the table moved
+by -59.6 to +18.6 ps at slow and +1.0 to +54.7 ps at typ. No bench of
+ours re-simulates removal (the row of Liberty entry types in `reports/unmet.md`).
 
 ## Checks
 
@@ -263,7 +283,8 @@ engine written from its header (`tests/cases/engine_model.py`).
 ## The test chip (`make chip`)
 
 `make chip` runs `python -m clusterring.chip` (its wall time is the last line of
-reports/chip.md: 11.5 min on 4 cores, the whole-chip DRC 482 s of it; `docs/chip.md` is the user's sheet: pin-out, ring addresses, divide ratio,
+reports/chip.md: 14.6 min on 4 cores with `make bigblock` running on 4 others, the whole-chip
+DRC 611 s of it (the run of 8c3c1d6, alone on the machine: 11.5 min and 482 s); `docs/chip.md` is the user's sheet: pin-out, ring addresses, divide ratio,
 pad frequency to stage delay; `reports/chip.md` the measured figures):
 - every ring of `docs/rings.md` as a hard macro (`clusterring/chip/macros.py`: LEF read back
   from the rings' GDS, EN/OUT on Metal3 at the left edge, VDD/VSS as Metal4 straps of the
@@ -358,5 +379,6 @@ committed inputs, and at the end of every run prints the list again with the run
 
 The flip-flop rows come from `reports/flipflop_audit.md` (`make audit`,
 `clusterring/verify/flop_audit.py`): a separate bench on the C-extracted flip-flop, hold
-checked by the captured value, both capture directions of the clock pulse widths, the
+checked by a good capture (the value, clk->Q at most 1.10 x that with D quiet) at the
+Liberty's value and by its own bisection, both capture directions of the clock pulse widths, the
 energy of a whole toggle cycle and RESET_B's charge while it clears a flop.

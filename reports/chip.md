@@ -4,15 +4,15 @@
 chip cr_chip: die 1296.0 x 1109.2 um, 106 rings, 15 pads (sg13g2_IOPadIOVdd x1, sg13g2_IOPadIOVss x1, sg13g2_IOPadIn x9, sg13g2_IOPadOut16mA x1, sg13g2_IOPadOut4mA x1, sg13g2_IOPadVdd x1, sg13g2_IOPadVss x1), 87 IO cells in all, 668 standard cells
   every ring placed
   detailed router: 0 violations
-  DRC (kit run_drc.py --no_density): 0 markers, 482 s
-  density (run_drc.py --density_only, before fill; reported, not waived): AFil.g1 x1, GFil.g x1, M1.k x1, M3.k x1, M4.k x1, M5.k x1, TM1.d x1, TM2.d x1, 8 s
-  LVS (kit run_lvs.py, deep): top Match, 136 circuits, 0 problems, 27 s
-  STA typ: worst setup slack 0.279 ns, worst hold slack 0.237 ns (clock 0.6 ns)
-  STA slow: worst setup slack 0.44 ns, worst hold slack 0.388 ns (clock 0.97 ns)
-  stages: platform 0 s, synth 2 s, floorplan 2 s, place 3 s, cts 1 s, route 38 s, finish 6 s, flow total 88 s, inputs 7 s
+  DRC (kit run_drc.py --no_density): 0 markers, 611 s
+  density (run_drc.py --density_only, before fill; reported, not waived): AFil.g1 x1, GFil.g x1, M1.k x1, M3.k x1, M4.k x1, M5.k x1, TM1.d x1, TM2.d x1, 9 s
+  LVS (kit run_lvs.py, deep): top Match, 136 circuits, 0 problems, 33 s
+  STA typ: worst setup slack 0.278 ns, worst hold slack 0.168 ns (clock 0.6 ns)
+  STA slow: worst setup slack 0.44 ns, worst hold slack 0.269 ns (clock 0.97 ns)
+  stages: platform 0 s, synth 2 s, floorplan 2 s, place 4 s, cts 1 s, route 58 s, finish 8 s, flow total 117 s, inputs 5 s
 ```
 
-Selected path at the fast corner (mos_ff, 1.32 V, -40 C), 17 s: address 4, ring_inv_4_A_fo1 (2.499 GHz alone, 2.463 GHz in the chip) through 12 mux and buffer cells to 4 divider stages:
+Selected path at the fast corner (mos_ff, 1.32 V, -40 C), 27 s: address 4, ring_inv_4_A_fo1 (2.499 GHz alone, 2.463 GHz in the chip) through 12 mux and buffer cells to 4 divider stages:
 
 | stage | Q GHz | ring / Q |
 |---|---|---|
@@ -21,4 +21,4 @@ Selected path at the fast corner (mos_ff, 1.32 V, -40 C), 17 s: address 4, ring_
 | keep_div2 | 0.3075 | 8.0117 |
 | keep_div3 | 0.1537 | 16.0275 |
 
-Last stage swing -0.007 .. 1.329 V. `make chip` took 11.5 min.
+Last stage swing -0.007 .. 1.329 V. `make chip` took 14.6 min.

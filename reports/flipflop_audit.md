@@ -15,7 +15,8 @@ benches and 1 fF in the energy and charge benches. A good capture: Q and Q_N at
 the new value with a CLK->Q at most 1.10 x the CLK->Q of the same edge with D quiet
 (hold) or after a 1 ns pulse (pulse widths; the "value only" column drops the
 push-out condition). Searches are bisections of 12 steps after a bracket whose ends
-are simulated (hold: -0.6 to +0.6 ns at typ, x1.6 at slow, so 0.3 ps
+are simulated (hold: -0.6 ns to the Liberty's hold where that gives a good capture,
+else from the Liberty's hold to +0.6 ns, at typ, x1.6 at slow, so at most 0.3 ps
 and 0.5 ps resolution; pulse widths: two touching edges to 1 ns, 0.23 ps and 0.38 ps).
 
 Hold: the flop holds the opposite of the value to capture, D reaches that value at least
@@ -23,7 +24,8 @@ Hold: the flop holds the opposite of the value to capture, D reaches that value 
 at the point's slew at CLK 50 % + hold; rise_constraint is D rising back (capturing 0),
 fall_constraint D falling back (capturing 1); index_1 and index_2 are taken by the
 template's variables (constrained_pin_transition = D, related_pin_transition = CLK).
-Optimism = true hold - Liberty hold (positive: the Liberty is optimistic). Pulse width
+Optimism = true hold - Liberty hold: positive exactly where D back at the Liberty's hold
+gives no good capture (the Liberty is optimistic there). Pulse width
 low: a rising edge has captured the old value, D moves to the new value while CLK is
 high, CLK falls and rises after the width; high: D long settled, CLK rises and falls after
 the width. Energy: the flop on its own supply, toggling (Q rises once and falls once in
@@ -37,91 +39,91 @@ CLK slew 0.0186 ns and 1 fF (an entry whose `when` is false while toggling is
 left out). RESET_B: the charge of its source over an edge of 0.0966 ns (the
 characteriser's pin-capacitance slew; from just before the edge to just before the next
 one) / VDD, the flop holding 1 with CLK low and D = 1 in the summary, other states below.
-Verdict: safe when the Liberty's hold is at least the true hold at every point (optimism
-not positive; hold_optimism_min positive means every point is optimistic), its pulse
+Verdict: safe when the Liberty's hold gives a good capture at every point (hold_bad_captures
+0, optimism not positive; hold_optimism_min positive means every point is optimistic), its pulse
 width at least the needed one, its energy and capacitance not below the measured by more
 than 2 %; decided on the numbers as printed (4 significant digits).
 
-Inputs: `build/extract/cr_dfrbp_1_pex.spice` sha256 814cee216fa98cd3 (first 16 hex); `views/clusterring_typ_1p20V_25C.lib` a95422f1ea75bbdb (digest of the values read); `views/clusterring_slow_1p08V_125C.lib` edc631a5d22c119a (digest of the values read).
+Inputs: `build/extract/cr_dfrbp_1_pex.spice` sha256 814cee216fa98cd3 (first 16 hex); `views/clusterring_typ_1p20V_25C.lib` 35642505f11f24f6 (digest of the values read); `views/clusterring_slow_1p08V_125C.lib` fc4ddf8b47cab6c7 (digest of the values read).
 
 ## Summary
 
 | corner | figure | measured | liberty | unit | verdict |
 |---|---|---|---|---|---|
-| typ | hold_wrong_captures | 18 | 18 | points | optimistic |
-| typ | hold_optimism_max | 111.8 | - | ps | optimistic |
-| typ | hold_optimism_min | 11.33 | - | ps | optimistic |
-| typ | mpw_low_capture0 | 177.2 | 149.6 | ps | optimistic |
-| typ | mpw_low_capture1 | 149.5 | 149.6 | ps | safe |
-| typ | mpw_high_capture0 | 124.4 | 137.3 | ps | safe |
-| typ | mpw_high_capture1 | 137.4 | 137.3 | ps | optimistic |
+| typ | hold_bad_captures | 0 | 18 | points | safe |
+| typ | hold_optimism_max | 0.000 | - | ps | safe |
+| typ | hold_optimism_min | -1.125 | - | ps | safe |
+| typ | mpw_low_capture0 | 177.2 | 150.5 | ps | optimistic |
+| typ | mpw_low_capture1 | 149.5 | 150.5 | ps | safe |
+| typ | mpw_high_capture0 | 124.4 | 138.2 | ps | safe |
+| typ | mpw_high_capture1 | 137.4 | 138.2 | ps | safe |
 | typ | toggle_energy | 0.1328 | 0.1019 | pJ | optimistic |
 | typ | reset_b_cap_fall | 8.794 | 7.713 | fF | optimistic |
 | typ | reset_b_cap_rise | 8.590 | 7.896 | fF | optimistic |
-| slow | hold_wrong_captures | 18 | 18 | points | optimistic |
-| slow | hold_optimism_max | 167.3 | - | ps | optimistic |
-| slow | hold_optimism_min | 24.29 | - | ps | optimistic |
+| slow | hold_bad_captures | 0 | 18 | points | safe |
+| slow | hold_optimism_max | 0.000 | - | ps | safe |
+| slow | hold_optimism_min | -1.137 | - | ps | safe |
 | slow | mpw_low_capture0 | 287.7 | 237.4 | ps | optimistic |
 | slow | mpw_low_capture1 | 237.3 | 237.4 | ps | safe |
-| slow | mpw_high_capture0 | 207.4 | 224.3 | ps | safe |
-| slow | mpw_high_capture1 | 224.4 | 224.3 | ps | optimistic |
+| slow | mpw_high_capture0 | 207.4 | 225.1 | ps | safe |
+| slow | mpw_high_capture1 | 224.4 | 225.1 | ps | safe |
 | slow | toggle_energy | 0.1074 | 0.08245 | pJ | optimistic |
 | slow | reset_b_cap_fall | 8.574 | 7.509 | fF | optimistic |
 | slow | reset_b_cap_rise | 8.375 | 7.683 | fF | optimistic |
 
 ## Hold of D (hold_rising), per point
 
-| corner | table | D slew (ns) | CLK slew (ns) | liberty hold (ps) | captured at liberty hold | CLK->Q, D quiet (ps) | true hold (ps) | optimism (ps) |
+| corner | table | D slew (ns) | CLK slew (ns) | liberty hold (ps) | capture at liberty hold | CLK->Q, D quiet (ps) | true hold (ps) | optimism (ps) |
 |---|---|---|---|---|---|---|---|---|
-| typ | rise_constraint | 0.0186 | 0.0186 | -56.64 | no (wrong value) | 280.4 | -41.02 | 15.62 |
-| typ | rise_constraint | 0.0186 | 0.174 | -10.74 | no (wrong value) | 352.5 | 4.395 | 15.13 |
-| typ | rise_constraint | 0.0186 | 0.6408 | 65.43 | no (wrong value) | 488.6 | 76.76 | 11.33 |
-| typ | rise_constraint | 0.174 | 0.0186 | -121.1 | no (wrong value) | 280.4 | -103.4 | 17.68 |
-| typ | rise_constraint | 0.174 | 0.174 | -74.22 | no (wrong value) | 352.5 | -58.01 | 16.21 |
-| typ | rise_constraint | 0.174 | 0.6408 | 1.953 | no (wrong value) | 488.6 | 14.94 | 12.99 |
-| typ | rise_constraint | 0.6408 | 0.0186 | -234.4 | no (wrong value) | 280.4 | -207.4 | 26.98 |
-| typ | rise_constraint | 0.6408 | 0.174 | -182.6 | no (wrong value) | 352.5 | -161.1 | 21.47 |
-| typ | rise_constraint | 0.6408 | 0.6408 | -104.5 | no (wrong value) | 488.6 | -88.77 | 15.73 |
-| typ | fall_constraint | 0.0186 | 0.0186 | -51.76 | no (wrong value) | 241.7 | 16.41 | 68.17 |
-| typ | fall_constraint | 0.0186 | 0.174 | 18.55 | no (wrong value) | 312.8 | 82.03 | 63.48 |
-| typ | fall_constraint | 0.0186 | 0.6408 | 148.4 | no (wrong value) | 449.6 | 198.6 | 50.23 |
-| typ | fall_constraint | 0.174 | 0.0186 | -115.2 | no (wrong value) | 241.7 | -36.91 | 78.29 |
-| typ | fall_constraint | 0.174 | 0.174 | -43.95 | no (wrong value) | 312.8 | 26.07 | 70.02 |
-| typ | fall_constraint | 0.174 | 0.6408 | 87.89 | no (wrong value) | 449.6 | 141.5 | 53.61 |
-| typ | fall_constraint | 0.6408 | 0.0186 | -230.5 | no (wrong value) | 241.7 | -118.7 | 111.8 |
-| typ | fall_constraint | 0.6408 | 0.174 | -158.2 | no (wrong value) | 312.8 | -60.64 | 97.56 |
-| typ | fall_constraint | 0.6408 | 0.6408 | -21.48 | no (wrong value) | 449.6 | 52.44 | 73.92 |
-| slow | rise_constraint | 0.0186 | 0.0186 | -95.70 | no (wrong value) | 454.7 | -68.44 | 27.26 |
-| slow | rise_constraint | 0.0186 | 0.174 | -41.99 | no (wrong value) | 533.2 | -14.53 | 27.46 |
-| slow | rise_constraint | 0.0186 | 0.6408 | 60.55 | no (wrong value) | 717.2 | 84.84 | 24.29 |
-| slow | rise_constraint | 0.174 | 0.0186 | -169.9 | no (wrong value) | 454.7 | -141.6 | 28.34 |
-| slow | rise_constraint | 0.174 | 0.174 | -116.2 | no (wrong value) | 533.2 | -88.12 | 28.08 |
-| slow | rise_constraint | 0.174 | 0.6408 | -12.70 | no (wrong value) | 717.2 | 12.19 | 24.89 |
-| slow | rise_constraint | 0.6408 | 0.0186 | -327.1 | no (wrong value) | 454.7 | -287.8 | 39.29 |
-| slow | rise_constraint | 0.6408 | 0.174 | -267.6 | no (wrong value) | 533.2 | -232.5 | 35.10 |
-| slow | rise_constraint | 0.6408 | 0.6408 | -163.1 | no (wrong value) | 717.2 | -133.6 | 29.51 |
-| slow | fall_constraint | 0.0186 | 0.0186 | -83.98 | no (wrong value) | 385.7 | 34.22 | 118.2 |
-| slow | fall_constraint | 0.0186 | 0.174 | -4.883 | no (wrong value) | 463.8 | 107.8 | 112.7 |
-| slow | fall_constraint | 0.0186 | 0.6408 | 168.0 | no (wrong value) | 646.1 | 267.7 | 99.66 |
-| slow | fall_constraint | 0.174 | 0.0186 | -156.2 | no (wrong value) | 385.7 | -29.06 | 127.1 |
-| slow | fall_constraint | 0.174 | 0.174 | -76.17 | no (wrong value) | 463.8 | 40.78 | 117.0 |
-| slow | fall_constraint | 0.174 | 0.6408 | 97.66 | no (wrong value) | 646.1 | 197.3 | 99.68 |
-| slow | fall_constraint | 0.6408 | 0.0186 | -314.5 | no (wrong value) | 385.7 | -147.2 | 167.3 |
-| slow | fall_constraint | 0.6408 | 0.174 | -233.4 | no (wrong value) | 463.8 | -80.16 | 153.2 |
-| slow | fall_constraint | 0.6408 | 0.6408 | -53.71 | no (wrong value) | 646.1 | 71.25 | 125.0 |
+| typ | rise_constraint | 0.0186 | 0.0186 | -41.02 | good | 280.4 | -41.02 | 0.000 |
+| typ | rise_constraint | 0.0186 | 0.174 | 4.883 | good | 352.5 | 4.440 | -0.4430 |
+| typ | rise_constraint | 0.0186 | 0.6408 | 77.15 | good | 488.6 | 76.82 | -0.3306 |
+| typ | rise_constraint | 0.174 | 0.0186 | -102.5 | good | 280.4 | -103.5 | -0.9717 |
+| typ | rise_constraint | 0.174 | 0.174 | -57.62 | good | 352.5 | -58.15 | -0.5297 |
+| typ | rise_constraint | 0.174 | 0.6408 | 15.62 | good | 488.6 | 14.87 | -0.7515 |
+| typ | rise_constraint | 0.6408 | 0.0186 | -207.0 | good | 280.4 | -207.5 | -0.4797 |
+| typ | rise_constraint | 0.6408 | 0.174 | -160.2 | good | 352.5 | -161.2 | -0.9664 |
+| typ | rise_constraint | 0.6408 | 0.6408 | -87.89 | good | 488.6 | -89.02 | -1.125 |
+| typ | fall_constraint | 0.0186 | 0.0186 | 16.60 | good | 241.7 | 16.15 | -0.4516 |
+| typ | fall_constraint | 0.0186 | 0.174 | 82.03 | good | 312.8 | 82.03 | 0.000 |
+| typ | fall_constraint | 0.0186 | 0.6408 | 199.2 | good | 449.6 | 198.6 | -0.5854 |
+| typ | fall_constraint | 0.174 | 0.0186 | -36.13 | good | 241.7 | -36.82 | -0.6883 |
+| typ | fall_constraint | 0.174 | 0.174 | 26.37 | good | 312.8 | 26.06 | -0.3058 |
+| typ | fall_constraint | 0.174 | 0.6408 | 141.6 | good | 449.6 | 141.4 | -0.1811 |
+| typ | fall_constraint | 0.6408 | 0.0186 | -118.2 | good | 241.7 | -118.7 | -0.4705 |
+| typ | fall_constraint | 0.6408 | 0.174 | -59.57 | good | 312.8 | -60.63 | -1.056 |
+| typ | fall_constraint | 0.6408 | 0.6408 | 52.73 | good | 449.6 | 52.25 | -0.4781 |
+| slow | rise_constraint | 0.0186 | 0.0186 | -68.36 | good | 454.7 | -68.80 | -0.4354 |
+| slow | rise_constraint | 0.0186 | 0.174 | -14.65 | good | 533.2 | -14.65 | 0.000 |
+| slow | rise_constraint | 0.0186 | 0.6408 | 84.96 | good | 717.2 | 84.70 | -0.2551 |
+| slow | rise_constraint | 0.174 | 0.0186 | -141.6 | good | 454.7 | -141.8 | -0.1998 |
+| slow | rise_constraint | 0.174 | 0.174 | -87.89 | good | 533.2 | -88.10 | -0.2129 |
+| slow | rise_constraint | 0.174 | 0.6408 | 12.70 | good | 717.2 | 12.23 | -0.4750 |
+| slow | rise_constraint | 0.6408 | 0.0186 | -287.1 | good | 454.7 | -287.8 | -0.6571 |
+| slow | rise_constraint | 0.6408 | 0.174 | -231.4 | good | 533.2 | -232.5 | -1.067 |
+| slow | rise_constraint | 0.6408 | 0.6408 | -132.8 | good | 717.2 | -133.8 | -1.010 |
+| slow | fall_constraint | 0.0186 | 0.0186 | 34.18 | good | 385.7 | 33.94 | -0.2427 |
+| slow | fall_constraint | 0.0186 | 0.174 | 108.4 | good | 463.8 | 107.9 | -0.5217 |
+| slow | fall_constraint | 0.0186 | 0.6408 | 267.6 | good | 646.1 | 267.6 | 0.000 |
+| slow | fall_constraint | 0.174 | 0.0186 | -28.32 | good | 385.7 | -29.46 | -1.137 |
+| slow | fall_constraint | 0.174 | 0.174 | 41.02 | good | 463.8 | 40.78 | -0.2444 |
+| slow | fall_constraint | 0.174 | 0.6408 | 197.3 | good | 646.1 | 197.0 | -0.2825 |
+| slow | fall_constraint | 0.6408 | 0.0186 | -146.5 | good | 385.7 | -147.1 | -0.5958 |
+| slow | fall_constraint | 0.6408 | 0.174 | -79.10 | good | 463.8 | -80.18 | -1.075 |
+| slow | fall_constraint | 0.6408 | 0.6408 | 71.29 | good | 646.1 | 71.04 | -0.2518 |
 
 ## CLK minimum pulse widths
 
 | corner | pulse | capture | needed, capture and push-out (ps) | needed, value only (ps) | CLK->Q after a long pulse (ps) | liberty (ps) |
 |---|---|---|---|---|---|---|
-| typ | low | 0 | 177.2 | 159.0 | 280.4 | 149.6 |
-| typ | low | 1 | 149.5 | 131.8 | 241.7 | 149.6 |
-| typ | high | 0 | 124.4 | 116.2 | 280.4 | 137.3 |
-| typ | high | 1 | 137.4 | 129.7 | 241.7 | 137.3 |
+| typ | low | 0 | 177.2 | 159.0 | 280.4 | 150.5 |
+| typ | low | 1 | 149.5 | 131.8 | 241.7 | 150.5 |
+| typ | high | 0 | 124.4 | 116.2 | 280.4 | 138.2 |
+| typ | high | 1 | 137.4 | 129.7 | 241.7 | 138.2 |
 | slow | low | 0 | 287.7 | 253.2 | 454.7 | 237.4 |
 | slow | low | 1 | 237.3 | 208.1 | 385.6 | 237.4 |
-| slow | high | 0 | 207.4 | 191.1 | 454.7 | 224.3 |
-| slow | high | 1 | 224.4 | 210.0 | 385.6 | 224.3 |
+| slow | high | 0 | 207.4 | 191.1 | 454.7 | 225.1 |
+| slow | high | 1 | 224.4 | 210.0 | 385.6 | 225.1 |
 
 ## Internal energy per toggle cycle, by event (pJ)
 

@@ -2,7 +2,7 @@
 
 Goals: clusterring/tech/goals.py, one per figure. Measured from the committed reports and views, the catalogue, the chip's netlist generator and the kit's Liberty; the CI time from the run that wrote reports/ci_times.md. CI regenerates this list, prints it at the end of every run and fails when this copy is not the regenerated one. A row leaves only when its figure meets its goal.
 
-34 rows.
+32 rows.
 
 | area | figure | goal | measured | where | issue |
 |---|---|---|---|---|---|
@@ -13,10 +13,8 @@ Goals: clusterring/tech/goals.py, one per figure. Measured from the committed re
 | Liberty | Liberty entry types re-simulated by an independent bench | all | 2 of 26 types (cell_fall, cell_rise) | clusterring/verify/liberty_check.py | #18 |
 | Liberty | timing arcs re-simulated by an independent bench (each at more than one point) | all | 26 of 71 arcs, at one point each | clusterring/verify/liberty_check.py | #18 |
 | Liberty | flip-flop constraint tables reach the largest slew index (max_transition) | at least 2.5074 ns | 3x3 tables up to 0.6408 ns | views/*.lib | #18 |
-| Liberty | flip-flop hold_rising safe: points where D changing at the Liberty's hold value is captured wrongly (slow) | none (points) | 18 of 18 points; the tables 24.29 to 167.3 ps optimistic | reports/flipflop_audit.md | #18 |
-| Liberty | flip-flop hold_rising safe: points where D changing at the Liberty's hold value is captured wrongly (typ) | none (points) | 18 of 18 points; the tables 11.33 to 111.8 ps optimistic | reports/flipflop_audit.md | #18 |
 | Liberty | CLK min_pulse_width_low in both capture directions: needed minus the Liberty's (slow) | none (ps) | needs 287.7 ps capturing 0, 237.3 ps capturing 1; the Liberty says 237.4 ps | reports/flipflop_audit.md | #18 |
-| Liberty | CLK min_pulse_width_low in both capture directions: needed minus the Liberty's (typ) | none (ps) | needs 177.2 ps capturing 0, 149.5 ps capturing 1; the Liberty says 149.6 ps | reports/flipflop_audit.md | #18 |
+| Liberty | CLK min_pulse_width_low in both capture directions: needed minus the Liberty's (typ) | none (ps) | needs 177.2 ps capturing 0, 149.5 ps capturing 1; the Liberty says 150.5 ps | reports/flipflop_audit.md | #18 |
 | Liberty | flip-flop internal energy per toggle cycle, Liberty over measured (slow) | at least 0.98 | 0.77 (0.08245 pJ in the Liberty, 0.1074 pJ measured) | reports/flipflop_audit.md | #18 |
 | Liberty | flip-flop internal energy per toggle cycle, Liberty over measured (typ) | at least 0.98 | 0.77 (0.1019 pJ in the Liberty, 0.1328 pJ measured) | reports/flipflop_audit.md | #18 |
 | Liberty | RESET_B capacitance in its switching state, Liberty over measured, worse edge (slow) | at least 0.98 | 0.88 (measured 8.574 / 8.375 fF falling / rising, the Liberty 7.509 / 7.683 fF) | reports/flipflop_audit.md | #18 |
