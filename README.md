@@ -73,7 +73,10 @@ So `clusterring/characterise/nldm.py` is ours: per cell and slew, one ngspice de
 instance per arc and load, each on its own supply (for its energy); delays at 50 %,
 transitions 20-80 %, input edges raised-cosine with the table's 20-80 % slew; windows and
 time steps are sized from the slowest row. Both corners of the whole library, the
-flip-flop's bisections included, take about 14 minutes on 2 cores (CI's regeneration); `make`
+flip-flop's bisections included, are regenerated in CI's Liberty stage (tests/test_liberty.py,
+its independent bench and OpenSTA runs with it): 17.1 minutes on 2 cores in the run of 9e051c4,
+10.9 in the run of fa3dd19, before the flip-flop's searches went to a 0.005 ns step and
+32-segment edges; `make`
 as a whole (venv, cells, extraction, Liberty, the flip-flop's toggle rate at three corners)
 took 22 minutes on 2 cores from a clean checkout. Values are written with 4 significant digits. The Liberty is
 characterised on the C-extracted netlists; the R+C netlists (each capacitance counted once,
