@@ -376,7 +376,7 @@ def probe(deck: Deck, sig: Signals, k: str, pt: Point, x: float, start: float, c
     levels, the events, and the measurements; returns the slot's end."""
     s = SCALE[corner]
     fc, fs = ramp_time(pt.clk_slew), ramp_time(pt.slew)
-    d0 = 1 - expected_q(pt) if pt.check == "hold" else 0 if pt.check == "setup" and pt.edge == "rise" else 1
+    d0 = 1 - expected_q(pt) if pt.check in ("setup", "hold") else 1     # setup, hold: D first at the held value
     clk0 = 1 if pt.check == "low" else 0
     sig.set("rb", start, 0)                       # reset: whatever the slot before left
     sig.set("clk", start + 0.1, clk0)
