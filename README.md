@@ -124,14 +124,15 @@ bench of its own (linear ramps) at both edges.
 Not mended: the removal_rising table of RESET_B is not a measurement to trust. Its criterion
 (after the clock edge Q and Q_N stay within 10 % of their rails) sits on a dip that Q_N takes at
 every clock edge while the flop is in reset. On the C-extracted cell at slow (RESET_B and CLK
-0.0186 ns, 0.005 ns step: one deck of `flipflop.run_probes` with eleven releases, a one-off script
-and not kept), Q_N fell to 0.95 to 0.97 V of 1.08 V
-(the limit is 0.972 V) for releases 0.21 to 0.28 ns after the edge, and passed at 0.20 ns: pass
-and fail are not monotonic in the release time, so the bisection's answer depends on the time
-step and on the other points sharing its deck. When the search step went from 0.02 to
-0.005 ns (the Liberty of fa5f5c1 against the one committed with this paragraph) the table moved
-by -59.6 to +18.6 ps at slow and +1.0 to +54.7 ps at typ. No bench of
-ours re-simulates removal (the row of Liberty entry types in `reports/unmet.md`).
+0.0186 ns, 0.005 ns step, 12-segment edges: one deck of `flipflop.run_probes` with eleven
+releases, a one-off script not kept), Q_N fell to 0.95 to 0.97 V of 1.08 V (the limit is
+0.972 V) for releases 0.21 to 0.28 ns after the edge, and passed at 0.20 ns: pass and fail are
+not monotonic in the release time, so the bisection's answer depends on the time step and on
+the other points sharing its deck (the same point and settings: 201 ps searched in the deck of
+the whole chain, 260 ps alone). When the search went from a 0.02 ns step and 12-segment
+edges to 0.005 ns and 32 (the Liberty of fa5f5c1 against that of d3962f9) the table moved by
+-59.6 to +18.6 ps at slow and +1.0 to +54.7 ps at typ. No bench of ours re-simulates removal
+(the row of Liberty entry types in `reports/unmet.md`).
 
 ## Checks
 
