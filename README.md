@@ -74,7 +74,8 @@ instance per arc and load, each on its own supply (for its energy); delays at 50
 transitions 20-80 %, input edges raised-cosine with the table's 20-80 % slew; windows and
 time steps are sized from the slowest row. Both corners of the whole library, the
 flip-flop's bisections included, are regenerated in CI's Liberty stage (tests/test_liberty.py,
-its independent bench and OpenSTA runs with it): 17.1 minutes on 2 cores in the run of 9e051c4,
+its independent bench and OpenSTA runs with it): 13.8 minutes on 2 cores in the run of 03942ea
+(17.1 in the run of 9e051c4, with the same Liberty work: runs on this machine vary that much),
 10.9 in the run of fa3dd19, before the flip-flop's searches went to a 0.005 ns step and
 32-segment edges; `make`
 as a whole (venv, cells, extraction, Liberty, the flip-flop's toggle rate at three corners)
