@@ -134,18 +134,21 @@ def extract(cells, gds: Path = GDS, out: Path = EXTRACT, kind="rcx") -> dict:
     return {c.name: out / f"{c.name}_{kind}.spice" for c in cells}
 
 
-def liberty_texts(cells, lays, netlists: dict, corners=CORNERS, run_dir: Path = BUILD / "char") -> dict:
-    """views/<lib>.lib text per corner, characterised on the extracted netlists against
-    the committed Verilog model's truth tables."""
+def characterisations(cells, lays, netlists: dict, corners=CORNERS, run_dir: Path = BUILD / "char") -> dict:
+    """corner -> every cell's characterisation (library_char.CellChar) on the extracted
+    netlists, against the committed Verilog model's truth tables."""
     from .characterise import library_char, verilog_model
-    from .views import liberty
     tables = verilog_model.truth_tables(cells, VIEWS / "clusterring.v")
     widths = {n: l.width for n, l in lays.items()}
-    out = {}
-    for corner in corners:
-        chars = library_char.characterise(cells, widths, netlists, tables, corner, run_dir / corner)
-        out[f"{liberty.lib_name(corner)}.lib"] = liberty.library(corner, chars, cells)
-    return out
+    return {corner: library_char.characterise(cells, widths, netlists, tables, corner, run_dir / corner)
+            for corner in corners}
+
+
+def liberty_texts(cells, lays, netlists: dict, corners=CORNERS, run_dir: Path = BUILD / "char", chars=None) -> dict:
+    """views/<lib>.lib text per corner, from characterisations() (or the given ones)."""
+    from .views import liberty
+    chars = chars or characterisations(cells, lays, netlists, corners, run_dir)
+    return {f"{liberty.lib_name(corner)}.lib": liberty.library(corner, chars[corner], cells) for corner in corners}
 
 
 def write_liberty(cells, lays, corners=CORNERS):

@@ -152,15 +152,13 @@ def _liberty_corners(root):
 
 
 def m_state_arcs(root: Path) -> Measured:
+    from .verify import liberty_check
     cells, truth, _ = _library()
     need = sum(len(_sensitising_states(c, truth[c.name])) for c in _multi_input(cells))
-    have = []
-    for k in _liberty_corners(root):
-        _, _, lc = _lib(_ours(root, k))
-        have.append(sum(1 for c in _multi_input(cells) if c.name in lc
-                        for t in lc[c.name].find("timing") if t.attr("when")))
-    return _frac(min(have, default=0), need, "liberty_state_arcs",
-                 "state arcs (one arc per input pin, in its first sensitising state)", "views/*.lib")
+    have = min((liberty_check.states_with_arcs(_ours(root, k).read_text(), _multi_input(cells), truth)[0]
+                for k in _liberty_corners(root)), default=0)
+    return _frac(have, need, "liberty_state_arcs", "states with their own arc (a `when` arc beside the default "
+                 "that is the largest of them; an input's only state: its one arc)", "views/*.lib")
 
 
 def m_corners(root: Path) -> Measured:
@@ -194,13 +192,14 @@ def liberty_entry_types(lib: lr.Group) -> set:
 
 def m_referee(root: Path) -> list:
     from .verify import liberty_check
-    lib, _, lc = _lib(_ours(root, LIBERTY_CORNERS[0]))
+    path = _ours(root, LIBERTY_CORNERS[0])
+    lib, _, lc = _lib(path)
     types = liberty_entry_types(lib)
     checked = types & set(liberty_check.ENTRY_TYPES)
     arcs = sum(1 for c in lc.values() for t in c.find("timing") if t.children("cell_rise"))
     where = "clusterring/verify/liberty_check.py"
     return [_frac(len(checked), len(types), "liberty_referee_types", f"types ({', '.join(sorted(checked))})", where),
-            _frac(liberty_check.arcs_checked(_library()[0]), arcs, "liberty_referee_arcs",
+            _frac(liberty_check.arcs_checked(path.read_text(), *_library()[:2]), arcs, "liberty_referee_arcs",
                   "arcs, at one point each", where)]
 
 

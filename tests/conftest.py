@@ -61,10 +61,17 @@ def extracted_c(library, extracted):
 
 
 @pytest.fixture(scope="session")
-def liberty_fresh(library, extracted_c):
-    """The Liberty text of both corners, characterised anew from the extracted cells."""
+def characterised(library, extracted_c):
+    """corner -> every cell's characterisation, anew from the extracted cells."""
     cells, lays = library
-    return build.liberty_texts(cells, lays, extracted_c)
+    return build.characterisations(cells, lays, extracted_c)
+
+
+@pytest.fixture(scope="session")
+def liberty_fresh(library, extracted_c, characterised):
+    """The Liberty text of both corners, written from this run's characterisation."""
+    cells, lays = library
+    return build.liberty_texts(cells, lays, extracted_c, chars=characterised)
 
 
 @pytest.fixture(scope="session")

@@ -26,11 +26,16 @@ def test_every_arc_and_pin_is_in_the_liberty(library, truth, corner):
     for c in cells:
         assert c.name in lib, c.name
         if c.kind == "logic":
-            related = {a[0] for a in lib[c.name]["arcs"]}
+            related = {a.related for a in lib[c.name]["arcs"]}
             assert related == set(c.inputs), c.name
-            for _, _, _, tabs in lib[c.name]["arcs"]:
-                assert set(tabs) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
-                assert all(len(t[2]) == 7 and all(len(r) == 7 for r in t[2]) for t in tabs.values())
+            for a in lib[c.name]["arcs"]:
+                assert set(a.tables) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+                assert all(len(t[2]) == 7 and all(len(r) == 7 for r in t[2]) for t in a.tables.values())
+            for p in c.inputs:        # one arc per sensitising state where there are several, and the default
+                states = liberty_check.sensitising_states(c, p, truth[c.name])
+                whens = [a.when for a in liberty_check.pin_arcs(lib[c.name], p)]
+                assert whens.count(None) == 1 and len(whens) == (len(states) + 1 if len(states) > 1 else 1), \
+                    (c.name, p, whens)
     text = committed(corner)
     for c in cells:
         block = text.split(f"cell ({c.name})")[1].split("\n  }\n")[0]

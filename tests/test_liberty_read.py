@@ -114,3 +114,20 @@ def test_read_library_is_strict_where_read_is_not():
                      (TEXT + "}", "without its group")):
         with pytest.raises(ValueError, match=why):
             lr.read_library(bad)
+
+
+@pytest.mark.parametrize("expr,values,holds", [
+    ("!A1&!A2", {"A1": 0, "A2": 0}, True), ("!A1&!A2", {"A1": 1, "A2": 0}, False),
+    ("(A1 * !A2)", {"A1": 1, "A2": 0}, True), ("(A1 * !A2)", {"A1": 0, "A2": 1}, False),
+    ("A|B&C", {"A": 0, "B": 1, "C": 1}, True), ("A|B&C", {"A": 0, "B": 1, "C": 0}, False),
+    ("A+B C", {"A": 0, "B": 1, "C": 0}, False), ("!(A+B)", {"A": 0, "B": 0}, True),
+    ("B&1'b1", {"B": 1}, True), ("B&0", {"B": 1}, False)])
+def test_when_conditions_in_both_spellings(expr, values, holds):
+    assert lr.when_holds(expr, values) is holds
+
+
+@pytest.mark.parametrize("expr,why", [("A^B", "cannot read"), ("A&", "where a pin"), ("(A&B", "without its"),
+                                      ("A B)", "left over"), ("A&C", "no value for C")])
+def test_a_when_condition_it_cannot_read_is_an_error(expr, why):
+    with pytest.raises(ValueError, match=why):
+        lr.when_holds(expr, {"A": 1, "B": 0})

@@ -7,7 +7,8 @@ regenerated and compared. Units: ns, pF, V, pJ (internal energy), pW (leakage).
 import re
 
 from ..characterise.flipflop import CHECK_SLEWS, LEAK_ROLES
-from ..characterise.nldm import SLEWS, loads
+from ..characterise.arcs import by_pin
+from ..characterise.nldm import SLEWS, ArcTables, loads
 from ..tech.spec import CORNERS, LIMITS, PRE_LAYOUT, max_capacitance
 from ..netlist.logic import Var
 
@@ -60,6 +61,32 @@ def _table(name, template, rows, indent):
 
 def _when(cell, bits):
     return "&".join(p if b else f"!{p}" for p, b in zip(cell.inputs, bits)) or "1"
+
+
+def _side_when(arc):
+    """The condition of an arc's state: its side inputs' values."""
+    return "&".join(p if b else f"!{p}" for p, b in arc.side)
+
+
+TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def worst(tabs) -> ArcTables:
+    """The default arc of an input with several sensitising states: at every point of every
+    delay and transition table, the largest over the states. A timer takes an arc without
+    `when` whatever the other inputs hold, so for a setup check it must be the slowest;
+    OpenSTA takes the least over all the input's arcs (the states' own) for a hold check."""
+    out = ArcTables()
+    for key in TIMING_TABLES:
+        setattr(out, key, [[max(vals) for vals in zip(*rows)] for rows in zip(*(getattr(t, key) for t in tabs))])
+    return out
+
+
+def _one_sense(cell, group) -> str:
+    senses = {a.sense for a in group}
+    if len(senses) != 1:
+        raise ValueError(f"{cell.name}: {group[0].pin} is {' and '.join(sorted(senses))} in different states")
+    return senses.pop()
 
 
 def library(corner: str, chars: dict, cells) -> str:
@@ -136,21 +163,21 @@ def _cell(c, ch):
             continue
         lines += [f'      function : "{cell_function(c, o)}";',
                   f"      max_capacitance : {num(max_capacitance(ch.drive))};"]
-        for arc, tab in ch.arcs:
-            if arc.out != o:
-                continue
-            lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
-                      f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
-            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                lines += _table(key, t, getattr(tab, key), 8)
-            lines.append("      }")
-        for arc, tab in ch.arcs:
-            if arc.out != o:
-                continue
-            lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
-            lines += _table("rise_power", e, tab.rise_power, 8)
-            lines += _table("fall_power", e, tab.fall_power, 8)
-            lines.append("      }")
+        tab_of = dict(ch.arcs)
+        pins = [(pin, group) for (pin, out), group in by_pin(tab_of).items() if out == o]
+        for pin, group in pins:
+            # several states: one arc each (its `when`), then the default over them all
+            states = [(_side_when(a), tab_of[a]) for a in group] if len(group) > 1 else []
+            for when, tab in states + [(None, worst([tab_of[a] for a in group]))]:
+                lines += _timing(pin, _one_sense(c, group), "combinational",
+                                 [(k, getattr(tab, k)) for k in TIMING_TABLES], t, when=when)
+        for pin, group in pins:
+            for a in group:       # energy per state: a power tool weighs each by its state's probability
+                lines += ["      internal_power () {", f'        related_pin : "{pin}";']
+                lines += [f'        when : "{_side_when(a)}";'] if len(group) > 1 else []
+                lines += _table("rise_power", e, tab_of[a].rise_power, 8)
+                lines += _table("fall_power", e, tab_of[a].fall_power, 8)
+                lines.append("      }")
         lines.append("    }")
     for p in c.inputs:
         lines += _input_pin(p, ch.caps[p]) + ["    }"]
@@ -158,11 +185,11 @@ def _cell(c, ch):
     return lines
 
 
-def _timing(related, sense, kind, tables, template, indent=6):
-    """A timing group; tables: [(name, rows)]."""
+def _timing(related, sense, kind, tables, template, indent=6, when=None):
+    """A timing group; tables: [(name, rows)]; `when`: the state it holds in (none: always)."""
     pad = " " * indent
     lines = [f"{pad}timing () {{", f'{pad}  related_pin : "{related}";', f"{pad}  timing_sense : {sense};",
-             f"{pad}  timing_type : {kind};"]
+             f"{pad}  timing_type : {kind};"] + ([f'{pad}  when : "{when}";'] if when else [])
     for name, rows in tables:
         lines += _table(name, template, rows, indent + 2)
     return lines + [f"{pad}}}"]

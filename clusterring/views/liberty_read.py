@@ -195,3 +195,56 @@ class Table:
 
 def cells(lib: Group) -> dict:
     return {c.args[0]: c for c in lib.children("cell")}
+
+
+_COND = re.compile(r"\s*(?:([A-Za-z_]\w*)|(1'b[01]|[01])|([!&*|+()]))")
+
+
+def when_holds(expr: str, values: dict) -> bool:
+    """Whether a `when` condition holds for pin values {pin: 0/1}: ! negates, & and * (or a
+    space) are AND, | and + OR; a pin the condition names but `values` lacks is an
+    error, as is anything else in the text."""
+    toks, pos = [], 0
+    expr = expr.strip()
+    while pos < len(expr):
+        m = _COND.match(expr, pos)
+        if not m or m.end() == pos:
+            raise ValueError(f"when {expr!r}: cannot read it at {expr[pos:]!r}")
+        toks.append(m.group(1) or m.group(2) or m.group(3))
+        pos = m.end()
+
+    def atom(i):
+        t = toks[i] if i < len(toks) else None
+        if t == "!":
+            v, i = atom(i + 1)
+            return not v, i
+        if t == "(":
+            v, i = either(i + 1)
+            if i >= len(toks) or toks[i] != ")":
+                raise ValueError(f"when {expr!r}: a ( without its )")
+            return v, i + 1
+        if t in ("1", "1'b1", "0", "1'b0"):
+            return t.endswith("1"), i + 1
+        if t is None or not re.fullmatch(r"[A-Za-z_]\w*", t):
+            raise ValueError(f"when {expr!r}: {t!r} where a pin should be")
+        if t not in values:
+            raise ValueError(f"when {expr!r}: no value for {t}")
+        return bool(values[t]), i + 1
+
+    def both(i):
+        v, i = atom(i)
+        while i < len(toks) and (toks[i] in ("&", "*", "!", "(") or re.fullmatch(r"\w+", toks[i])):
+            w, i = atom(i + 1 if toks[i] in ("&", "*") else i)
+            v = v and w
+        return v, i
+
+    def either(i):
+        v, i = both(i)
+        while i < len(toks) and toks[i] in "|+":
+            w, i = both(i + 1)
+            v = v or w
+        return v, i
+    v, end = either(0)
+    if end != len(toks):
+        raise ValueError(f"when {expr!r}: {toks[end]!r} left over")
+    return v

@@ -72,7 +72,18 @@ The well-kept characterisers were tried first. On this machine:
 So `clusterring/characterise/nldm.py` is ours: per cell and slew, one ngspice deck holds an
 instance per arc and load, each on its own supply (for its energy); delays at 50 %,
 transitions 20-80 %, input edges raised-cosine with the table's 20-80 % slew; windows and
-time steps are sized from the slowest row. Both corners of the whole library, the
+time steps are sized from the slowest row. An input that alone sets the output in more than
+one state of the other inputs (B1 of a21oi with A1 A2 = 00, 01 or 10: 16 inputs of the
+complex gates, 50 states) is characterised in each of them (`characterise/arcs.py`): the
+Liberty holds one arc per state, with its `when`, and beside them a default arc without
+`when` whose delay and transition tables are, point by point, the largest of the states'.
+A timer that takes the default whatever the other inputs hold gets the slowest state, up to
+28 % above the first state at slow (cr_a21oai_1 A, cell_rise), which was the only arc before.
+OpenSTA (3.1.0, on PATH) reads every arc: on a two-state test library (a one-off run, not in
+CI), `report_checks` took the largest of an input's arcs on a max path and the least on a min
+path, so setup and hold each see their own extreme. Internal energy is written per state with
+its `when` and no default; `report_power` on the same test library weighed the states by their
+probabilities, normalised over the states written. Both corners of the whole library, the
 flip-flop's bisections included, are regenerated in CI's Liberty stage (tests/test_liberty.py,
 its independent bench and OpenSTA runs with it): 13.8 minutes on 2 cores in the run of 03942ea
 (17.1 in the run of 9e051c4, with the same Liberty work: runs on this machine vary that much),
@@ -86,7 +97,18 @@ oscillators and the chip's selected path. Every MOS instance runs at `pre_layout
 models' layout switch: the extraction holds the layout parasitics; docs/extraction.md), and
 every ngspice run refuses a deck that does not set it. `clusterring/verify/liberty_check.py` re-simulates one arc per cell with a
 separate single-instance bench (behavioural source) at a point between index values: within
-10 % (measured: within 0.6 %).
+10 % (measured: within 0.6 %). The same bench runs every state of every input that has several
+(50 runs per corner, 36 s at typ and 37 s at slow on 2 cores; `tests/test_liberty_states.py`,
+in CI at typ and slow): each state's arc must be within 10 % of its own state, the default within
+10 % of the slowest state, and the default, at every point of its four tables, the largest of
+the states' arcs as written. Measured on the views of HASH (a one-off run of the
+same functions): each state's arc -0.30 to +0.77 % off its state at typ, -0.28 to +0.29 % at
+slow; the slowest state -0.30 to +0.55 % and -0.28 to +0.29 % off the default; the states of one
+input differ by up to 24 % (typ) and 31 % (slow). The test plants, in copies of the committed
+views, one input's default left in its first state or set to its states' least, a state's arc
+or the default removed, a `when` for a state that does not sensitise, the arcs in the other
+order; a state's bench figure 10.1 % off its arc, and the default 10.1 % off the slowest state,
+on each side (9.9 % must pass); and a copy of the writer patched to write the least.
 
 ## Cells
 

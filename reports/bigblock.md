@@ -9,27 +9,27 @@ Spec minimums (clusterring/tech/spec.py BIGBLOCK): at least 4000 cells after syn
 | cells after synthesis (every instance) | 5049 | 3762 | 1.34 |
 | flip-flops after synthesis | 1274 (25.2%) | 1274 (33.9%) | - |
 | clock period of the run (ns) | 10 | 10 | - |
-| standard-cell area after global routing, taps included (um2) | 204616 | 95791 | 2.14 |
-| instances after global routing | 6974 | 4000 | 1.74 |
+| standard-cell area after global routing, taps included (um2) | 204819 | 95791 | 2.14 |
+| instances after global routing | 6987 | 4000 | 1.75 |
 | core area (um2) | 412151 | 199540 | 2.07 |
 | die area (um2) | 437880 | 233144 | 1.88 |
 | global route: total overflow | 0 | 0 | - |
 | antenna violations after the global router's repair (nets / pins) | 0 / 0 | 0 / 0 | - |
-| worst setup slack after global routing, typ, global-route parasitics (ns) | 4.654 | 5.283 | - |
-| best closing period after global routing, typ (ns) | 5.346 | 4.717 | 1.13 |
+| worst setup slack after global routing, typ, global-route parasitics (ns) | 4.759 | 5.283 | - |
+| best closing period after global routing, typ (ns) | 5.241 | 4.717 | 1.11 |
 | detailed router: violations, last count | 0 | 0 | - |
 | antenna violations after the detailed router's repair (nets / pins) | 0 / 0 | 0 / 0 | - |
 | signal pins with antenna data in the cell LEF | 101 of 101 | 283 of 283 | - |
-| standard-cell area after routing, fill cells left out (um2) | 204616 | 95791 | 2.14 |
-| worst setup slack after routing, typ, extracted SPEF (ns) | 5.091 | 5.635 | - |
-| best closing period after routing, typ (ns) | 4.909 | 4.365 | 1.12 |
+| standard-cell area after routing, fill cells left out (um2) | 204827 | 95791 | 2.14 |
+| worst setup slack after routing, typ, extracted SPEF (ns) | 5.222 | 5.635 | - |
+| best closing period after routing, typ (ns) | 4.778 | 4.365 | 1.09 |
 
 Antenna figures are the flow's check_antennas after its repair; a signal pin without ANTENNAGATEAREA / ANTENNADIFFAREA in the cell LEF gives that check nothing to weigh, so on a LEF without antenna data its 0 is no measurement.
 
 Sign-off of our routed block (clusterring/flow/signoff.py):
 
-- kit DRC, run_drc.py --no_density: 0 markers (296 s)
-- kit LVS, run_lvs.py deep: match (27 circuits, 0 problems, 126 s)
+- kit DRC, run_drc.py --no_density: 0 markers (198 s)
+- kit LVS, run_lvs.py deep: match (28 circuits, 0 problems, 103 s)
 - masters that are not ours: none
 - taps: 1638, farthest transistor from a tie 14.78 um (LU.a / LU.b: 20 um)
 
@@ -37,22 +37,22 @@ Stage times (s, the flow's own per-step wall times; ORFS with NUM_CORES = 3 on o
 
 | stage | clusterring | ihp-sg13g2 (kit) |
 |---|---|---|
-| synth | 7 | 6 |
-| floorplan | 3 | 4 |
-| place | 24 | 20 |
-| cts | 8 | 6 |
-| grt | 79 | 138 |
-| drt | 145 | 465 |
-| fill | 0 | 1 |
-| finish | 17 | 24 |
-| whole flow (make) | 313 | 697 |
+| synth | 5 | 5 |
+| floorplan | 2 | 2 |
+| place | 15 | 13 |
+| cts | 4 | 4 |
+| grt | 52 | 94 |
+| drt | 184 | 348 |
+| fill | 0 | 0 |
+| finish | 14 | 15 |
+| whole flow (make) | 298 | 504 |
 
 Cells after synthesis, by master:
 
-clusterring: cr_a211oi_1 274, cr_a21oai_1 249, cr_a21oi_1 453, cr_a22oi_1 35, cr_buf_1 8, cr_buf_4 243, cr_dfrbp_1 1274, cr_inv_1 522, cr_inv_2 13, cr_inv_4 1, cr_nand2_1 759, cr_nand2_2 10, cr_nand3_1 145, cr_nand3_2 1, cr_nand4_1 39, cr_nand4_2 2, cr_nor2_1 425, cr_nor2_2 11, cr_nor3_1 72, cr_nor3_2 2, cr_nor4_1 20, cr_nor4_2 2, cr_o211ai_1 72, cr_o21ai_1 398, cr_o22ai_1 19
+clusterring: cr_a211oi_1 274, cr_a21oai_1 249, cr_a21oi_1 453, cr_a22oi_1 35, cr_buf_1 8, cr_buf_4 243, cr_dfrbp_1 1274, cr_inv_1 516, cr_inv_2 15, cr_inv_4 5, cr_nand2_1 730, cr_nand2_2 39, cr_nand3_1 145, cr_nand3_2 1, cr_nand4_1 39, cr_nand4_2 2, cr_nor2_1 414, cr_nor2_2 22, cr_nor3_1 72, cr_nor3_2 2, cr_nor4_1 20, cr_nor4_2 2, cr_o211ai_1 72, cr_o21ai_1 398, cr_o22ai_1 19
 
 ihp-sg13g2: sg13g2_a21o_1 34, sg13g2_a21oi_1 157, sg13g2_a21oi_2 2, sg13g2_a221oi_1 67, sg13g2_a22oi_1 38, sg13g2_and2_1 59, sg13g2_and3_1 9, sg13g2_and4_1 8, sg13g2_and4_2 1, sg13g2_buf_1 268, sg13g2_buf_16 2, sg13g2_buf_2 42, sg13g2_buf_4 13, sg13g2_buf_8 6, sg13g2_dfrbpq_1 1274, sg13g2_inv_1 73, sg13g2_mux2_1 377, sg13g2_mux4_1 32, sg13g2_nand2_1 263, sg13g2_nand2_2 1, sg13g2_nand2b_1 61, sg13g2_nand3_1 50, sg13g2_nand3b_1 22, sg13g2_nand4_1 35, sg13g2_nor2_1 179, sg13g2_nor2b_1 58, sg13g2_nor3_1 48, sg13g2_nor4_1 16, sg13g2_nor4_2 1, sg13g2_o21ai_1 273, sg13g2_or2_1 31, sg13g2_or3_1 9, sg13g2_or4_1 4, sg13g2_xnor2_1 201, sg13g2_xor2_1 48
 
-The whole run (both platforms' flows and our sign-off) took 21.9 min on 3 CPUs. The machine's 5-minute load average (its 8 CPUs, other jobs included) was 2.0 at the start and 4.2 at the end.
+The whole run (both platforms' flows and our sign-off) took 16.8 min on 3 CPUs. The machine's 5-minute load average (its 8 CPUs, other jobs included) was 3.7 at the start and 2.6 at the end.
 
 Times are wall times on a machine that may run other jobs beside the flow: upper bounds of the flow's own.

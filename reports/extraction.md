@@ -28,11 +28,11 @@ MOS instances with their switch: 32744 of 32744.
 
 ## Repeatability
 
-Every ring extracted flat 5 times, each run in a fresh folder, the rings in another order each run (clusterring/verify/rc_repeat.py; each ring in its own Magic process: Extraction, One ring, one Magic process); its C-only, R+C and simulated netlists compared byte for byte (8 CPUs).
+Every ring extracted flat 5 times, each run in a fresh folder, the rings in another order each run (clusterring/verify/rc_repeat.py; each ring in its own Magic process: Extraction, One ring, one Magic process); its C-only, R+C and simulated netlists compared byte for byte (3 CPUs).
 
 | rings | runs | Magic processes at once | netlists compared | rings not the same text | seconds per run | Magic's own R+C text differs |
 |---|---|---|---|---|---|---|
-| our rings | 5 | 3, 3, 3, 3, 3 | 1590 | 0 | 27 to 31 | 0 of 106 rings |
-| the kit's comparison rings | 5 | 3, 3, 3, 3, 3 | 1305 | 0 | 32 to 37 | 0 of 87 rings |
+| our rings | 5 | 3, 3, 3, 3, 3 | 1590 | 0 | 23 to 27 | 0 of 106 rings |
+| the kit's comparison rings | 5 | 3, 3, 3, 3, 3 | 1305 | 0 | 25 to 28 | 0 of 87 rings |
 
 Rings whose netlists are the same text in every run: 193 of 193.

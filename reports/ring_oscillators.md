@@ -250,4 +250,4 @@ Delay = a1·FI + a2·FI² + a3·FO + c, least squares over the drive-1 NAND and 
 
 Plot of stage delay against fan-in and stack position: `build/rings/ring_delay.png` (built, not committed).
 
-Wall time on 4 CPUs: our rings laid out, extracted and the cells rebuilt 81 s; simulated at typ 63 s, slow 64 s; the kit's rings built, extracted and simulated at both corners 195 s.
+Wall time on 3 CPUs: our rings laid out, extracted and the cells rebuilt 94 s; simulated at typ 84 s, slow 88 s; the kit's rings built, extracted and simulated at both corners 223 s.

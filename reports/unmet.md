@@ -2,16 +2,15 @@
 
 Goals: clusterring/tech/goals.py, one per figure. Measured from the committed reports and views, the catalogue, the chip's netlist generator and the kit's Liberty; the CI time from the run that wrote reports/ci_times.md. CI regenerates this list, prints it at the end of every run and fails when this copy is not the regenerated one. A row leaves only when its figure meets its goal.
 
-33 rows.
+31 rows.
 
 | area | figure | goal | measured | where | issue |
 |---|---|---|---|---|---|
 | Phase 2 | shift-register chains on the chip: flip-flops in chains of at least 64 (a configuration chain and a measurement chain) | at least 128 flip-flops | 0: the chip's flip-flops form no shift-register chain (only the ripple divider) | chip netlist (clusterring/chip/design.py) | #23 |
 | Phase 2 | data-dependent delay array: rings on the chip for every (cell, inputs switching together, held state of the others) that inverts, drive-1 multi-input cells | all | 44 of 237 states (the phase-1 rings: one state per input, no inputs switching together) | ring list (clusterring/rings/spec.py) | #24 |
-| Liberty | timing arcs per side-input state (when/sdf_cond) beside a worst-case default, for every sensitising state of every multi-input cell | all | 0 of 96 state arcs (one arc per input pin, in its first sensitising state) | views/*.lib | #19 |
 | Liberty | corners of the spec with a Liberty in views/ (the kit writes 6: typ 1.20 V, slow 1.08 V, fast 1.32 V for 1.2 V cells, and three for 1.5 V) | at least 3 corners | 2 (typ, slow); no Liberty at fast | views/*.lib | #19 |
 | Liberty | Liberty entry types re-simulated by an independent bench | all | 2 of 26 types (cell_fall, cell_rise) | clusterring/verify/liberty_check.py | #18 |
-| Liberty | timing arcs re-simulated by an independent bench (each at more than one point) | all | 26 of 71 arcs, at one point each | clusterring/verify/liberty_check.py | #18 |
+| Liberty | timing arcs re-simulated by an independent bench (each at more than one point) | all | 89 of 121 arcs, at one point each | clusterring/verify/liberty_check.py | #18 |
 | Liberty | flip-flop constraint tables reach the largest slew index (max_transition) | at least 2.5074 ns | 3x3 tables up to 0.6408 ns | views/*.lib | #18 |
 | Liberty | CLK min_pulse_width_low in both capture directions: needed minus the Liberty's (slow) | none (ps) | needs 287.7 ps capturing 0, 237.3 ps capturing 1; the Liberty says 237.4 ps | reports/flipflop_audit.md | #18 |
 | Liberty | CLK min_pulse_width_low in both capture directions: needed minus the Liberty's (typ) | none (ps) | needs 177.2 ps capturing 0, 149.5 ps capturing 1; the Liberty says 150.5 ps | reports/flipflop_audit.md | #18 |
@@ -19,7 +18,7 @@ Goals: clusterring/tech/goals.py, one per figure. Measured from the committed re
 | Liberty | flip-flop internal energy per toggle cycle, Liberty over measured (typ) | at least 0.98 | 0.77 (0.1019 pJ in the Liberty, 0.1328 pJ measured) | reports/flipflop_audit.md | #18 |
 | Liberty | RESET_B capacitance in its switching state, Liberty over measured, worse edge (slow) | at least 0.98 | 0.88 (measured 8.574 / 8.375 fF falling / rising, the Liberty 7.509 / 7.683 fF) | reports/flipflop_audit.md | #18 |
 | Liberty | RESET_B capacitance in its switching state, Liberty over measured, worse edge (typ) | at least 0.98 | 0.88 (measured 8.794 / 8.59 fF falling / rising, the Liberty 7.713 / 7.896 fF) | reports/flipflop_audit.md | #18 |
-| Liberty | transition tables that pass max_transition before max_capacitance (slow) | none (tables) | 65 of 142 (up to 3.01 ns) | views/clusterring_slow_1p08V_125C.lib | #18 |
+| Liberty | transition tables that pass max_transition before max_capacitance (slow) | none (tables) | 115 of 242 (up to 3.01 ns) | views/clusterring_slow_1p08V_125C.lib | #18 |
 | Cells vs kit | area ours/kit at the same function and drive (worst cell) | at most 1.5 | 2.11; 21 of 26 cells above the goal | reports/cells.md | - |
 | Cells vs kit | worst-arc delay ours/kit at 50 ps input slew and 11.5 fF, typ (cr_buf_1) | at most 1 | 1.10 (103.6 ps against sg13g2_buf_1 94.0 ps) | views/clusterring_typ_1p20V_25C.lib, the kit's sg13g2_stdcell_typ_1p20V_25C.lib | - |
 | Cells vs kit | worst-arc delay ours/kit at 50 ps input slew and 11.5 fF, typ (cr_inv_1) | at most 1 | 1.24 (78.0 ps against sg13g2_inv_1 62.9 ps) | views/clusterring_typ_1p20V_25C.lib, the kit's sg13g2_stdcell_typ_1p20V_25C.lib | - |
@@ -37,5 +36,4 @@ Goals: clusterring/tech/goals.py, one per figure. Measured from the committed re
 | Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO per corner, family and input class (typ NOR nearest rail) | at least 0.98 | 0.9717 (with a constant c: the user's form has none) | reports/ring_oscillators.md | #22 |
 | Rings | fit coefficients reported with their standard error | all | 0 of 4 coefficients (a1, a2, a3, c) with a standard error | reports/ring_oscillators.md | #22 |
 | Chip | corners of the spec at which the chip is timed (setup and hold, slack not negative) | at least 3 corners | 2 (typ, slow); fast: no Liberty | reports/chip.md | #19 |
-| Big block | big block standard-cell area after global routing (the cells detailed routing keeps), ours over the kit platform's (same RTL, SDC, utilisation and placement density) | at most 1.5 | 2.14 (204616 against 95791 um2, after global routing) | reports/bigblock.md | - |
-| Big block | big block best closing period at typ (period minus worst setup slack after routing; after global routing on both while ours is not routed), ours over the kit platform's | at most 1.1 | 1.12 (4.909 against 4.365 ns, after routing) | reports/bigblock.md | - |
+| Big block | big block standard-cell area after global routing (the cells detailed routing keeps), ours over the kit platform's (same RTL, SDC, utilisation and placement density) | at most 1.5 | 2.14 (204819 against 95791 um2, after global routing) | reports/bigblock.md | - |
