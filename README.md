@@ -101,7 +101,7 @@ separate single-instance bench (behavioural source) at a point between index val
 (50 runs per corner, 36 s at typ and 37 s at slow on 2 cores; `tests/test_liberty_states.py`,
 in CI at typ and slow): each state's arc must be within 10 % of its own state, the default within
 10 % of the slowest state, and the default, at every point of its four tables, the largest of
-the states' arcs as written. Measured on the views of HASH (a one-off run of the
+the states' arcs as written. Measured on the views of 4be446f (a one-off run of the
 same functions): each state's arc -0.30 to +0.77 % off its state at typ, -0.28 to +0.29 % at
 slow; the slowest state -0.30 to +0.55 % and -0.28 to +0.29 % off the default; the states of one
 input differ by up to 24 % (typ) and 31 % (slow). The test plants, in copies of the committed
@@ -310,8 +310,9 @@ engine written from its header (`tests/cases/engine_model.py`).
 ## The test chip (`make chip`)
 
 `make chip` runs `python -m clusterring.chip` (its wall time is the last line of
-reports/chip.md: 14.6 min on 4 cores with `make bigblock` running on 4 others, the whole-chip
-DRC 611 s of it (the run of 8c3c1d6, alone on the machine: 11.5 min and 482 s); `docs/chip.md` is the user's sheet: pin-out, ring addresses, divide ratio,
+reports/chip.md: 11.6 min on 3 cores with `make report` and `make bigblock` running on the 5
+others, the whole-chip DRC 490 s of it, in the run of 4be446f; the run of 8c3c1d6, alone on the
+machine: 11.5 min and 482 s); `docs/chip.md` is the user's sheet: pin-out, ring addresses, divide ratio,
 pad frequency to stage delay; `reports/chip.md` the measured figures):
 - every ring of `docs/rings.md` as a hard macro (`clusterring/chip/macros.py`: LEF read back
   from the rings' GDS, EN/OUT on Metal3 at the left edge, VDD/VSS as Metal4 straps of the
