@@ -85,7 +85,9 @@ path, so setup and hold each see their own extreme. Internal energy is written p
 its `when` and no default; `report_power` on the same test library weighed the states by their
 probabilities, normalised over the states written. Both corners of the whole library, the
 flip-flop's bisections included, are regenerated in CI's Liberty stage (tests/test_liberty.py,
-its independent bench and OpenSTA runs with it): 13.8 minutes on 2 cores in the run of 03942ea
+its independent bench and OpenSTA runs with it): 17.0 minutes on 2 cores in the run of 7a4082b,
+with every sensitising state characterised (the state gate, tests/test_liberty_states.py, 1.4 more);
+13.8 in the run of 03942ea
 (17.1 in the run of 9e051c4, with the same Liberty work: runs on this machine vary that much),
 10.9 in the run of fa3dd19, before the flip-flop's searches went to a 0.005 ns step and
 32-segment edges; `make`
