@@ -191,16 +191,17 @@ def liberty_entry_types(lib: lr.Group) -> set:
 
 
 def m_referee(root: Path) -> list:
-    from .verify import liberty_check
+    from .verify import flop_audit, leakage_check, liberty_check, pin_charge
     path = _ours(root, LIBERTY_CORNERS[0])
     lib, _, lc = _lib(path)
     types = liberty_entry_types(lib)
-    checked = types & set(liberty_check.ENTRY_TYPES)
-    arcs = sum(1 for c in lc.values() for t in c.find("timing") if t.children("cell_rise"))
+    checked = types & {t for m in (liberty_check, pin_charge, leakage_check, flop_audit) for t in m.ENTRY_TYPES}
+    arcs = sum(1 for c in lc.values() for t in c.find("timing") if t.children("cell_rise") or t.children("cell_fall"))
     where = "clusterring/verify/liberty_check.py"
-    return [_frac(len(checked), len(types), "liberty_referee_types", f"types ({', '.join(sorted(checked))})", where),
+    benches = "clusterring/verify/liberty_check.py, pin_charge.py, leakage_check.py, flop_audit.py"
+    return [_frac(len(checked), len(types), "liberty_referee_types", f"types ({', '.join(sorted(checked))})", benches),
             _frac(liberty_check.arcs_checked(path.read_text(), *_library()[:2]), arcs, "liberty_referee_arcs",
-                  "arcs, at one point each", where)]
+                  "arcs (a logic cell's first arc and the flip-flop's at two points, the others at one)", where)]
 
 
 def m_constraint_range(root: Path) -> Measured:
@@ -221,12 +222,12 @@ def m_constraint_range(root: Path) -> Measured:
 
 def m_flop_audit(root: Path) -> list:
     """From the separate flip-flop bench's report (reports/flipflop_audit.md)."""
-    from .verify.flop_audit import read_report
+    from .verify.flop_audit import read_entry_rows, read_report
     path = root / "reports" / "flipflop_audit.md"
     where = "reports/flipflop_audit.md"
     if not path.exists():
         return [Measured(k, "", float("nan"), "not measured (no report)", where)
-                for k in ("ff_hold_safe", "ff_mpw_low", "ff_toggle_energy", "ff_reset_b_cap")]
+                for k in ("ff_hold_safe", "ff_mpw_low", "ff_entries_bench", "ff_toggle_energy", "ff_reset_b_cap")]
     rep = read_report(path)
     corners = sorted({k for k, _ in rep}, key=list(CORNERS).index)
     out = []
@@ -246,6 +247,15 @@ def m_flop_audit(root: Path) -> list:
         return short, (f"needs {need[0][0]:g} ps capturing 0, {need[1][0]:g} ps capturing 1; "
                        f"the Liberty says {need[0][1]:g} ps")
 
+    rows = read_entry_rows(path)
+
+    def entries(k):
+        mine = {n: r for (c, n), r in rows.items() if c == k}
+        bad = sorted({n.split(" rise_constraint")[0].split(" fall_constraint")[0] for n, r in mine.items()
+                      if r["at"] is False or r["below"] is True})
+        n = sum(1 for r in mine.values() if r["at"] is False or r["below"] is True)
+        return n, f"{n} of {len(mine)} ({', '.join(bad)})" if n else f"0 of {len(mine)}"
+
     def energy(k):
         meas, lib = rep[(k, "toggle_energy")][:2]
         return lib / meas, f"{lib / meas:.2f} ({lib:g} pJ in the Liberty, {meas:g} pJ measured)"
@@ -257,6 +267,7 @@ def m_flop_audit(root: Path) -> list:
 
     each("ff_hold_safe", hold)
     each("ff_mpw_low", mpw)
+    each("ff_entries_bench", entries)
     each("ff_toggle_energy", energy)
     each("ff_reset_b_cap", cap)
     return out

@@ -24,7 +24,11 @@ ITEMS = {
     6: ("Committed LEF and Liberty equal the regenerated ones; one arc a cell re-simulates within 10 %",
         ["tests/test_views.py::test_committed_view_is_current", "tests/test_liberty.py::test_committed_*",
          "tests/test_liberty.py::test_independent_bench_agrees_*", "tests/test_lef.py::test_lef_agrees_*",
-         "tests/test_liberty_states.py::test_every_state_*"]),
+         "tests/test_liberty_states.py::test_every_state_*",
+         "tests/test_pin_charge.py::test_liberty_pin_capacitances_agree_*",
+         "tests/test_leakage_check.py::test_committed_leakage_agrees_*",
+         "tests/test_flop_constraints.py::test_committed_liberty_holds_*",
+         "tests/test_liberty.py::test_liberty_functions_are_*"]),
     7: ("A KLayout XOR of Activ, GatPoly and Metal1 finds no cell equal to a kit cell",
         ["tests/test_xor.py::*"]),
     8: ("Damaged copies are caught: spacing below rule, a node's only contact removed, two inputs of an "

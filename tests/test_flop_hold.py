@@ -11,7 +11,6 @@ point alone; one at the true hold passes. The case tests/fixtures/c-flop-hold ru
 bench here (linear ramps, its own times), at both edges with the committed Liberty's hold.
 """
 import re
-import threading
 
 import pytest
 
@@ -26,19 +25,10 @@ EARLIER = {("typ", "rise"): 0.06543, ("typ", "fall"): 0.1484,
            ("slow", "rise"): 0.06055, ("slow", "fall"): 0.168}
 PAST = 0.001                          # ns below the audit's true hold: past its resolution (0.3 / 0.5 ps)
 
-_memo, _lock = {}, threading.Lock()
-
-
-def memo_probe(corner, pt, offset, netlist, run_dir, name):
-    """fa.hold_probe, each (corner, point, offset) simulated once in the session: a planted
-    copy differs from the committed Liberty at one point, and only that point is run again."""
-    key = (corner, pt.edge, pt.d_slew, pt.clk_slew, offset, str(netlist))
-    with _lock:
-        if key in _memo:
-            return _memo[key]
-    r = fa.hold_probe(corner, pt, offset, netlist, run_dir / f"{name}_{len(_memo)}", name)
-    with _lock:
-        return _memo.setdefault(key, r)
+# fa.hold_probe, each (corner, point, offset) simulated once in the session: a planted copy
+# differs from the committed Liberty at one point, and only that point is run again. The memo
+# is flop_audit's, shared with tests/test_flop_constraints.py (whose gate runs these points too).
+memo_probe = fa.MEMO(fa.hold_probe)
 
 
 def committed(corner):

@@ -4,13 +4,15 @@
 The gate: every state of every such input of every logic cell is simulated on the separate
 bench of clusterring/verify/liberty_check.py (one instance, behavioural raised-cosine input,
 the C-extracted netlist, at the point between the 3rd and 4th index values), at typ and slow;
-each state's arc must be within liberty_check.TOLERANCE of its own state, the default within
-it of the slowest state, and the default, at every point of its four tables, the largest of
-the states' arcs as written. Planted copies of the committed Liberty (one input's default
-set to its first state's arc, or to the least of its states; a state's arc or the default
-removed; a `when` naming a state in which the input does not set the output; the arcs in
-the other order) and planted bench figures just past and just inside
-the tolerance on each side must give the verdicts named here; a patched copy of the writer
+each state's arc must be within liberty_check.TOLERANCE of its own state (delays and
+transitions), its internal energy within it plus the bench's leakage allowance, its sense the
+truth table's; the default within it of the slowest state, and the default, at every point of
+its four tables, the largest of the states' arcs as written. Planted copies of the committed
+Liberty (one input's default set to its first state's arc, or to the least of its states; a
+state's arc or the default removed; a `when` naming a state in which the input does not set the output; the arcs in
+the other order; one state's energy or transition table times 2 or 0.5; one state's sense
+flipped) and planted bench figures just past and just inside the allowance on each side must
+give the verdicts named here; a patched copy of the writer
 that writes the least where the largest should be must fail. The case
 tests/fixtures/c-default-arc-state runs on its own linear-ramp bench (six runs).
 """
@@ -188,29 +190,70 @@ def _slowest(js, measured, key="cell_rise"):
     return max(mine, key=lambda j: measured[j.key][key])
 
 
+STATE_ENTRIES = lc.DELAYS + lc.TRANSITIONS + lc.ENERGIES
+
+
 @pytest.mark.parametrize("corner", CORNER_NAMES)
 @pytest.mark.parametrize("side", (+1, -1))
-def test_a_state_just_past_the_tolerance_fails_just_inside_passes(states, corner, side):
-    """The slowest state of PIN on the bench moved to PAST / INSIDE of its arc's table value,
-    above (+1) and below (-1); only that input may be named."""
+@pytest.mark.parametrize("key", STATE_ENTRIES)
+def test_a_state_just_past_the_tolerance_fails_just_inside_passes(states, corner, side, key):
+    """The slowest state of PIN on the bench moved off its arc's (its internal energy's) table
+    value by 1.01 and 0.99 times the allowance (TOLERANCE of the table, plus the bench's leakage
+    allowance for an energy), above (+1) and below (-1); only that input may be named."""
     js, measured = states[corner]
     text = committed(corner)
     j = _slowest(js, measured)
-    t = lc.interpolate(lc.arc_for_state(lc.parse(text)[PIN[0]], PIN[1], "Y", dict(j.side)).tables["cell_rise"],
-                       j.slew, j.load)
-    for off, fails in ((PAST, True), (INSIDE, False)):
+    lib = lc.parse(text)[PIN[0]]
+    tabs = lc.arc_for_state(lib, PIN[1], "Y", dict(j.side)).tables if key not in lc.ENERGIES else \
+        lc._energy_of(lib, "Y", PIN[1], dict(j.side)).tables
+    t = lc.interpolate(tabs[key], j.slew, j.load)
+    allowance = lc.TOLERANCE * abs(t) + measured[j.key]["floor"].get(key, 0.0)
+    for share, fails in ((1.01, True), (0.99, False)):
         m = dict(measured)
-        m[j.key] = dict(measured[j.key], cell_rise=t * (1 + side * off))
+        m[j.key] = dict(measured[j.key], **{key: t + side * share * allowance})
         bad = lc.state_faults(text, js, m)
-        assert bool(bad) == fails, (off, bad)
+        assert bool(bad) == fails, (share, bad)
         assert all(where(f) == f"{PIN[0]} {PIN[1]}->Y" for f in bad), bad
         if fails:
-            assert any("in " + lc._state_text(j.side) + ": cell_rise" in f for f in bad), bad
+            assert any("in " + lc._state_text(j.side) + f": {key} table" in f for f in bad), bad
+
+
+def _when_energy(text, when):
+    """The start of the internal_power group of PIN written for `when`."""
+    return f'related_pin : "{PIN[1]}";\n        when : "{when}";'
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+@pytest.mark.parametrize("key, group", [("rise_power", "energy"), ("fall_power", "energy"),
+                                        ("rise_transition", "timing"), ("fall_transition", "timing")])
+@pytest.mark.parametrize("factor", (2.0, 0.5))
+def test_a_factor_of_two_in_one_states_table_is_named_alone(states, corner, key, group, factor):
+    js, measured = states[corner]
+    text = committed(corner)
+    when = [g[2] for g in groups(text, *PIN) if g[2]][-1]
+    after = _when_energy(text, when) if group == "energy" else f'when : "{when}";'
+    planted = lc.scale_table(text, PIN[0], key, factor, after)
+    assert planted != text
+    bad = lc.state_faults(planted, js, measured)
+    gone = next(j for j in js if (j.cell, j.pin) == PIN and lc.lr.when_holds(when, dict(j.side)))
+    assert any(f"in {lc._state_text(gone.side)}: {key} table" in f for f in bad), bad
+    assert all(where(f) == f"{PIN[0]} {PIN[1]}->Y" for f in bad), bad
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_a_flipped_sense_in_one_state_is_named_alone(states, corner):
+    js, measured = states[corner]
+    text = committed(corner)
+    s, e, when = [g for g in groups(text, *PIN) if g[2]][0]
+    block = text[s:e].replace("timing_sense : negative_unate;", "timing_sense : positive_unate;")
+    bad = lc.state_faults(text[:s] + block + text[e:], js, measured)
+    assert bad == [f"{PIN[0]} {PIN[1]}->Y when {when}: timing_sense positive_unate, the truth table's "
+                   "negative_unate"], bad
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
 @pytest.mark.parametrize("side", (+1, -1))
-@pytest.mark.parametrize("key", lc.DELAYS)
+@pytest.mark.parametrize("key", lc.DELAYS + lc.TRANSITIONS)
 def test_a_default_just_past_the_tolerance_fails_just_inside_passes(states, corner, side, key):
     """PIN's default scaled so that it sits PAST / INSIDE off the slowest state's bench figure,
     above and below: past it the default's own term fails; inside it only the "not the

@@ -62,6 +62,10 @@ GOALS = {g.key: g for g in (
          "captured wrongly or late (clk->Q pushed out)", "<=", 0, "points"),
     Goal("ff_mpw_low", "Liberty", 18,
          "CLK min_pulse_width_low in both capture directions: needed minus the Liberty's", "<=", 0, "ps"),
+    Goal("ff_entries_bench", "Liberty", 18,
+         "flip-flop constraint and pulse-width entries the separate bench fails on either side (the "
+         "criterion fails at the Liberty's value, or still holds at it less 10 %, at least 2 ps)", "<=", 0,
+         "entries"),
     Goal("ff_toggle_energy", "Liberty", 18,
          "flip-flop internal energy per toggle cycle, Liberty over measured", ">=", 0.98),
     Goal("ff_reset_b_cap", "Liberty", 18,

@@ -1,4 +1,4 @@
-"""An independent measurement bench for four flip-flop figures of our Liberty.
+"""An independent measurement bench for five flip-flop figures of our Liberty.
 
 The flip-flop cr_dfrbp_1 (positive edge, RESET_B an active-low asynchronous clear, outputs
 Q and Q_N) on its Magic C-extracted netlist, with ngspice, against what the committed
@@ -20,6 +20,12 @@ the characteriser does not use).
    against the Liberty's internal_power entries for the same events.
 4. RESET_B capacitance while the pin switches the flop: the charge its driver delivers over
    its edge / VDD, the flop holding 1 (falling edge, which clears it) and then the rising edge.
+5. Both sides of every constraint table (D setup_rising and hold_rising, RESET_B
+   recovery_rising and removal_rising) and pulse width (CLK high and low, RESET_B low), by the
+   characteriser's definitions on this file's decks: at the Liberty's value the criterion
+   holds (a good capture; removal: the clock edge ignored; RESET_B pulse: Q cleared), at the
+   value less margin() it fails; then the bench's own limit by bisection. `entry_gate` runs
+   the two probes of every entry (CI's check of the committed Liberty).
 
 `python -m clusterring.verify.flop_audit` writes reports/flipflop_audit.md; `read_report`
 reads its summary table back.
@@ -32,6 +38,7 @@ import math
 import os
 import re
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -73,6 +80,11 @@ HOLD_SPAN = 0.6        # ns (typ): the hold search starts from [-span, +span] ar
 STEPS = 12             # bisection steps after the bracket (hold: 1.2 ns / 4096 = 0.29 ps at typ)
 WIDEN = 2              # times a bracket end that does not hold may be pushed out (by one span each)
 MAX_STEP = 0.01        # ns: largest .tran step of the timing benches
+FINE_STEP = 0.005      # ns, and FINE_SEGMENTS per edge: the benches of figure 5. At MAX_STEP and
+FINE_SEGMENTS = 32     # SEGMENTS a setup limit (typ, fall, D 0.6408 ns, CLK 0.0186 ns) came out 0.2 ps
+                       # later than at these; finer still moved it by under 0.05 ps
+FINE_SETTLE = 0.5      # ns (typ) after the last edge in those benches: a good capture's clk->Q is at most
+                       # 1.1 x 0.53 ns from CLK 50 %, and the read is at least 0.5 ns past CLK's edge end
 ENERGY_STEP = 0.005    # ns: of the energy and charge benches
 PERIOD = 2.0           # ns (typ): clock period of the toggle bench
 TOGGLE_CYCLES = 3      # toggle cycles simulated; the last full one is measured
@@ -86,18 +98,18 @@ def full_time(slew: float) -> float:
     return slew / COS_20_80
 
 
-def pwl(start: int, edges, vdd: float) -> str:
+def pwl(start: int, edges, vdd: float, segments: int = SEGMENTS) -> str:
     """A logic level `start` toggled by each edge (t50 ns, slew ns), every edge a raised cosine
-    centred on its 50 % crossing."""
+    of `segments` pieces centred on its 50 % crossing."""
     pts, level = [(0.0, start * vdd)], start
     for t50, slew in sorted(edges):
         full = full_time(slew)
         t0 = t50 - full / 2
         if t0 <= pts[-1][0] + 1e-6:
             raise ValueError(f"edge at {t50:.4f} ns overlaps the one before")
-        for k in range(SEGMENTS + 1):
-            frac = (1 - math.cos(math.pi * k / SEGMENTS)) / 2
-            pts.append((t0 + full * k / SEGMENTS, vdd * (level + (1 - 2 * level) * frac)))
+        for k in range(segments + 1):
+            frac = (1 - math.cos(math.pi * k / segments)) / 2
+            pts.append((t0 + full * k / segments, vdd * (level + (1 - 2 * level) * frac)))
         level = 1 - level
     return "pwl(" + " ".join(f"{t:.6f}n {v:.6f}" for t, v in pts) + ")"
 
@@ -144,8 +156,9 @@ class Deck:
                       f".include {Path(netlist).resolve()}", ".global sub", "Vsub sub 0 0", f"Vdd vdd 0 {c.vdd}", "Vss vss 0 0"]
         self.meas = []
 
-    def source(self, node: str, start: int, edges=()):
-        self.lines.append(f"V{node} {node} 0 " + (pwl(start, edges, self.vdd) if edges else f"{start * self.vdd}"))
+    def source(self, node: str, start: int, edges=(), segments: int = SEGMENTS):
+        self.lines.append(f"V{node} {node} 0 " + (pwl(start, edges, self.vdd, segments) if edges
+                                                   else f"{start * self.vdd}"))
 
     def flop(self, k: str, d: str, clk: str, rb: str, load_pf: float, own_supply=False):
         """Instance k with outputs q<k>, qn<k>, each loaded with load_pf; NW tied to its supply."""
@@ -188,6 +201,34 @@ def level_ok(v, want: int, vdd: float) -> bool:
     return v is not None and abs(v - want * vdd) <= RAIL * vdd
 
 
+class Memo:
+    """Probes by what they simulate: (corner, the point's `where`, offset, netlist), each
+    simulated once, in a run folder of its own (a count under a lock names it). A planted copy
+    of the Liberty differs in one value: the gate run on it simulates that value alone. Every
+    probe one Memo wraps gives the same result for the same key (entry_probe of a hold entry
+    is hold_probe of its point), so the hold gate and the entry gate share their runs."""
+
+    def __init__(self):
+        self.done, self.runs = {}, 0
+        self.lock = threading.Lock()
+
+    def __call__(self, fn):
+        def probe(corner, pt, offset, netlist, run_dir, name):
+            key = (corner, pt.where, offset, str(netlist))
+            with self.lock:
+                if key in self.done:
+                    return self.done[key]
+                self.runs += 1
+                n = self.runs
+            r = fn(corner, pt, offset, netlist, Path(run_dir) / f"{name}_{n}", name)
+            with self.lock:
+                return self.done.setdefault(key, r)
+        return probe
+
+
+MEMO = Memo()          # the tests' memo: one per process, shared by the test files
+
+
 # --- figure 1: hold ------------------------------------------------------------------------------
 @dataclass(frozen=True)
 class HoldPoint:
@@ -195,6 +236,11 @@ class HoldPoint:
     d_slew: float        # ns
     clk_slew: float      # ns
     liberty: float       # ns: the table's hold
+
+    @property
+    def where(self) -> tuple:
+        """What a probe of this point simulates, less the offset (the probes' memo key)."""
+        return ("hold", self.edge, self.d_slew, self.clk_slew)
 
     @property
     def new(self) -> int:
@@ -397,6 +443,282 @@ def pulse_job(corner: str, kind: str, capture: int, netlist: Path, run_dir: Path
     return out
 
 
+# --- figure 5: every constraint table and pulse width, both sides --------------------------------
+CONSTRAINED = {"setup": "D", "hold": "D", "recovery": "RESET_B", "removal": "RESET_B"}
+CONSTRAINT_TABLES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"),
+                     ("recovery", "rise"), ("removal", "rise"))
+PULSES = {"high": ("CLK", "min_pulse_width_high"), "low": ("CLK", "min_pulse_width_low"),
+          "reset_low": ("RESET_B", "min_pulse_width_low")}
+MARGIN = 0.10          # of |value|: the Liberty's value less this must fail the criterion ...
+FLOOR = 0.002          # ns: ... and less at least this much (see margin())
+RESOLUTION = 0.0002    # ns: the searches of this figure stop at this bracket width
+RESET_CLK = ("low", "high")    # the CLK level held through a RESET_B pulse
+SEARCHED = ("setup", "recovery", "removal", "reset_low")   # the audit searches their limits here
+# the Liberty entry types figure 5 re-simulates (in the names of unmet.liberty_entry_types)
+ENTRY_TYPES = ("rise_constraint", "fall_constraint", "min_pulse_width_high", "min_pulse_width_low",
+               "timing_type setup_rising", "timing_type hold_rising", "timing_type recovery_rising",
+               "timing_type removal_rising")
+
+
+@dataclass(frozen=True)
+class Entry:
+    """One value of the Liberty the gate simulates: a constraint table's entry (check, the
+    constrained pin's edge, its slew, CLK's slew) or a pulse width (check high, low or
+    reset_low; edge "" and both slews FAST)."""
+    check: str           # setup | hold | recovery | removal | high | low | reset_low
+    edge: str            # rise | fall: the constrained pin's edge; "" for a pulse width
+    slew: float          # ns: the constrained pin's (D or RESET_B)
+    clk_slew: float      # ns
+    liberty: float       # ns: the Liberty's value
+
+    @property
+    def where(self) -> tuple:
+        """What a probe of this entry simulates, less the offset (the probes' memo key)."""
+        return (self.check, self.edge, self.slew, self.clk_slew)
+
+    @property
+    def name(self) -> str:
+        if self.check in PULSES:
+            return " ".join(PULSES[self.check])
+        pin = CONSTRAINED[self.check]
+        return (f"{pin} {self.check}_rising {self.edge}_constraint {pin} {self.slew:g} ns CLK "
+                f"{self.clk_slew:g} ns")
+
+
+def margin(value: float) -> float:
+    """How far below the Liberty's value the criterion must fail: MARGIN x |value|, at least
+    FLOOR. The Liberty is the characteriser's passing end of a 1 ps search, and this bench's
+    limits of the setup and hold entries and of the pulse widths sit 0 to 1.14 ps below the
+    Liberty's values (reports/flipflop_audit.md): FLOOR keeps the failing probe clear of that
+    spread, so a value right to the characteriser's resolution passes both sides."""
+    return max(MARGIN * abs(value), FLOOR)
+
+
+def entries(lib: dict) -> list:
+    """Every value the gate checks: each entry of each constraint table (index by the
+    template's variables), then each pulse width."""
+    out = []
+    for check, edge in CONSTRAINT_TABLES:
+        t = lib["constraint"][(check, edge)]
+        want = {"constrained_pin_transition", "related_pin_transition"}
+        if set(t.variables) != want:
+            raise ValueError(f"{check} {edge} table over {t.variables}, expected {sorted(want)}")
+        for i, x in enumerate(t.index[0]):
+            for j, y in enumerate(t.index[1]):
+                v = dict(zip(t.variables, (x, y)))
+                out.append(Entry(check, edge, v["constrained_pin_transition"], v["related_pin_transition"],
+                                 t.rows[i][j]))
+    return out + [Entry(k, "", FAST, FAST, lib["mpw"][k]) for k in PULSES]
+
+
+def edge_probe(corner: str, e: Entry, offset, netlist: Path, run_dir: Path, name: str) -> dict:
+    """setup, recovery, removal: CLK rises at the entry's slew; the constrained edge (D to the
+    value to capture, from the opposite one the flop holds; or RESET_B's release, the flop in
+    reset and D = 1) has its 50 % `lead` before CLK's: lead = offset (setup, recovery) or
+    -offset (removal: the release after the clock edge); offset None is the push-out
+    reference, lead LEAD. {captured, clk_q, ignored: Q and Q_N within RAIL of their rails
+    from the clock edge on, q_max, qn_min (V) over that time}. The flop is in reset from the
+    DC operating point on (the settled state): recovery depends on what the flop did before
+    its reset (typ, RESET_B and CLK 0.174 ns: clk->Q at a lead of -138.7 ps 344.5 ps from the
+    DC state, 343.4 ps after a capture of 1 and 340.4 ps after a release without a clock edge,
+    each then reset 0.9 ns before the release)."""
+    s, vdd = SCALE[corner], CORNERS[corner].vdd
+    fs, fc, ff = full_time(e.slew), full_time(e.clk_slew), full_time(FAST)
+    lead = LEAD * s if offset is None else -offset if e.check == "removal" else offset
+    new = 0 if (e.check, e.edge) == ("setup", "fall") else 1      # removal: 1 if the edge is taken
+    held = 1 - new if e.check == "setup" else 0
+    deck = Deck(corner, f"{e.check} {e.edge} {e.slew} CLK {e.clk_slew} offset {offset}", netlist)
+    clk, ready = [], 0.35
+    if held:                                  # a fast clock pulse loads the 1
+        clk += [(0.3, FAST), (0.3 + 0.4 * s, FAST)]
+        ready = 0.3 + 0.7 * s
+    t_clk = ready + ff + max(fc / 2, lead + fs / 2)
+    end = t_clk + max(fc / 2, -lead + fs / 2) + FINE_SETTLE * s
+    clk.append((t_clk, e.clk_slew))
+    if e.check == "setup":
+        deck.source("rb", 0, [(0.1, FAST)])
+        deck.source("d", held, [(t_clk - lead, e.slew)], FINE_SEGMENTS)
+    else:
+        deck.source("rb", 0, [(t_clk - lead, e.slew)], FINE_SEGMENTS)
+        deck.source("d", 1)
+    deck.source("clk", 0, clk, FINE_SEGMENTS)
+    deck.flop("0", "d", "clk", "rb", TIMING_LOAD)
+    t0 = t_clk - fc / 2
+    deck.clk_to_q("dq", "clk", "q0", t0, "rise" if new else "fall")
+    deck.find("fq", "q0", end)
+    deck.find("fn", "qn0", end)
+    deck.find("pq", "q0", min(t0, t_clk - lead - fs / 2))         # before either edge
+    deck.meas += [f".meas tran xq max v(q0) from={t0:.6f}n to={end:.6f}n",
+                  f".meas tran mn min v(qn0) from={t0:.6f}n to={end:.6f}n"]
+    m = run(deck, end + TAIL, FINE_STEP, run_dir, name)
+    if not level_ok(m.get("pq"), held, vdd):
+        raise RuntimeError(f"{run_dir / name}: the flop does not hold {held} before the edges")
+    if m.get("xq") is None or m.get("mn") is None:
+        raise RuntimeError(f"{run_dir / name}: no extremes of Q and Q_N")
+    captured = level_ok(m.get("fq"), new, vdd) and level_ok(m.get("fn"), 1 - new, vdd)
+    ignored = m["xq"] <= RAIL * vdd and m["mn"] >= (1 - RAIL) * vdd
+    return {"captured": captured, "clk_q": m.get("dq"), "ignored": ignored, "q_max": m["xq"], "qn_min": m["mn"]}
+
+
+def reset_pulse_probe(corner: str, e: Entry, width: float, netlist: Path, run_dir: Path, name: str) -> dict:
+    """Two flops holding 1 (a fast clock edge loaded it, D = 1 throughout), one with CLK back
+    low, one with CLK left high; RESET_B falls and rises `width` later (FAST, 50 % to 50 %).
+    {cleared: {CLK level: Q and Q_N at 0 and 1 at the end}}."""
+    s, vdd = SCALE[corner], CORNERS[corner].vdd
+    ff = full_time(FAST)
+    t_r = 0.3 + 0.7 * s
+    end = t_r + width + ff / 2 + FINE_SETTLE * s
+    deck = Deck(corner, f"RESET_B pulse width {width}", netlist)
+    deck.source("rb", 0, [(0.1, FAST), (t_r, FAST), (t_r + width, FAST)], FINE_SEGMENTS)
+    deck.source("d", 1)
+    for level in RESET_CLK:
+        deck.source(f"c{level}", 0, [(0.3, FAST)] + ([(0.3 + 0.4 * s, FAST)] if level == "low" else []))
+        deck.flop(level, "d", f"c{level}", "rb", TIMING_LOAD)
+        deck.find(f"p{level}", f"q{level}", t_r - ff / 2)
+        deck.find(f"q{level}", f"q{level}", end)
+        deck.find(f"n{level}", f"qn{level}", end)
+    m = run(deck, end + TAIL, FINE_STEP, run_dir, name)
+    if not all(level_ok(m.get(f"p{level}"), 1, vdd) for level in RESET_CLK):
+        raise RuntimeError(f"{run_dir / name}: a flop does not hold 1 before RESET_B falls")
+    return {"cleared": {level: level_ok(m.get(f"q{level}"), 0, vdd) and level_ok(m.get(f"n{level}"), 1, vdd)
+                        for level in RESET_CLK}}
+
+
+def entry_probe(corner: str, e: Entry, offset, netlist: Path, run_dir: Path, name: str) -> dict:
+    """The probe of e's kind at `offset` (ns: the constraint, or the pulse width; None: the
+    push-out reference)."""
+    if e.check == "hold":
+        return hold_probe(corner, HoldPoint(e.edge, e.slew, e.clk_slew, e.liberty), offset, netlist, run_dir, name)
+    if e.check in ("high", "low"):
+        width = LEAD * SCALE[corner] if offset is None else offset
+        return pulse_probe(corner, e.check, 1, width, netlist, run_dir, name)
+    if e.check == "reset_low":
+        return reset_pulse_probe(corner, e, offset, netlist, run_dir, name)
+    return edge_probe(corner, e, offset, netlist, run_dir, name)
+
+
+def meets(e: Entry, r: dict, ref, level=None) -> bool:
+    """The criterion of e's kind: removal, the clock edge ignored; RESET_B pulse, Q cleared
+    (at CLK level `level`, or at both); else a good capture (push-out against `ref`)."""
+    if e.check == "removal":
+        return r["ignored"]
+    if e.check == "reset_low":
+        return all(r["cleared"][x] for x in ((level,) if level else RESET_CLK))
+    return good_capture(r, ref)
+
+
+def shortest() -> float:
+    """The narrowest pulse the bench makes: two FAST edges touching (pulse widths only)."""
+    return full_time(FAST) + 0.002
+
+
+def gate_entry(corner: str, e: Entry, netlist: Path, run_dir: Path, probe=None) -> dict:
+    """The reference (a capture's), the Liberty's value and, where that meets the criterion,
+    the value less margin() (below_value): {entry, ref, at, below (None when not run),
+    below_value, runs}."""
+    probe = probe or entry_probe
+    ref, runs = None, 2
+    if e.check not in ("removal", "reset_low"):
+        runs += 1
+        r = probe(corner, e, None, netlist, run_dir, "ref")
+        if not r["captured"] or r["clk_q"] is None:
+            raise RuntimeError(f"{run_dir}: {e.name}: the reference does not capture")
+        ref = r["clk_q"]
+    low = e.liberty - margin(e.liberty)
+    if e.check in PULSES and low < shortest():
+        raise RuntimeError(f"{e.name}: {low} ns is narrower than the bench's narrowest pulse")
+    at = meets(e, probe(corner, e, e.liberty, netlist, run_dir, "liberty"), ref)
+    below = meets(e, probe(corner, e, low, netlist, run_dir, "below"), ref) if at else None
+    return {"entry": e, "ref": ref, "at": at, "below": below, "below_value": low, "runs": runs - (below is None)}
+
+
+def entry_gate(corner: str, lib: dict, netlist: Path, run_dir: Path, parallel: int = MAX_PARALLEL,
+               probe=None, only=None) -> list:
+    """gate_entry of every entry of `lib` (or of those `only` keeps), `parallel` at once, each
+    in its own run folder."""
+    todo = [e for e in entries(lib) if only is None or only(e)]
+    jobs = [(e, run_dir / f"{e.check}_{e.edge}_{n}") for n, e in enumerate(todo)]
+    if not Path(netlist).exists():
+        raise FileNotFoundError(netlist)
+    with ThreadPoolExecutor(workers(parallel)) as pool:
+        return list(pool.map(lambda j: gate_entry(corner, j[0], netlist, j[1], probe), jobs))
+
+
+def entry_faults(rows: list) -> list:
+    """One line per entry whose value fails the criterion (optimistic) or still meets it at
+    the value less the margin (pessimistic by more than the margin)."""
+    out = []
+    for r in rows:
+        e = r["entry"]
+        where = f"{e.name}, {sig4(e.liberty * 1e3)} ps"
+        if not r["at"]:
+            out.append(f"{where}: {CRITERION[e.check]} fails at the Liberty's value (optimistic)")
+        elif r["below"]:
+            out.append(f"{where}: {CRITERION[e.check]} holds at {sig4(r['below_value'] * 1e3)} ps, the value "
+                       f"less {sig4(margin(e.liberty) * 1e3)} ps (pessimistic by more than the margin)")
+    return out
+
+
+CRITERION = {"setup": "a good capture", "hold": "a good capture", "recovery": "a good capture",
+             "high": "a good capture", "low": "a good capture", "removal": "the clock edge ignored",
+             "reset_low": "Q cleared"}
+
+
+def true_limit(ok, value: float, at: bool, below, low: float, floor=None) -> float:
+    """The smallest offset x with ok(x) to RESOLUTION: a bisection from the bracket the gate
+    saw ([low, value] when value passes and low fails), else stepped out by the margin at most
+    WIDEN times (never below `floor`)."""
+    step = value - low
+    if not at:
+        lo, hi = value, value + step
+        for _ in range(WIDEN + 1):
+            if ok(hi):
+                break
+            lo, hi = hi, hi + step
+        else:
+            raise RuntimeError(f"no passing value up to {hi} ns")
+    elif below:
+        hi = low
+        for _ in range(WIDEN + 1):
+            lo = hi - step if floor is None else max(hi - step, floor)
+            if not ok(lo):
+                break
+            if lo == floor:
+                return lo
+            hi = lo
+        else:
+            raise RuntimeError(f"passing still at {hi} ns")
+    else:
+        lo, hi = low, value
+    for _ in range(max(0, math.ceil(math.log2((hi - lo) / RESOLUTION)))):
+        mid = (lo + hi) / 2
+        if ok(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+def entry_job(corner: str, e: Entry, netlist: Path, run_dir: Path) -> dict:
+    """gate_entry, then the bench's own limit (for a RESET_B pulse, one per CLK level, the
+    wider the limit) by true_limit."""
+    memo = Memo()
+    probe = memo(entry_probe)
+    out = gate_entry(corner, e, netlist, run_dir, probe)
+    floor = shortest() if e.check in PULSES else None
+    levels = RESET_CLK if e.check == "reset_low" else (None,)
+    out["levels"] = {}
+    for level in levels:        # the probes the gate ran come from the memo
+        def ok(x, level=level):
+            return meets(e, probe(corner, e, x, netlist, run_dir, "s"), out["ref"], level)
+        at = ok(e.liberty)
+        below = ok(out["below_value"]) if at else None
+        out["levels"][level] = true_limit(ok, e.liberty, at, below, out["below_value"], floor)
+    out["true"] = max(out["levels"].values())
+    out["runs"] = memo.runs
+    return out
+
+
 # --- figure 3: internal energy of a toggling flop ----------------------------------------------------
 def toggle_probe(corner: str, netlist: Path, run_dir: Path, d_phase: float, name: str) -> dict:
     """The flop on its own supply, LIGHT_LOAD on Q and Q_N, CLK a square wave with FAST edges,
@@ -513,8 +835,8 @@ def read_liberty_text(text: str, path: str = "Liberty") -> dict:
                 out["hold"][key.split("_")[0]] = lr.Table.of(t.one(key), lib)
     if set(out["hold"]) != {"rise", "fall"}:
         raise ValueError(f"{path}: {CELL}.D has no hold_rising rise and fall tables")
-    clk = pin["CLK"]
-    out["mpw"] = {"low": float(clk.attrs["min_pulse_width_low"]), "high": float(clk.attrs["min_pulse_width_high"])}
+    out["constraint"] = constraint_tables(pin, lib, path)
+    out["mpw"] = pulse_widths(pin, path)
     for name, p in pin.items():
         for ip in p.children("internal_power"):
             for key in ("rise_power", "fall_power"):
@@ -526,20 +848,44 @@ def read_liberty_text(text: str, path: str = "Liberty") -> dict:
     return out
 
 
+def constraint_tables(pin: dict, lib, path: str) -> dict:
+    """{(check, edge): Table} of every constraint group against CLK on D and RESET_B. The set
+    must be CONSTRAINT_TABLES exactly: a table this audit does not simulate is an error."""
+    out = {}
+    for name, p in pin.items():
+        for t in p.children("timing"):
+            kind, related = t.attr("timing_type", ""), t.attr("related_pin")
+            for key in ("rise_constraint", "fall_constraint"):
+                for g in t.children(key):
+                    check = kind.replace("_rising", "")
+                    k = (check, key.split("_")[0])
+                    if k not in CONSTRAINT_TABLES or k in out or kind != f"{check}_rising" \
+                            or (name, related) != (CONSTRAINED[check], "CLK"):
+                        raise ValueError(f"{path}: {CELL}.{name} {kind} {key} (related {related}) "
+                                         "is not a table this audit simulates, or a second one")
+                    out[k] = lr.Table.of(g, lib)
+    missing = [f"{CONSTRAINED[c]} {c}_rising {e}_constraint" for c, e in CONSTRAINT_TABLES if (c, e) not in out]
+    if missing:
+        raise ValueError(f"{path}: {CELL} has no " + ", ".join(missing))
+    return out
+
+
+def pulse_widths(pin: dict, path: str) -> dict:
+    """CLK min_pulse_width_high and _low, RESET_B min_pulse_width_low (ns); any other pulse
+    width, or one of these missing, is an error."""
+    got = {(name, k): float(v) for name, p in pin.items() for k, v in p.attrs.items()
+           if k.startswith("min_pulse_width")}
+    want = {("CLK", "min_pulse_width_high"): "high", ("CLK", "min_pulse_width_low"): "low",
+            ("RESET_B", "min_pulse_width_low"): "reset_low"}
+    if set(got) != set(want):
+        raise ValueError(f"{path}: {CELL} pulse widths {sorted(got)}, expected {sorted(want)}")
+    return {want[k]: v for k, v in got.items()}
+
+
 def hold_points(lib: dict) -> list:
-    """Every point of both hold tables, the slews taken from the template's variables."""
-    pts = []
-    for edge in ("rise", "fall"):
-        t = lib["hold"][edge]
-        want = {"constrained_pin_transition", "related_pin_transition"}
-        if set(t.variables) != want:
-            raise ValueError(f"hold table over {t.variables}, expected {sorted(want)}")
-        for i, x in enumerate(t.index[0]):
-            for j, y in enumerate(t.index[1]):
-                v = dict(zip(t.variables, (x, y)))
-                pts.append(HoldPoint(edge, v["constrained_pin_transition"], v["related_pin_transition"],
-                                     t.rows[i][j]))
-    return pts
+    """Every point of both hold tables, the slews taken from the template's variables (the
+    hold entries of `entries`, rise then fall)."""
+    return [HoldPoint(e.edge, e.slew, e.clk_slew, e.liberty) for e in entries(lib) if e.check == "hold"]
 
 
 def toggle_liberty(lib: dict, slew: float, load: float) -> tuple:
@@ -564,17 +910,18 @@ def toggle_liberty(lib: dict, slew: float, load: float) -> tuple:
 
 # --- verdicts and the report ------------------------------------------------------------------------
 FIGURES = ("hold_bad_captures", "hold_optimism_max", "hold_optimism_min", "mpw_low_capture0",
-           "mpw_low_capture1", "mpw_high_capture0", "mpw_high_capture1", "toggle_energy",
-           "reset_b_cap_fall", "reset_b_cap_rise")
+           "mpw_low_capture1", "mpw_high_capture0", "mpw_high_capture1", "constraint_bad_entries",
+           "mpw_reset_low", "toggle_energy", "reset_b_cap_fall", "reset_b_cap_rise")
 
 
 def verdict(figure: str, measured: float, liberty) -> str:
     """'safe' or 'optimistic' for one summary row (as printed). hold_bad_captures: safe with
     a good capture at every point's table hold; hold_optimism_*: safe when it is not
-    positive (the Liberty's hold at least the true one); mpw_*: safe when the Liberty's width
-    is at least the needed one;
+    positive (the Liberty's hold at least the true one); constraint_bad_entries: safe when
+    every setup, recovery and removal entry meets its criterion at its value; mpw_*: safe when
+    the Liberty's width is at least the needed one;
     energy and capacitance: safe unless the Liberty is more than ENERGY_TOL below the measured."""
-    if figure == "hold_bad_captures":
+    if figure in ("hold_bad_captures", "constraint_bad_entries"):
         return "safe" if measured == 0 else "optimistic"
     if figure.startswith("hold_optimism"):
         return "safe" if measured <= 0 else "optimistic"
@@ -623,6 +970,10 @@ def summary_rows(corner: str, res: dict, lib: dict) -> list:
             ("hold_optimism_max", max(opt), None, "ps"), ("hold_optimism_min", min(opt), None, "ps")]
     for p in res["pulse"]:
         rows.append((f"mpw_{p['kind']}_capture{p['capture']}", p["width"] * 1e3, lib["mpw"][p["kind"]] * 1e3, "ps"))
+    searched = [r for r in res["entry"] if r["entry"].check in SEARCHED and r["entry"].check not in PULSES]
+    reset = next(r for r in res["entry"] if r["entry"].check == "reset_low")
+    rows += [("constraint_bad_entries", sum(1 for r in searched if not r["at"]), len(searched), "entries"),
+             ("mpw_reset_low", reset["true"] * 1e3, lib["mpw"]["reset_low"] * 1e3, "ps")]
     rows.append(("toggle_energy", res["toggle"]["total"], res["toggle_liberty"], "pJ"))
     fall, rise = res["reset"]["caps"]["switch"]
     rows += [("reset_b_cap_fall", fall, lib["caps"]["fall_capacitance"] * 1e3, "fF"),
@@ -662,7 +1013,23 @@ Optimism = true hold - Liberty hold: positive exactly where D back at the Libert
 gives no good capture (the Liberty is optimistic there). Pulse width
 low: a rising edge has captured the old value, D moves to the new value while CLK is
 high, CLK falls and rises after the width; high: D long settled, CLK rises and falls after
-the width. Energy: the flop on its own supply, toggling (Q rises once and falls once in
+the width.
+Both sides: every entry of the D setup_rising and hold_rising tables and of the RESET_B
+recovery_rising and removal_rising tables, and the three pulse widths, at the Liberty's value,
+where the characteriser's criterion must hold, and at the value less {MARGIN * 100:g} % of |value| but
+at least {FLOOR * 1e3:g} ps, where it must fail. Setup: the flop holds the opposite of the value to
+capture and D moves to it, at the entry's slew, its 50 % the setup before CLK's; recovery: the
+flop in reset with D = 1, RESET_B released the recovery before CLK; both a good capture
+against a lead of {LEAD:g} ns (x{SCALE['slow']:g} at slow). Removal: the flop in reset with D = 1, RESET_B
+released the removal after CLK; the edge must be ignored (Q within {RAIL * 100:g} % of VSS and Q_N of
+VDD from the clock edge on). RESET_B pulse: the flop holding 1 with CLK low and with CLK high,
+RESET_B low for the width ({FAST} ns edges); both must be cleared. Hold and the CLK widths
+(capturing 1, as the characteriser does) as above. These setup, recovery, removal and RESET_B
+benches step at most {FINE_STEP} ns with {FINE_SEGMENTS} PWL segments per edge and read the outputs
+{FINE_SETTLE:g} ns (typ) after the last edge; their limits are
+bisections to {RESOLUTION * 1e3:g} ps from the two values just simulated (stepped out by the margin when
+the value fails or the value less the margin holds); for hold and the CLK widths the limit is
+the search above. Energy: the flop on its own supply, toggling (Q rises once and falls once in
 two clock periods of {PERIOD:g} ns at typ, x{SCALE['slow']:g} at slow), D = NOT Q from an ideal source
 moving a quarter period after each rising edge (CLK high, where Q_N fed back would move
 it; the D pin's charge is not the flop's supply); the supply's energy over the last
@@ -674,8 +1041,9 @@ left out). RESET_B: the charge of its source over an edge of {CAP_SLEW} ns (the
 characteriser's pin-capacitance slew; from just before the edge to just before the next
 one) / VDD, the flop holding 1 with CLK low and D = 1 in the summary, other states below.
 Verdict: safe when the Liberty's hold gives a good capture at every point (hold_bad_captures
-0, optimism not positive; hold_optimism_min positive means every point is optimistic), its pulse
-width at least the needed one, its energy and capacitance not below the measured by more
+0, optimism not positive; hold_optimism_min positive means every point is optimistic), every
+setup, recovery and removal entry meets its criterion (constraint_bad_entries 0), its pulse
+widths at least the needed ones, its energy and capacitance not below the measured by more
 than {ENERGY_TOL * 100:g} %; decided on the numbers as printed (4 significant digits)."""
 
 
@@ -709,6 +1077,19 @@ def render(results: dict, libs: dict, netlist: Path) -> str:
             out.append(f"| {corner} | {p['kind']} | {p['capture']} | {sig4(p['width'] * 1e3)} | "
                        f"{sig4(p['value_only'] * 1e3)} | {sig4(p['ref'] * 1e12)} | "
                        f"{sig4(libs[corner]['mpw'][p['kind']] * 1e3)} |")
+    out += ["", "## Constraint tables and pulse widths, both sides", "", ENTRY_HEAD, "|---" * 8 + "|"]
+    for corner, res in results.items():
+        for r in res["entry"]:
+            e, limit = r["entry"], entry_limit(r, res)
+            there = "-" if r["below"] is None else HOLDS[r["below"]]
+            out.append(f"| {corner} | {e.name} | {sig4(e.liberty * 1e3)} | {HOLDS[r['at']]} | "
+                       f"{sig4(r['below_value'] * 1e3)} | {there} | {sig4(limit * 1e3)} | "
+                       f"{sig4((e.liberty - limit) * 1e3)} |")
+    out += ["", "RESET_B low pulse, needed at each CLK level (the Liberty's is the wider):", "",
+            LEVEL_HEAD, "|---|---|---|"]
+    for corner, res in results.items():
+        levels = next(r for r in res["entry"] if r["entry"].check == "reset_low")["levels"]
+        out += [f"| {corner} | {level} | {sig4(levels[level] * 1e3)} |" for level in RESET_CLK]
     out += ["", "## Internal energy per toggle cycle, by event (pJ)", "",
             "Each window runs from just before its event to just before the next one.", "",
             "| corner | D moves at | event | supply energy | internal (load C V^2 taken off) |",
@@ -739,6 +1120,56 @@ def render(results: dict, libs: dict, netlist: Path) -> str:
                        f"{sig4(c['fall_capacitance'] * 1e3)} | {sig4(c['rise_capacitance'] * 1e3)} | "
                        f"{sig4(c['capacitance'] * 1e3)} |")
     return "\n".join(out) + "\n"
+
+
+ENTRY_HEAD = ("| corner | entry | liberty (ps) | criterion at liberty | liberty less margin (ps) | criterion there | "
+              "bench limit (ps) | liberty - limit (ps) |")
+HOLDS = {True: "holds", False: "fails"}
+
+
+def entry_limit(r: dict, res: dict) -> float:
+    """The bench's limit of one entry (ns): its own search, or for a hold entry the hold
+    search's true hold, for a CLK pulse width the capture-1 width search's."""
+    e = r["entry"]
+    if "true" in r:
+        return r["true"]
+    if e.check == "hold":
+        return next(h["true"] for h in res["hold"] if h["point"].where == e.where)
+    return next(p["width"] for p in res["pulse"] if (p["kind"], p["capture"]) == (e.check, 1))
+
+
+def read_entry_rows(path=ROOT / REPORT) -> dict:
+    """The both-sides table: {(corner, entry name): {liberty, at, below_value, below, limit}}
+    (ps; at, below: True, False, or None where not simulated)."""
+    lines = Path(path).read_text().splitlines()
+    out = {}
+    for line in lines[lines.index(ENTRY_HEAD) + 2:]:
+        if not line.startswith("|"):
+            break
+        c = [x.strip() for x in line.strip("|").split("|")]
+        verdict = {"holds": True, "fails": False, "-": None}
+        if len(c) != 8 or c[3] not in ("holds", "fails") or c[5] not in verdict:
+            raise ValueError(f"{path}: cannot read {line!r}")
+        out[(c[0], c[1])] = {"liberty": float(c[2]), "at": verdict[c[3]], "below_value": float(c[4]),
+                             "below": verdict[c[5]], "limit": float(c[6])}
+    return out
+
+
+LEVEL_HEAD = "| corner | CLK level | needed (ps) |"
+
+
+def read_level_rows(path=ROOT / REPORT) -> dict:
+    """The RESET_B pulse needed at each CLK level: {(corner, level): ps}."""
+    lines = Path(path).read_text().splitlines()
+    out = {}
+    for line in lines[lines.index(LEVEL_HEAD) + 2:]:
+        if not line.startswith("|"):
+            break
+        corner, level, need = [x.strip() for x in line.strip("|").split("|")]
+        if level not in RESET_CLK:
+            raise ValueError(f"{path}: CLK level {level!r} in {line!r}")
+        out[(corner, level)] = float(need)
+    return out
 
 
 def stale(text: str, netlist: Path, root: Path = ROOT) -> list:
@@ -789,6 +1220,8 @@ def work(corner: str, lib: dict, netlist: Path, base: Path) -> list:
             for k in ("low", "high") for c in (0, 1)]
     jobs += [(("hold", n), hold_job, (corner, pt, netlist, d / f"hold_{pt.edge}_{n % 9}"))
              for n, pt in enumerate(hold_points(lib))]
+    jobs += [(("entry", n), entry_job if e.check in SEARCHED else gate_entry,
+              (corner, e, netlist, d / f"entry_{e.check}_{e.edge}_{n}")) for n, e in enumerate(entries(lib))]
     jobs += [(("toggle",), toggle_job, (corner, netlist, d / "toggle")),
              (("reset",), reset_job, (corner, netlist, d / "reset"))]
     return jobs
@@ -813,11 +1246,11 @@ def audit(corners=AUDIT_CORNERS, parallel: int = MAX_PARALLEL, root: Path = ROOT
     with ThreadPoolExecutor(parallel) as pool:
         futs = [(c, key, pool.submit(f, *args)) for c, key, f, args in jobs]
         done = [(c, key, fu.result()) for c, key, fu in futs]
-    results = {c: {"hold": [], "pulse": []} for c in corners}
+    results = {c: {"hold": [], "pulse": [], "entry": []} for c in corners}
     runs = 0
     for c, key, r in done:
         runs += r["runs"]
-        if key[0] in ("hold", "pulse"):
+        if key[0] in ("hold", "pulse", "entry"):
             results[c][key[0]].append(r)
         else:
             results[c][key[0]] = r

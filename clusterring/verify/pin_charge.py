@@ -25,17 +25,27 @@ the time the current flows to take the pin from rail to rail, C = I t / VDD.
   arc of the pin, characterise/arcs.py on the Verilog model's truth table), so the output
   switches and its Miller charge counts. A flip-flop as characterise/flipflop.pin_caps holds
   it: cleared by a RESET_B pulse at the start, RESET_B high, CLK low while D moves, D low
-  while CLK moves. Every output is loaded with LOADS_1X[0], as the characteriser loads it;
-  bulks tied by characterise/bench.py.
+  while CLK moves; D and CLK low while RESET_B moves, RESET_B's rise starting from the
+  cleared flop (the switch holds it at 0 V) and its fall from the flop cleared and released
+  (the switch holds it at the clearing pulse's node), so that no output moves. Every output
+  is loaded with LOADS_1X[0], as the characteriser loads it; bulks tied by
+  characterise/bench.py.
 - The current: the edge is as fast as the characteriser's. A linear edge whose 20-80 %
   time is SLEWS[1] takes T_EDGE = SLEWS[1] / 0.6 = 0.161 ns from rail to rail (mid-rail
   7.5 V/ns at 1.2 V; the raised cosine peaks at 8.0 V/ns). A first run at I_FIRST = 20 uA
   (never paused) gives C1 per edge; the measuring runs use I = C1 VDD / T_EDGE, so the
   never-paused pin goes rail to rail in about T_EDGE (a little less: a faster edge takes
   less charge before the rail).
+- One deck a cell and step (the first run, then each measuring run) holds an instance for
+  each pin and edge still measuring (an edge leaves once its last stretch is short), each
+  its own copy of the cell on its own nodes: the instances do not interact, and one ngspice
+  start serves them all (against one deck a pin and step, every figure moves by under
+  0.03 %).
 
-Compared with the Liberty's rise_capacitance / fall_capacitance (read by
-views/liberty_read.py): |Liberty / measured - 1| <= TOLERANCE for both.
+Every input of every cell is measured (benched_pins), but the antenna diode's (NOT_BENCHED).
+Compared with the Liberty (read by views/liberty_read.py): |Liberty / measured - 1| <=
+TOLERANCE for rise_capacitance and fall_capacitance, and for the capacitance attribute over
+the mean of the measured rise and fall.
 """
 import concurrent.futures as cf
 import os
@@ -52,7 +62,8 @@ from ..characterise.spice import log_path, ngspice
 from ..tech.spec import CORNERS
 from ..views import liberty_read as lr
 
-TOLERANCE = 0.05              # |Liberty / measured - 1|, rise and fall alike
+TOLERANCE = 0.05              # |Liberty / measured - 1|, rise, fall and capacitance alike
+ENTRY_TYPES = ("capacitance", "rise_capacitance", "fall_capacitance")    # what this bench re-simulates
 I_FIRST = 20e-6               # A: the first run's current
 T_EDGE = SLEWS[1] / 0.6       # ns: rail to rail of a linear edge with the characteriser's 20-80 % slew
 PAUSE_AT = 0.97               # of the time the never-paused edge takes to reach the far rail
@@ -68,14 +79,27 @@ T_START = 0.5                 # ns: the current starts (a flip-flop's clearing p
 STEP = 0.002                  # ns: largest .tran step (T_EDGE / 80; 0.5 ps gives the same to 0.01 %)
 LOAD = LOADS_1X[0]            # pF on every output, as the characteriser's pin-capacitance decks
 
-# one input pin per cell family
-CHECKED = (("cr_inv_1", "A"), ("cr_buf_1", "A"), ("cr_nand2_1", "B"), ("cr_nor2_1", "B"),
-           ("cr_a21oi_1", "A2"), ("cr_o21ai_1", "B1"), ("cr_a21oai_1", "D"),
-           ("cr_dfrbp_1", "D"), ("cr_dfrbp_1", "CLK"))
-
 
 class PinChargeError(RuntimeError):
     pass
+
+
+# The antenna cell's pin is a reverse-biased junction (the kit's dantenna), not a gate: in a
+# transient ngspice takes femtosecond steps on the diode model (22 s of analysis to reach
+# 0.59 ns at I_FIRST) and gives up ("timestep too small") once the current drives the falling
+# pin past 0 V into forward conduction. No constant-current bench for it (the characteriser
+# takes it by AC for the same reason).
+NOT_BENCHED = {"antenna": "a junction: its transient makes ngspice take femtosecond steps, then give up"}
+
+
+def benched_pins(cells) -> tuple:
+    """(cell, pin) of every input of every cell, but the kinds of NOT_BENCHED."""
+    return tuple((c.name, p) for c in cells if c.kind not in NOT_BENCHED for p in c.inputs)
+
+
+def unbenched_pins(cells) -> tuple:
+    """(cell, pin) of every input the bench leaves out (NOT_BENCHED)."""
+    return tuple((c.name, p) for c in cells if c.kind in NOT_BENCHED for p in c.inputs)
 
 
 @dataclass(frozen=True)
@@ -91,18 +115,26 @@ class PinCharge:
                           # crossing of the far rail / VDD (the charge taken during the edge)
     first: tuple          # (rise, fall): the same at I_FIRST (sizes the current)
     pause_v: tuple        # (rise, fall): the pin's voltage at the end of the last pause
-    seconds: float        # wall time of all its runs
+    runs: tuple           # (rise, fall): decks the edge took part in (the first included)
+    seconds: float        # wall time of its cell's runs at this corner
+
+    @property
+    def mean(self) -> float:
+        return (self.rise + self.fall) / 2
 
 
 def side_state(cell, pin, table=None) -> dict:
     """The other inputs' values (0/1) while `pin` moves: for a logic cell the characteriser's
-    sensitising vector (its first arc of the pin), for a flip-flop CLK low while D moves and
-    D low while CLK moves, RESET_B high (after its clearing pulse)."""
+    sensitising vector (its first arc of the pin); for a flip-flop CLK low while D moves, D low
+    while CLK moves, RESET_B high (after its clearing pulse) for both, and D and CLK low while
+    RESET_B moves."""
     if cell.kind == "seq":
-        roles = {v: k for k, v in cell.seq.items()}
-        if roles.get(pin) not in ("data", "clock"):
+        role = {v: k for k, v in cell.seq.items()}.get(pin)
+        if role not in ("data", "clock", "reset"):
             raise PinChargeError(f"{cell.name}: no bench for {pin}")
-        other = cell.seq["clock"] if roles[pin] == "data" else cell.seq["data"]
+        if role == "reset":
+            return {cell.seq["data"]: 0, cell.seq["clock"]: 0}
+        other = cell.seq["clock"] if role == "data" else cell.seq["data"]
         return {other: 0, cell.seq["reset"]: 1}
     for a in cell_arcs(cell, table or {}):
         if a.pin == pin:
@@ -134,151 +166,247 @@ def _on(segments: tuple) -> tuple:
     return tuple(out) + ((t, None),)
 
 
-def deck(cell, sc, netlist: Path, pin, side: dict, corner: str, currents: tuple, segments: tuple,
-         t_end: float) -> str:
-    """Instances r and f, each pin driven by its constant current (currents: rise, fall) from
-    T_START, paused after each of its segments (segments: rise, fall; each a tuple of ns) and
-    on again until the pin crosses the far rail."""
+@dataclass(frozen=True)
+class Drive:
+    """One instance of a deck: a pin and an edge (EDGES), with the current that moves it."""
+    pin: str
+    edge: str             # r or f
+    side: dict            # the other inputs, 0/1
+    current: float        # A
+    segments: tuple       # ns the current flows before each pause
+
+
+def _held(cell, pin, k) -> str:
+    """The node the switch holds the pin at until it opens: 0 V for a rise; VDD for a fall,
+    but a flip-flop's RESET_B at rb (its clearing pulse, then VDD), so that the flop holds 0,
+    as the characteriser's flop does when RESET_B falls."""
+    if k == "r":
+        return "vss"
+    return "rb" if cell.kind == "seq" and pin == cell.seq["reset"] else "vdd"
+
+
+def _tag(cell, d: Drive) -> str:
+    """The instance's name in a deck: the edge and the pin's index, the same whichever other
+    instances share the deck."""
+    return f"{d.edge}{cell.inputs.index(d.pin)}"
+
+
+def _instance(cell, sc, d: Drive, corner: str) -> tuple:
+    """(lines, measurements) of one instance: its pin driven by its constant current from
+    T_START, paused after each of its segments and on again until the pin crosses the far
+    rail."""
+    vdd, t = CORNERS[corner].vdd, _tag(cell, d)
+    lines = []
+    nets = {p: ("vdd" if v else "vss") for p, v in d.side.items()}
+    if cell.kind == "seq" and d.pin != cell.seq["reset"]:
+        nets[cell.seq["reset"]] = "rb"
+    nets[d.pin] = f"p{t}"
+    for o in cell.outputs:
+        nets[o] = f"o{t}_{o}"
+        lines.append(f"C{t}_{o} o{t}_{o} 0 {LOAD}p")
+    on = _on(d.segments)
+    # rise: the current flows into the pin (from node 0); fall: out of it (into node 0)
+    a, b = ("0", f"p{t}") if d.edge == "r" else (f"p{t}", "0")
+    lines += [f"S{t} p{t} {_held(cell, d.pin, d.edge)} hc 0 hold", f"I{t} {a} {b} {_pulses(d.current, on)}",
+              instance(sc, t, nets)]
+    target, sense = (vdd, "rise") if d.edge == "r" else (0, "fall")
+    meas = [f".meas tran t_{t} when v(p{t})={target} {sense}=1", f".meas tran v0_{t} find v(p{t}) at={T_START}n"]
+    for j, (t_resume, _) in enumerate(on[1:]):     # the end of each pause
+        meas += [f".meas tran vs{j}_{t} find v(p{t}) at={t_resume}n",
+                 f".meas tran vd{j}_{t} find v(p{t}) at={t_resume - DRIFT_SPAN}n"]
+    if d.segments:
+        meas.append(f".meas tran far_{t} {'max' if d.edge == 'r' else 'min'} v(p{t}) from={T_START}n to={on[-1][0]}n")
+    return lines, meas
+
+
+def deck(cell, sc, netlist: Path, corner: str, drives, t_end: float) -> str:
+    """One deck of the cell: an instance for each of `drives`, each its own copy of the cell
+    with its own pin node, source and outputs."""
     vdd = CORNERS[corner].vdd
     t_open = T_START - T_RELEASE
-    lines = [header(corner, f"pin charge {cell.name} {pin}"), f".include {Path(netlist).resolve()}",
+    lines = [header(corner, f"pin charge {cell.name}"), f".include {Path(netlist).resolve()}",
              ".model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12",
              f"Vhold hc 0 pwl(0 1 {t_open}n 1 {t_open + T_RAMP}n 0)"]
     if cell.kind == "seq":      # cleared, then released
         lines.append(f"Vrb rb 0 pwl(0 0 0.1n 0 0.12n {vdd})")
     meas = []
-    for n, k in enumerate(EDGES):
-        nets = {p: ("vdd" if v else "vss") for p, v in side.items()}
-        if cell.kind == "seq":
-            nets[cell.seq["reset"]] = "rb"
-        nets[pin] = f"p{k}"
-        for o in cell.outputs:
-            nets[o] = f"o{k}_{o}"
-            lines.append(f"C{k}_{o} o{k}_{o} 0 {LOAD}p")
-        on = _on(segments[n])
-        # rise: the current flows into the pin (from node 0); fall: out of it (into node 0)
-        a, b = ("0", f"p{k}") if k == "r" else (f"p{k}", "0")
-        lines += [f"S{k} p{k} {'vss' if k == 'r' else 'vdd'} hc 0 hold", f"I{k} {a} {b} {_pulses(currents[n], on)}",
-                  instance(sc, k, nets)]
-        target, sense = (vdd, "rise") if k == "r" else (0, "fall")
-        meas += [f".meas tran t_{k} when v(p{k})={target} {sense}=1", f".meas tran v0_{k} find v(p{k}) at={T_START}n"]
-        for j, (t_resume, _) in enumerate(on[1:]):     # the end of each pause
-            meas += [f".meas tran vs{j}_{k} find v(p{k}) at={t_resume}n",
-                     f".meas tran vd{j}_{k} find v(p{k}) at={t_resume - DRIFT_SPAN}n"]
-        if segments[n]:
-            meas.append(f".meas tran far_{k} {'max' if k == 'r' else 'min'} v(p{k}) from={T_START}n to={on[-1][0]}n")
+    for d in drives:
+        got = _instance(cell, sc, d, corner)
+        lines += got[0]
+        meas += got[1]
     lines += [f".tran {STEP}n {t_end}n"] + meas + [".end"]
     return "\n".join(lines) + "\n"
 
 
-def _run(cell, sc, netlist, pin, side, corner, currents, segments, window: float, run_dir: Path, name: str) -> dict:
-    """One deck: 'on' -> (rise, fall) ns the current flowed until the pin crossed the far rail,
-    'last' -> (rise, fall) ns of it after the last pause, 'pause_v' -> (rise, fall) V at the
-    end of the last pause (None without one). window: ns simulated after the last start."""
-    vdd = CORNERS[corner].vdd
-    t_end = max(_on(seg)[-1][0] for seg in segments) + window
-    m = ngspice(deck(cell, sc, netlist, pin, side, corner, currents, segments, t_end), run_dir, name)
-    on, last, pause_v = [], [], []
-    for n, k in enumerate(EDGES):
-        segs = segments[n]
-        need = [f"t_{k}", f"v0_{k}"] + [f"{x}{j}_{k}" for j in range(len(segs)) for x in ("vs", "vd")] + \
-            ([f"far_{k}"] if segs else [])
-        missing = [x for x in need if x not in m]
-        if missing:
-            raise PinChargeError(f"{cell.name} {pin} {corner}: {missing} not measured ({log_path(run_dir, name)})")
-        rail = 0.0 if k == "r" else vdd
-        if abs(m[f"v0_{k}"] - rail) > 1e-3 * vdd:      # the switch held it there until just before
-            raise PinChargeError(f"{cell.name} {pin} {k}: pin at {m[f'v0_{k}']:.4g} V when the current starts")
-        if segs and abs(m[f"far_{k}"] - rail) >= vdd:
-            raise PinChargeError(f"{cell.name} {pin} {k}: the pin reached the far rail before the last pause ended")
-        for j in range(len(segs)):
-            a, b = m[f"vd{j}_{k}"], m[f"vs{j}_{k}"]
-            if abs(b - a) > SETTLED * vdd:
-                raise PinChargeError(f"{cell.name} {pin} {k}: not settled in pause {j + 1} ({a:.5f} V -> {b:.5f} V)")
-        after = m[f"t_{k}"] * 1e9 - _on(segs)[-1][0] - T_RAMP / 2
-        on.append(sum(segs) + after)
-        last.append(after)
-        pause_v.append(m[f"vs{len(segs) - 1}_{k}"] if segs else None)
-    return {"on": tuple(on), "last": tuple(last), "pause_v": tuple(pause_v)}
+@dataclass(frozen=True)
+class Edge:
+    """One instance's result in a deck."""
+    on: float             # ns the current flowed until the pin crossed the far rail
+    last: float           # ns of it after the last pause
+    pause_v: float        # V at the end of the last pause (None without one)
 
 
-def _caps(currents, on, vdd) -> tuple:
+def _read(cell, d: Drive, m: dict, corner: str, where: Path) -> Edge:
+    """One instance's Edge from its deck's measurements, every one of them checked."""
+    vdd, t, segs = CORNERS[corner].vdd, _tag(cell, d), d.segments
+    what = f"{cell.name} {d.pin} {d.edge} {corner}"
+    need = [f"t_{t}", f"v0_{t}"] + [f"{x}{j}_{t}" for j in range(len(segs)) for x in ("vs", "vd")] + \
+        ([f"far_{t}"] if segs else [])
+    missing = [x for x in need if x not in m]
+    if missing:
+        raise PinChargeError(f"{what}: {missing} not measured ({where})")
+    rail = 0.0 if d.edge == "r" else vdd
+    if abs(m[f"v0_{t}"] - rail) > 1e-3 * vdd:      # the switch held it there until just before
+        raise PinChargeError(f"{what}: pin at {m[f'v0_{t}']:.4g} V when the current starts")
+    if segs and abs(m[f"far_{t}"] - rail) >= vdd:
+        raise PinChargeError(f"{what}: the pin reached the far rail before the last pause ended")
+    for j in range(len(segs)):
+        a, b = m[f"vd{j}_{t}"], m[f"vs{j}_{t}"]
+        if abs(b - a) > SETTLED * vdd:
+            raise PinChargeError(f"{what}: not settled in pause {j + 1} ({a:.5f} V -> {b:.5f} V)")
+    after = m[f"t_{t}"] * 1e9 - _on(segs)[-1][0] - T_RAMP / 2
+    return Edge(sum(segs) + after, after, m[f"vs{len(segs) - 1}_{t}"] if segs else None)
+
+
+def _run(cell, sc, netlist, corner, drives, window: float, run_dir: Path, name: str) -> list:
+    """The Edge of each of `drives`, from one deck. window: ns simulated after the last start
+    of a current."""
+    t_end = max(_on(d.segments)[-1][0] for d in drives) + window
+    m = ngspice(deck(cell, sc, netlist, corner, drives, t_end), run_dir, name)
+    return [_read(cell, d, m, corner, log_path(run_dir, name)) for d in drives]
+
+
+def _cap(current: float, on: float, vdd: float) -> float:
     """pF: C = I t / VDD."""
-    return tuple(i * t * 1e-9 / vdd * 1e12 for i, t in zip(currents, on))
+    return current * on * 1e-9 / vdd * 1e12
 
 
-def measure(cell, netlist: Path, pin: str, corner: str, run_dir: Path, table=None) -> PinCharge:
-    """Rise and fall capacitance (pF) of one input pin at one corner, by the constant-current
-    bench; run_dir holds this pin's decks and logs. table: the cell's truth table (input bits
-    -> {output: value}) for a logic cell's sensitising state."""
+def measure_cell(cell, netlist: Path, corner: str, run_dir: Path, table=None, pins=None) -> dict:
+    """pin -> PinCharge: rise and fall capacitance (pF) of every input of the cell (or of
+    `pins`) at one corner, by the constant-current bench. Each pin and edge has its own
+    instance in one deck a step (the first run, then the measuring runs): the instances do
+    not interact, and one ngspice start serves them all. run_dir holds this cell's decks and
+    logs. table: the cell's truth table (input bits -> {output: value}) for a logic cell's
+    sensitising state."""
     started = time.perf_counter()
     sc = load(netlist)
-    if pin not in cell.inputs:
-        raise PinChargeError(f"{cell.name}: {pin} is not an input")
-    side = side_state(cell, pin, table)
+    pins = tuple(cell.inputs if pins is None else pins)
+    bad = [p for p in pins if p not in cell.inputs]
+    if bad or not pins:
+        raise PinChargeError(f"{cell.name}: {bad or 'no pin'} is not an input")
+    keys = [(p, k) for p in pins for k in EDGES]
+    sides = {p: side_state(cell, p, table) for p in pins}
     run_dir = Path(run_dir)
-    if run_dir.exists():                    # this pin's runs of an earlier measurement
+    if run_dir.exists():                    # this cell's runs of an earlier measurement
         shutil.rmtree(run_dir)
     vdd = CORNERS[corner].vdd
     # sizing the current: at I_FIRST, never paused
-    first = _caps((I_FIRST, I_FIRST), _run(cell, sc, netlist, pin, side, corner, (I_FIRST, I_FIRST), ((), ()),
-                                           C_MAX * vdd / I_FIRST * 1e9, run_dir, "first")["on"], vdd)
-    currents = tuple(c * 1e-12 * vdd / (T_EDGE * 1e-9) for c in first)
+    got = _run(cell, sc, netlist, corner, [Drive(p, k, sides[p], I_FIRST, ()) for p, k in keys],
+               C_MAX * vdd / I_FIRST * 1e9, run_dir, "first")
+    first = {key: _cap(I_FIRST, e.on, vdd) for key, e in zip(keys, got)}
+    current = {key: c * 1e-12 * vdd / (T_EDGE * 1e-9) for key, c in first.items()}
     # at the measuring current: never paused (the edge), then with one more pause a run, at
     # PAUSE_AT of the time the run before took from its last start to the far rail, up to
-    # PAUSES; an edge whose last stretch took under MIN_STRETCH pauses no more
-    segments, runs = ((), ()), []
-    for k in range(PAUSES + 1):
-        got = _run(cell, sc, netlist, pin, side, corner, currents, segments, 3 * T_EDGE, run_dir, f"pauses{k}")
-        runs.append(got)
-        more = tuple(t > MIN_STRETCH * T_EDGE for t in got["last"])
-        if not any(more):
+    # PAUSES; an edge whose last stretch took under MIN_STRETCH pauses no more, and leaves
+    # the decks with that run as its result
+    segments, runs, going = {key: () for key in keys}, {key: [] for key in keys}, list(keys)
+    for n in range(PAUSES + 1):
+        drives = [Drive(p, k, sides[p], current[(p, k)], segments[(p, k)]) for p, k in going]
+        for key, e in zip(list(going), _run(cell, sc, netlist, corner, drives, 3 * T_EDGE, run_dir, f"pauses{n}")):
+            runs[key].append(e)
+            if e.last > MIN_STRETCH * T_EDGE:
+                segments[key] += (PAUSE_AT * e.last,)
+            else:
+                going.remove(key)
+        if not going:
             break
-        segments = tuple(seg + (PAUSE_AT * t,) if go else seg for seg, t, go in zip(segments, got["last"], more))
-    return PinCharge(cell.name, pin, corner, *_caps(currents, runs[-1]["on"], vdd), currents,
-                     _caps(currents, runs[0]["on"], vdd), first, runs[-1]["pause_v"],
-                     time.perf_counter() - started)
+    seconds = time.perf_counter() - started
+    return {p: _pin_charge(cell.name, p, corner, current, first, runs, seconds) for p in pins}
 
 
-def run_folder(root: Path, corner: str, cell: str, pin: str) -> Path:
-    return Path(root) / corner / f"{cell}_{pin}"
+def _pin_charge(cell: str, pin: str, corner: str, current: dict, first: dict, runs: dict, seconds: float):
+    """The PinCharge of one pin from its edges' currents, first-run caps and runs ((pin, edge) keyed)."""
+    vdd, keys = CORNERS[corner].vdd, [(pin, k) for k in EDGES]
+    settled = tuple(_cap(current[key], runs[key][-1].on, vdd) for key in keys)
+    return PinCharge(cell, pin, corner, *settled, tuple(current[key] for key in keys),
+                     tuple(_cap(current[key], runs[key][0].on, vdd) for key in keys),
+                     tuple(first[key] for key in keys), tuple(runs[key][-1].pause_v for key in keys),
+                     tuple(1 + len(runs[key]) for key in keys), seconds)
 
 
-def measure_pins(cells, netlists: dict, pairs, corner: str, root: Path, tables: dict) -> dict:
-    """(cell, pin) -> PinCharge for every pair, in parallel threads (at most the CPUs this
-    process may use), one run folder per pair: root/corner/cell_pin."""
+def run_folder(root: Path, corner: str, cell: str) -> Path:
+    return Path(root) / corner / cell
+
+
+def measure_pins(cells, netlists: dict, pairs, corners, root: Path, tables: dict) -> dict:
+    """corner -> {(cell, pin) -> PinCharge} for every pair at every corner: one job a cell and
+    corner, run in parallel threads (at most the CPUs this process may use), each in its own
+    folder root/corner/cell. The cells with most devices x pins start first, so that the
+    longest job does not start last."""
     by_name = {c.name: c for c in cells}
-    workers = max(1, min(len(pairs), len(os.sched_getaffinity(0))))
+    pins = {}
+    for c, p in pairs:
+        pins.setdefault(c, []).append(p)
+    size = {c: len(load(netlists[c]).devices) * len(ps) for c, ps in pins.items()}
+    jobs = sorted(((corner, c) for corner in corners for c in pins), key=lambda j: (-size[j[1]], j))
+    workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
     with cf.ThreadPoolExecutor(workers) as ex:
-        futs = {(c, p): ex.submit(measure, by_name[c], netlists[c], p, corner, run_folder(root, corner, c, p),
-                                  tables.get(c))
-                for c, p in pairs}
-        return {k: f.result() for k, f in futs.items()}
+        futs = {(corner, c): ex.submit(measure_cell, by_name[c], netlists[c], corner, run_folder(root, corner, c),
+                                       tables.get(c), pins[c])
+                for corner, c in jobs}
+        out = {corner: {} for corner in corners}
+        for (corner, c), f in futs.items():
+            out[corner].update({(c, p): m for p, m in f.result().items()})
+    return {corner: {k: out[corner][k] for k in pairs} for corner in corners}
 
 
 # --- the Liberty side ------------------------------------------------------------------------
+QUANTITIES = ("rise", "fall", "capacitance")
+ATTRS = ("rise_capacitance", "fall_capacitance", "capacitance")     # the Liberty's, in that order
+
+
+def liberty_input_pins(text: str) -> tuple:
+    """(cell, pin) of every pin whose direction is input, read by views/liberty_read.py."""
+    cells = lr.cells(lr.read_library(text))
+    return tuple((c, p.args[0]) for c, g in cells.items() for p in g.children("pin")
+                 if p.attr("direction") == "input")
+
+
+def coverage(benched, unbenched, text: str) -> tuple:
+    """(inputs of the Liberty neither benched nor announced as unbenched, benched or unbenched
+    pins that are no input of the Liberty): both empty when the bench covers the Liberty."""
+    lib, ours = set(liberty_input_pins(text)), set(benched) | set(unbenched)
+    return tuple(sorted(lib - ours)), tuple(sorted(ours - lib))
+
+
 def liberty_caps(text: str, pairs) -> dict:
-    """(cell, pin) -> (rise_capacitance, fall_capacitance) pF, read by views/liberty_read.py."""
+    """(cell, pin) -> (rise_capacitance, fall_capacitance, capacitance) pF, read by
+    views/liberty_read.py; a missing cell, pin or attribute is an error."""
     cells = lr.cells(lr.read_library(text))
     out = {}
     for c, p in pairs:
         if c not in cells:
             raise PinChargeError(f"{c}: not in the Liberty")
         pin = cells[c].one("pin", p)
-        out[(c, p)] = (float(pin.attr("rise_capacitance")), float(pin.attr("fall_capacitance")))
+        missing = [a for a in ATTRS if pin.attr(a) is None]
+        if missing:
+            raise PinChargeError(f"{c} {p}: no {', '.join(missing)} in the Liberty")
+        out[(c, p)] = tuple(float(pin.attr(a)) for a in ATTRS)
     return out
 
 
-def plant(text: str, cell: str, pin: str, rise: float, fall: float) -> str:
-    """The Liberty text with one pin's rise_capacitance and fall_capacitance (and capacitance,
-    their mean) replaced: a damaged copy for the referee to catch."""
+def plant(text: str, cell: str, pin: str, rise: float, fall: float, capacitance: float = None) -> str:
+    """The Liberty text with one pin's rise_capacitance, fall_capacitance and capacitance
+    (by default their mean, as the writer writes it) replaced: a damaged copy for the referee
+    to catch."""
     start = text.index(f"cell ({cell})")
     end = text.find("\n  cell (", start + 1)
     end = len(text) if end < 0 else end
     block = text[start:end]
     k = block.index(f"pin ({pin})")
     close = block.index("}", k)
-    values = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
+    values = {"capacitance": (rise + fall) / 2 if capacitance is None else capacitance,
+              "rise_capacitance": rise, "fall_capacitance": fall}
     body, n = re.subn(r"(\n\s*)(capacitance|rise_capacitance|fall_capacitance) : [^;]*;",
                       lambda m: f"{m.group(1)}{m.group(2)} : {values[m.group(2)]:.6g};", block[k:close])
     if n != 3:
@@ -293,22 +421,29 @@ class Comparison:
     pin: str
     corner: str
     measured: tuple       # (rise, fall) pF, this bench
-    liberty: tuple        # (rise, fall) pF, the Liberty
+    liberty: tuple        # (rise_capacitance, fall_capacitance, capacitance) pF, the Liberty
 
     @property
     def ratios(self) -> tuple:
-        """Liberty / measured, (rise, fall)."""
-        return tuple(l / m for l, m in zip(self.liberty, self.measured))
+        """Liberty / measured for QUANTITIES: rise, fall, and the capacitance attribute over
+        the mean of the measured rise and fall (the writer's capacitance is their mean)."""
+        rise, fall = self.measured
+        return tuple(l / m for l, m in zip(self.liberty, (rise, fall, (rise + fall) / 2)))
+
+    @property
+    def outside(self) -> tuple:
+        """The QUANTITIES whose ratio is off 1 by more than TOLERANCE."""
+        return tuple(q for q, r in zip(QUANTITIES, self.ratios) if abs(r - 1) > TOLERANCE)
 
     @property
     def ok(self) -> bool:
-        return all(abs(r - 1) <= TOLERANCE for r in self.ratios)
+        return not self.outside
 
 
 @dataclass(frozen=True)
 class Verdict:
     ok: bool
-    failing: tuple        # ((cell, pin), ...) outside the tolerance
+    failing: tuple        # ((cell, pin), ...) with a quantity outside the tolerance
     comparisons: tuple
 
 

@@ -97,20 +97,90 @@ characterised on the C-extracted netlists; the R+C netlists (each capacitance co
 one text per layout: docs/extraction.md) are used for the function checks, the ring
 oscillators and the chip's selected path. Every MOS instance runs at `pre_layout=0` (the kit
 models' layout switch: the extraction holds the layout parasitics; docs/extraction.md), and
-every ngspice run refuses a deck that does not set it. `clusterring/verify/liberty_check.py` re-simulates one arc per cell with a
-separate single-instance bench (behavioural source) at a point between index values: within
-10 % (measured: within 0.6 %). The same bench runs every state of every input that has several
-(50 runs per corner, 36 s at typ and 37 s at slow on 2 cores; `tests/test_liberty_states.py`,
-in CI at typ and slow): each state's arc must be within 10 % of its own state, the default within
-10 % of the slowest state, and the default, at every point of its four tables, the largest of
-the states' arcs as written. Measured on the views of 4be446f (a one-off run of the
-same functions): each state's arc -0.30 to +0.77 % off its state at typ, -0.28 to +0.29 % at
-slow; the slowest state -0.30 to +0.55 % and -0.28 to +0.29 % off the default; the states of one
-input differ by up to 24 % (typ) and 31 % (slow). The test plants, in copies of the committed
-views, one input's default left in its first state or set to its states' least, a state's arc
-or the default removed, a `when` for a state that does not sensitise, the arcs in the other
-order; a state's bench figure 10.1 % off its arc, and the default 10.1 % off the slowest state,
-on each side (9.9 % must pass); and a copy of the writer patched to write the least.
+every ngspice run refuses a deck that does not set it.
+
+Every entry type the Liberty carries is compared in CI with a separate bench, written apart
+from the characteriser (they share the ngspice runner and the bulk ties), at typ and slow,
+on the C-extracted netlists:
+- `clusterring/verify/liberty_check.py` (tests/test_liberty.py): one instance on its own
+  supply, a behavioural raised-cosine input. Every logic cell's first input in its first
+  state, and the flip-flop's clk->Q, clk->Q_N, clear and preset arcs, at two points: between
+  the 3rd and 4th index values, and at the limits (the input's max_transition, the output's
+  max_capacitance: the tables' far corner). cell_rise and cell_fall, the 20-80 % transitions
+  and, between index values, the internal energies (the supply's energy over the edge's
+  window, less the load's C V^2 when the output rises; the flip-flop's Q energy and its
+  clock's own, rising with D = Q and falling) must be within 10 % of the tables, an energy
+  within 10 % plus what the cell's leakage draws over the bench's window. At the limits the
+  energies of edges that move a load are not compared: the internal energy there is under 1 %
+  of the load's C V^2, and the bench and the characteriser differ by up to 20 % of it at slow
+  (inverters at 2.5 ns and 0.3 pF per drive; a one-off run of the same functions). Each arc's
+  timing_sense must be the truth table's, each function the Verilog model's (the flip-flop's
+  ff group its pin roles). Measured on the committed views (a one-off run of the same
+  functions, 2 cores, 63 s a corner): delays within 0.7 %, transitions within 1.8 %, rise
+  energies within 0.4 %; the falling-output energies lie within a femtojoule of zero, and
+  the closest to its allowance is cr_nand2_2's at typ (-0.251 against -0.231 fJ, 85 % of it).
+  Planted in copies of the committed views and judged on the same runs: each entry of
+  cr_nand2_1 A->Y and of the flip-flop's CLK->Q just past its allowance on each side (that
+  check alone fails) and just inside (passes); every table of cr_nand2_1's arc and eight of
+  the flip-flop's times 2 and 0.5; cell_rise and cell_fall, the transitions and the energies
+  swapped; the sense flipped; max_capacitance and max_transition doubled (past the tables:
+  named) and halved (inside them the bench agrees, and the spec's limit names it,
+  tests/test_spec.py); a function changed.
+- The same bench runs every state of every input that has several (50 runs per corner, 34 s a
+  corner on 2 cores; `tests/test_liberty_states.py`): each state's arc must be within 10 % of
+  its own state in delays and transitions, its internal energy (the group whose `when` holds)
+  within 10 % plus the leakage allowance, its timing_sense the truth table's; the default within
+  10 % of the slowest state, delay by delay and transition by transition, and, at every point
+  of its four tables, the largest of the states' arcs as written. Measured on the committed
+  views (a one-off run of the same functions): delays -0.30 to +0.78 % off at typ and -0.28 to
+  +0.29 % at slow, transitions -1.8 to -0.5 % and -1.4 to -0.1 %, rising-output energies -0.3 to
+  +1.6 %, the falling-output energies at most 75 % of their allowance; the states of one input
+  differ in delay by up to 24 % (typ) and 31 % (slow). The test plants, in copies of the committed
+  views, one input's default left in its first state or set to its states' least, a state's arc
+  or the default removed, a `when` for a state that does not sensitise, the arcs in the other
+  order, one state's energy or transition table times 2 and 0.5, one state's sense flipped; a
+  state's bench figure (each delay, transition and energy) 1.01 times its allowance off its
+  table, and the default's delays and transitions 10.1 % off the slowest state, on each side
+  (0.99 times and 9.9 % must pass); and a copy of the writer patched to write the least.
+- Input pin capacitances: `clusterring/verify/pin_charge.py` (tests/test_pin_charge.py) drives
+  each pin with a constant current and reads the charge from the time it takes rail to rail
+  (C = I t / VDD, settled in pauses; its docstring), the other inputs as the characteriser
+  holds them. Every input of every cell (71 pins a corner), but the antenna diode's, at typ and
+  slow: rise_capacitance and fall_capacitance within 5 %, and `capacitance` within 5 % of the
+  bench's mean. Measured on the committed views (a one-off run of the same functions, 74 s for
+  both corners on 2 cores): Liberty over bench 0.965 to 1.023, the closest to the limit the
+  inner pins of the NOR cells, whose Liberty fall is 3 to 3.5 % low at both corners. Planted:
+  one pin's rise, fall or capacitance 5.5 % off the bench on each side (4.5 % passes), times 2
+  and 0.5; a pin added to or missing from the Liberty. Not caught: a factor 2 on the antenna
+  diode's pin (0.63 fF typ, 0.83 fF slow). The bench does not run on the kit's diode model
+  (ngspice takes femtosecond steps and gives up once the pin is driven past 0 V); the
+  characteriser takes that pin by AC for the same reason. Also not caught: rise and fall
+  capacitance exchanged. No pin's two differ by more than 4.5 %, which the 5 % cannot see.
+- Leakage: `clusterring/verify/leakage_check.py` (tests/test_leakage_check.py): each cell on its
+  own supply, every state a DC operating point (the flip-flop with RESET_B high: clocked into
+  its state in a transient, averaged over two quiet windows that must agree within 0.5 %);
+  every `leakage_power` state, matched by its `when`, within 10 %, and cell_leakage_power within
+  10 % of the bench's mean (262 entries a corner). Measured (a one-off run, 3 s a corner on 2 cores):
+  every entry within 0.2 % but one flip-flop state (D=1 CLK=1 RESET_B=0 Q=0), 1.2 % low at typ and
+  1.8 % at slow. Planted: one state 11 % off the bench on each side (9 % passes), times 2 and 0.5,
+  two states exchanged, a state removed or added, cell_leakage_power doubled; for a logic cell
+  and for the flip-flop.
+- The flip-flop's constraint tables and pulse widths: `clusterring/verify/flop_audit.py`
+  `entry_gate` (tests/test_flop_constraints.py), on the audit's bench by the characteriser's
+  definitions, every entry at typ and slow (18 setup, 18 hold, 9 recovery, 9 removal, CLK high
+  and low, RESET_B low): at the Liberty's value the criterion must hold (a good capture; removal:
+  the clock edge ignored; the RESET_B pulse: Q cleared at CLK low and high), and at the value
+  less 10 % of it, at least 2 ps, it must fail (the Liberty is not pessimistic by more than
+  that). Setup, hold and the pulse widths pass on both sides at both corners (the Liberty 0 to
+  1.14 ps above the bench's limit). Recovery and removal do not: 7 of 9 recovery entries at typ
+  and 6 at slow fail at their value (the Liberty up to 5.4 ps optimistic), and 2 removal
+  entries at each corner fail on one side (tens of ps). These are listed misses: the test holds
+  exactly those faults, value by value, so a moved value, a changed side or another failing
+  entry fails CI, and reports/unmet.md lists them. Planted at typ, one entry of each kind: just
+  below the bench's limit, just more than the margin above it, times 2 and 0.5 (each named
+  alone), just above the limit (passes); setup rise and fall exchanged; the RESET_B pulse set to
+  the narrower CLK level's need. The smallest entry, 1.95 ps (typ setup fall, D 0.0186 ns, CLK
+  0.174 ns), is caught at 0.5 by 0.2 ps; an entry well under 2 ps would not be.
 
 ## Cells
 
@@ -156,8 +226,15 @@ not monotonic in the release time, so the bisection's answer depends on the time
 the other points sharing its deck (the same point and settings: 201 ps searched in the deck of
 the whole chain, 260 ps alone). When the search went from a 0.02 ns step and 12-segment
 edges to 0.005 ns and 32 (the Liberty of fa5f5c1 against that of d3962f9) the table moved by
--59.6 to +18.6 ps at slow and +1.0 to +54.7 ps at typ. No bench of ours re-simulates removal
-(the row of Liberty entry types in `reports/unmet.md`).
+-59.6 to +18.6 ps at slow and +1.0 to +54.7 ps at typ. The separate bench of
+`tests/test_flop_constraints.py` (the Liberty's checks, above) fails 2 removal entries at each corner.
+
+Not mended either: the recovery_rising table of RESET_B is optimistic. The characteriser's search
+decks run the points one after another through one instance, each after another point's history;
+the separate bench starts each probe in reset from the settled state, from which the flop needs
+up to 5.4 ps more, and 7 of 9 entries at typ (6 at slow) fail at their value (the
+characteriser's own deck run with a single point fails at typ too). Both are listed misses in
+`reports/unmet.md`.
 
 ## Checks
 
@@ -238,7 +315,8 @@ edges to 0.005 ns and 32 (the Liberty of fa5f5c1 against that of d3962f9) the ta
   without a section, column or cell, and two patches to a copy of the report's bench (the
   stage delay halved, the edges exchanged) read on this run's own waveform.
 - Liberty regenerated equals committed; OpenSTA reads both corners and times
-  a chain through every logic cell; a halved delay is caught by the independent bench.
+  a chain through every logic cell; every entry type against a separate bench (the Liberty
+  paragraphs above), a halved delay among the damaged copies it catches.
 
 ## The routed block (`make block`)
 

@@ -28,7 +28,23 @@ Optimism = true hold - Liberty hold: positive exactly where D back at the Libert
 gives no good capture (the Liberty is optimistic there). Pulse width
 low: a rising edge has captured the old value, D moves to the new value while CLK is
 high, CLK falls and rises after the width; high: D long settled, CLK rises and falls after
-the width. Energy: the flop on its own supply, toggling (Q rises once and falls once in
+the width.
+Both sides: every entry of the D setup_rising and hold_rising tables and of the RESET_B
+recovery_rising and removal_rising tables, and the three pulse widths, at the Liberty's value,
+where the characteriser's criterion must hold, and at the value less 10 % of |value| but
+at least 2 ps, where it must fail. Setup: the flop holds the opposite of the value to
+capture and D moves to it, at the entry's slew, its 50 % the setup before CLK's; recovery: the
+flop in reset with D = 1, RESET_B released the recovery before CLK; both a good capture
+against a lead of 1 ns (x1.6 at slow). Removal: the flop in reset with D = 1, RESET_B
+released the removal after CLK; the edge must be ignored (Q within 10 % of VSS and Q_N of
+VDD from the clock edge on). RESET_B pulse: the flop holding 1 with CLK low and with CLK high,
+RESET_B low for the width (0.0186 ns edges); both must be cleared. Hold and the CLK widths
+(capturing 1, as the characteriser does) as above. These setup, recovery, removal and RESET_B
+benches step at most 0.005 ns with 32 PWL segments per edge and read the outputs
+0.5 ns (typ) after the last edge; their limits are
+bisections to 0.2 ps from the two values just simulated (stepped out by the margin when
+the value fails or the value less the margin holds); for hold and the CLK widths the limit is
+the search above. Energy: the flop on its own supply, toggling (Q rises once and falls once in
 two clock periods of 2 ns at typ, x1.6 at slow), D = NOT Q from an ideal source
 moving a quarter period after each rising edge (CLK high, where Q_N fed back would move
 it; the D pin's charge is not the flop's supply); the supply's energy over the last
@@ -40,11 +56,12 @@ left out). RESET_B: the charge of its source over an edge of 0.0966 ns (the
 characteriser's pin-capacitance slew; from just before the edge to just before the next
 one) / VDD, the flop holding 1 with CLK low and D = 1 in the summary, other states below.
 Verdict: safe when the Liberty's hold gives a good capture at every point (hold_bad_captures
-0, optimism not positive; hold_optimism_min positive means every point is optimistic), its pulse
-width at least the needed one, its energy and capacitance not below the measured by more
+0, optimism not positive; hold_optimism_min positive means every point is optimistic), every
+setup, recovery and removal entry meets its criterion (constraint_bad_entries 0), its pulse
+widths at least the needed ones, its energy and capacitance not below the measured by more
 than 2 %; decided on the numbers as printed (4 significant digits).
 
-Inputs: `build/extract/cr_dfrbp_1_pex.spice` sha256 814cee216fa98cd3 (first 16 hex); `views/clusterring_typ_1p20V_25C.lib` 35642505f11f24f6 (digest of the values read); `views/clusterring_slow_1p08V_125C.lib` fc4ddf8b47cab6c7 (digest of the values read).
+Inputs: `build/extract/cr_dfrbp_1_pex.spice` sha256 814cee216fa98cd3 (first 16 hex); `views/clusterring_typ_1p20V_25C.lib` 34c096ab73850ec7 (digest of the values read); `views/clusterring_slow_1p08V_125C.lib` f08e2ef5b3baa7e9 (digest of the values read).
 
 ## Summary
 
@@ -57,6 +74,8 @@ Inputs: `build/extract/cr_dfrbp_1_pex.spice` sha256 814cee216fa98cd3 (first 16 h
 | typ | mpw_low_capture1 | 149.5 | 150.5 | ps | safe |
 | typ | mpw_high_capture0 | 124.4 | 138.2 | ps | safe |
 | typ | mpw_high_capture1 | 137.4 | 138.2 | ps | safe |
+| typ | constraint_bad_entries | 8 | 36 | entries | optimistic |
+| typ | mpw_reset_low | 120.7 | 121.5 | ps | safe |
 | typ | toggle_energy | 0.1328 | 0.1019 | pJ | optimistic |
 | typ | reset_b_cap_fall | 8.794 | 7.713 | fF | optimistic |
 | typ | reset_b_cap_rise | 8.590 | 7.896 | fF | optimistic |
@@ -67,6 +86,8 @@ Inputs: `build/extract/cr_dfrbp_1_pex.spice` sha256 814cee216fa98cd3 (first 16 h
 | slow | mpw_low_capture1 | 237.3 | 237.4 | ps | safe |
 | slow | mpw_high_capture0 | 207.4 | 225.1 | ps | safe |
 | slow | mpw_high_capture1 | 224.4 | 225.1 | ps | safe |
+| slow | constraint_bad_entries | 8 | 36 | entries | optimistic |
+| slow | mpw_reset_low | 190.6 | 190.9 | ps | safe |
 | slow | toggle_energy | 0.1074 | 0.08245 | pJ | optimistic |
 | slow | reset_b_cap_fall | 8.574 | 7.509 | fF | optimistic |
 | slow | reset_b_cap_rise | 8.375 | 7.683 | fF | optimistic |
@@ -124,6 +145,134 @@ Inputs: `build/extract/cr_dfrbp_1_pex.spice` sha256 814cee216fa98cd3 (first 16 h
 | slow | low | 1 | 237.3 | 208.1 | 385.6 | 237.4 |
 | slow | high | 0 | 207.4 | 191.1 | 454.7 | 225.1 |
 | slow | high | 1 | 224.4 | 210.0 | 385.6 | 225.1 |
+
+## Constraint tables and pulse widths, both sides
+
+| corner | entry | liberty (ps) | criterion at liberty | liberty less margin (ps) | criterion there | bench limit (ps) | liberty - limit (ps) |
+|---|---|---|---|---|---|---|---|
+| typ | D setup_rising rise_constraint D 0.0186 ns CLK 0.0186 ns | 81.05 | holds | 72.94 | fails | 80.67 | 0.3799 |
+| typ | D setup_rising rise_constraint D 0.0186 ns CLK 0.174 ns | 24.41 | holds | 21.97 | fails | 23.95 | 0.4577 |
+| typ | D setup_rising rise_constraint D 0.0186 ns CLK 0.6408 ns | -54.69 | holds | -60.16 | fails | -55.03 | 0.3418 |
+| typ | D setup_rising rise_constraint D 0.174 ns CLK 0.0186 ns | 146.5 | holds | 131.8 | fails | 145.7 | 0.8012 |
+| typ | D setup_rising rise_constraint D 0.174 ns CLK 0.174 ns | 87.89 | holds | 79.10 | fails | 87.75 | 0.1373 |
+| typ | D setup_rising rise_constraint D 0.174 ns CLK 0.6408 ns | 7.812 | holds | 5.812 | fails | 7.812 | 0.000 |
+| typ | D setup_rising rise_constraint D 0.6408 ns CLK 0.0186 ns | 263.7 | holds | 237.3 | fails | 263.6 | 0.1030 |
+| typ | D setup_rising rise_constraint D 0.6408 ns CLK 0.174 ns | 200.2 | holds | 180.2 | fails | 199.7 | 0.4692 |
+| typ | D setup_rising rise_constraint D 0.6408 ns CLK 0.6408 ns | 116.2 | holds | 104.6 | fails | 116.0 | 0.1816 |
+| typ | D setup_rising fall_constraint D 0.0186 ns CLK 0.0186 ns | 76.17 | holds | 68.55 | fails | 75.34 | 0.8331 |
+| typ | D setup_rising fall_constraint D 0.0186 ns CLK 0.174 ns | 1.953 | holds | -0.04700 | fails | 1.203 | 0.7500 |
+| typ | D setup_rising fall_constraint D 0.0186 ns CLK 0.6408 ns | -130.9 | holds | -144.0 | fails | -130.9 | 0.000 |
+| typ | D setup_rising fall_constraint D 0.174 ns CLK 0.0186 ns | 138.7 | holds | 124.8 | fails | 138.5 | 0.2167 |
+| typ | D setup_rising fall_constraint D 0.174 ns CLK 0.174 ns | 64.45 | holds | 58.00 | fails | 63.64 | 0.8056 |
+| typ | D setup_rising fall_constraint D 0.174 ns CLK 0.6408 ns | -69.34 | holds | -76.27 | fails | -69.99 | 0.6501 |
+| typ | D setup_rising fall_constraint D 0.6408 ns CLK 0.0186 ns | 252.0 | holds | 226.8 | fails | 252.0 | 0.000 |
+| typ | D setup_rising fall_constraint D 0.6408 ns CLK 0.174 ns | 178.7 | holds | 160.8 | fails | 178.0 | 0.6980 |
+| typ | D setup_rising fall_constraint D 0.6408 ns CLK 0.6408 ns | 42.97 | holds | 38.67 | fails | 42.30 | 0.6714 |
+| typ | D hold_rising rise_constraint D 0.0186 ns CLK 0.0186 ns | -41.02 | holds | -45.12 | fails | -41.02 | 0.000 |
+| typ | D hold_rising rise_constraint D 0.0186 ns CLK 0.174 ns | 4.883 | holds | 2.883 | fails | 4.440 | 0.4430 |
+| typ | D hold_rising rise_constraint D 0.0186 ns CLK 0.6408 ns | 77.15 | holds | 69.44 | fails | 76.82 | 0.3306 |
+| typ | D hold_rising rise_constraint D 0.174 ns CLK 0.0186 ns | -102.5 | holds | -112.7 | fails | -103.5 | 0.9717 |
+| typ | D hold_rising rise_constraint D 0.174 ns CLK 0.174 ns | -57.62 | holds | -63.38 | fails | -58.15 | 0.5297 |
+| typ | D hold_rising rise_constraint D 0.174 ns CLK 0.6408 ns | 15.62 | holds | 13.62 | fails | 14.87 | 0.7515 |
+| typ | D hold_rising rise_constraint D 0.6408 ns CLK 0.0186 ns | -207.0 | holds | -227.7 | fails | -207.5 | 0.4797 |
+| typ | D hold_rising rise_constraint D 0.6408 ns CLK 0.174 ns | -160.2 | holds | -176.2 | fails | -161.2 | 0.9664 |
+| typ | D hold_rising rise_constraint D 0.6408 ns CLK 0.6408 ns | -87.89 | holds | -96.68 | fails | -89.02 | 1.125 |
+| typ | D hold_rising fall_constraint D 0.0186 ns CLK 0.0186 ns | 16.60 | holds | 14.60 | fails | 16.15 | 0.4516 |
+| typ | D hold_rising fall_constraint D 0.0186 ns CLK 0.174 ns | 82.03 | holds | 73.83 | fails | 82.03 | 0.000 |
+| typ | D hold_rising fall_constraint D 0.0186 ns CLK 0.6408 ns | 199.2 | holds | 179.3 | fails | 198.6 | 0.5854 |
+| typ | D hold_rising fall_constraint D 0.174 ns CLK 0.0186 ns | -36.13 | holds | -39.74 | fails | -36.82 | 0.6883 |
+| typ | D hold_rising fall_constraint D 0.174 ns CLK 0.174 ns | 26.37 | holds | 23.73 | fails | 26.06 | 0.3058 |
+| typ | D hold_rising fall_constraint D 0.174 ns CLK 0.6408 ns | 141.6 | holds | 127.4 | fails | 141.4 | 0.1811 |
+| typ | D hold_rising fall_constraint D 0.6408 ns CLK 0.0186 ns | -118.2 | holds | -130.0 | fails | -118.7 | 0.4705 |
+| typ | D hold_rising fall_constraint D 0.6408 ns CLK 0.174 ns | -59.57 | holds | -65.53 | fails | -60.63 | 1.056 |
+| typ | D hold_rising fall_constraint D 0.6408 ns CLK 0.6408 ns | 52.73 | holds | 47.46 | fails | 52.25 | 0.4781 |
+| typ | RESET_B recovery_rising rise_constraint RESET_B 0.0186 ns CLK 0.0186 ns | -83.98 | fails | -92.38 | - | -80.31 | -3.674 |
+| typ | RESET_B recovery_rising rise_constraint RESET_B 0.0186 ns CLK 0.174 ns | -158.2 | fails | -174.0 | - | -158.0 | -0.2472 |
+| typ | RESET_B recovery_rising rise_constraint RESET_B 0.0186 ns CLK 0.6408 ns | -295.9 | fails | -325.5 | - | -295.8 | -0.1156 |
+| typ | RESET_B recovery_rising rise_constraint RESET_B 0.174 ns CLK 0.0186 ns | -56.64 | fails | -62.30 | - | -56.29 | -0.3540 |
+| typ | RESET_B recovery_rising rise_constraint RESET_B 0.174 ns CLK 0.174 ns | -138.7 | fails | -152.6 | - | -137.6 | -1.084 |
+| typ | RESET_B recovery_rising rise_constraint RESET_B 0.174 ns CLK 0.6408 ns | -285.2 | fails | -313.7 | - | -284.9 | -0.3342 |
+| typ | RESET_B recovery_rising rise_constraint RESET_B 0.6408 ns CLK 0.0186 ns | 49.80 | holds | 44.82 | fails | 49.80 | 0.000 |
+| typ | RESET_B recovery_rising rise_constraint RESET_B 0.6408 ns CLK 0.174 ns | -49.80 | fails | -54.78 | - | -49.64 | -0.1556 |
+| typ | RESET_B recovery_rising rise_constraint RESET_B 0.6408 ns CLK 0.6408 ns | -220.7 | holds | -242.8 | fails | -221.4 | 0.6897 |
+| typ | RESET_B removal_rising rise_constraint RESET_B 0.0186 ns CLK 0.0186 ns | 178.7 | fails | 160.8 | - | 179.1 | -0.4188 |
+| typ | RESET_B removal_rising rise_constraint RESET_B 0.0186 ns CLK 0.174 ns | 265.6 | holds | 239.0 | fails | 256.4 | 9.234 |
+| typ | RESET_B removal_rising rise_constraint RESET_B 0.0186 ns CLK 0.6408 ns | 371.1 | holds | 334.0 | holds | 324.7 | 46.39 |
+| typ | RESET_B removal_rising rise_constraint RESET_B 0.174 ns CLK 0.0186 ns | 269.5 | holds | 242.6 | fails | 252.3 | 17.16 |
+| typ | RESET_B removal_rising rise_constraint RESET_B 0.174 ns CLK 0.174 ns | 356.4 | holds | 320.8 | fails | 333.6 | 22.83 |
+| typ | RESET_B removal_rising rise_constraint RESET_B 0.174 ns CLK 0.6408 ns | 427.7 | holds | 384.9 | fails | 419.5 | 8.186 |
+| typ | RESET_B removal_rising rise_constraint RESET_B 0.6408 ns CLK 0.0186 ns | 554.7 | holds | 499.2 | fails | 552.4 | 2.275 |
+| typ | RESET_B removal_rising rise_constraint RESET_B 0.6408 ns CLK 0.174 ns | 723.6 | holds | 651.2 | fails | 653.8 | 69.82 |
+| typ | RESET_B removal_rising rise_constraint RESET_B 0.6408 ns CLK 0.6408 ns | 668.9 | holds | 602.0 | fails | 646.2 | 22.73 |
+| typ | CLK min_pulse_width_high | 138.2 | holds | 124.4 | fails | 137.4 | 0.7934 |
+| typ | CLK min_pulse_width_low | 150.5 | holds | 135.4 | fails | 149.5 | 0.9999 |
+| typ | RESET_B min_pulse_width_low | 121.5 | holds | 109.4 | fails | 120.7 | 0.7594 |
+| slow | D setup_rising rise_constraint D 0.0186 ns CLK 0.0186 ns | 132.8 | holds | 119.5 | fails | 132.5 | 0.3113 |
+| slow | D setup_rising rise_constraint D 0.0186 ns CLK 0.174 ns | 66.41 | holds | 59.77 | fails | 65.79 | 0.6226 |
+| slow | D setup_rising rise_constraint D 0.0186 ns CLK 0.6408 ns | -42.97 | holds | -47.27 | fails | -43.91 | 0.9400 |
+| slow | D setup_rising rise_constraint D 0.174 ns CLK 0.0186 ns | 207.0 | holds | 186.3 | fails | 206.4 | 0.6469 |
+| slow | D setup_rising rise_constraint D 0.174 ns CLK 0.174 ns | 139.6 | holds | 125.6 | fails | 139.2 | 0.4362 |
+| slow | D setup_rising rise_constraint D 0.174 ns CLK 0.6408 ns | 30.27 | holds | 27.24 | fails | 29.70 | 0.5676 |
+| slow | D setup_rising rise_constraint D 0.6408 ns CLK 0.0186 ns | 368.2 | holds | 331.4 | fails | 367.9 | 0.2877 |
+| slow | D setup_rising rise_constraint D 0.6408 ns CLK 0.174 ns | 295.9 | holds | 266.3 | fails | 295.3 | 0.5779 |
+| slow | D setup_rising rise_constraint D 0.6408 ns CLK 0.6408 ns | 181.6 | holds | 163.4 | fails | 181.2 | 0.4256 |
+| slow | D setup_rising fall_constraint D 0.0186 ns CLK 0.0186 ns | 127.0 | holds | 114.3 | fails | 126.2 | 0.7937 |
+| slow | D setup_rising fall_constraint D 0.0186 ns CLK 0.174 ns | 41.99 | holds | 37.79 | fails | 41.60 | 0.3937 |
+| slow | D setup_rising fall_constraint D 0.0186 ns CLK 0.6408 ns | -134.8 | holds | -148.3 | fails | -135.4 | 0.6319 |
+| slow | D setup_rising fall_constraint D 0.174 ns CLK 0.0186 ns | 198.2 | holds | 178.4 | fails | 197.9 | 0.3097 |
+| slow | D setup_rising fall_constraint D 0.174 ns CLK 0.174 ns | 113.3 | holds | 102.0 | fails | 113.1 | 0.1770 |
+| slow | D setup_rising fall_constraint D 0.174 ns CLK 0.6408 ns | -64.45 | holds | -70.89 | fails | -65.26 | 0.8056 |
+| slow | D setup_rising fall_constraint D 0.6408 ns CLK 0.0186 ns | 354.5 | holds | 319.1 | fails | 353.8 | 0.6924 |
+| slow | D setup_rising fall_constraint D 0.6408 ns CLK 0.174 ns | 271.5 | holds | 244.4 | fails | 270.8 | 0.7424 |
+| slow | D setup_rising fall_constraint D 0.6408 ns CLK 0.6408 ns | 88.87 | holds | 79.98 | fails | 88.04 | 0.8332 |
+| slow | D hold_rising rise_constraint D 0.0186 ns CLK 0.0186 ns | -68.36 | holds | -75.20 | fails | -68.80 | 0.4354 |
+| slow | D hold_rising rise_constraint D 0.0186 ns CLK 0.174 ns | -14.65 | holds | -16.65 | fails | -14.65 | 0.000 |
+| slow | D hold_rising rise_constraint D 0.0186 ns CLK 0.6408 ns | 84.96 | holds | 76.46 | fails | 84.70 | 0.2551 |
+| slow | D hold_rising rise_constraint D 0.174 ns CLK 0.0186 ns | -141.6 | holds | -155.8 | fails | -141.8 | 0.1998 |
+| slow | D hold_rising rise_constraint D 0.174 ns CLK 0.174 ns | -87.89 | holds | -96.68 | fails | -88.10 | 0.2129 |
+| slow | D hold_rising rise_constraint D 0.174 ns CLK 0.6408 ns | 12.70 | holds | 10.70 | fails | 12.23 | 0.4750 |
+| slow | D hold_rising rise_constraint D 0.6408 ns CLK 0.0186 ns | -287.1 | holds | -315.8 | fails | -287.8 | 0.6571 |
+| slow | D hold_rising rise_constraint D 0.6408 ns CLK 0.174 ns | -231.4 | holds | -254.5 | fails | -232.5 | 1.067 |
+| slow | D hold_rising rise_constraint D 0.6408 ns CLK 0.6408 ns | -132.8 | holds | -146.1 | fails | -133.8 | 1.010 |
+| slow | D hold_rising fall_constraint D 0.0186 ns CLK 0.0186 ns | 34.18 | holds | 30.76 | fails | 33.94 | 0.2427 |
+| slow | D hold_rising fall_constraint D 0.0186 ns CLK 0.174 ns | 108.4 | holds | 97.56 | fails | 107.9 | 0.5217 |
+| slow | D hold_rising fall_constraint D 0.0186 ns CLK 0.6408 ns | 267.6 | holds | 240.8 | fails | 267.6 | 0.000 |
+| slow | D hold_rising fall_constraint D 0.174 ns CLK 0.0186 ns | -28.32 | holds | -31.15 | fails | -29.46 | 1.137 |
+| slow | D hold_rising fall_constraint D 0.174 ns CLK 0.174 ns | 41.02 | holds | 36.92 | fails | 40.78 | 0.2444 |
+| slow | D hold_rising fall_constraint D 0.174 ns CLK 0.6408 ns | 197.3 | holds | 177.6 | fails | 197.0 | 0.2825 |
+| slow | D hold_rising fall_constraint D 0.6408 ns CLK 0.0186 ns | -146.5 | holds | -161.1 | fails | -147.1 | 0.5958 |
+| slow | D hold_rising fall_constraint D 0.6408 ns CLK 0.174 ns | -79.10 | holds | -87.01 | fails | -80.18 | 1.075 |
+| slow | D hold_rising fall_constraint D 0.6408 ns CLK 0.6408 ns | 71.29 | holds | 64.16 | fails | 71.04 | 0.2518 |
+| slow | RESET_B recovery_rising rise_constraint RESET_B 0.0186 ns CLK 0.0186 ns | -131.8 | fails | -145.0 | - | -126.4 | -5.354 |
+| slow | RESET_B recovery_rising rise_constraint RESET_B 0.0186 ns CLK 0.174 ns | -210.9 | holds | -232.0 | fails | -211.7 | 0.8238 |
+| slow | RESET_B recovery_rising rise_constraint RESET_B 0.0186 ns CLK 0.6408 ns | -399.4 | holds | -439.3 | fails | -400.3 | 0.9361 |
+| slow | RESET_B recovery_rising rise_constraint RESET_B 0.174 ns CLK 0.0186 ns | -99.61 | fails | -109.6 | - | -99.30 | -0.3113 |
+| slow | RESET_B recovery_rising rise_constraint RESET_B 0.174 ns CLK 0.174 ns | -188.5 | fails | -207.3 | - | -187.8 | -0.7363 |
+| slow | RESET_B recovery_rising rise_constraint RESET_B 0.174 ns CLK 0.6408 ns | -384.8 | fails | -423.3 | - | -384.6 | -0.1503 |
+| slow | RESET_B recovery_rising rise_constraint RESET_B 0.6408 ns CLK 0.0186 ns | -6.836 | holds | -8.836 | fails | -7.461 | 0.6250 |
+| slow | RESET_B recovery_rising rise_constraint RESET_B 0.6408 ns CLK 0.174 ns | -103.5 | fails | -113.8 | - | -103.0 | -0.4852 |
+| slow | RESET_B recovery_rising rise_constraint RESET_B 0.6408 ns CLK 0.6408 ns | -313.5 | fails | -344.8 | - | -312.9 | -0.6123 |
+| slow | RESET_B removal_rising rise_constraint RESET_B 0.0186 ns CLK 0.0186 ns | 201.2 | fails | 181.1 | - | 251.5 | -50.30 |
+| slow | RESET_B removal_rising rise_constraint RESET_B 0.0186 ns CLK 0.174 ns | 312.5 | fails | 281.2 | - | 343.0 | -30.52 |
+| slow | RESET_B removal_rising rise_constraint RESET_B 0.0186 ns CLK 0.6408 ns | 463.9 | holds | 417.5 | fails | 458.3 | 5.618 |
+| slow | RESET_B removal_rising rise_constraint RESET_B 0.174 ns CLK 0.0186 ns | 340.8 | holds | 306.7 | fails | 325.5 | 15.31 |
+| slow | RESET_B removal_rising rise_constraint RESET_B 0.174 ns CLK 0.174 ns | 423.8 | holds | 381.4 | fails | 408.4 | 15.40 |
+| slow | RESET_B removal_rising rise_constraint RESET_B 0.174 ns CLK 0.6408 ns | 582.0 | holds | 523.8 | fails | 569.4 | 12.62 |
+| slow | RESET_B removal_rising rise_constraint RESET_B 0.6408 ns CLK 0.0186 ns | 642.6 | holds | 578.3 | fails | 604.1 | 38.53 |
+| slow | RESET_B removal_rising rise_constraint RESET_B 0.6408 ns CLK 0.174 ns | 734.4 | holds | 661.0 | fails | 694.1 | 40.31 |
+| slow | RESET_B removal_rising rise_constraint RESET_B 0.6408 ns CLK 0.6408 ns | 852.5 | holds | 767.2 | fails | 825.0 | 27.47 |
+| slow | CLK min_pulse_width_high | 225.1 | holds | 202.6 | fails | 224.4 | 0.6798 |
+| slow | CLK min_pulse_width_low | 237.4 | holds | 213.7 | fails | 237.3 | 0.09204 |
+| slow | RESET_B min_pulse_width_low | 190.9 | holds | 171.8 | fails | 190.6 | 0.2983 |
+
+RESET_B low pulse, needed at each CLK level (the Liberty's is the wider):
+
+| corner | CLK level | needed (ps) |
+|---|---|---|
+| typ | low | 100.6 |
+| typ | high | 120.7 |
+| slow | low | 157.2 |
+| slow | high | 190.6 |
 
 ## Internal energy per toggle cycle, by event (pJ)
 

@@ -2,18 +2,19 @@
 
 Goals: clusterring/tech/goals.py, one per figure. Measured from the committed reports and views, the catalogue, the chip's netlist generator and the kit's Liberty; the CI time from the run that wrote reports/ci_times.md. CI regenerates this list, prints it at the end of every run and fails when this copy is not the regenerated one. A row leaves only when its figure meets its goal.
 
-31 rows.
+32 rows.
 
 | area | figure | goal | measured | where | issue |
 |---|---|---|---|---|---|
 | Phase 2 | shift-register chains on the chip: flip-flops in chains of at least 64 (a configuration chain and a measurement chain) | at least 128 flip-flops | 0: the chip's flip-flops form no shift-register chain (only the ripple divider) | chip netlist (clusterring/chip/design.py) | #23 |
 | Phase 2 | data-dependent delay array: rings on the chip for every (cell, inputs switching together, held state of the others) that inverts, drive-1 multi-input cells | all | 44 of 237 states (the phase-1 rings: one state per input, no inputs switching together) | ring list (clusterring/rings/spec.py) | #24 |
 | Liberty | corners of the spec with a Liberty in views/ (the kit writes 6: typ 1.20 V, slow 1.08 V, fast 1.32 V for 1.2 V cells, and three for 1.5 V) | at least 3 corners | 2 (typ, slow); no Liberty at fast | views/*.lib | #19 |
-| Liberty | Liberty entry types re-simulated by an independent bench | all | 2 of 26 types (cell_fall, cell_rise) | clusterring/verify/liberty_check.py | #18 |
-| Liberty | timing arcs re-simulated by an independent bench (each at more than one point) | all | 89 of 121 arcs, at one point each | clusterring/verify/liberty_check.py | #18 |
+| Liberty | timing arcs re-simulated by an independent bench (each at more than one point) | all | 92 of 122 arcs (a logic cell's first arc and the flip-flop's at two points, the others at one) | clusterring/verify/liberty_check.py | #18 |
 | Liberty | flip-flop constraint tables reach the largest slew index (max_transition) | at least 2.5074 ns | 3x3 tables up to 0.6408 ns | views/*.lib | #18 |
 | Liberty | CLK min_pulse_width_low in both capture directions: needed minus the Liberty's (slow) | none (ps) | needs 287.7 ps capturing 0, 237.3 ps capturing 1; the Liberty says 237.4 ps | reports/flipflop_audit.md | #18 |
 | Liberty | CLK min_pulse_width_low in both capture directions: needed minus the Liberty's (typ) | none (ps) | needs 177.2 ps capturing 0, 149.5 ps capturing 1; the Liberty says 150.5 ps | reports/flipflop_audit.md | #18 |
+| Liberty | flip-flop constraint and pulse-width entries the separate bench fails on either side (the criterion fails at the Liberty's value, or still holds at it less 10 %, at least 2 ps) (slow) | none (entries) | 8 of 57 (RESET_B recovery_rising, RESET_B removal_rising) | reports/flipflop_audit.md | #18 |
+| Liberty | flip-flop constraint and pulse-width entries the separate bench fails on either side (the criterion fails at the Liberty's value, or still holds at it less 10 %, at least 2 ps) (typ) | none (entries) | 9 of 57 (RESET_B recovery_rising, RESET_B removal_rising) | reports/flipflop_audit.md | #18 |
 | Liberty | flip-flop internal energy per toggle cycle, Liberty over measured (slow) | at least 0.98 | 0.77 (0.08245 pJ in the Liberty, 0.1074 pJ measured) | reports/flipflop_audit.md | #18 |
 | Liberty | flip-flop internal energy per toggle cycle, Liberty over measured (typ) | at least 0.98 | 0.77 (0.1019 pJ in the Liberty, 0.1328 pJ measured) | reports/flipflop_audit.md | #18 |
 | Liberty | RESET_B capacitance in its switching state, Liberty over measured, worse edge (slow) | at least 0.98 | 0.88 (measured 8.574 / 8.375 fF falling / rising, the Liberty 7.509 / 7.683 fF) | reports/flipflop_audit.md | #18 |
