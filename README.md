@@ -85,7 +85,8 @@ path, so setup and hold each see their own extreme. Internal energy is written p
 its `when` and no default; `report_power` on the same test library weighed the states by their
 probabilities, normalised over the states written. Both corners of the whole library, the
 flip-flop's bisections included, are regenerated in CI's Liberty stage (tests/test_liberty.py,
-its independent bench and OpenSTA runs with it): 17.0 minutes on 2 cores in the run of 7a4082b,
+its independent bench and OpenSTA runs with it): 16.2 minutes on 2 cores in the run of 5a14b70,
+with the separate benches of every entry type below; 17.0 in the run of 7a4082b,
 with every sensitising state characterised (the state gate, tests/test_liberty_states.py, 1.4 more);
 13.8 in the run of 03942ea
 (17.1 in the run of 9e051c4, with the same Liberty work: runs on this machine vary that much),
@@ -116,7 +117,7 @@ on the C-extracted netlists:
   (inverters at 2.5 ns and 0.3 pF per drive; a one-off run of the same functions). Each arc's
   timing_sense must be the truth table's, each function the Verilog model's (the flip-flop's
   ff group its pin roles). Measured on the committed views (a one-off run of the same
-  functions, 2 cores, 63 s a corner): delays within 0.7 %, transitions within 1.8 %, rise
+  functions on the code of 5a14b70, 2 cores, 71 to 74 s a corner): delays within 0.7 %, transitions within 1.8 %, rise
   energies within 0.4 %; the falling-output energies lie within a femtojoule of zero, and
   the closest to its allowance is cr_nand2_2's at typ (-0.251 against -0.231 fJ, 85 % of it).
   Planted in copies of the committed views and judged on the same runs: each entry of
@@ -151,7 +152,7 @@ on the C-extracted netlists:
   both corners on 2 cores): Liberty over bench 0.965 to 1.023, the closest to the limit the
   inner pins of the NOR cells, whose Liberty fall is 3 to 3.5 % low at both corners. Planted:
   one pin's rise, fall or capacitance 5.5 % off the bench on each side (4.5 % passes), times 2
-  and 0.5; a pin added to or missing from the Liberty. Not caught: a factor 2 on the antenna
+  and 0.5; an input pin added to the Liberty, or one written as an output. Not caught: a factor 2 on the antenna
   diode's pin (0.63 fF typ, 0.83 fF slow). The bench does not run on the kit's diode model
   (ngspice takes femtosecond steps and gives up once the pin is driven past 0 V); the
   characteriser takes that pin by AC for the same reason. Also not caught: rise and fall
@@ -174,7 +175,7 @@ on the C-extracted netlists:
   that). Setup, hold and the pulse widths pass on both sides at both corners (the Liberty 0 to
   1.14 ps above the bench's limit). Recovery and removal do not: 7 of 9 recovery entries at typ
   and 6 at slow fail at their value (the Liberty up to 5.4 ps optimistic), and 2 removal
-  entries at each corner fail on one side (tens of ps). These are listed misses: the test holds
+  entries at each corner fail on one side (0.4 to 50 ps off the bench's limit). These are listed misses: the test holds
   exactly those faults, value by value, so a moved value, a changed side or another failing
   entry fails CI, and reports/unmet.md lists them. Planted at typ, one entry of each kind: just
   below the bench's limit, just more than the margin above it, times 2 and 0.5 (each named
