@@ -5,7 +5,7 @@ The quantity (what the characteriser writes, characterise/nldm.py and flipflop.p
 the power VDD x I drawn from the cell's own supply, a source that feeds its VDD and NW pins
 and nothing else, with every input held at a rail by an ideal source and the outputs
 unloaded; in pW. The netlists are the C-extracted ones the Liberty is characterised from.
-This bench shares only the ngspice runner (characterise/spice.py) and the bench helpers
+This bench shares only the ngspice runner (characterise/spice.py) and the bench functions
 (characterise/bench.py: models, supplies, the bulks tied) with the characteriser.
 
 - Cells whose every state is a DC state: a logic cell, a tie cell, and a flip-flop held in
