@@ -60,8 +60,9 @@ def rings_summary(t0):
     ok = d.clean and v.clean
     for corner in ("typ", "slow"):
         res = measure.band_check(rings, nets, corner, measure.RINGS / "check" / corner)
-        off = {n: (o.error or f"{r:.2f}") for n, (o, _, r) in res.items() if not measure.in_band(r)}
-        print(f"{corner}: {len(res) - len(off)} of {len(res)} rings oscillate inside {measure.BAND}; off: {off}")
+        off = measure.band_faults(res, corner)
+        print(f"{corner}: {len(res) - len(off)} of {len(res)} rings oscillate inside {measure.BAND} and swing "
+              f"past {measure.SWING} of VDD; off: {off}")
         ok = ok and not off
     print(f"({time.time() - t0:.0f} s)")
     return 0 if ok else 1

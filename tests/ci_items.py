@@ -37,6 +37,9 @@ ITEMS = {
          "tests/test_lvs.py::test_lvs_catches_a_nodes_only_contact_removed",
          "tests/test_lvs.py::test_lvs_catches_a21oi_with_a1_and_b1_swapped",
          "tests/test_lvs.py::test_lvs_catches_nand4_with_its_inner_series_node_cut",
+         "tests/test_lvs.py::test_lvs_fails_a_schematic_device_just_past_*",
+         "tests/test_lvs.py::test_lvs_matches_schematic_devices_just_inside_*",
+         "tests/test_lvs.py::test_lvs_catches_two_ports_swapped_*",
          "tests/test_lef.py::test_lef_check_catches_a_pin_moved_off_its_shape",
          "tests/test_liberty.py::test_independent_bench_catches_a_halved_delay"]),
 }

@@ -9,10 +9,22 @@ from clusterring.characterise import function
 from clusterring.characterise.bench import BenchError, load
 
 
+@pytest.fixture(scope="module")
+def function_runs(library, extracted, truth):
+    """corner -> every cell's FunctionResult, each corner simulated once."""
+    done = {}
+
+    def run(corner):
+        if corner not in done:
+            done[corner] = function.check_library(library[0], extracted, [corner], truth, build.BUILD / "function")
+        return done[corner]
+    return run
+
+
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_every_cell_works_after_extraction(library, extracted, truth, corner):
+def test_every_cell_works_after_extraction(library, function_runs, truth, corner):
     cells, _ = library
-    results = function.check_library(cells, extracted, [corner], truth, build.BUILD / "function")
+    results = function_runs(corner)
     bad = {r.cell: r.errors for r in results if not r.ok}
     assert not bad, bad
     logic = [r for r in results if r.cell in truth and r.vectors]
@@ -21,6 +33,66 @@ def test_every_cell_works_after_extraction(library, extracted, truth, corner):
     flops = [r for r, c in zip(results, cells) if c.kind == "seq"]
     assert flops and all(r.vectors > 0 for r in flops)
     assert all(r.switched == len(c.inputs) for r, c in zip(results, cells) if c.kind == "logic")
+
+
+# --- the function gate at its rails (the spec's GateLimits), on one output of a real run ---------
+NUDGE = 0.01          # of VDD: 0.89 / 0.91 VDD about the 0.9 rail, 0.11 / 0.09 about 0.1
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("cell_name", ["cr_a21oi_1", "cr_nor4_1"])
+@pytest.mark.parametrize("want", [1, 0])
+def test_an_output_just_short_of_its_rail_is_named_alone_just_past_passes(library, function_runs, truth, corner,
+                                                                           cell_name, want):
+    """One output of one vector (the first whose truth is `want`) set NUDGE short of the rail's
+    share of this corner's VDD: that vector alone is named; NUDGE past it: nothing."""
+    from clusterring.tech.spec import CORNERS, GATES
+    cell = next(c for c in library[0] if c.name == cell_name)
+    res = next(r for r in function_runs(corner) if r.cell == cell_name)
+    table = truth[cell_name]
+    assert res.ok and len(res.volts) == res.vectors == len(table) * len(cell.outputs), res.errors
+    vdd = CORNERS[corner].vdd
+    bits = next(b for b in sorted(table) if table[b]["Y"] == want)
+    share = GATES.function_rails[want]
+    short = -1 if want else 1
+    for k, caught in ((share + short * NUDGE, True), (share - short * NUDGE, False)):
+        errors = function.dc_faults(cell, table, {**res.volts, (bits, "Y"): k * vdd}, vdd)
+        if caught:
+            assert len(errors) == 1 and str(dict(zip(cell.inputs, bits))) in errors[0], (k, errors)
+        else:
+            assert errors == [], (k, errors)
+    gone = {key: v for key, v in res.volts.items() if key != (bits, "Y")}
+    assert function.dc_faults(cell, table, gone, vdd) == [f"{dict(zip(cell.inputs, bits))} Y: not simulated"]
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("out, want", [("q", 1), ("q", 0), ("qn", 1), ("qn", 0)])
+def test_a_flop_sample_just_short_of_its_rail_is_named_alone_just_past_passes(library, function_runs, corner,
+                                                                              out, want):
+    """The flip-flop's sequence: one sample of Q or Q_N (the first the model gives as `want`)
+    set NUDGE short of the rail: that sample alone is named; NUDGE past it: nothing."""
+    from clusterring.characterise import flipflop
+    from clusterring.tech.spec import CORNERS, GATES
+    cell = next(c for c in library[0] if c.kind == "seq")
+    res = next(r for r in function_runs(corner) if r.cell == cell.name)
+    want_all = flipflop.verilog_samples(cell, function.VERILOG)
+    times = flipflop.sample_times()
+    pins = flipflop.pins(cell)
+    vdd = CORNERS[corner].vdd
+    assert res.ok and not flipflop.sample_faults(res.volts, times, want_all, pins, vdd), res.errors
+    j = 0 if out == "q" else 1
+    n = next(i for i, w in enumerate(want_all) if w[j] == want)
+    share = GATES.function_rails[want]
+    short = -1 if want else 1
+    for k, caught in ((share + short * NUDGE, True), (share - short * NUDGE, False)):
+        errors = flipflop.sample_faults({**res.volts, (n, out): k * vdd}, times, want_all, pins, vdd)
+        if caught:
+            assert len(errors) == 1 and f"at {times[n]} ns" in errors[0], (k, errors)
+        else:
+            assert errors == [], (k, errors)
+    gone = {key: v for key, v in res.volts.items() if key != (n, out)}
+    errors = flipflop.sample_faults(gone, times, want_all, pins, vdd)
+    assert len(errors) == 1 and errors[0].endswith("not simulated"), errors
 
 
 def test_extracted_netlists_have_resistance_and_capacitance(extracted):

@@ -23,6 +23,7 @@ import re
 
 import pytest
 
+from clusterring.tech.spec import GATES
 from clusterring.verify import flop_audit as fa
 
 PROBE = fa.MEMO(fa.entry_probe)
@@ -163,8 +164,9 @@ def limit(corner, e):
 
 def above(x):
     """The value v with v - margin(v) = x: the gate's second probe of v runs at x."""
-    for v in (x + fa.FLOOR, x / (1 - fa.MARGIN), x / (1 + fa.MARGIN)):
-        if abs(v - fa.margin(v) - x) < 1e-12:
+    margin, floor = GATES.constraint_margin, GATES.constraint_floor_ns     # the spec's, not the gate's
+    for v in (x + floor, x / (1 - margin), x / (1 + margin)):
+        if abs(v - max(margin * abs(v), floor) - x) < 1e-12:
             return v
     raise AssertionError(f"no value above {x} by its margin")
 
@@ -253,7 +255,7 @@ def test_gate_names_setup_entries_swapped_rise_for_fall(gate):
 def test_margin_is_ten_percent_with_its_floor():
     assert fa.margin(0.3) == pytest.approx(0.03)
     assert fa.margin(-0.3) == pytest.approx(0.03)
-    assert fa.margin(0.015) == fa.FLOOR
+    assert fa.margin(0.015) == GATES.constraint_floor_ns == 0.002
     for x in (-0.3, -0.005, 0.0, 0.01, 0.3):
         v = above(x)
         assert v - fa.margin(v) == pytest.approx(x, abs=1e-12)

@@ -103,8 +103,10 @@ def test_independent_bench_agrees_with_the_tables(library, checked, corner):
 
 
 def limit(m, f, side):
-    """The table value at which |m - t| = TOLERANCE |t| + f: above the bench (side +1) or below (-1)."""
-    tol = liberty_check.TOLERANCE
+    """The table value at which |m - t| = tol |t| + f, tol the spec's (GATES.liberty_bench, never
+    the gate's own constant): above the bench (side +1) or below (-1)."""
+    from clusterring.tech.spec import GATES
+    tol = GATES.liberty_bench
     for t in ((m + f) / (1 - tol), (m + f) / (1 + tol)) if side > 0 else ((m - f) / (1 + tol), (m - f) / (1 - tol)):
         if abs(abs(m - t) - (tol * abs(t) + f)) < 1e-12 and (t - m) * side > 0:
             return t

@@ -27,7 +27,7 @@ import pytest
 from clusterring import build
 from clusterring.characterise.bench import header, instance, load
 from clusterring.characterise.spice import jobs, ngspice
-from clusterring.tech.spec import CORNERS
+from clusterring.tech.spec import CORNERS, GATES
 from clusterring.verify import liberty_check as lc
 from clusterring.views import liberty
 from clusterring.views.liberty import lib_name, num
@@ -35,7 +35,8 @@ from clusterring.views.liberty import lib_name, num
 CORNER_NAMES = ("typ", "slow")
 PLANTED = Path(__file__).parent / "cases" / "planted"
 PIN = ("cr_a21oai_1", "A")       # the case's input: its states differ by a fifth at typ
-PAST, INSIDE = 0.101, 0.099      # off the bench by these fractions of the table: past and inside TOLERANCE
+# off the bench by these fractions of the table: past and inside the spec's 10 % (GATES.liberty_bench)
+PAST, INSIDE = 1.01 * GATES.liberty_bench, 0.99 * GATES.liberty_bench
 
 
 def committed(corner):
@@ -207,7 +208,7 @@ def test_a_state_just_past_the_tolerance_fails_just_inside_passes(states, corner
     tabs = lc.arc_for_state(lib, PIN[1], "Y", dict(j.side)).tables if key not in lc.ENERGIES else \
         lc._energy_of(lib, "Y", PIN[1], dict(j.side)).tables
     t = lc.interpolate(tabs[key], j.slew, j.load)
-    allowance = lc.TOLERANCE * abs(t) + measured[j.key]["floor"].get(key, 0.0)
+    allowance = GATES.liberty_bench * abs(t) + measured[j.key]["floor"].get(key, 0.0)
     for share, fails in ((1.01, True), (0.99, False)):
         m = dict(measured)
         m[j.key] = dict(measured[j.key], **{key: t + side * share * allowance})

@@ -67,12 +67,63 @@ def test_every_ring_matches_its_schematic_in_lvs(library_cells, rings):
 def test_every_ring_oscillates_inside_its_liberty_band(rings, ring_runs, corner):
     res = ring_runs(corner)
     assert len(res) == len(rings)
-    off = {n: (o.error or f"{ratio:.2f} x the Liberty period") for n, (o, _, ratio) in res.items()
-           if not measure.in_band(ratio)}
+    off = measure.band_faults(res, corner)
     assert not off, off
-    for n, (o, _, _) in res.items():
-        lo, hi = o.result.swing
-        assert lo < 0.1 * 1.2 and hi > 0.9 * (1.08 if corner == "slow" else 1.2), (n, o.result.swing)
+
+
+# --- the ring gate at its limits (the spec's GateLimits), on one ring of a real run -------------
+PLANTED_RINGS = ("ring_nand2_1_A_fo1", "ring_nor4_1_D_fo2")
+NUDGE = 0.001         # of the limit: just past it, or just inside
+
+
+def _planted(res, name, period=None, swing=None):
+    """The run with one ring's measured period or swing replaced, every other ring as measured."""
+    o, pred, ratio = res[name]
+    r = dataclasses.replace(o.result, period=o.result.period if period is None else period,
+                            swing=o.result.swing if swing is None else swing)
+    return {**res, name: (dataclasses.replace(o, result=r), pred, ratio)}
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("name", PLANTED_RINGS)
+@pytest.mark.parametrize("end", [0, 1], ids=["least", "most"])
+def test_a_ring_just_past_the_band_is_named_alone_just_inside_passes(ring_runs, corner, name, end):
+    """One ring's period set to the band's end times (1 -+ NUDGE): past it, the gate names that
+    ring alone; inside, no ring."""
+    from clusterring.tech.spec import GATES
+    res = ring_runs(corner)
+    assert not measure.band_faults(res, corner)
+    pred = res[name][1]
+    out = -1 if end == 0 else 1
+    for k, caught in ((1 + out * NUDGE, True), (1 - out * NUDGE, False)):
+        got = measure.band_faults(_planted(res, name, period=pred * GATES.ring_band[end] * k), corner)
+        assert got == ({name: got.get(name)} if caught else {}), (k, got)
+        assert not caught or "outside" in got[name], got
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("name", PLANTED_RINGS)
+@pytest.mark.parametrize("end", [0, 1], ids=["low", "high"])
+def test_a_ring_swing_just_short_of_a_rail_is_named_alone_just_past_passes(ring_runs, corner, name, end):
+    """One ring's lowest (or highest) node voltage set to the spec's share of this corner's VDD
+    times (1 +- NUDGE): short of the rail, the gate names that ring alone; past it, no ring."""
+    from clusterring.tech.spec import CORNERS, GATES
+    res = ring_runs(corner)
+    lo, hi = res[name][0].result.swing
+    edge = GATES.ring_swing[end] * CORNERS[corner].vdd
+    short = 1 if end == 0 else -1
+    for k, caught in ((1 + short * NUDGE, True), (1 - short * NUDGE, False)):
+        swing = (edge * k, hi) if end == 0 else (lo, edge * k)
+        got = measure.band_faults(_planted(res, name, swing=swing), corner)
+        assert got == ({name: got.get(name)} if caught else {}), (k, got)
+        assert not caught or "swings" in got[name], got
+
+
+def test_the_ring_gate_names_a_ring_that_did_not_oscillate(ring_runs):
+    res = ring_runs("typ")
+    o, pred, _ = res[PLANTED_RINGS[0]]
+    gone = {**res, PLANTED_RINGS[0]: (dataclasses.replace(o, result=None, error="does not oscillate"), pred, None)}
+    assert measure.band_faults(gone, "typ") == {PLANTED_RINGS[0]: "does not oscillate"}
 
 
 def _wrongly_tied(spec):
@@ -112,6 +163,7 @@ def test_a_ring_tied_to_the_wrong_value_is_caught(library_cells, rings):
     res = measure.band_check([bad], nets, "typ", build.BUILD / "damaged" / "ring_check")
     o, _, ratio = res["ring_damaged_tie"]
     assert not measure.in_band(ratio), f"a wrongly tied ring passed: {ratio}"
+    assert set(measure.band_faults(res, "typ")) == {"ring_damaged_tie"}
     assert "does not oscillate" in o.error, o.error
 
 

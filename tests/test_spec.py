@@ -196,3 +196,21 @@ def test_fastest_ring_tolerance_at_its_limit_on_each_side(offset, caught):
     assert f"| {typ:.3f} |" in texts[rep]
     texts[rep] = texts[rep].replace(f"| {typ:.3f} |", f"| {typ + offset:.4f} |", 1)
     assert bool(spec_check.fastest_rings(texts)) == caught
+
+
+def test_every_gate_reads_its_limit_from_the_spec():
+    """The library's gates draw their lines where GateLimits says (their planted cases sit just
+    past and just inside the spec's values: tests/test_liberty.py, test_liberty_states.py,
+    test_pin_charge.py, test_leakage_check.py, test_flop_constraints.py, test_rings.py,
+    test_extraction.py)."""
+    from clusterring.characterise import function
+    from clusterring.rings import measure
+    from clusterring.tech.spec import GATES
+    from clusterring.verify import flop_audit, leakage_check, liberty_check, pin_charge
+    assert liberty_check.TOLERANCE == GATES.liberty_bench
+    assert pin_charge.TOLERANCE == GATES.pin_capacitance
+    assert leakage_check.TOLERANCE == GATES.leakage
+    assert (flop_audit.MARGIN, flop_audit.FLOOR) == (GATES.constraint_margin, GATES.constraint_floor_ns)
+    assert (measure.BAND, measure.SWING) == (GATES.ring_band, GATES.ring_swing)
+    assert (function.LOW, function.HIGH) == GATES.function_rails
+    assert all(0 < lo < hi for lo, hi in (GATES.ring_band, GATES.ring_swing, GATES.function_rails))

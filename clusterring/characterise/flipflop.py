@@ -40,7 +40,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .bench import header, instance, load
-from .function import FunctionResult
+from .function import HIGH, LOW, FunctionResult, level
 from .nldm import EDGE_POINTS, SLEWS, ArcTables, loads, ramp_time
 from ..tech.spec import CORNERS
 from .spice import log_path, ngspice
@@ -709,7 +709,7 @@ def verilog_samples(cell, verilog: Path) -> list:
 
 def sequence_check(cell, netlist: Path, corner: str, run_dir: Path, verilog_path: Path) -> FunctionResult:
     """The flop through SEQUENCE in ngspice (edges SLEWS[1], 5 fF on each output); at every
-    sample Q and Q_N must be within 10 % of the rail the Verilog model gives."""
+    sample Q and Q_N must read (function.level) as the Verilog model gives."""
     res = FunctionResult(cell.name, corner)
     want = verilog_samples(cell, verilog_path)
     sc = subckt(netlist)
@@ -727,18 +727,30 @@ def sequence_check(cell, netlist: Path, corner: str, run_dir: Path, verilog_path
     times = sample_times()
     deck.meas += [f".meas tran s{n}_{o} find v({o}0) at={t}n" for n, t in enumerate(times) for o in ("q", "qn")]
     m = simulate(lambda st: deck.text(st, times[-1] + 0.1), Path(run_dir), f"seq_{cell.name}_{corner}", 0.01)
-    vdd = CORNERS[corner].vdd
-    for n, (t, w) in enumerate(zip(times, want)):
-        for o, pin, bit in (("q", p["q"], w[0]), ("qn", p["qn"], w[1])):
-            v = m.get(f"s{n}_{o}")
+    for n, w in enumerate(want):
+        for o in ("q", "qn"):
             res.vectors += 1
-            if v is None:
-                res.errors.append(f"{pin} at {t} ns: not simulated")
-            elif (bit and v < 0.9 * vdd) or (not bit and v > 0.1 * vdd):
-                res.errors.append(f"{pin} at {t} ns = {v:.3f} V, Verilog says {bit}")
+            if f"s{n}_{o}" in m:
+                res.volts[(n, o)] = m[f"s{n}_{o}"]
         if n and w[0] != want[n - 1][0]:
             res.switched += 1
+    res.errors += sample_faults(res.volts, times, want, p, CORNERS[corner].vdd)
     return res
+
+
+def sample_faults(volts: dict, times, want, p, vdd: float) -> list:
+    """Q and Q_N at every sample against the Verilog model's: volts (sample, "q" or "qn") -> V.
+    A missing sample, or one that does not read (function.level) as the model's, is a fault."""
+    errors = []
+    for n, (t, w) in enumerate(zip(times, want)):
+        for o, pin, bit in (("q", p["q"], w[0]), ("qn", p["qn"], w[1])):
+            v = volts.get((n, o))
+            if v is None:
+                errors.append(f"{pin} at {t} ns: not simulated")
+            elif level(v, vdd) != bit:
+                errors.append(f"{pin} at {t} ns = {v:.3f} V, not past {HIGH if bit else LOW} of VDD; "
+                              f"Verilog says {bit}")
+    return errors
 
 
 # --- everything at one corner -------------------------------------------------------------------

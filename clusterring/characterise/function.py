@@ -11,10 +11,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .bench import header, instance, load
-from ..tech.spec import CORNERS
+from ..tech.spec import CORNERS, GATES
 from .spice import diode_lib_line, jobs, log_path, ngspice
 
-HIGH, LOW = 0.9, 0.1          # fractions of VDD an output must pass at DC
+LOW, HIGH = GATES.function_rails      # fractions of VDD an output must pass to read 0 or 1
 VERILOG = Path(__file__).resolve().parents[2] / "views" / "clusterring.v"   # the committed model
 MAX_IDLE_CURRENT = 1e-12      # A: a fill or tap cell has no path between the supplies
 # A: the antenna diode reverse biased at VDD. The kit's model gives 0.09 nA (typ) and 0.7 nA
@@ -30,10 +30,39 @@ class FunctionResult:
     errors: list = field(default_factory=list)
     vectors: int = 0
     switched: int = 0
+    volts: dict = field(default_factory=dict)     # what was judged: (vector, output) -> V
 
     @property
     def ok(self):
         return not self.errors
+
+
+def level(v: float, vdd: float):
+    """The logic value an output at v reads as: 1 above HIGH x VDD, 0 below LOW x VDD, and
+    None (no logic value) between."""
+    if v > HIGH * vdd:
+        return 1
+    if v < LOW * vdd:
+        return 0
+    return None
+
+
+def dc_faults(cell, table: dict, volts: dict, vdd: float) -> list:
+    """Every vector's outputs at DC against the truth table: volts (input bits, output) -> V.
+    A missing output, one between the rails' limits, or the wrong level is a fault."""
+    errors = []
+    for bits in sorted(table):
+        for o, want in table[bits].items():
+            v = volts.get((bits, o))
+            vector = dict(zip(cell.inputs, bits))
+            got = None if v is None else level(v, vdd)
+            if v is None:
+                errors.append(f"{vector} {o}: not simulated")
+            elif got is None:
+                errors.append(f"{vector}: {o} = {v:.3f} V, not past {LOW} or {HIGH} of VDD")
+            elif got != want:
+                errors.append(f"{vector}: {o} = {got} ({v:.3f} V), Verilog says {want}")
+    return errors
 
 
 def _dc_deck(cell, sc, corner, table):
@@ -103,22 +132,13 @@ def check_cell(cell, netlist: Path, corner: str, table: dict, run_dir: Path, ver
         return res
     out = ngspice(_dc_deck(cell, sc, corner, table), run_dir, f"dc_{cell.name}_{corner}")
     text = log_path(run_dir, f"dc_{cell.name}_{corner}").read_text()
-    volts = {k.lower(): float(v) for k, v in re.findall(r"v\((\w+)\)\s*=\s*([-+0-9.eE]+)", text)}
+    printed = {k.lower(): float(v) for k, v in re.findall(r"v\((\w+)\)\s*=\s*([-+0-9.eE]+)", text)}
     for i, bits in enumerate(sorted(table)):
-        for o, want in table[bits].items():
-            v = volts.get(f"o{i}_{o}".lower())
+        for o in table[bits]:
             res.vectors += 1
-            if v is None:
-                res.errors.append(f"{bits} {o}: not simulated")
-            elif v > HIGH * vdd:
-                got = 1
-            elif v < LOW * vdd:
-                got = 0
-            else:
-                res.errors.append(f"{dict(zip(cell.inputs, bits))}: {o} = {v:.3f} V, not at a rail")
-                continue
-            if v is not None and got != want:
-                res.errors.append(f"{dict(zip(cell.inputs, bits))}: {o} = {got}, Verilog says {want}")
+            if f"o{i}_{o}".lower() in printed:
+                res.volts[(bits, o)] = printed[f"o{i}_{o}".lower()]
+    res.errors += dc_faults(cell, table, res.volts, vdd)
     if cell.inputs:
         deck, n = _tran_deck(cell, sc, corner, table)
         m = ngspice(deck, run_dir, f"tran_{cell.name}_{corner}")

@@ -15,6 +15,7 @@ from .. import build
 from ..characterise import ring_bench
 from ..characterise.spice import jobs as ngspice_jobs
 from ..extract.magic import extract_flat, reduce_resistors
+from ..tech.spec import CORNERS, GATES
 from ..views.liberty import lib_name
 from . import kit, library
 from .predict import Predictor
@@ -22,10 +23,8 @@ from .spec import STAGES
 from ..layout.gds import writer as gds_writer
 
 RINGS = build.BUILD / "rings"
-# measured / Liberty-predicted period. The tables hold the cells alone; the ring adds its
-# Metal2/Metal3 wiring with its resistance, which can only slow it: below 0.9 a load is
-# missing, above 1.6 the ring is far off its cells (measured: 1.05 .. 1.45 at typ).
-BAND = (0.9, 1.6)
+BAND = GATES.ring_band       # measured / Liberty-predicted period (the spec says why)
+SWING = GATES.ring_swing     # of VDD: the ring's node must pass below the first, above the second
 R_MIN = 10.0          # ohm: smaller extracted resistors are shorted (changes periods < 0.5 %)
 REPORT = dict(periods=2, steps=8)     # within 0.5 % of 16 steps and every resistor
 WINDOW = 1.3          # a ring's first window: this times its expected period (then doubled as needed)
@@ -105,6 +104,31 @@ def band_check(rings, netlists, corner, run_dir: Path) -> dict:
 
 def in_band(ratio) -> bool:
     return ratio is not None and BAND[0] <= ratio <= BAND[1]
+
+
+def band_faults(checked: dict, corner: str) -> dict:
+    """The ring gate over band_check's result: name -> why the ring fails (it does not
+    oscillate, its period over the Liberty's prediction is outside BAND, or its node does not
+    swing past SWING of the corner's VDD); rings that pass are not named. The ratio is taken
+    afresh from the outcome's period."""
+    vdd = CORNERS[corner].vdd
+    out = {}
+    for name, (o, pred, _) in checked.items():
+        if o.result is None:
+            out[name] = o.error or "no result"
+            continue
+        why = []
+        ratio = o.result.period / pred
+        if not in_band(ratio):
+            why.append(f"period {ratio:.4f} x the Liberty's, outside {BAND[0]} .. {BAND[1]}")
+        lo, hi = o.result.swing
+        if not lo < SWING[0] * vdd:
+            why.append(f"swings down to {lo / vdd:.4f} VDD only, not below {SWING[0]}")
+        if not hi > SWING[1] * vdd:
+            why.append(f"swings up to {hi / vdd:.4f} VDD only, not above {SWING[1]}")
+        if why:
+            out[name] = "; ".join(why)
+    return out
 
 
 def fastest(rings, netlists, corner: str, run_dir: Path, candidates=3):

@@ -130,6 +130,31 @@ def max_capacitance(drive: int) -> float:
     return round(LIMITS.max_capacitance_pf * drive, 6)
 
 
+# --- the gates' limits -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class GateLimits:
+    """Where each check of the library draws its line. The gates read their limits from here,
+    and their tests plant a value just past each limit on each side (must fail) and just inside
+    (must pass) from here too, so a gate that drew its line elsewhere fails them. The kit's LVS
+    tolerance on W and L is the deck's, not ours: verify/lvs.py MOS_TOLERANCE."""
+    liberty_bench: float          # |Liberty - bench| / |Liberty|: delays, transitions, energies (verify/liberty_check.py)
+    pin_capacitance: float        # |Liberty / bench - 1|: rise_, fall_capacitance, capacitance (verify/pin_charge.py)
+    leakage: float                # |Liberty / bench - 1|: every leakage state and the mean (verify/leakage_check.py)
+    constraint_margin: float      # a constraint or pulse width less this share of it must fail (verify/flop_audit.py) ...
+    constraint_floor_ns: float    # ... and less at least this much
+    ring_band: tuple              # measured / Liberty-predicted ring period, least and most (rings/measure.py)
+    ring_swing: tuple             # of VDD: a ring's node passes below the first and above the second
+    function_rails: tuple         # of VDD: an output below the first reads 0, above the second 1 (characterise/function.py)
+
+
+# ring_band: the tables hold the cells alone; a ring adds its Metal2/Metal3 wiring and its
+# resistance, which can only slow it: below 0.9 a load is missing, above 1.6 the ring is far off
+# its cells (reports/unmet.md gives the range measured, from reports/ring_oscillators.md)
+GATES = GateLimits(liberty_bench=0.10, pin_capacitance=0.05, leakage=0.10, constraint_margin=0.10,
+                   constraint_floor_ns=0.002, ring_band=(0.9, 1.6), ring_swing=(0.1, 0.9),
+                   function_rails=(0.1, 0.9))
+
+
 # --- SDC values -------------------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Constraints:

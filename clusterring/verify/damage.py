@@ -1,5 +1,7 @@
-"""Damaged copies of built cells, made by code from the GDS, for the negative tests:
-each must be caught by the check it targets."""
+"""Damaged copies of built cells, made by code from the GDS or from the CDL text, for the
+negative tests: each must be caught by the check it targets."""
+import re
+
 import gdstk
 
 from ..tech.rules import DBU_PER_UM, layer, nm
@@ -151,3 +153,34 @@ def cut_series_node(cell: gdstk.Cell):
         cell.add(*rest)
         return (x0 + 0.02, y0, x1 - 0.02, y1)
     raise ValueError(f"{cell.name}: no uncontacted nmos series node")
+
+
+# --- the schematic (CDL text) --------------------------------------------------------------
+def _subckt_span(cdl: str, cell: str):
+    m = re.search(rf"^\.SUBCKT {re.escape(cell)} .*?^\.ENDS$", cdl, flags=re.M | re.S)
+    if m is None:
+        raise KeyError(f"no .SUBCKT {cell}")
+    return m.start(), m.end()
+
+
+def scale_device(cdl: str, cell: str, device: str, param: str, factor: float) -> str:
+    """One device's w= or l= times factor, in one .SUBCKT of a CDL text (written in um to
+    twelve significant digits, so a change of a part per million survives the print)."""
+    a, b = _subckt_span(cdl, cell)
+    body = cdl[a:b]
+    m = re.search(rf"^({re.escape(device)} .*?\b{param}=)([0-9.eE+-]+)u\b", body, flags=re.M)
+    if m is None:
+        raise KeyError(f"{cell}: no device {device} with {param}=")
+    new = f"{float(m.group(2)) * factor:.12g}"
+    return cdl[:a] + body[:m.start(2)] + new + body[m.end(2):] + cdl[b:]
+
+
+def swap_ports(cdl: str, cell: str, p: str, q: str) -> str:
+    """Two port names exchanged on one .SUBCKT line; its body and every instance untouched."""
+    a, b = _subckt_span(cdl, cell)
+    head, rest = cdl[a:b].split("\n", 1)
+    words = head.split()
+    if p not in words[2:] or q not in words[2:]:
+        raise KeyError(f"{cell}: ports {p}, {q} not both on {head!r}")
+    words = words[:2] + [q if w == p else p if w == q else w for w in words[2:]]
+    return cdl[:a] + " ".join(words) + "\n" + rest + cdl[b:]

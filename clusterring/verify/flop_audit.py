@@ -45,7 +45,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..characterise.spice import log_path, ngspice
-from ..tech.spec import CORNERS
+from ..tech.spec import CORNERS, GATES
 from ..views import liberty_read as lr
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -449,8 +449,8 @@ CONSTRAINT_TABLES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("h
                      ("recovery", "rise"), ("removal", "rise"))
 PULSES = {"high": ("CLK", "min_pulse_width_high"), "low": ("CLK", "min_pulse_width_low"),
           "reset_low": ("RESET_B", "min_pulse_width_low")}
-MARGIN = 0.10          # of |value|: the Liberty's value less this must fail the criterion ...
-FLOOR = 0.002          # ns: ... and less at least this much (see margin())
+MARGIN = GATES.constraint_margin     # of |value|: the Liberty's value less this must fail the criterion ...
+FLOOR = GATES.constraint_floor_ns    # ns: ... and less at least this much (see margin())
 RESOLUTION = 0.0002    # ns: the searches of this figure stop at this bracket width
 RESET_CLK = ("low", "high")    # the CLK level held through a RESET_B pulse
 SEARCHED = ("setup", "recovery", "removal", "reset_low")   # the audit searches their limits here

@@ -42,10 +42,10 @@ from pathlib import Path
 from ..characterise.bench import header, instance, load
 from ..characterise.spice import ngspice
 from ..extract.subckt import MOS
-from ..tech.spec import CORNERS
+from ..tech.spec import CORNERS, GATES
 from ..views import liberty_read as lr
 
-TOLERANCE = 0.10              # |Liberty / measured - 1|, every state and the cell's mean
+TOLERANCE = GATES.leakage     # |Liberty / measured - 1|, every state and the cell's mean
 ENTRY_TYPES = ("leakage_power", "cell_leakage_power")    # what this bench re-simulates
 MEAN = "cell_leakage_power"   # the state name of the cell's mean in comparisons and faults
 WORKERS = 2                   # ngspice runs at once, each in its own folder

@@ -21,11 +21,11 @@ from pathlib import Path
 from typing import NamedTuple
 
 from ..characterise.bench import header, instance, load
-from ..tech.spec import CORNERS
+from ..tech.spec import CORNERS, GATES
 from ..characterise.spice import ngspice
 from ..views import liberty_read as lr
 
-TOLERANCE = 0.10
+TOLERANCE = GATES.liberty_bench
 # what this bench re-simulates or checks against a simulated reference (reports/unmet.md counts
 # these, with the other benches' ENTRY_TYPES, against what the Liberty holds): function against
 # the Verilog model the extraction check simulates; max_transition and max_capacitance as the

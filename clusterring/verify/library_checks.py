@@ -72,24 +72,39 @@ class LvsSummary:
     instances: dict           # "i<k>" -> cell name in the LVS row
     seconds: float
 
+    def _tags(self, msg):
+        """The row's instances a message names: by a lifted pin (i5_A1) or by the schematic's
+        instance (subcircuit X5)."""
+        return ({t.lower() for t in re.findall(r"\b(i\d+)_", msg, flags=re.I)}
+                | {f"i{k}" for k in re.findall(r"\bsubcircuit X(\d+)\b", msg)})
+
     def problems_of(self, name):
-        """Mismatches that concern one cell: its own circuit, or its lifted pins in the row."""
+        """Mismatches that name one cell: of its own circuit, or of its lifted pins in the row."""
         insts = {i for i, n in self.instances.items() if n == name}
-        out = []
-        for circuit, msg in self.result.problems:
-            if circuit == name:
-                out.append(msg)
-            elif circuit == LVS_TOP:
-                tags = set(re.findall(r"\b(i\d+)_", msg, flags=re.I))
-                if not tags or {t.lower() for t in tags} & insts:
-                    out.append(msg)
-        return out
+        return [msg for circuit, msg in self.result.problems
+                if circuit == name or (circuit == LVS_TOP and self._tags(msg) & insts)]
+
+    def row_problems(self):
+        """Mismatches of the row that name no cell's instance. When a cell's own circuit
+        fails, the deck skips the row ('circuit status Skipped', and a log line naming the
+        failed subcircuits): that is the failed cell's fault, and the row's pins are then
+        not compared at all."""
+        return [msg for circuit, msg in self.result.problems
+                if circuit in (LVS_TOP, "") and not self._tags(msg)]
+
+    def failing(self) -> list:
+        """The cells the comparison names: their own circuit does not match, or a mismatch
+        names their pins in the row."""
+        return [c.name for c in self.cells if self.problems_of(c.name)
+                or (c.has_bulk and self.result.circuits.get(c.name) != "Match")]
 
     def ok(self, cell) -> bool:
+        """Decided and clean: the row compared and matched, nothing names the cell, and (a
+        cell with devices) its own circuit matches. A cell without devices has no circuit of
+        its own: it is checked inside the row."""
         r = self.result
-        if r.circuits.get(LVS_TOP) != "Match" or self.problems_of(cell.name):
+        if r.circuits.get(LVS_TOP) != "Match" or self.problems_of(cell.name) or self.row_problems():
             return False
-        # a cell without devices has no circuit of its own: it is checked inside the row
         return r.circuits.get(cell.name) == "Match" if cell.has_bulk else True
 
     @property
@@ -99,10 +114,15 @@ class LvsSummary:
     def summary(self):
         good = [c for c in self.cells if self.ok(c)]
         lines = [f"LVS (kit run_lvs.py, deep): {len(good)}/{len(self.cells)} cells match, {self.seconds:.0f} s"]
+        failing = self.failing()
         for c in self.cells:
-            if not self.ok(c):
+            if c.name in failing:
                 lines.append(f"  {c.name}: {self.result.circuits.get(c.name, 'no circuit')}; "
                              + "; ".join(self.problems_of(c.name)))
+        rest = [c.name for c in self.cells if c.name not in failing and not self.ok(c)]
+        if rest:
+            lines.append(f"  the row {self.result.circuits.get(LVS_TOP, 'not compared')}; "
+                         + "; ".join(self.row_problems()) + f"; so undecided: {', '.join(rest)}")
         return "\n".join(lines)
 
 
@@ -140,8 +160,10 @@ def lvs_row(lib, cells, widths):
     return top, text, {f"i{i}": n for i, n in enumerate(seq)}
 
 
-def lvs(cells=None, lays=None, run_dir: Path = LVS_DIR, damage=None) -> LvsSummary:
-    """One kit LVS run over a row holding every cell, against the generated schematic."""
+def lvs(cells=None, lays=None, run_dir: Path = LVS_DIR, damage=None, damage_schematic=None) -> LvsSummary:
+    """One kit LVS run over a row holding every cell, against the generated schematic.
+    damage(lib) hurts a copy of the layout, damage_schematic(cdl) -> cdl a copy of the
+    schematic text (the negative tests: verify/damage.py)."""
     from . import lvs as klvs
     if cells is None:
         cells, lays = build.build_library()
@@ -154,6 +176,8 @@ def lvs(cells=None, lays=None, run_dir: Path = LVS_DIR, damage=None) -> LvsSumma
     top, text, instances = lvs_row(lib, cells, {n: l.width for n, l in lays.items()})
     lib.add(top)
     cdl = "".join(subckt(c, bulk_pins=True) for c in cells) + text
+    if damage_schematic is not None:
+        cdl = damage_schematic(cdl)
     gds, sch = run_dir / "lvs_row.gds", run_dir / "lvs_row.cdl"
     build.atomic_write(gds, gds_writer(lib))
     build.atomic_text(sch, cdl)

@@ -11,6 +11,13 @@ from pathlib import Path
 from ..tech.pdk import eda_python, klayout_tech
 from .kit import run_klayout_script
 
+# How far a MOS device's W or L may differ from the schematic's and still match, as a share of
+# it. The kit's deck sets no equal_parameters for its MOS classes (only for inductors, 5 %, and
+# diodes, 1 %), so KLayout's own device compare decides: a relative 1e-6 on W and L.
+# tests/test_lvs.py reads it back from KLayout's NetlistComparer and, through the deck, plants a
+# schematic device just past it on each side (must fail) and just inside (must match).
+MOS_TOLERANCE = 1e-6
+
 
 @dataclass
 class LvsResult:
@@ -53,8 +60,25 @@ def read_lvsdb(path: Path) -> LvsResult:
             res.problems.append((name, "circuit only in the " + ("schematic" if a is None else "layout")))
         elif status != "Match":
             res.problems.append((name, f"circuit status {status}"))
+        res.problems += subcircuit_problems(lvs.xref(), cp, name)
     res.problems += compare_log(Path(path).read_text())
     return res
+
+
+def subcircuit_problems(xref, pair, circuit) -> list:
+    """Every instance of a compared circuit whose pairing did not match, named as the schematic
+    names it ('X3', of CR_BUF_1). A cell whose input and supply are exchanged on its .SUBCKT line
+    matches on its own and shows up only here, as the instance that does not pair with its layout."""
+    out = []
+    for sp in xref.each_subcircuit_pair(pair):
+        status = str(sp.status()).split(".")[-1]
+        if status == "Match":
+            continue
+        a, b = sp.first(), sp.second()
+        where = f"X{b.name}" if b is not None else f"layout {a.expanded_name()}"
+        ref = (b or a).circuit_ref().name
+        out.append((circuit, f"subcircuit {where} of {ref}: {status}"))
+    return out
 
 
 _CIRCUIT = re.compile(r"^ X\((\S+) ")

@@ -59,10 +59,10 @@ from ..characterise.arcs import arcs as cell_arcs
 from ..characterise.bench import header, instance, load
 from ..characterise.nldm import LOADS_1X, SLEWS
 from ..characterise.spice import log_path, ngspice
-from ..tech.spec import CORNERS
+from ..tech.spec import CORNERS, GATES
 from ..views import liberty_read as lr
 
-TOLERANCE = 0.05              # |Liberty / measured - 1|, rise, fall and capacitance alike
+TOLERANCE = GATES.pin_capacitance    # |Liberty / measured - 1|, rise, fall and capacitance alike
 ENTRY_TYPES = ("capacitance", "rise_capacitance", "fall_capacitance")    # what this bench re-simulates
 I_FIRST = 20e-6               # A: the first run's current
 T_EDGE = SLEWS[1] / 0.6       # ns: rail to rail of a linear edge with the characteriser's 20-80 % slew

@@ -265,19 +265,30 @@ characteriser's own deck run with a single point fails at typ too). Both are lis
   their own, so the schematic gives them NWell and substrate pins that the row ties to the
   rails through the taps (a tap without its tie fails). The cells' pin labels are lifted to
   the top so the deck's top-port check holds every pin to its name. The verdict is read from
-  the .lvsdb: every circuit's status and every logged mismatch (run_lvs.py exits 0 on a
-  mismatch).
+  the .lvsdb: every circuit's status, every instance of the row that does not pair, and every
+  logged mismatch (run_lvs.py exits 0 on a mismatch). A cell is named by its own circuit, by
+  its pins lifted to the row, or by its instance in the row; when a cell's own circuit fails,
+  the deck does not compare the row, and the other cells are reported undecided, never passed.
+- LVS tolerance: the deck sets no tolerance of its own for MOS devices, so KLayout's device
+  compare holds W and L to a relative 1e-6 (`clusterring/verify/lvs.py` MOS_TOLERANCE; a test
+  reads it back from KLayout's comparer). A schematic device moved 1.1 times that up or down
+  (W of cr_inv_1's MN0 and of cr_nand4_1's MP2, L of cr_a21oi_1's MN2 and of cr_buf_1's MP1)
+  fails LVS naming that cell alone; the same four moved 0.9 times it match.
 - Damaged copies that must fail: a Metal1 gap cut below M1.b (DRC), a node's only contact
   removed (LVS), A1 and B1 of cr_a21oi_1 swapped (LVS), the inner series node of
   cr_nand4_1 cut (LVS), input and output of a buffer swapped (LVS), a tap without its NWell
-  tie (LVS).
+  tie (LVS), two ports exchanged on a cell's .SUBCKT line of the schematic (A1 and B1 of
+  cr_a21oi_1, A and Y of cr_nand4_1, A and VSS of cr_buf_1; LVS names that cell alone).
 - No cell is a kit cell: a KLayout XOR of Activ, GatPoly and Metal1 of each of our cells
   against every cell of the kit's sg13g2_stdcell GDS (read in place), as drawn and mirrored,
   is never empty.
 - Every signal pin has Metal1 landings under two Metal2 tracks.
 - Function after extraction: every cell's Magic R+C netlist in ngspice, every input vector,
   at typical (mos_tt, 1.2 V, 25 C) and slow (mos_ss, 1.08 V, 125 C), against the truth
-  tables of views/clusterring.v (iverilog); outputs within 10 % of the rails; a transient
+  tables of views/clusterring.v (iverilog); an output reads 0 below 0.1 and 1 above 0.9 of
+  VDD, between is a fault (the spec's GateLimits; one output of one vector of cr_a21oi_1 and of
+  cr_nor4_1, and one sample of the flip-flop's Q and Q_N, planted at 0.89 / 0.11 VDD is named
+  alone, at 0.91 / 0.09 VDD passes, at typ and slow); a transient
   shows every output switching through every input; ties at their rail; fill and tap draw no
   supply current. Benches tie the substrate and NWell and refuse a netlist with any other bulk.
 - R+C against C-only per net (docs/extraction.md): every cell's and every ring's simulated
@@ -290,12 +301,16 @@ characteriser's own deck run with a single point fails at typ too). Both are lis
   figures to reports/extraction.md.
 - LEF against GDS (sizes, every pin rectangle on its labelled Metal1, every signal pin's
   ANTENNAGATEAREA / ANTENNADIFFAREA as the GDS gives it: `clusterring/views/antenna.py`, the
-  inverter's checked by hand, every input's against the schematic's W x L); a pin moved off its
+  inverter's against figures worked out in the test from the template's widths and the kit's
+  contact rules, every input's against the schematic's W x L); a pin moved off its
   shape, a planted or a missing antenna figure are caught.
 - Rings (docs/rings.md): the set (every cell, input and fan-out), every stage held through
   tie cells so it passes the edge (checked against the Verilog model), one kit DRC and one
   kit LVS run over all 106 rings, every ring's flat R+C netlist oscillating at typ and slow
-  within 0.9-1.6 x the period its cells' Liberty predicts, a ring tied to the wrong values
+  within 0.9-1.6 x the period its cells' Liberty predicts and its node swinging below 0.1 and
+  above 0.9 of VDD (the spec's GateLimits; one ring's period planted 0.1 % past either end of
+  the band, or its swing 0.1 % short of either share, is named alone, and 0.1 % inside passes,
+  on two rings at typ and slow), a ring tied to the wrong values
   caught, a kit counterpart in the same stack position for every ring, the least-squares
   fit on known data.
 - The ring report against this run and a second bench (`tests/test_ring_report.py`,
@@ -339,7 +354,7 @@ After `make`, `make block` runs `python -m clusterring.flow` (about 3 minutes on
 - antennas: the LEF's antenna areas against the kit's rules of the tech LEF. On cr_readout
   OpenROAD's `check_antennas` gives 186 of its 207 nets area ratios (without the areas it gave
   none of 208) and finds no violation, so the routers' repair inserts no diode; `keep_antenna`
-  stands by hand on the reset net. With the ratios tightened to 1 % the repair finds
+  is instanced in the block's Verilog on the reset net. With the ratios tightened to 1 % the repair finds
   `cr_antenna` by its class and inserts diodes (`tests/test_block.py`).
 - block `flow/design/cr_readout.v`: ring-select decoder, output mux clocking a divider chain of
   `cr_dfrbp_1` (4-stage ripple prescaler, then an 8-bit counter), and one hand instance
