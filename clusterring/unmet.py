@@ -362,15 +362,19 @@ def m_ring_positions() -> Measured:
 
 
 def m_fit(root: Path) -> list:
-    from .rings.report import read
+    from .rings.fit import CLASSES, FAMILIES, SPEC_FORM
+    from .rings.report import CORNER_NAMES, read
     rep = read((root / "reports" / "ring_oscillators.md").read_text())
     head, fits = rep.fit_head, rep.fits
+    # the goal is the R^2 of the specification's form: only the rows that name it, and one for
+    # every corner, family and class, a missing one not measured
+    r2 = {(f["corner"], f["family"], f["input"]): f["R²"] for f in fits if f["form"] == SPEC_FORM}
     out = []
-    for f in fits:
-        r2 = float(f["R²"])
-        out.append(Measured("fit_r2", f"{f['corner']} {f['family']} {f['input']}", r2,
-                            f"{r2:.4f} (with a constant c: the user's form has none)"
-                            if any(h.startswith("c ") for h in head) else f"{r2:.4f}", "reports/ring_oscillators.md"))
+    for key in itertools.product(CORNER_NAMES, FAMILIES, CLASSES):
+        text = r2.get(key)
+        value = float(text) if text else float("nan")
+        said = f"{text} (the form {SPEC_FORM})" if text else f"not measured: no row of the form {SPEC_FORM}"
+        out.append(Measured("fit_r2", " ".join(key), value, said, "reports/ring_oscillators.md"))
     coeffs = [h for h in head if re.match(r"a\d|c ", h)]
     errs = [h for h in head if "error" in h or "±" in h]
     out.append(_frac(len(errs), len(coeffs), "fit_std_errors",

@@ -8,13 +8,15 @@
 - A second bench (verify/ring_recheck.py): SUBSET (one ring per cell family and fan-out) and
   the kit rings beside it at each corner; every figure of the report within TOLERANCE.
 - The report's own arithmetic: each ratio is its row's figures' quotient, each fit row a
-  least-squares fit of the table's delays (normal equations, not the report's lstsq).
+  least-squares fit of the table's delays in the form the row names (normal equations, not
+  the report's lstsq), that second fit recovering known coefficients in both forms.
 - Planted faults: each comparison at its limit, on each side, for each column, in one ring
   while the others agree; and two patches to a copy of the report's bench (the stage delay
   halved, the edges exchanged) read on this run's own waveform.
 """
 import dataclasses
 import importlib.util
+import itertools
 import shutil
 import subprocess
 
@@ -93,8 +95,8 @@ def test_the_kit_figures_and_ratios_in_the_report_are_this_runs(subset, ring_run
 @pytest.mark.parametrize("corner", CORNER_NAMES)
 def test_the_fit_in_the_report_is_this_runs(rings, ring_runs, committed, corner):
     fits = fit.fits([r.spec for r in rings], report.stage_delays(_outcomes(ring_runs, corner)))
-    fresh = {f"{f.family} {f.klass}": dict(zip(report.FIT_COLUMNS, report.fit_row(corner, f))) for f in fits}
-    old = {f"{f['family']} {f['input']}": f for f in committed.fits if f["corner"] == corner}
+    fresh = {f"{f.form} {f.family} {f.klass}": dict(zip(report.FIT_COLUMNS, report.fit_row(corner, f))) for f in fits}
+    old = {f"{f['form']} {f['family']} {f['input']}": f for f in committed.fits if f["corner"] == corner}
     assert set(old) == set(fresh)
     assert rr.stale(old, fresh, report.FIT_COLUMNS) == []
 
@@ -130,7 +132,9 @@ def test_every_ratio_in_the_report_is_its_figures_quotient(committed):
 
 
 def test_the_reports_fit_is_a_least_squares_fit_of_its_own_table(committed):
-    assert len(committed.fits) == 2 * len(fit.FAMILIES) * len(fit.CLASSES)
+    """One row per corner, form, family and class, the specification's form among them."""
+    keys = [(f["corner"], f["form"], f["family"], f["input"]) for f in committed.fits]
+    assert sorted(keys) == sorted(itertools.product(CORNER_NAMES, fit.FORMS, fit.FAMILIES, fit.CLASSES))
     assert rr.fit_faults(committed) == []
 
 
@@ -217,19 +221,77 @@ def test_a_ratio_past_its_rounding_from_its_figures_is_caught(committed, col, nu
     assert rr.ratio_faults(_with(rows, RING, col, f"{1 / want:.2f}"))
 
 
-@pytest.mark.parametrize("col", ["a1 ps/input", "a2 ps/input²", "a3 ps/fan-out", "c ps", "R²", "largest residual ps"])
+def _fit_index(committed, corner, form, family, klass):
+    return next(i for i, f in enumerate(committed.fits)
+                if (f["corner"], f["form"], f["family"], f["input"]) == (corner, form, family, klass))
+
+
+FIT_FIGURES = ["a1 ps/input", "a2 ps/input²", "a3 ps/fan-out", "c ps", "R²", "largest residual ps"]
+
+
+@pytest.mark.parametrize("form, col", [(fit.CONST_FORM, c) for c in FIT_FIGURES] +
+                         [(fit.SPEC_FORM, c) for c in FIT_FIGURES if c != "c ps"])
 @pytest.mark.parametrize("offset, caught", [(+1.02, True), (+0.98, False), (-1.02, True), (-0.98, False)])
-def test_a_fit_figure_past_half_its_last_digit_from_the_tables_fit_is_caught(committed, col, offset, caught):
-    """One figure of one fit row (of eight: slow NAND nearest rail) written just past or just
-    inside half a unit of its printed digit from the table's fit, above and below."""
-    k = 5
+def test_a_fit_figure_past_half_its_last_digit_from_the_tables_fit_is_caught(committed, form, col, offset, caught):
+    """One figure of one fit row (of sixteen: slow NAND nearest rail, in each form) written
+    just past or just inside half a unit of its printed digit from the table's fit, above
+    and below."""
     fits = [dict(f) for f in committed.fits]
-    f = fits[k]
+    f = fits[_fit_index(committed, "slow", form, "NAND", "nearest rail")]
     key = col.split()[0]
-    want = rr.table_fit(committed.rows[f["corner"]], f["family"], f["input"], "c ps" in f)[key]
+    want = rr.table_fit(committed.rows[f["corner"]], f["family"], f["input"], form == fit.CONST_FORM)[key]
     f[col] = f"{want + offset * rr.FIT_HALF_UNIT[key]:.8f}"
     bad = rr.fit_faults(dataclasses.replace(committed, fits=fits))
     assert len(bad) == caught and all(col in b for b in bad)
+
+
+@pytest.mark.parametrize("corner, family, klass", [("typ", "NAND", "nearest output"), ("slow", "NOR", "nearest rail")])
+def test_a_fit_row_naming_the_other_form_is_caught(committed, corner, family, klass):
+    """One row's form label exchanged with its twin's, its figures left: the row then names a
+    form whose fit its figures are not, in both directions; and a form the reader does not
+    know is named, never guessed."""
+    i = _fit_index(committed, corner, fit.SPEC_FORM, family, klass)
+    j = _fit_index(committed, corner, fit.CONST_FORM, family, klass)
+    for k, other in ((i, fit.CONST_FORM), (j, fit.SPEC_FORM)):
+        fits = [dict(f) for f in committed.fits]
+        fits[k]["form"] = other
+        bad = rr.fit_faults(dataclasses.replace(committed, fits=fits))
+        assert bad and all(b.startswith(f"{corner} {other} {family} {klass}") for b in bad)
+    # the specification's form's row with the other form's figures, c among them
+    fits = [dict(f) for f in committed.fits]
+    fits[i] = {**fits[j], "form": fit.SPEC_FORM}
+    bad = rr.fit_faults(dataclasses.replace(committed, fits=fits))
+    assert any("c ps" in b for b in bad) and any("a1" in b for b in bad)
+    fits = [dict(f) for f in committed.fits]
+    fits[i]["form"] = "a1·FI + a3·FO"
+    assert rr.fit_faults(dataclasses.replace(committed, fits=fits)) == \
+        [f"{corner} a1·FI + a3·FO {family} {klass}: form 'a1·FI + a3·FO' is not a1·FI + a2·FI² + a3·FO "
+         "with or without + c"]
+
+
+def _known_table(c: float) -> dict:
+    """A corner table (the columns table_fit reads) of the drive-1 NAND rings and the
+    inverter: nearest-output delays from a1, a2, a3 = 4.0, 2.0, 9.0 plus c."""
+    rows = {}
+    for cell in fit.FAMILIES["NAND"]:
+        fi = fit.fan_in(cell)
+        for fo in (1, 2, 4):
+            rows[f"{cell}_{fo}"] = {"cell": cell, "input": "A", "FO": str(fo),
+                                    "stage ps": str(4.0 * fi + 2.0 * fi * fi + 9.0 * fo + c)}
+    return rows
+
+
+def test_the_second_fit_recovers_known_coefficients_in_each_form():
+    rows = _known_table(0.0)
+    spec = rr.table_fit(rows, "NAND", "nearest output", const=False)
+    assert "c" not in spec and (spec["a1"], spec["a2"], spec["a3"], spec["R²"]) == pytest.approx((4, 2, 9, 1))
+    const = rr.table_fit(rows, "NAND", "nearest output", const=True)
+    assert (const["a1"], const["a2"], const["a3"], const["c"]) == pytest.approx((4, 2, 9, 0), abs=1e-9)
+    rows = _known_table(-15.0)
+    const = rr.table_fit(rows, "NAND", "nearest output", const=True)
+    assert (const["a1"], const["a2"], const["a3"], const["c"]) == pytest.approx((4, 2, 9, -15), abs=1e-9)
+    spec = rr.table_fit(rows, "NAND", "nearest output", const=False)
+    assert spec["R²"] < 0.999 and spec["largest"] > 1.0
 
 
 def test_a_fit_row_of_another_tables_delays_is_caught(committed):
@@ -237,10 +299,11 @@ def test_a_fit_row_of_another_tables_delays_is_caught(committed):
     rows = {c: {r: dict(v) for r, v in t.items()} for c, t in committed.rows.items()}
     rows["typ"]["ring_nand3_1_A_fo2"]["stage ps"] = f"{float(rows['typ']['ring_nand3_1_A_fo2']['stage ps']) + 2:.1f}"
     bad = rr.fit_faults(dataclasses.replace(committed, rows=rows))
-    assert bad and all(b.startswith("typ NAND nearest output") for b in bad)
+    rows_hit = {form for form in fit.FORMS for b in bad if b.startswith(f"typ {form} NAND nearest output ")}
+    assert rows_hit == set(fit.FORMS) and all(" NAND nearest output " in b and b.startswith("typ ") for b in bad)
 
 
-@pytest.mark.parametrize("cut", ["## typ:", "## Delay fit", "| tpLH ps ", "| 0.720 "])
+@pytest.mark.parametrize("cut", ["## typ:", "## Delay fit", "| tpLH ps ", "| 0.720 ", "| form "])
 def test_a_report_without_a_section_column_or_cell_cannot_be_read(cut):
     text = report.REPORT.read_text()
     assert cut in text

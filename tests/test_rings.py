@@ -182,10 +182,67 @@ def test_every_ring_has_a_kit_counterpart_in_the_same_stack_position(rings):
         assert lo != hi and (hi < lo) == k.spec.inverting, k.spec.name
 
 
-def test_fit_recovers_known_coefficients():
-    pts = [(fi, fo, 3.0 * fi + 1.5 * fi * fi + 7.0 * fo + 11.0) for fi in (1, 2, 3, 4) for fo in (1, 2, 4)]
-    a1, a2, a3, c, r2, worst = fit.least_squares(pts)
+def _known(a1, a2, a3, c):
+    return [(fi, fo, a1 * fi + a2 * fi * fi + a3 * fo + c) for fi in (1, 2, 3, 4) for fo in (1, 2, 4)]
+
+
+def test_fit_recovers_known_coefficients_in_the_specifications_form():
+    """Delays made from a1, a2, a3 and no constant: the specification's form gives them back
+    exactly, and the form with c gives the same with c = 0."""
+    a1, a2, a3, c, r2, worst = fit.least_squares(_known(3.0, 1.5, 7.0, 0.0), const=False)
+    assert (a1, a2, a3) == pytest.approx((3.0, 1.5, 7.0), abs=1e-9) and c is None
+    assert r2 == pytest.approx(1.0) and worst < 1e-9
+    a1, a2, a3, c, r2, _ = fit.least_squares(_known(3.0, 1.5, 7.0, 0.0), const=True)
+    assert (a1, a2, a3, c) == pytest.approx((3.0, 1.5, 7.0, 0.0), abs=1e-9) and r2 == pytest.approx(1.0)
+
+
+def test_fit_with_a_constant_recovers_it_and_the_specifications_form_cannot():
+    pts = _known(3.0, 1.5, 7.0, 11.0)
+    a1, a2, a3, c, r2, worst = fit.least_squares(pts, const=True)
     assert (a1, a2, a3, c) == pytest.approx((3.0, 1.5, 7.0, 11.0), abs=1e-9)
     assert r2 == pytest.approx(1.0) and worst < 1e-9
+    a1, a2, a3, c, r2, worst = fit.least_squares(pts, const=False)
+    assert c is None and r2 < 0.999 and worst > 1.0 and abs(a1 - 3.0) > 1.0
     noisy = pts[:-1] + [(4, 4, pts[-1][2] + 5.0)]
-    assert fit.least_squares(noisy)[4] < 1.0 and fit.least_squares(noisy)[5] > 1.0
+    assert fit.least_squares(noisy, const=True)[4] < 1.0 and fit.least_squares(noisy, const=True)[5] > 1.0
+
+
+# known coefficients (a1, a2, a3) per family and class. The inverter is FI = 1 of every one,
+# so a1 + a2 and a3 are shared; a1 and a2 differ, so a row fitted over another family's or
+# class's rings, or in the other form, gives other figures.
+KNOWN = {("NAND", "nearest output"): (3.0, 1.5, 7.0), ("NAND", "nearest rail"): (-2.0, 6.5, 7.0),
+         ("NOR", "nearest output"): (5.0, -0.5, 7.0), ("NOR", "nearest rail"): (1.0, 3.5, 7.0)}
+
+
+def _known_rings(c: float):
+    """Specs of the inverter and of every drive-1 NAND/NOR cell in each class's input
+    position, FO 1, 2, 4, and their delays from KNOWN plus c."""
+    from types import SimpleNamespace
+    specs, delays = [], {}
+    for (fam, klass), (a1, a2, a3) in KNOWN.items():
+        for cell in fit.FAMILIES[fam]:
+            fi = fit.fan_in(cell)
+            pos = 0 if klass == fit.CLASSES[0] else fi - 1
+            for fo in (1, 2, 4):
+                name = f"ring_{cell[3:]}_{pos}_fo{fo}"
+                if name not in delays:
+                    specs.append(SimpleNamespace(name=name, cell=cell, position=pos, fanout=fo))
+                    delays[name] = a1 * fi + a2 * fi * fi + a3 * fo + c
+    return specs, delays
+
+
+def test_fits_gives_each_form_family_and_class_its_known_coefficients():
+    specs, delays = _known_rings(0.0)
+    fits = fit.fits(specs, delays)
+    assert sorted((f.form, f.family, f.klass) for f in fits) == \
+        sorted((form, fam, k) for form in fit.FORMS for fam, k in KNOWN)
+    for f in fits:
+        assert (f.a1, f.a2, f.a3) == pytest.approx(KNOWN[f.family, f.klass], abs=1e-9), f
+        assert (f.c is None) == (f.form == fit.SPEC_FORM)
+        assert f.c is None or f.c == pytest.approx(0.0, abs=1e-9)
+        assert f.r2 == pytest.approx(1.0) and f.points == 12
+    # with a constant in the data only the form with c is exact
+    fits = {(f.form, f.family, f.klass): f for f in fit.fits(*_known_rings(8.0))}
+    for fam, k in KNOWN:
+        assert fits[fit.CONST_FORM, fam, k].c == pytest.approx(8.0, abs=1e-9)
+        assert fits[fit.SPEC_FORM, fam, k].r2 < 0.9999

@@ -7,6 +7,8 @@ import shutil
 import pytest
 
 from clusterring import unmet
+from clusterring.rings.fit import CONST_FORM, FORMS, SPEC_FORM
+from clusterring.rings.report import FIT_COLUMNS
 from clusterring.tech.goals import GOALS, Goal
 
 
@@ -208,3 +210,63 @@ def test_bigblock_goals_are_at_most(key):
     g = GOALS[key]
     assert g.sense == "<=" and g.limit == {"bigblock_area_vs_kit": 1.5, "bigblock_period_vs_kit": 1.1}.get(key, 0)
     assert g.met(g.limit) and not g.met(g.limit + 1e-6)
+
+
+# --- the fit's R^2: the rows of the specification's form, every corner, family and class -----------------
+def _fit_rows(inputs, r2_of):
+    """Rewrite the fit table of the copied ring report: each row's R² is r2_of(corner, form,
+    family, input) (None removes the row)."""
+    path = inputs / "reports" / "ring_oscillators.md"
+    out = []
+    for line in path.read_text().splitlines():
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if line.startswith("|") and len(cells) == len(FIT_COLUMNS) and cells[1] in FORMS:
+            r2 = r2_of(*cells[:4])
+            if r2 is None:
+                continue
+            cells[FIT_COLUMNS.index("R²")] = r2
+            line = "| " + " | ".join(cells) + " |"
+        out.append(line)
+    path.write_text("\n".join(out) + "\n")
+
+
+def _fit_keys(inputs):
+    return {s for k, s in _keys(inputs) if k == "fit_r2"}
+
+
+ONE = ("slow", "NOR", "nearest rail")
+
+
+def test_the_fit_rows_judge_the_specifications_form_alone(inputs):
+    # the specification's form at its goal, the other form far below it: no row
+    _fit_rows(inputs, lambda corner, form, fam, k: "0.9800" if form == SPEC_FORM else "0.5000")
+    assert _fit_keys(inputs) == set()
+    # one row of the specification's form just past the goal: that row alone
+    _fit_rows(inputs, lambda corner, form, fam, k: "0.9799" if (form, corner, fam, k) == (SPEC_FORM, *ONE)
+              else "0.9800" if form == SPEC_FORM else "0.5000")
+    assert _fit_keys(inputs) == {" ".join(ONE)}
+
+
+def test_the_other_forms_r2_never_stands_for_the_specifications(inputs):
+    _fit_rows(inputs, lambda corner, form, fam, k: "0.5000" if form == SPEC_FORM else "0.9990")
+    assert len(_fit_keys(inputs)) == 8
+
+
+@pytest.mark.parametrize("damage", ["row removed", "form renamed"])
+def test_a_fit_row_of_the_specifications_form_missing_is_not_measured(inputs, damage):
+    def r2(corner, form, fam, k):
+        if (form, corner, fam, k) == (SPEC_FORM, *ONE):
+            return None if damage == "row removed" else "0.9900"
+        return "0.9900"
+    _fit_rows(inputs, r2)
+    if damage == "form renamed":
+        path = inputs / "reports" / "ring_oscillators.md"
+        text = path.read_text()
+        row = f"| {ONE[0]} | {SPEC_FORM} | {ONE[1]} | {ONE[2]} |"
+        assert row in text
+        path.write_text(text.replace(row, f"| {ONE[0]} | {CONST_FORM} | {ONE[1]} | {ONE[2]} |"))
+    ms = [m for m in unmet.measure(inputs) if m.key == "fit_r2"]
+    assert len(ms) == 8
+    missing = [m for m in ms if math.isnan(m.value)]
+    assert [m.subject for m in missing] == [" ".join(ONE)] and "not measured" in missing[0].text
+    assert _fit_keys(inputs) == {" ".join(ONE)}

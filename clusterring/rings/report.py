@@ -87,12 +87,14 @@ def row(spec, o, kit_name: str, ko) -> list:
                    f"{m.stage / k.stage:.2f}" if k else "-", f"{m.energy / k.energy:.2f}" if k else "-"]
 
 
-FIT_COLUMNS = ("corner", "family", "input", "a1 ps/input", "a2 ps/input²", "a3 ps/fan-out", "c ps", "R²",
-               "largest residual ps", "rings")
+FIT_COLUMNS = ("corner", "form", "family", "input", "a1 ps/input", "a2 ps/input²", "a3 ps/fan-out", "c ps",
+               "R²", "largest residual ps", "rings")
+NO_TERM = "-"      # the c of a form without the constant
 
 
 def fit_row(corner: str, f) -> list:
-    return [corner, f.family, f.klass, f"{f.a1:.2f}", f"{f.a2:.2f}", f"{f.a3:.2f}", f"{f.c:.2f}", f"{f.r2:.4f}",
+    c = NO_TERM if f.c is None else f"{f.c:.2f}"
+    return [corner, f.form, f.family, f.klass, f"{f.a1:.2f}", f"{f.a2:.2f}", f"{f.a3:.2f}", c, f"{f.r2:.4f}",
             f"{f.worst:.2f}", str(f.points)]
 
 
@@ -128,10 +130,14 @@ def markdown(rings, ours, theirs, of, fits, plot, times) -> str:
             lines.append("| " + " | ".join(row(r.spec, ours[corner][r.spec.name], k, theirs[corner].get(k))) + " |")
         lines.append("")
     lines += ["## Delay fit", "",
-              "Delay = a1·FI + a2·FI² + a3·FO + c, least squares over the drive-1 NAND and NOR rings "
-              "(cr_inv_1 is FI = 1 in both), per family and per class of switching input: nearest the "
-              "output (A) or nearest the rail (the last letter). c is kept: the stage's own drain "
-              "capacitance and wiring give a delay no FI or FO term carries.", "",
+              "Least squares over the drive-1 NAND and NOR rings (cr_inv_1 is FI = 1 in both), per "
+              "family and per class of switching input: nearest the output (A) or nearest the rail "
+              "(the last letter), in two forms, each row naming its own. "
+              f"Delay = {fit.SPEC_FORM} is the form the specification asks for. "
+              f"Delay = {fit.CONST_FORM} adds a constant: the stage's own drain capacitance and wiring "
+              "give a delay no FI or FO term carries. "
+              "R² = 1 - SS_res / SS_tot, SS_tot about the mean in both forms; the largest residual is "
+              "the largest |measured - fitted| stage delay over the form's rings.", "",
               "| " + " | ".join(FIT_COLUMNS) + " |", "|" + "---|" * len(FIT_COLUMNS)]
     for corner in CORNER_NAMES:
         lines += ["| " + " | ".join(fit_row(corner, f)) + " |" for f in fits[corner]]
@@ -221,4 +227,6 @@ def read(text: str) -> RingReport:
         if len(rows[corner]) != len(body):
             raise ReportError(f"{corner}: a ring is listed twice")
     head, body = _table(_section(text, "## Delay fit"), "Delay fit")
+    if tuple(head) != FIT_COLUMNS:
+        raise ReportError(f"Delay fit: columns {head}, expected {list(FIT_COLUMNS)}")
     return RingReport(rows, head, [dict(zip(head, r)) for r in body])

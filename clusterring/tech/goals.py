@@ -85,7 +85,7 @@ GOALS = {g.key: g for g in (
     Goal("ring_kit_position", "Rings", 21,
          "ring inputs whose kit counterpart input sits at another physical stack position", "<=", 0, "inputs"),
     Goal("fit_r2", "Rings", 22,
-         "R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO per corner, family and input class",
+         "R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO (no constant) per corner, family and input class",
          ">=", 0.98),
     Goal("fit_std_errors", "Rings", 22,
          "fit coefficients reported with their standard error", ">=", 1.0, "of all"),

@@ -299,20 +299,37 @@ def table_fit(rows: dict, family: str, klass: str, const: bool) -> dict:
     return out
 
 
+# The terms a form may name, in the order the report writes them: the three of the
+# specification's form, then the constant.
+FIT_TERMS = ("a1·FI", "a2·FI²", "a3·FO", "c")
+
+
+def form_has_constant(form: str) -> bool:
+    """Read a row's form, 'a1·FI + a2·FI² + a3·FO' with or without ' + c': whether it has the
+    constant. Any other form is an error, never a guess."""
+    terms = [t.strip() for t in form.split("+")]
+    if terms not in (list(FIT_TERMS[:3]), list(FIT_TERMS)):
+        raise RecheckError(f"form '{form}' is not {' + '.join(FIT_TERMS[:3])} with or without + c")
+    return "c" in terms
+
+
 def fit_faults(report) -> list:
     """Each row of the report's fit table against table_fit of its own corner table, in the
-    form its columns name (with the constant where a 'c ps' column is there): every figure
-    within FIT_HALF_UNIT."""
+    form the row names: every figure within FIT_HALF_UNIT, and a form without the constant
+    writes no figure for c."""
     out = []
     for f in report.fits:
-        label = f"{f['corner']} {f['family']} {f['input']}"
+        label = f"{f['corner']} {f['form']} {f['family']} {f['input']}"
         try:
             if f["corner"] not in report.rows or f["family"] not in FIT_FAMILIES:
                 raise RecheckError("no such corner table or family")
-            want = table_fit(report.rows[f["corner"]], f["family"], f["input"], "c ps" in f)
+            const = form_has_constant(f["form"])
+            want = table_fit(report.rows[f["corner"]], f["family"], f["input"], const)
         except RecheckError as e:
             out.append(f"{label}: {e}")
             continue
+        if not const and f["c ps"] != "-":
+            out.append(f"{label} c ps: report {f['c ps']}, a form without the constant has none")
         for col, text in f.items():
             key = col.split()[0]
             if key not in want:

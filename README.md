@@ -312,22 +312,25 @@ characteriser's own deck run with a single point fails at typ too). Both are lis
   the band, or its swing 0.1 % short of either share, is named alone, and 0.1 % inside passes,
   on two rings at typ and slow), a ring tied to the wrong values
   caught, a kit counterpart in the same stack position for every ring, the least-squares
-  fit on known data.
+  fit in both its forms (Delay = a1·FI + a2·FI² + a3·FO, the specification's, and the same
+  plus a constant c) on delays made from known coefficients, with and without a constant.
 - The ring report against this run and a second bench (`tests/test_ring_report.py`,
   docs/rings.md): CI measures every ring at typ and slow as `make report` does (the band
   check is that run), and each of our figures in reports/ring_oscillators.md (f, tpHL, tpLH,
   stage delay, energy) must be this run's to its printed digits, every ring listed; the kit
   rings beside one ring per cell family and fan-out (13 rings, `verify/ring_recheck.py`
   SUBSET) are rebuilt and measured the same way, and their figures and the ratios compared
-  likewise; the fit rows must be the fit of this run's delays. A second bench
+  likewise; the fit rows (each form, corner, family and input class) must be the fit of
+  this run's delays. A second bench
   (`clusterring/verify/ring_recheck.py`: the enable stepped from rest, every time an ngspice
   `meas`, the stage delay the mean of tpHL and tpLH rather than derived from the period)
   re-measures those 13 rings and their kit rings at both corners: every figure of the report
   within 1 %. Each ratio must be its row's quotient, each fit row a least-squares fit of the
-  table's own delays. Planted and caught: one figure of one ring 0.6 of its last printed
+  table's own delays in the form the row names (the second fit recovers known coefficients
+  in both forms). Planted and caught: one figure of one ring 0.6 of its last printed
   digit off this run's (0.4 passes), 1.01 % off the second bench on either side (0.99 %
   passes), a factor 2, tpHL and tpLH exchanged, a ratio or a fit figure just past its
-  rounding, a report
+  rounding (in either form), a fit row naming the other form or a form not known, a report
   without a section, column or cell, and two patches to a copy of the report's bench (the
   stage delay halved, the edges exchanged) read on this run's own waveform.
 - Liberty regenerated equals committed; OpenSTA reads both corners and times

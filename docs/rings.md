@@ -59,7 +59,11 @@ against a schematic built from the block netlist (every ring matches).
   (each end interpolated: the current peaks there, and leaving out the partial time steps at
   the ends took up to 1 % off a kit ring's energy over two periods).
 - The fit (reports/ring_oscillators.md, Delay fit) is made from the stage delays as the table
-  prints them (0.1 ps), so it can be redone from the report alone.
+  prints them (0.1 ps), so it can be redone from the report alone. It is made in two forms,
+  each row naming its own: Delay = a1·FI + a2·FI² + a3·FO, the form the specification asks
+  for, and the same plus a constant c (the stage's own drain capacitance and wiring, which
+  no FI or FO term carries). R² is taken about the mean in both, so the two compare.
+  reports/unmet.md judges the R² of the specification's form alone.
 - CI measures every ring at typ and slow as `make report` does (`measure.report_run`). Every
   ring must oscillate rail to rail with its period between 0.9 and
   1.6 times the period predicted by walking an edge round the loop through our own Liberty

@@ -235,19 +235,27 @@ The kit ring beside each is the same bench built from sg13g2_stdcell cells (sg13
 
 ## Delay fit
 
-Delay = a1·FI + a2·FI² + a3·FO + c, least squares over the drive-1 NAND and NOR rings (cr_inv_1 is FI = 1 in both), per family and per class of switching input: nearest the output (A) or nearest the rail (the last letter). c is kept: the stage's own drain capacitance and wiring give a delay no FI or FO term carries.
+Least squares over the drive-1 NAND and NOR rings (cr_inv_1 is FI = 1 in both), per family and per class of switching input: nearest the output (A) or nearest the rail (the last letter), in two forms, each row naming its own. Delay = a1·FI + a2·FI² + a3·FO is the form the specification asks for. Delay = a1·FI + a2·FI² + a3·FO + c adds a constant: the stage's own drain capacitance and wiring give a delay no FI or FO term carries. R² = 1 - SS_res / SS_tot, SS_tot about the mean in both forms; the largest residual is the largest |measured - fitted| stage delay over the form's rings.
 
-| corner | family | input | a1 ps/input | a2 ps/input² | a3 ps/fan-out | c ps | R² | largest residual ps | rings |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | NAND | nearest output | 18.73 | -0.67 | 25.67 | -17.46 | 0.9667 | 12.21 | 12 |
-| typ | NAND | nearest rail | -0.30 | 5.11 | 22.65 | 3.48 | 0.9844 | 10.56 | 12 |
-| typ | NOR | nearest output | 37.25 | -2.67 | 30.75 | -45.63 | 0.9501 | 20.85 | 12 |
-| typ | NOR | nearest rail | 18.41 | 3.03 | 27.47 | -24.67 | 0.9717 | 15.72 | 12 |
-| slow | NAND | nearest output | 28.28 | -0.92 | 39.94 | -23.47 | 0.9684 | 18.37 | 12 |
-| slow | NAND | nearest rail | -1.43 | 8.18 | 35.47 | 8.62 | 0.9850 | 16.16 | 12 |
-| slow | NOR | nearest output | 59.78 | -4.33 | 48.40 | -70.97 | 0.9510 | 32.79 | 12 |
-| slow | NOR | nearest rail | 30.27 | 4.82 | 43.36 | -38.56 | 0.9728 | 24.67 | 12 |
+| corner | form | family | input | a1 ps/input | a2 ps/input² | a3 ps/fan-out | c ps | R² | largest residual ps | rings |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | a1·FI + a2·FI² + a3·FO | NAND | nearest output | 5.07 | 1.86 | 24.92 | - | 0.9602 | 15.50 | 12 |
+| typ | a1·FI + a2·FI² + a3·FO | NAND | nearest rail | 2.43 | 4.60 | 22.81 | - | 0.9842 | 10.61 | 12 |
+| typ | a1·FI + a2·FI² + a3·FO | NOR | nearest output | 1.54 | 3.94 | 28.77 | - | 0.9239 | 29.45 | 12 |
+| typ | a1·FI + a2·FI² + a3·FO | NOR | nearest rail | -0.90 | 6.61 | 26.40 | - | 0.9651 | 20.21 | 12 |
+| typ | a1·FI + a2·FI² + a3·FO + c | NAND | nearest output | 18.73 | -0.67 | 25.67 | -17.46 | 0.9667 | 12.21 | 12 |
+| typ | a1·FI + a2·FI² + a3·FO + c | NAND | nearest rail | -0.30 | 5.11 | 22.65 | 3.48 | 0.9844 | 10.56 | 12 |
+| typ | a1·FI + a2·FI² + a3·FO + c | NOR | nearest output | 37.25 | -2.67 | 30.75 | -45.63 | 0.9501 | 20.85 | 12 |
+| typ | a1·FI + a2·FI² + a3·FO + c | NOR | nearest rail | 18.41 | 3.03 | 27.47 | -24.67 | 0.9717 | 15.72 | 12 |
+| slow | a1·FI + a2·FI² + a3·FO | NAND | nearest output | 9.91 | 2.48 | 38.92 | - | 0.9636 | 22.80 | 12 |
+| slow | a1·FI + a2·FI² + a3·FO | NAND | nearest rail | 5.32 | 6.93 | 35.85 | - | 0.9845 | 16.29 | 12 |
+| slow | a1·FI + a2·FI² + a3·FO | NOR | nearest output | 4.23 | 5.95 | 45.32 | - | 0.9257 | 46.16 | 12 |
+| slow | a1·FI + a2·FI² + a3·FO | NOR | nearest rail | 0.09 | 10.41 | 41.69 | - | 0.9665 | 31.94 | 12 |
+| slow | a1·FI + a2·FI² + a3·FO + c | NAND | nearest output | 28.28 | -0.92 | 39.94 | -23.47 | 0.9684 | 18.37 | 12 |
+| slow | a1·FI + a2·FI² + a3·FO + c | NAND | nearest rail | -1.43 | 8.18 | 35.47 | 8.62 | 0.9850 | 16.16 | 12 |
+| slow | a1·FI + a2·FI² + a3·FO + c | NOR | nearest output | 59.78 | -4.33 | 48.40 | -70.97 | 0.9510 | 32.79 | 12 |
+| slow | a1·FI + a2·FI² + a3·FO + c | NOR | nearest rail | 30.27 | 4.82 | 43.36 | -38.56 | 0.9728 | 24.67 | 12 |
 
 Plot of stage delay against fan-in and stack position: `build/rings/ring_delay.png` (built, not committed).
 
-Wall time on 3 CPUs: our rings laid out, extracted and the cells rebuilt 94 s; simulated at typ 84 s, slow 88 s; the kit's rings built, extracted and simulated at both corners 223 s.
+Wall time on 6 CPUs: our rings laid out, extracted and the cells rebuilt 93 s; simulated at typ 61 s, slow 60 s; the kit's rings built, extracted and simulated at both corners 176 s.

@@ -29,12 +29,12 @@ Goals: clusterring/tech/goals.py, one per figure. Measured from the committed re
 | Cells vs kit | flip-flop CLK->Q ours/kit, worse edge, at 50 ps and 11.5 fF, typ (cr_dfrbp_1) | at most 1 | 1.38 (321 ps against sg13g2_dfrbp_1 233 ps) | views/clusterring_typ_1p20V_25C.lib, the kit's sg13g2_stdcell_typ_1p20V_25C.lib | - |
 | Rings | ring period against the period its cells' Liberty predicts: the largest distance of the ratio from 1 | at most 0.1 | 0.28 (periods 1.06 to 1.28 x the prediction, 212 rings at typ, slow) | reports/ring_oscillators.md against views/*.lib (rings/predict.py) | #21 |
 | Rings | ring inputs whose kit counterpart input sits at another physical stack position | none (inputs) | 24 of 65: cr_a21oi_1 A1, cr_a21oi_1 A2, cr_a21oi_1 B1, cr_a22oi_1 A1, cr_a22oi_1 A2, cr_a22oi_1 B1, cr_a22oi_1 B2, cr_o21ai_1 A1, cr_o21ai_1 A2, cr_o21ai_1 B1, cr_a211oi_1 A1, cr_a211oi_1 A2, cr_a211oi_1 B1, cr_a211oi_1 C1, cr_o22ai_1 A1, cr_o22ai_1 A2, cr_o22ai_1 B1, cr_o22ai_1 B2, cr_o211ai_1 A1, cr_o211ai_1 A2, cr_a21oai_1 A, cr_a21oai_1 B, cr_a21oai_1 C, cr_a21oai_1 D | clusterring/rings/positions.py on views/clusterring.cdl and the kit's CDL | #21 |
-| Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO per corner, family and input class (slow NAND nearest output) | at least 0.98 | 0.9684 (with a constant c: the user's form has none) | reports/ring_oscillators.md | #22 |
-| Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO per corner, family and input class (slow NOR nearest output) | at least 0.98 | 0.9510 (with a constant c: the user's form has none) | reports/ring_oscillators.md | #22 |
-| Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO per corner, family and input class (slow NOR nearest rail) | at least 0.98 | 0.9728 (with a constant c: the user's form has none) | reports/ring_oscillators.md | #22 |
-| Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO per corner, family and input class (typ NAND nearest output) | at least 0.98 | 0.9667 (with a constant c: the user's form has none) | reports/ring_oscillators.md | #22 |
-| Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO per corner, family and input class (typ NOR nearest output) | at least 0.98 | 0.9501 (with a constant c: the user's form has none) | reports/ring_oscillators.md | #22 |
-| Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO per corner, family and input class (typ NOR nearest rail) | at least 0.98 | 0.9717 (with a constant c: the user's form has none) | reports/ring_oscillators.md | #22 |
+| Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO (no constant) per corner, family and input class (slow NAND nearest output) | at least 0.98 | 0.9636 (the form a1·FI + a2·FI² + a3·FO) | reports/ring_oscillators.md | #22 |
+| Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO (no constant) per corner, family and input class (slow NOR nearest output) | at least 0.98 | 0.9257 (the form a1·FI + a2·FI² + a3·FO) | reports/ring_oscillators.md | #22 |
+| Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO (no constant) per corner, family and input class (slow NOR nearest rail) | at least 0.98 | 0.9665 (the form a1·FI + a2·FI² + a3·FO) | reports/ring_oscillators.md | #22 |
+| Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO (no constant) per corner, family and input class (typ NAND nearest output) | at least 0.98 | 0.9602 (the form a1·FI + a2·FI² + a3·FO) | reports/ring_oscillators.md | #22 |
+| Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO (no constant) per corner, family and input class (typ NOR nearest output) | at least 0.98 | 0.9239 (the form a1·FI + a2·FI² + a3·FO) | reports/ring_oscillators.md | #22 |
+| Rings | R^2 of the fit Delay = a1 FI + a2 FI^2 + a3 FO (no constant) per corner, family and input class (typ NOR nearest rail) | at least 0.98 | 0.9651 (the form a1·FI + a2·FI² + a3·FO) | reports/ring_oscillators.md | #22 |
 | Rings | fit coefficients reported with their standard error | all | 0 of 4 coefficients (a1, a2, a3, c) with a standard error | reports/ring_oscillators.md | #22 |
 | Chip | corners of the spec at which the chip is timed (setup and hold, slack not negative) | at least 3 corners | 2 (typ, slow); fast: no Liberty | reports/chip.md | #19 |
 | Big block | big block standard-cell area after global routing (the cells detailed routing keeps), ours over the kit platform's (same RTL, SDC, utilisation and placement density) | at most 1.5 | 2.14 (204819 against 95791 um2, after global routing) | reports/bigblock.md | - |
