@@ -4,7 +4,7 @@ Each figure of clusterring/tech/goals.py is measured here from what is committed
 views/, the catalogue and the chip's netlist generator, the kit's own Liberty under
 $PDK_ROOT) and from the CI run's own time (reports/ci_times.md, written by the run). A
 figure that misses its goal is a row: figure, goal, measured value, where, area and issue.
-Nothing here is typed in by hand: a row leaves when its measurement meets its goal.
+Every row is computed, none written in: a row leaves when its measurement meets its goal.
 
     python -m clusterring.unmet            write reports/unmet.md
     python -m clusterring.unmet --check    exit 1 when the committed list is not the regenerated one

@@ -129,12 +129,12 @@ def repaired_diodes(margin, folder):
 def test_antenna_repair_finds_our_diode_by_its_lef_class(block):
     """With the ratios at 1 % of the kit's, wires break them and the repair inserts cr_antenna
     diodes (and legal placement keeps them in the rows); at the kit's ratios it inserts none
-    beyond the hand-placed one."""
+    beyond the one the block's Verilog instantiates by name."""
     res, _ = block
-    hand = res.counts.get("cr_antenna", 0)
+    named = res.counts.get("cr_antenna", 0)
     d = plat.FLOW_BUILD / "damage" / "antenna_repair"
-    assert repaired_diodes(0, d / "kit") == hand
-    assert repaired_diodes(99, d / "tight") > hand + 10
+    assert repaired_diodes(0, d / "kit") == named
+    assert repaired_diodes(99, d / "tight") > named + 10
 
 
 def test_everything_signed_off(block):

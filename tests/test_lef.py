@@ -37,9 +37,10 @@ def _lef_antennas():
     return antenna.parse((build.VIEWS / "clusterring.lef").read_text())
 
 
-def test_inverter_antenna_areas_by_hand(library):
-    """cr_inv_1: A drives the two gates, W x L each; Y holds the two drains, each W times the
-    diffusion drawn past the gate (contact-to-gate space, the contact, its Activ enclosure)."""
+def test_inverter_antenna_areas_equal_the_template_widths_and_contact_rules(library):
+    """cr_inv_1's LEF areas against figures computed here from the template's unit widths and
+    the rule table: A drives the two gates, W x L each; Y holds the two drains, each W times
+    the diffusion drawn past the gate (contact-to-gate space, the contact, its Activ enclosure)."""
     from clusterring.tech.rules import nm
     from clusterring.tech.template import L_MIN, WN_UNIT, WP_UNIT
     ants = _lef_antennas()

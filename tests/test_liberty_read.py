@@ -1,5 +1,5 @@
-"""The generic Liberty reader (clusterring/views/liberty_read.py) on a small hand-written file
-(tests/cases/liberty_small.lib): groups and attributes, a template-indexed table, a table with
+"""The generic Liberty reader (clusterring/views/liberty_read.py) on a small file written for the
+test (tests/cases/liberty_small.lib): groups and attributes, a template-indexed table, a table with
 its own index, a 1-D table, a comment and line continuations; the clamped interpolate() and the
 strict Table.at() at the edge of the index."""
 from pathlib import Path

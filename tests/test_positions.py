@@ -1,7 +1,7 @@
-"""Physical stack positions of the ring inputs (clusterring.rings.positions): hand-written
-NAND3 and AOI21 netlists with known positions, our and the kit's real netlists (NAND order,
-the kit's NOR stacked the other way round), and a pairing table with two kit pins exchanged
-that must be caught."""
+"""Physical stack positions of the ring inputs (clusterring.rings.positions): small NAND3
+and AOI21 netlists written for the test (tests/cases/) with known positions, our and the
+kit's real netlists (NAND order, the kit's NOR stacked the other way round), and a pairing
+table with two kit pins exchanged that must be caught."""
 from pathlib import Path
 
 import pytest
@@ -18,7 +18,7 @@ def pos(n, p):
 
 
 @pytest.fixture(scope="module")
-def hand():
+def small():
     return {**P.read(CASES / "nand3.cdl"), **P.read(CASES / "aoi21.cdl")}
 
 
@@ -32,9 +32,9 @@ def kitc():
     return P.read(P.kit_cdl())
 
 
-# --- hand-written cases ---------------------------------------------------------------------
-def test_parser_joins_continuations_and_reads_parameters(hand):
-    c = hand["t_nand3"]
+# --- the small netlists ---------------------------------------------------------------------
+def test_parser_joins_continuations_and_reads_parameters(small):
+    c = small["t_nand3"]
     assert c.ports == ["Y", "A", "B", "C", "VDD", "VSS"]
     assert c.inputs == ["A", "B", "C"] and c.outputs == ["Y"]
     assert len(c.devices) == 6 and not c.others
@@ -44,34 +44,34 @@ def test_parser_joins_continuations_and_reads_parameters(hand):
     assert next(d for d in c.devices if d.name == "MN2").model == "sg13_lv_nmos"
 
 
-def test_nand3_positions(hand):
-    assert P.positions(hand["t_nand3"]) == {
+def test_nand3_positions(small):
+    assert P.positions(small["t_nand3"]) == {
         "A": pos((0, 3), (0, 1)), "B": pos((1, 3), (0, 1)), "C": pos((2, 3), (0, 1))}
 
 
-def test_aoi21_positions_both_pullups(hand):
-    assert P.positions(hand["t_aoi21_b1_out"]) == {
+def test_aoi21_positions_both_pullups(small):
+    assert P.positions(small["t_aoi21_b1_out"]) == {
         "A1": pos((0, 2), (1, 2)), "A2": pos((1, 2), (1, 2)), "B1": pos((0, 1), (0, 2))}
     # no *.PININFO: output and inputs inferred from the devices
-    c = hand["t_aoi21_a_out"]
+    c = small["t_aoi21_a_out"]
     assert c.inputs == ["A1", "A2", "B1"] and c.outputs == ["Y"]
     assert P.positions(c) == {
         "A1": pos((0, 2), (0, 2)), "A2": pos((1, 2), (0, 2)), "B1": pos((0, 1), (1, 2))}
 
 
-def test_a_pin_gating_two_devices_takes_the_nearer(hand):
-    assert P.positions(hand["t_twice"])["A"] == pos((0, 3), (0, 1))
-    assert P.positions(hand["t_twice"])["B"] == pos((1, 3), (0, 1))
+def test_a_pin_gating_two_devices_takes_the_nearer(small):
+    assert P.positions(small["t_twice"])["A"] == pos((0, 3), (0, 1))
+    assert P.positions(small["t_twice"])["B"] == pos((1, 3), (0, 1))
 
 
-def test_multi_stage_cell_has_no_position(hand):
-    assert P.positions(hand["t_buf"]) is None
-    assert P.undefined(hand["t_buf"]).startswith("multi-stage")
+def test_multi_stage_cell_has_no_position(small):
+    assert P.positions(small["t_buf"]) is None
+    assert P.undefined(small["t_buf"]).startswith("multi-stage")
 
 
-def test_aoi21_topologies_differ_so_no_pin_matches(hand):
+def test_aoi21_topologies_differ_so_no_pin_matches(small):
     table = {"t_aoi21_a_out": ("t_aoi21_b1_out", {p: p for p in ("A1", "A2", "B1")}, {}, "")}
-    rows = P.pairings(table, ours=hand, kit=hand)
+    rows = P.pairings(table, ours=small, kit=small)
     assert [r.same for r in rows] == [False, False, False]
     assert all("topology differs" in r.why and "pmos" in r.why and "nmos" not in r.why for r in rows)
     assert P.count(rows) == (0, 3)

@@ -56,7 +56,7 @@ def test_unknown_rule_is_named():
 
 
 def test_no_bare_rule_numbers_in_layout_code():
-    """Layout code reads rules through rules.nm()/rule(): no rule value typed in by hand."""
+    """Layout code reads rules through rules.nm()/rule(): no rule value written as a bare number."""
     from pathlib import Path
     import clusterring
     root = Path(clusterring.__file__).parent

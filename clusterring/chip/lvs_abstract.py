@@ -5,7 +5,8 @@ sg13g2_IOPadIn against libs.ref/sg13g2_io/cdl stops at its rppd resistors ("Can'
 for a R, C or L device": the CDL names the model `$[res_rppd]`); with that name changed, or
 against libs.ref/sg13g2_io/spice, its diodes and protection resistor do not match
 (sg13g2_DCNDiode, sg13g2_DCPDiode, sg13g2_SecondaryProtection: NoMatch). The IO cells are the
-kit's, verified by IHP; what the chip's LVS must prove is what they are wired to in the core.
+kit's, taken as it gives them: their insides are not compared here (the deck cannot, as above);
+what the chip's LVS must prove is what they are wired to in the core.
 So, as for any hard IP whose netlist the deck cannot read:
 - layout: the chip's GDS with every signal pad (sg13g2_IOPadIn, sg13g2_IOPadOut*) emptied
   and drawn as a wire: its core pin (p2c or c2p, the LEF's rectangles) joined to its pad

@@ -4,7 +4,7 @@ read back against it.
 flow/design/constraint.sdc and flow/chip/constraint.sdc are these texts at the flow's corner
 (ORFS optimises there); sign-off writes one per corner beside its STA run. check() parses any
 SDC (or OpenSTA script) and names every value that differs from the spec, so a copy that was
-edited by hand, or a period, derate or limit that drifted, is caught.
+edited after it was written, or a period, derate or limit that drifted, is caught.
 """
 import re
 from pathlib import Path
@@ -76,7 +76,7 @@ def block_sdc(corner: str = FLOW_CORNER) -> str:
 def chip_sdc(corner: str = FLOW_CORNER) -> str:
     c = CHIP
     lines = _head(c, corner, "# cr_chip: the selected ring, after the output mux and keep_clkbuf, clocks the ripple divider.")
-    lines += ["# address, enable and reset are set by hand and held (reset is asynchronous to the rings)",
+    lines += ["# address, enable and reset are static: set from outside the chip and held (reset is asynchronous to the rings)",
               "set_false_path -from [all_inputs]",
               "# the outputs are divided clocks read by an instrument: each must settle through its pad",
               "# within one period of the clock that launched it (div_PAD: the last stage, clocked by the",

@@ -192,7 +192,7 @@ def _check_complementary(name, tree):
 
 
 def _named(devices):
-    """MN0.. / MP0.. in generation order, so the CDL reads like a hand-written one."""
+    """MN0.. / MP0.. in generation order: short names, numbered as the devices were made."""
     out, count = [], {"n": 0, "p": 0}
     for d in devices:
         out.append(dataclasses.replace(d, name=f"M{d.kind.upper()}{count[d.kind]}"))

@@ -174,7 +174,7 @@ class Constraints:
 
 BLOCK = Constraints("cr_readout", "ring_clk", "keep_clkbuf/X", "keep_div", div_stages=4, io_stage=4,
                     io_delay_share=0.2, input_transition_ns=0.1, output_load_pf=0.01)
-# the chip: inputs are set by hand and held (false paths); div_PAD is launched by the last
+# the chip: inputs are static, set from outside the chip and held (false paths); div_PAD is launched by the last
 # divider stage and tap_PAD by stage TAP_BIT, each timed (delay 0) against its launching clock
 CHIP = Constraints("cr_chip", "ring_clk", "keep_clkbuf/X", "keep_div", div_stages=8, io_stage=0,
                    io_delay_share=0.0, input_transition_ns=0.1, output_load_pf=0.01)

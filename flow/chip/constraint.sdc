@@ -15,7 +15,7 @@ create_generated_clock -name ring_div32 -source [get_pins keep_clkbuf/X] -divide
 create_generated_clock -name ring_div64 -source [get_pins keep_clkbuf/X] -divide_by 64 [get_pins keep_div5/Q]
 create_generated_clock -name ring_div128 -source [get_pins keep_clkbuf/X] -divide_by 128 [get_pins keep_div6/Q]
 create_generated_clock -name ring_div256 -source [get_pins keep_clkbuf/X] -divide_by 256 [get_pins keep_div7/Q]
-# address, enable and reset are set by hand and held (reset is asynchronous to the rings)
+# address, enable and reset are static: set from outside the chip and held (reset is asynchronous to the rings)
 set_false_path -from [all_inputs]
 # the outputs are divided clocks read by an instrument: each must settle through its pad
 # within one period of the clock that launched it (div_PAD: the last stage, clocked by the

@@ -2,12 +2,12 @@
 //   - ring-select decoder: ring_en[i] = en & (addr == i), one ring running at a time
 //   - output mux: the selected ring's output, buffered by keep_clkbuf, clocks the divider
 //   - divider chain of cr_dfrbp_1 (active-low asynchronous reset): a ripple prescaler of four
-//     hand-instantiated stages (keep_div*, each Q_N to its own D; the first one only has to
+//     stages instantiated by name (keep_div*, each Q_N to its own D; the first one only has to
 //     toggle at the ring's frequency), then an 8-bit synchronous counter on the prescaled
 //     clock (mapped by synthesis); div_sel picks the ring divided by 64, 256, 1024 or 4096,
 //     registered to div_out
-//   - keep_*: one hand instance of every library cell, chained from the control inputs to a
-//     hand-instantiated flip-flop (probe, probe_n), the tie cells driving the chip id, and the
+//   - keep_*: one instance by name of every library cell, chained from the control inputs to a
+//     flip-flop instantiated by name (probe, probe_n), the tie cells driving the chip id, and the
 //     antenna diode on the reset net;
 //     synthesis may not choose every cell by itself, these make sure the block holds them all.
 //     PRE_FLOORPLAN_TCL marks keep_* (but the flip-flops) dont_touch so the resizer keeps them.
@@ -63,7 +63,7 @@ module cr_readout (
     if (!rst_n) div_out <= 1'b0;
     else        div_out <= tap;
 
-  // every library cell, by hand: a chain from the control inputs to keep_dfrbp_1
+  // every library cell, instantiated by name: a chain from the control inputs to keep_dfrbp_1
   wire [6:0] s = {div_sel, en, addr};
   wire [24:0] k;
   cr_inv_1    keep_inv_1    (.A(s[0]), .Y(k[0]));
@@ -95,6 +95,6 @@ module cr_readout (
   cr_tiehi    keep_tiehi    (.L_HI(id[1]));
   cr_tielo    keep_tielo    (.L_LO(id[0]));
   // the antenna diode: the routers' repair inserts it only where a net breaks the kit's antenna
-  // rules (none does here), so one stands by hand on the reset net, which reaches every flip-flop
+  // rules (none does here), so one is instantiated by name on the reset net, which reaches every flip-flop
   (* keep *) cr_antenna keep_antenna (.A(rst_n));
 endmodule

@@ -1,4 +1,4 @@
-/* A small hand-written Liberty for tests/test_liberty_read.py: a template-indexed table,
+/* A small Liberty written for tests/test_liberty_read.py: a template-indexed table,
    a table with its own index, a 1-D table, comments and line continuations. */
 library (small) {
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-* Hand-written AOI21s, Y = !(A1 & A2 | B1), for tests/test_positions.py.
+* AOI21s written for tests/test_positions.py, Y = !(A1 & A2 | B1).
 * Both: NMOS Y - A1 - A2 - VSS in series, B1 from Y to VSS.
 * t_aoi21_b1_out: PMOS B1 at Y, A1 || A2 at VDD (as the kit draws its a21oi).
 * t_aoi21_a_out:  PMOS A1 || A2 at Y, B1 at VDD (as ours); no *.PININFO, roles inferred.

@@ -1,4 +1,4 @@
-* Hand-written NAND3 for tests/test_positions.py: NMOS stack Y - A - B - C - VSS, three
+* A NAND3 written for tests/test_positions.py: NMOS stack Y - A - B - C - VSS, three
 * parallel PMOS. Lines out of order, '+' continuations, upper-case parameters and one
 * device written with drain and source swapped, to exercise the parser.
 .subckt t_nand3 Y A B C VDD VSS

@@ -360,7 +360,7 @@ After `make`, `make block` runs `python -m clusterring.flow` (about 3 minutes on
   is instanced in the block's Verilog on the reset net. With the ratios tightened to 1 % the repair finds
   `cr_antenna` by its class and inserts diodes (`tests/test_block.py`).
 - block `flow/design/cr_readout.v`: ring-select decoder, output mux clocking a divider chain of
-  `cr_dfrbp_1` (4-stage ripple prescaler, then an 8-bit counter), and one hand instance
+  `cr_dfrbp_1` (4-stage ripple prescaler, then an 8-bit counter), and one instance by name
   `keep_*` of every library cell. ORFS (NUM_CORES = available cores, at most 4) writes
   to `build/flow/orfs/`.
 - sign-off (`build/flow/signoff/`): router violations, the kit's `run_drc.py --no_density`
@@ -496,7 +496,7 @@ changed, a corner given another corner's Liberty, another SPEF) must fail.
 (`make unmet`; `make`, `make chip` and `make report` end with it) measures each from the
 committed reports and views, the catalogue, the chip's netlist generator and the kit's
 Liberty, and writes every figure that misses its goal as a row: area, figure, goal, measured
-value, where, issue. Nothing in it is typed by hand; a row leaves only when its figure meets
+value, where, issue. Every row is computed, none written in; a row leaves only when its figure meets
 its goal. Phase 2 counts what the chip holds (flip-flops in shift-register chains of at least
 64; rings for every switching set and held state of the drive-1 multi-input cells).
 
