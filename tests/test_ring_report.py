@@ -54,8 +54,9 @@ def _outcomes(ring_runs, corner):
 
 
 def _rows(specs, outs, kit_of, kit_outs=None):
-    return {s.name: dict(zip(report.COLUMNS, report.row(s, outs[s.name], kit_of[s.name],
-                                                        (kit_outs or {}).get(kit_of[s.name]))))
+    """This run's rows, each figure unrounded (row_values), as stale() compares them."""
+    return {s.name: dict(zip(report.COLUMNS, report.row_values(s, outs[s.name], kit_of[s.name],
+                                                               (kit_outs or {}).get(kit_of[s.name]))))
             for s in specs}
 
 
@@ -95,7 +96,7 @@ def test_the_kit_figures_and_ratios_in_the_report_are_this_runs(subset, ring_run
 @pytest.mark.parametrize("corner", CORNER_NAMES)
 def test_the_fit_in_the_report_is_this_runs(rings, ring_runs, committed, corner):
     fits = fit.fits([r.spec for r in rings], report.stage_delays(_outcomes(ring_runs, corner)))
-    fresh = {f"{f.form} {f.family} {f.klass}": dict(zip(report.FIT_COLUMNS, report.fit_row(corner, f))) for f in fits}
+    fresh = {f"{f.form} {f.family} {f.klass}": dict(zip(report.FIT_COLUMNS, report.fit_values(corner, f))) for f in fits}
     old = {f"{f['form']} {f['family']} {f['input']}": f for f in committed.fits if f["corner"] == corner}
     assert set(old) == set(fresh)
     assert rr.stale(old, fresh, report.FIT_COLUMNS) == []
@@ -158,6 +159,39 @@ def test_a_figure_off_by_more_than_half_its_last_digit_is_stale(committed, col, 
     fresh = _with(rows, RING, col, f"{float(text) + offset * figures.unit(text):.6f}")
     bad = rr.stale(rows, fresh, report.OURS + report.KIT + report.RATIOS, every=True)
     assert bad == ([f"{RING} {col}: report {text}, this run {fresh[RING][col]}"] if caught else [])
+
+
+# typ, the form with c, NOR nearest output: a2 of the printed 0.1 ps delays is -2.675, a tie
+# at its last printed digit (the report prints -2.67)
+TIE = ("typ", fit.CONST_FORM, "NOR", "nearest output", "a2 ps/input²")
+
+
+@pytest.mark.parametrize("lean", [-1e-12, 0.0, +1e-12])
+def test_a_fit_figure_on_a_tie_is_this_runs_whichever_way_the_solver_leans(committed, lean):
+    """The fit of the report's own typ table, its tied a2 moved either way by 1e-12 (more than
+    the 4e-13 by which the normal equations miss the tie, far less than the 1e-9 fit_row
+    rounds to first): unrounded it is not stale against the report, and fit_row prints the
+    report's text."""
+    corner, form, family, klass, col = TIE
+    want = rr.table_fit(committed.rows[corner], family, klass, const=True)
+    assert abs(want["a2"] - -2.675) < 1e-9
+    f = fit.Fit(form, family, klass, want["a1"], -2.675 + lean, want["a3"], want["c"], want["R²"],
+                want["largest"], want["rings"])
+    old = committed.fits[_fit_index(committed, corner, form, family, klass)]
+    fresh = dict(zip(report.FIT_COLUMNS, report.fit_values(corner, f)))
+    assert rr.stale({"fit": old}, {"fit": fresh}, report.FIT_COLUMNS) == []
+    assert dict(zip(report.FIT_COLUMNS, report.fit_row(corner, f))) == old
+
+
+@pytest.mark.parametrize("offset, caught", [(+0.502, True), (+0.498, False), (-0.502, True), (-0.498, False)])
+def test_an_unrounded_fit_figure_past_half_a_unit_of_the_report_is_stale(committed, offset, caught):
+    """The tied a2 of TIE as this run's unrounded figure, just past or inside half a unit of
+    the report's printed digit, above and below."""
+    corner, form, family, klass, col = TIE
+    old = committed.fits[_fit_index(committed, corner, form, family, klass)]
+    fresh = dict(old)
+    fresh[col] = float(old[col]) + offset * figures.unit(old[col])
+    assert bool(rr.stale({"fit": old}, {"fit": fresh}, report.FIT_COLUMNS)) == caught
 
 
 def test_a_ring_missing_from_or_added_to_the_report_is_stale(committed):

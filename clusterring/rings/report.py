@@ -73,18 +73,29 @@ def _side(spec):
     return ", ".join(f"{p}={v}" for p, v in spec.side) or "-"
 
 
-def row(spec, o, kit_name: str, ko) -> list:
-    """One ring's cells of the corner table (COLUMNS): o and ko are measure.Outcome (ko None
-    when the kit ring was not simulated)."""
+# digits each figure column is printed to
+DIGITS = {"f GHz": 3, "tpHL ps": 1, "tpLH ps": 1, "stage ps": 1, "energy fJ": 2, "kit stage ps": 1,
+          "kit energy fJ": 2, "delay ratio": 2, "energy ratio": 2}
+
+
+def row_values(spec, o, kit_name: str, ko) -> list:
+    """One ring's cells of the corner table (COLUMNS), each figure unrounded: o and ko are
+    measure.Outcome (ko None when the kit ring was not simulated). A run is compared with the
+    report on these, not on row(): a figure rounded again can print a digit off the report's."""
     head = [spec.name, spec.cell, spec.pin, _side(spec), str(spec.fanout), f"{STAGES}+1"]
     if not o.result:
         return head + [f"failed: {o.error}"] + [""] * (len(COLUMNS) - len(head) - 1)
     m = o.result
     k = ko.result if ko and ko.result else None
-    return head + [f"{m.frequency:.3f}", f"{m.tphl * 1e3:.1f}", f"{m.tplh * 1e3:.1f}", f"{m.stage * 1e3:.1f}",
-                   f"{m.energy:.2f}", kit_name,
-                   f"{k.stage * 1e3:.1f}" if k else "failed", f"{k.energy:.2f}" if k else "-",
-                   f"{m.stage / k.stage:.2f}" if k else "-", f"{m.energy / k.energy:.2f}" if k else "-"]
+    return head + [m.frequency, m.tphl * 1e3, m.tplh * 1e3, m.stage * 1e3, m.energy, kit_name,
+                   k.stage * 1e3 if k else "failed", k.energy if k else "-",
+                   m.stage / k.stage if k else "-", m.energy / k.energy if k else "-"]
+
+
+def row(spec, o, kit_name: str, ko) -> list:
+    """row_values() as the corner table prints it."""
+    return [v if isinstance(v, str) else f"{v:.{DIGITS[c]}f}"
+            for c, v in zip(COLUMNS, row_values(spec, o, kit_name, ko))]
 
 
 FIT_COLUMNS = ("corner", "form", "family", "input", "a1 ps/input", "a2 ps/input²", "a3 ps/fan-out", "c ps",
@@ -92,10 +103,23 @@ FIT_COLUMNS = ("corner", "form", "family", "input", "a1 ps/input", "a2 ps/input�
 NO_TERM = "-"      # the c of a form without the constant
 
 
+FIT_DIGITS = {"a1 ps/input": 2, "a2 ps/input²": 2, "a3 ps/fan-out": 2, "c ps": 2, "R²": 4,
+              "largest residual ps": 2}
+
+
+def fit_values(corner: str, f) -> list:
+    """One fit's cells (FIT_COLUMNS), each figure unrounded: what a run is compared with."""
+    return [corner, f.form, f.family, f.klass, f.a1, f.a2, f.a3, NO_TERM if f.c is None else f.c, f.r2,
+            f.worst, str(f.points)]
+
+
 def fit_row(corner: str, f) -> list:
-    c = NO_TERM if f.c is None else f"{f.c:.2f}"
-    return [corner, f.form, f.family, f.klass, f"{f.a1:.2f}", f"{f.a2:.2f}", f"{f.a3:.2f}", c, f"{f.r2:.4f}",
-            f"{f.worst:.2f}", str(f.points)]
+    """fit_values() as the fit table prints it. The fit is made from the printed 0.1 ps delays,
+    so a coefficient is often an exact tie at its last printed digit (a2 = -2.675 at typ, NOR
+    nearest output); it is rounded to 1e-9 first, so the solver's last bits do not pick the
+    digit (they differed between two machines fitting the same table: -2.68 and -2.67)."""
+    return [v if isinstance(v, str) else f"{round(v, 9):.{FIT_DIGITS[c]}f}"
+            for c, v in zip(FIT_COLUMNS, fit_values(corner, f))]
 
 
 def markdown(rings, ours, theirs, of, fits, plot, times) -> str:

@@ -171,7 +171,7 @@ PAIRS = (("f GHz", "f_ghz"), ("tpHL ps", "tphl_ps"), ("tpLH ps", "tplh_ps"), ("s
 KIT_PAIRS = (("kit stage ps", "stage_ps"), ("kit energy fJ", "energy_fj"))
 
 
-def _num(text: str):
+def _num(text):
     try:
         return float(text)
     except ValueError:
@@ -179,9 +179,11 @@ def _num(text: str):
 
 
 def stale(committed: dict, fresh: dict, columns, every=False) -> list:
-    """committed, fresh: ring -> {column: text} (rings/report.py read() and row()). Each
-    column of each fresh ring must be the committed figure to its printed digits, or the
-    same words; every=True: the report lists exactly the fresh rings."""
+    """committed: ring -> {column: text} (rings/report.py read()); fresh: ring -> {column:
+    words, or a figure unrounded} (report.row_values(), fit_values()). Each figure of each
+    fresh ring must be within half a unit of the committed figure's last printed digit, so a
+    tie may print either way; words must be the same. A fresh figure already rounded would
+    be a digit off on a tie. every=True: the report lists exactly the fresh rings."""
     out = [f"{r}: not in the report" for r in fresh if r not in committed]
     if every:
         out += [f"{r}: in the report, not built by this run" for r in committed if r not in fresh]

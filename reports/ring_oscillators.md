@@ -243,7 +243,7 @@ Least squares over the drive-1 NAND and NOR rings (cr_inv_1 is FI = 1 in both), 
 | typ | a1·FI + a2·FI² + a3·FO | NAND | nearest rail | 2.43 | 4.60 | 22.81 | - | 0.9842 | 10.61 | 12 |
 | typ | a1·FI + a2·FI² + a3·FO | NOR | nearest output | 1.54 | 3.94 | 28.77 | - | 0.9239 | 29.45 | 12 |
 | typ | a1·FI + a2·FI² + a3·FO | NOR | nearest rail | -0.90 | 6.61 | 26.40 | - | 0.9651 | 20.21 | 12 |
-| typ | a1·FI + a2·FI² + a3·FO + c | NAND | nearest output | 18.73 | -0.67 | 25.67 | -17.46 | 0.9667 | 12.21 | 12 |
+| typ | a1·FI + a2·FI² + a3·FO + c | NAND | nearest output | 18.73 | -0.67 | 25.68 | -17.46 | 0.9667 | 12.21 | 12 |
 | typ | a1·FI + a2·FI² + a3·FO + c | NAND | nearest rail | -0.30 | 5.11 | 22.65 | 3.48 | 0.9844 | 10.56 | 12 |
 | typ | a1·FI + a2·FI² + a3·FO + c | NOR | nearest output | 37.25 | -2.67 | 30.75 | -45.63 | 0.9501 | 20.85 | 12 |
 | typ | a1·FI + a2·FI² + a3·FO + c | NOR | nearest rail | 18.41 | 3.03 | 27.47 | -24.67 | 0.9717 | 15.72 | 12 |
@@ -252,7 +252,7 @@ Least squares over the drive-1 NAND and NOR rings (cr_inv_1 is FI = 1 in both), 
 | slow | a1·FI + a2·FI² + a3·FO | NOR | nearest output | 4.23 | 5.95 | 45.32 | - | 0.9257 | 46.16 | 12 |
 | slow | a1·FI + a2·FI² + a3·FO | NOR | nearest rail | 0.09 | 10.41 | 41.69 | - | 0.9665 | 31.94 | 12 |
 | slow | a1·FI + a2·FI² + a3·FO + c | NAND | nearest output | 28.28 | -0.92 | 39.94 | -23.47 | 0.9684 | 18.37 | 12 |
-| slow | a1·FI + a2·FI² + a3·FO + c | NAND | nearest rail | -1.43 | 8.18 | 35.47 | 8.62 | 0.9850 | 16.16 | 12 |
+| slow | a1·FI + a2·FI² + a3·FO + c | NAND | nearest rail | -1.43 | 8.18 | 35.48 | 8.62 | 0.9850 | 16.16 | 12 |
 | slow | a1·FI + a2·FI² + a3·FO + c | NOR | nearest output | 59.78 | -4.33 | 48.40 | -70.97 | 0.9510 | 32.79 | 12 |
 | slow | a1·FI + a2·FI² + a3·FO + c | NOR | nearest rail | 30.27 | 4.82 | 43.36 | -38.56 | 0.9728 | 24.67 | 12 |
 
