@@ -37,14 +37,29 @@ class RouteError(RuntimeError):
     pass
 
 
+# the wide-metal rules in nm, looked up once: spacing() runs millions of times per library
+WIDE_NM = {layer: (nm(w), nm(space)) for layer, (w, space) in WIDE_RULE.items()}
+
+
 def spacing(layer, a: Rect, b: Rect) -> int:
     """The rule table's space between two shapes of one layer (the wide-metal rule when
     either is wider than its threshold; applied whatever the parallel run, to be safe)."""
-    if layer in WIDE_RULE:
-        w, space = WIDE_RULE[layer]
-        if max(min(a.w, a.h), min(b.w, b.h)) > nm(w):
-            return nm(space)
+    wide = WIDE_NM.get(layer)
+    if wide is not None and max(min(a.x1 - a.x0, a.y1 - a.y0), min(b.x1 - b.x0, b.y1 - b.y0)) > wide[0]:
+        return wide[1]
     return SPACE[layer]
+
+
+REACH = max(nm("M1.e"), nm("Mn.e"), nm("V1.b"), nm("Vn.b"))     # nm around a piece where a neighbour is looked for
+
+
+def too_close(layer, a: Rect, b: Rect) -> bool:
+    """a.distance(b) < spacing(layer, a, b), in integers (the squared gap against the squared
+    space: the same verdict as the Euclidean distance, without a square root per pair)."""
+    dx = max(0, b.x0 - a.x1, a.x0 - b.x1)
+    dy = max(0, b.y0 - a.y1, a.y0 - b.y1)
+    s = spacing(layer, a, b)
+    return dx * dx + dy * dy < s * s
 
 
 def notch_patches(layer, rects) -> list:
@@ -100,6 +115,7 @@ class Router:
         self.fixed_nets = []               # id -> nets whose fixed shapes it violates
         self.buckets = defaultdict(list)
         self.fixed_by_net = defaultdict(list)
+        self.move_cache = {}               # point -> its moves (a pure function of the grid)
         for ly, r, n in self.fixed:
             self.fixed_by_net[n].append((ly, r))
 
@@ -111,21 +127,20 @@ class Router:
         i = len(self.res)
         self.res.append(key)
         self.rid[key] = i
-        g = rect.grown(max(nm("M1.e"), nm("Mn.e"), nm("V1.b"), nm("Vn.b")))
+        g = rect.grown(REACH)
         cells = [(bx, by) for bx in range(g.x0 // BUCKET, g.x1 // BUCKET + 1)
                  for by in range(g.y0 // BUCKET, g.y1 // BUCKET + 1)]
         near = set()
         for c in cells:
             for j in self.buckets[c]:
                 ly, other = self.res[j]
-                if ly == layer and j not in near and rect.distance(other) < spacing(layer, rect, other):
+                if ly == layer and j not in near and too_close(layer, rect, other):
                     near.add(j)
             self.buckets[c].append(i)
         self.nbrs.append(near)
         for j in near:
             self.nbrs[j].add(i)
-        self.fixed_nets.append({n for ly, r, n in self.fixed
-                                if ly == layer and rect.distance(r) < spacing(layer, rect, r)})
+        self.fixed_nets.append({n for ly, r, n in self.fixed if ly == layer and too_close(layer, rect, r)})
         return i
 
     def edge_rect(self, a, b) -> Rect:
@@ -142,14 +157,22 @@ class Router:
         if not groups:
             return r
         groups = [Group(g.name, list(g.candidates), g.needs) for g in groups]
+        # occ, hist and pfac change only between nets, so within one net a piece's price is
+        # fixed: each is worked out once (its resource made on first use, as before)
+        prices = {}
 
         def price(layer, rect):
             """None if illegal for this net, else the congestion price of using it."""
+            key = (layer, rect)
+            if key in prices:
+                return prices[key]
             i = self.resource(layer, rect)
             if self.fixed_nets[i] - {net}:
+                prices[key] = None
                 return None
             pres = sum(1 for j in itertools.chain((i,), self.nbrs[i]) for m in occ[j] if m != net)
-            return pfac * pres + hist[i]
+            prices[key] = pfac * pres + hist[i]
+            return prices[key]
 
         def cand_price(c):
             total = c.cost
@@ -220,6 +243,13 @@ class Router:
     def step_shapes(self, a, b):
         return [(self.layer, self.edge_rect(a, b))]
 
+    def cached_moves(self, p):
+        """moves(p), worked out once per point: the grid never changes while routing."""
+        got = self.move_cache.get(p)
+        if got is None:
+            got = self.move_cache[p] = tuple(self.moves(p))
+        return got
+
     def heuristic(self, targets):
         """A lower bound of the cost from a point to the targets (0: plain Dijkstra, which
         the cell generator keeps so that its cells stay exactly as they are)."""
@@ -247,7 +277,7 @@ class Router:
                 cp = cand_price(c)
                 if cp is not None and (best is None or d + cp < best[0]):
                     best = (d + cp, p, g, c)
-            for q, shapes, extra in self.moves(p):
+            for q, shapes, extra in self.cached_moves(p):
                 step = extra
                 for ly, rect in shapes:
                     pr = price(ly, rect)

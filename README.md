@@ -30,6 +30,34 @@ every search, bisection and retry is bounded by a count; the router's seed (`OR_
 in both flow configs; GDS files carry a fixed date. Wall-clock limits only stop a hung tool
 (far above its measured time) and fail saying so.
 
+**CI time: the 60 minutes on 2 cores are not met, and we have found no way to meet them on the
+machines this project now runs on without dropping a check.** What was measured:
+- The clean-clone run of 6c1d7a5 (reports/ci_times.md of 8ad351d) took 121.0 min on 2 cores
+  (taskset -c 0,1); a second one, of the same work (8ad351d, cloned on 2026-12-20), took 124.0
+  min, its two cores busy 89 % of the time (the test process's CPU time and its children's: 222
+  CPU-minutes). The work is CPU-bound and nearly all of it is the tools': ngspice, KLayout,
+  OpenROAD, Magic.
+- The same work took 56.4 min in the run of fabac3c (reports/ci_times.md of 5162ffd). Nothing that
+  the Liberty, block, chip or DRC stages run changed between the two commits (comments and the
+  ring report only), yet each stage took 2.2 times as long (the Liberty stage 16.4 -> 36.8 min, the
+  chip 13.1 -> 28.7): the machines' speed per core differs by that much, whatever the other cores
+  do. The landing CI reported 2296, 5605 and 3599 s on three landings of nearly the same work.
+- Where the time went in that run (pytest's --durations): characterising both Liberty corners
+  anew 33.3 min (item 6), the kit's DRC of the whole chip 18.8 min (the kit's IO cells hold 2.9 M
+  of its 3.5 M shapes; the extra deck alone ran 18 min on one core, the rule tables as long on
+  the other), every ring at typ and slow 10.9 min, the big block's flow 6.6 min (with the library
+  build), the Liberty's separate bench 5.0, the second ring bench and the kit's rings 6.3, the
+  block's flow 4.3, the rings' DRC 3.5, the state bench 3.3, the chip's flow 3.4 and its three
+  LVS runs 2.9.
+- The two largest alone take 52 of the 60 minutes. To halve the run, CI would have to
+  characterise one corner instead of two, leave the kit's IO cells out of the chip's DRC, or
+  measure fewer rings: each drops a check, which the project does not do. The CI-time row
+  stays in reports/unmet.md with its 60-minute goal.
+- Cut without changing a result: the cell and ring router (`layout/router.py`) prices each piece
+  once per net, keeps each grid point's moves and compares squared distances in integers: half
+  its CPU time (cells 281 -> 141 CPU-s, a third of the rings 113 -> 60), the GDS of every cell and
+  every ring byte for byte the same.
+
 Other targets: `make cells` (cells, CDL, Verilog, LEF only, seconds), `make drc` / `make lvs`
 (one kit run over all cells, summary per cell), `make rings` (every ring oscillator: DRC, LVS,
 oscillating inside its Liberty band), `make report` (the ring measurement beside the kit's
