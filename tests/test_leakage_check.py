@@ -260,3 +260,44 @@ def test_output_rail_gate(corner):
             assert lk.at_rail(v, bit, vdd), (bit, v)
         for off in (1.2 * r, -1.2 * r):
             assert not lk.at_rail(bit * vdd + off * vdd, bit, vdd), (bit, off)
+
+
+# --- the unit the file declares -------------------------------------------------------------
+UNITS_CASE = build.ROOT / "tests" / "fixtures" / "c-liberty-units"
+
+
+@pytest.mark.parametrize("corner", LIBERTY_CORNERS)
+@pytest.mark.parametrize("unit,factor", [("1nW", 1e3), ("10pW", 10.0), ("100fW", 0.1)])
+def test_every_value_is_read_in_the_unit_the_file_declares(corner, unit, factor, measured):
+    """The same numbers under another leakage_power_unit are that many times the bench's, as a
+    timer reads them: every state and every cell's mean fails, each by exactly that factor."""
+    m = measured(corner)
+    good = {(c.cell, c.state): c.ratio for c in lk.check(committed(corner), m).comparisons}
+    text = committed(corner).replace('leakage_power_unit : "1pW";', f'leakage_power_unit : "{unit}";')
+    v = lk.check(text, m)
+    assert {(c.cell, c.state) for c in v.comparisons} == set(good) == v.failing
+    assert all(abs(c.ratio / good[(c.cell, c.state)] / factor - 1) < 1e-9 for c in v.comparisons)
+
+
+def test_case_c_liberty_units_leakage(measured, tmp_path):
+    """tests/fixtures/c-liberty-units/leakage_unit_nW.patch on a copy of the committed typ file:
+    cr_nand2_1's four states read 1000 times the bench's (29.69, 39.89, 36.63, 78.48 pW at typ)."""
+    import subprocess
+    name = f"{lib_name('typ')}.lib"
+    (tmp_path / "views").mkdir()
+    (tmp_path / "views" / name).write_text(committed("typ"))
+    subprocess.run(["git", "apply", str(UNITS_CASE / "leakage_unit_nW.patch")], cwd=tmp_path, check=True)
+    v = lk.check((tmp_path / "views" / name).read_text(), measured("typ"))
+    nand = sorted(c.measured for c in v.comparisons if c.cell == "cr_nand2_1" and c.state != lk.MEAN)
+    assert [round(x, 2) for x in nand] == [29.69, 36.63, 39.89, 78.48]
+    assert {s for c, s in v.failing if c == "cr_nand2_1"} == {c.state for c in v.comparisons if c.cell == "cr_nand2_1"}
+    assert all(999 < c.ratio < 1001 for c in v.comparisons if c.cell == "cr_nand2_1")
+
+
+@pytest.mark.parametrize("unit", [None, "pW", "1 picowatt", "2pW", "1pJ"])
+def test_a_leakage_unit_that_is_missing_or_not_a_power_unit_stops_the_check(unit):
+    text = committed("typ")
+    line = '  leakage_power_unit : "1pW";\n'
+    text = text.replace(line, "" if unit is None else f'  leakage_power_unit : "{unit}";\n')
+    with pytest.raises(lk.LeakageError, match="leakage_power_unit"):
+        lk.liberty_leakage(text)

@@ -9,11 +9,14 @@ compares delays, 20-80 % transitions and internal energies with the tables there
 the committed Liberty with one entry moved (just past and just inside the tolerance, each
 side; a factor 2 and a half; two edges swapped; the sense flipped; a limit past the tables;
 a function changed) are judged on the same bench runs."""
+import re
+import subprocess
+
 import pytest
 
 from clusterring import build
 from clusterring.characterise.spice import jobs
-from clusterring.verify import liberty_check, spec_check, sta
+from clusterring.verify import liberty_check, liberty_units, spec_check, sta
 from clusterring.views.liberty import lib_name
 
 CORNERS = ("typ", "slow")
@@ -247,3 +250,70 @@ def test_opensta_reads_the_liberty_and_times_a_chain_of_every_cell(library, trut
     for c in cells:
         if c.kind == "logic":
             assert f"({c.name})" in out, f"{c.name} is not on the timed path"
+
+
+# --- the units and thresholds the Liberty declares (verify/liberty_units.py) ------------------------
+UNITS_CASE = build.ROOT / "tests" / "fixtures" / "c-liberty-units"
+
+
+def kit_text(corner):
+    from clusterring.rings.kit import kit_liberty
+    return kit_liberty(corner).read_text()
+
+
+def declared(text, attr, value):
+    """The text with one library attribute's declaration replaced (value as written after the name)."""
+    pat = rf"^  {attr} ?[:(][^;\n]*;\n"
+    assert len(re.findall(pat, text, flags=re.M)) == 1, attr
+    return re.sub(pat, f"  {attr}{value};\n" if value else "", text, count=1, flags=re.M)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_liberty_declares_the_units_and_thresholds_its_benches_measure_in(corner):
+    assert liberty_units.faults(committed(corner), kit_text(corner)) == []
+
+
+# one attribute moved at a time, each threshold just past its value on each side: only it is named
+MOVED = [("time_unit", ' : "1ps"'), ("capacitive_load_unit", " (1,ff)"), ("voltage_unit", ' : "1mV"'),
+         ("leakage_power_unit", ' : "1nW"'), ("leakage_power_unit", ' : "1 picowatt"'),
+         ("current_unit", ' : "1mA"'), ("pulling_resistance_unit", ' : "1ohm"'),
+         ("slew_derate_from_library", " : 0.99"), ("slew_derate_from_library", " : 1.01")] + \
+    [(a, f" : {v + d:g}") for a, v in {**liberty_units.THRESHOLDS}.items() for d in (-0.5, 0.5)]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("attr,value", MOVED)
+def test_a_declared_unit_or_threshold_not_the_benches_is_named_alone(corner, attr, value):
+    got = liberty_units.faults(declared(committed(corner), attr, value), kit_text(corner))
+    assert [f.split(":")[0] for f in got] == [attr], got
+
+
+@pytest.mark.parametrize("attr", list(liberty_units.UNITS) + list(liberty_units.THRESHOLDS) +
+                         list(liberty_units.DERATE) + list(liberty_units.KIT_UNITS))
+def test_a_unit_or_threshold_left_out_is_named(attr):
+    got = liberty_units.faults(declared(committed("typ"), attr, None), kit_text("typ"))
+    assert got == [f"{attr}: not declared, " + got[0].split(", ", 1)[1]] and len(got) == 1, got
+
+
+def test_the_same_threshold_written_otherwise_passes_and_a_unit_of_no_bench_is_named():
+    text = declared(committed("typ"), "slew_lower_threshold_pct_rise", " : 20.0")
+    assert liberty_units.faults(text, kit_text("typ")) == []
+    text = text.replace('  time_unit : "1ns";\n', '  time_unit : "1ns";\n  power_unit : "1mW";\n')
+    assert liberty_units.faults(text, kit_text("typ")) == ['power_unit: a unit no bench measured in ("1mW")']
+
+
+@pytest.mark.parametrize("patch,named", [
+    ("leakage_unit_nW.patch", ["leakage_power_unit"]),
+    ("slew_thresholds_10_90.patch", ["slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                                     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"])])
+def test_case_c_liberty_units(tmp_path, patch, named):
+    """tests/fixtures/c-liberty-units: each patch applied to a copy of the committed typ Liberty is
+    named, attribute by attribute; the copy without it passes."""
+    name = f"{lib_name('typ')}.lib"
+    (tmp_path / "views").mkdir()
+    (tmp_path / "views" / name).write_text(committed("typ"))
+    assert liberty_units.faults((tmp_path / "views" / name).read_text(), kit_text("typ")) == []
+    subprocess.run(["git", "apply", str(UNITS_CASE / patch)], cwd=tmp_path, check=True)
+    text = (tmp_path / "views" / name).read_text()
+    assert text != committed("typ")
+    assert sorted(f.split(":")[0] for f in liberty_units.faults(text, kit_text("typ"))) == sorted(named)

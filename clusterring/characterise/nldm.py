@@ -14,7 +14,8 @@ from .spice import log_path, ngspice
 
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)      # ns, as the kit's tables
 LOADS_1X = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)          # pF at drive 1
-LO, HI = 0.2, 0.8
+LO, HI = 0.2, 0.8     # transitions and input slews: from LO x VDD to HI x VDD
+MID = 0.5             # delays: from MID x VDD at the input to MID x VDD at the output
 T_SETTLE = 0.2        # ns before the first edge
 T_OUT = 8.0           # ns after an input ramp for the slowest output to settle
 
@@ -104,8 +105,8 @@ def slew_deck(sc, arcs, corner, drive, i, group, t_out, step):
             lines += [f"Vdd{k} vdd{k} 0 {vdd}", f"Cl{k} o{k} 0 {loads(drive)[j]}p", instance(sc, k, nets)]
             for edge, (inp, outp, t0, t1) in enumerate((("rise", first, t_r, t_f), ("fall", second, t_f, t_end))):
                 lo, hi = (LO, HI) if outp == "rise" else (HI, LO)
-                meas += [f".meas tran d{edge}_{k} trig v(in{a}) val={vdd / 2} {inp}=1 "
-                         f"targ v(o{k}) val={vdd / 2} {outp}=1",
+                meas += [f".meas tran d{edge}_{k} trig v(in{a}) val={vdd * MID} {inp}=1 "
+                         f"targ v(o{k}) val={vdd * MID} {outp}=1",
                          f".meas tran t{edge}_{k} trig v(o{k}) val={lo * vdd} {outp}=1 "
                          f"targ v(o{k}) val={hi * vdd} {outp}=1",
                          f".meas tran q{edge}_{k} integ i(vdd{k}) from={t0}n to={t1:.6f}n"]

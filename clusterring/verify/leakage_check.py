@@ -29,13 +29,15 @@ This bench shares only the ngspice runner (characterise/spice.py) and the bench 
 
 The Liberty (read by views/liberty_read.py) is matched to the bench by each `when` itself
 (liberty_read.when_holds on every state the bench ran): each `when` must hold in exactly one
-of them and each of them must have exactly one entry. Each value must be within TOLERANCE of
-the bench's (|Liberty / measured - 1|), and cell_leakage_power within TOLERANCE of the
-bench's mean over its states. Every mismatch is a Fault naming its (cell, state).
+of them and each of them must have exactly one entry. Every value is read in the unit the file
+declares (leakage_power_unit, as a timer scales it) and compared in pW, the bench's unit. Each
+value must be within TOLERANCE of the bench's (|Liberty / measured - 1|), and
+cell_leakage_power within TOLERANCE of the bench's mean over its states. Every mismatch is a Fault naming its (cell, state).
 """
 import concurrent.futures as cf
 import itertools
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -232,15 +234,32 @@ class LibLeakage:
     states: tuple         # ((when or None, value or None), ...) of its leakage_power groups, in file order
 
 
+# pW in one of each power unit a Liberty file may declare
+PW_PER = {"fW": 1e-3, "pW": 1.0, "nW": 1e3, "uW": 1e6, "mW": 1e9, "W": 1e12}
+
+
+def pw_per_unit(declared) -> float:
+    """pW in one `leakage_power_unit` as declared ("1pW", "10nW", ...): what a timer scales
+    every leakage value by. A missing or unreadable unit is an error, never pW by default."""
+    m = re.fullmatch(r"\s*(1|10|100)\s*(fW|pW|nW|uW|mW|W)\s*", declared or "")
+    if not m:
+        raise LeakageError(f"leakage_power_unit {declared!r} is not a power unit")
+    return int(m.group(1)) * PW_PER[m.group(2)]
+
+
 def liberty_leakage(text: str) -> dict:
-    """cell -> LibLeakage of every cell of the Liberty text (read strictly)."""
+    """cell -> LibLeakage of every cell of the Liberty text (read strictly), in pW: each value
+    scaled by the file's own leakage_power_unit, as a timer reads it."""
+    lib = lr.read_library(text)
+    scale = pw_per_unit(lib.attr("leakage_power_unit"))
     out = {}
-    for name, c in lr.cells(lr.read_library(text)).items():
+    for name, c in lr.cells(lib).items():
         if c.attr(MEAN) is None:
             raise LeakageError(f"{name}: no {MEAN}")
         groups = c.children("leakage_power")
-        out[name] = LibLeakage(float(c.attr(MEAN)), tuple(
-            (g.attr("when"), float(g.attr("value")) if g.attr("value") is not None else None) for g in groups))
+        out[name] = LibLeakage(scale * float(c.attr(MEAN)), tuple(
+            (g.attr("when"), scale * float(g.attr("value")) if g.attr("value") is not None else None)
+            for g in groups))
     return out
 
 

@@ -193,7 +193,18 @@ on the C-extracted netlists:
   every entry within 0.2 % but one flip-flop state (D=1 CLK=1 RESET_B=0 Q=0), 1.2 % low at typ and
   1.8 % at slow. Planted: one state 11 % off the bench on each side (9 % passes), times 2 and 0.5,
   two states exchanged, a state removed or added, cell_leakage_power doubled; for a logic cell
-  and for the flip-flop.
+  and for the flip-flop. Every value is read in the unit the file declares (`leakage_power_unit`,
+  as a timer scales it) and compared in pW, the bench's: the same numbers declared in nW, 10 pW or
+  100 fW fail every entry by that factor; a unit that is missing or not a power unit stops the check.
+- Units and thresholds: `clusterring/verify/liberty_units.py` (tests/test_liberty.py). Each unit
+  the Liberty declares must be the one its benches measure in (time ns, capacitance pF, voltage V,
+  leakage pW; internal energy is pF x V^2, pJ), its current and resistance units the kit
+  Liberty's (it has no entry in either), its delay thresholds 50 %, its slew thresholds 20 and
+  80 % (characterise/nldm.py: MID, LO, HI, what its decks measure at) and its slew derate 1; a unit
+  attribute of any other name is a fault, each named by its attribute. Planted: each unit
+  changed, each threshold 0.5 % off on each side, the derate 0.99 and 1.01, each left out, and
+  the two patches of tests/fixtures/c-liberty-units (leakage declared in nW; slew thresholds 10
+  and 90 %), each naming its attributes and nothing else.
 - The flip-flop's constraint tables and pulse widths: `clusterring/verify/flop_audit.py`
   `entry_gate` (tests/test_flop_constraints.py), on the audit's bench by the characteriser's
   definitions, every entry at typ and slow (18 setup, 18 hold, 9 recovery, 9 removal, CLK high
