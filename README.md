@@ -36,12 +36,13 @@ machines this project now runs on without dropping a check.** What was measured:
   (taskset -c 0,1); a second one, of the same work (8ad351d, cloned on 2026-12-20), took 124.0
   min, its two cores busy 89 % of the time (the test process's CPU time and its children's: 222
   CPU-minutes). The work is CPU-bound and nearly all of it is the tools': ngspice, KLayout,
-  OpenROAD, Magic.
+  OpenROAD, Magic. The clean-clone run of a6bc392 (reports/ci_times.md) took 132.0 min.
 - The same work took 56.4 min in the run of fabac3c (reports/ci_times.md of 5162ffd). Nothing that
   the Liberty, block, chip or DRC stages run changed between the two commits (comments and the
   ring report only), yet each stage took 2.2 times as long (the Liberty stage 16.4 -> 36.8 min, the
   chip 13.1 -> 28.7): the machines' speed per core differs by that much, whatever the other cores
-  do. The landing CI reported 2296, 5605 and 3599 s on three landings of nearly the same work.
+  do. The landing CI reported 5605 s for 6c1d7a5 and 3599 s for 8ad351d, which added only two
+  reports to it (2296 s for 5162ffd, the work of fabac3c, 37 test runs fewer).
 - Where the time went in that run (pytest's --durations): characterising both Liberty corners
   anew 33.3 min (item 6), the kit's DRC of the whole chip 18.8 min (the kit's IO cells hold 2.9 M
   of its 3.5 M shapes; the extra deck alone ran 18 min on one core, the rule tables as long on
