@@ -231,3 +231,73 @@ def test_the_chip_report_comparison_reads_words_and_lines_and_leaves_wall_times(
         assert figures.line_differences(text, planted, ignore=chip_report.WALL_TIME), planted[-200:]
     timed = chip_report.WALL_TIME.sub("99999 s", text)
     assert timed != text and figures.line_differences(text, timed, ignore=chip_report.WALL_TIME) == []
+
+
+# --- what each output pad carries (signoff.pad_ratios) against the user's sheet -----------------
+PAD_CASE = build.ROOT / "tests" / "fixtures" / "c-chip-pad-ratio"
+
+
+def sheet():
+    return docs.sheet_ratios((build.ROOT / "docs" / "chip.md").read_text())
+
+
+def test_each_output_pad_of_the_routed_chip_carries_the_ratio_the_sheet_states(library, chip, ring_list):
+    """The routed netlist CI builds: div_PAD the ring / 256, tap_PAD / 16, as docs/chip.md says."""
+    cells, _ = library
+    insts = path_sim.read_verilog(flow.DESIGN.results() / "6_final.v")
+    names = {r.name for r in ring_list}
+    assert signoff.pad_ratios(insts, cells, names) == sheet() == {"div_PAD": 256, "tap_PAD": 16}
+    assert signoff.pad_faults(insts, cells, sheet(), names) == []
+
+
+@pytest.mark.parametrize("case,faults", [
+    ("tap_from_stage4.v", []),
+    ("tap_from_stage3.v", ["tap_PAD: the ring / 8 in the routed netlist, the sheet says / 16"])])
+def test_case_c_chip_pad_ratio(library, case, faults):
+    """tests/fixtures/c-chip-pad-ratio: the divider and pads in the routed netlist's style."""
+    cells, _ = library
+    assert signoff.pad_faults(path_sim.read_verilog(PAD_CASE / case), cells, sheet()) == faults
+
+
+def _case_text():
+    return (PAD_CASE / "tap_from_stage4.v").read_text()
+
+
+def _ratios(library, text, tmp_path):
+    (tmp_path / "n.v").write_text(text)
+    return signoff.pad_faults(path_sim.read_verilog(tmp_path / "n.v"), library[0], sheet())
+
+
+# one pad moved a stage either way, or a stage's toggle broken: only that pad is named
+@pytest.mark.parametrize("old,new,named", [
+    (".c2p(\\clknet_1_0__leaf_q[3] )", ".c2p(\\q[4] )", ["tap_PAD: the ring / 32"]),
+    (".c2p(div_out)", ".c2p(\\q[6] )", ["div_PAD: the ring / 128"]),
+    (".A(\\q[3] ));", ".A(\\qn[3] ));", []),            # Q_N toggles at the same rate as Q
+])
+def test_a_pad_a_stage_off_is_named_alone(library, tmp_path, old, new, named):
+    text = _case_text()
+    assert text.count(old) == 1
+    got = _ratios(library, text.replace(old, new), tmp_path)
+    assert [f.split(" in the")[0] for f in got] == named, got
+
+
+def test_a_stage_that_does_not_divide_stops_the_trace(library, tmp_path):
+    text = _case_text().replace(".D(\\qn[2] ),", ".D(\\q[2] ),")
+    with pytest.raises(signoff.PadTraceError, match="keep_div2 is not a divide-by-2 stage"):
+        _ratios(library, text, tmp_path)
+
+
+def test_a_master_it_does_not_know_or_a_net_with_two_drivers_stops_the_trace(library, tmp_path):
+    with pytest.raises(signoff.PadTraceError, match="neither ours nor a kit IO cell"):
+        _ratios(library, _case_text().replace("cr_buf_4 keep_clkbuf", "xx_buf_4 keep_clkbuf"), tmp_path)
+    two = _case_text().replace(".Q_N(\\qn[5] ),", ".Q_N(\\q[5] ),")
+    with pytest.raises(signoff.PadTraceError, match="2 drivers"):
+        _ratios(library, two, tmp_path)
+
+
+def test_a_sheet_without_its_ratios_or_with_two_that_disagree_cannot_be_read():
+    text = (build.ROOT / "docs" / "chip.md").read_text()
+    with pytest.raises(ValueError):
+        docs.sheet_ratios(text.replace("divided by", "over"))
+    with pytest.raises(ValueError, match="formulas"):
+        docs.sheet_ratios(text.replace("f_ring = 16 f_tap", "f_ring = 8 f_tap"))

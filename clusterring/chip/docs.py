@@ -1,5 +1,7 @@
 """docs/chip.md: the user's sheet of the chip, written from the chip's data (pads, ring list,
 divider), so it cannot drift from what `make chip` builds (a test compares it)."""
+import re
+
 from ..rings.spec import STAGES
 from . import design
 
@@ -78,3 +80,18 @@ def chip_md(ring_list) -> str:
         held = ", ".join(f"{p}={v}" for p, v in s.side) or "-"
         lines.append(f"| {a} | {r.name} | {s.cell} | {s.pin} | {held} | {s.fanout} |")
     return "\n".join(lines) + "\n"
+
+
+def sheet_ratios(text: str) -> dict:
+    """What the sheet's Operation section states each output pad carries: port -> the ring's
+    frequency over the pad's (`div_PAD` ... divided by 256). A sheet stating none is an error."""
+    found = re.findall(r"`(\w+_PAD)` \([\w]+\) (?:carries the selected ring|the same ring) divided by (\d+)",
+                       text.replace("\n", " "))
+    got = {port: int(n) for port, n in found}
+    if not got or len(got) != len(found):
+        raise ValueError(f"the sheet states {len(found)} pad ratio(s), {len(got)} pad(s): {found}")
+    # the formulas of "From a pad frequency to the stage delay" must state the same ratios
+    formulas = {f"{pad}_PAD": int(n) for n, pad in re.findall(r"f_ring = (\d+) f_(\w+)", text)}
+    if formulas != got:
+        raise ValueError(f"the sheet's formulas give {formulas}, its Operation section {got}")
+    return got

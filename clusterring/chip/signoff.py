@@ -196,3 +196,78 @@ def signoff(ring_names, stage_s=None, with_density=True) -> ChipSignoff:
     res.sta = sta(results)
     (SIGNOFF / "signoff.json").write_text(json.dumps(asdict(res), indent=1))
     return res
+
+
+# --- what each output pad carries, from the routed netlist ------------------------------------------
+class PadTraceError(RuntimeError):
+    pass
+
+
+# the kit IO cells' core-side pins: an input pad drives p2c into the core, an output pad takes c2p
+IO_OUT, IO_IN = "p2c", "c2p"
+
+
+RING_OUT = "OUT"          # a ring macro's output (rings/library.py)
+
+
+def pad_ratios(insts, cells, ring_names=()) -> dict:
+    """Output pad port -> the selected ring's frequency over the pad's, from the routed
+    netlist's structure alone (path_sim.read_verilog instances): from the pad's c2p net back
+    through every buffer and inverter (one input, frequency kept) to a flip-flop's Q or Q_N;
+    each such flip-flop must be a divide-by-2 stage (its D on its own Q_N) and halves the
+    frequency of its CLK, which is traced the same way; the first driver that is neither (the
+    ring select), or a net no cell drives (a port), is the ring. A flip-flop that is not a
+    stage, a net with two drivers, a master this project does not know or a loop stops the
+    trace with an error. ring_names: the ring macros' masters (their OUT drives a net)."""
+    kinds = {c.name: c for c in cells}
+    driver = {}
+    for i in insts:
+        c = kinds.get(i.master)
+        outs = c.outputs if c is not None else [IO_OUT] if i.master.startswith("sg13g2_IOPad") else \
+            [RING_OUT] if i.master in ring_names else None
+        if outs is None:
+            raise PadTraceError(f"{i.name}: master {i.master} is neither ours nor a kit IO cell")
+        for p in outs:
+            if p in i.pins:
+                driver.setdefault(i.pins[p], []).append(i)
+    out = {}
+    for i in insts:
+        if i.master.startswith("sg13g2_IOPad") and IO_IN in i.pins:
+            if "pad" not in i.pins:
+                raise PadTraceError(f"{i.name}: no pad pin")
+            out[i.pins["pad"]] = 2 ** _stages(i.pins[IO_IN], driver, kinds, i.name)
+    return out
+
+
+def _stages(net, driver, kinds, pad) -> int:
+    stages, seen = 0, set()
+    while True:
+        got = driver.get(net, [])
+        if not got:            # a port of the module (the case's netlists): no stage beyond it
+            return stages
+        if len(got) > 1:
+            raise PadTraceError(f"{pad}: net {net} has {len(got)} drivers")
+        d = got[0]
+        if d.name in seen:
+            raise PadTraceError(f"{pad}: the trace comes back to {d.name}")
+        seen.add(d.name)
+        c = kinds.get(d.master)
+        if c is not None and c.kind == "seq":
+            if d.pins.get("D") is None or d.pins.get("D") != d.pins.get("Q_N"):
+                raise PadTraceError(f"{pad}: {d.name} is not a divide-by-2 stage (D on {d.pins.get('D')}, "
+                                    f"Q_N on {d.pins.get('Q_N')})")
+            stages, net = stages + 1, d.pins["CLK"]
+        elif c is not None and c.kind == "logic" and len(c.inputs) == 1:
+            net = d.pins[c.inputs[0]]
+        else:
+            return stages
+
+
+def pad_faults(insts, cells, sheet: dict, ring_names=()) -> list:
+    """Each output pad whose ratio is not the sheet's (docs.sheet_ratios), and each the sheet
+    names that the netlist lacks, naming the pad."""
+    got = pad_ratios(insts, cells, ring_names)
+    return [f"{port}: the ring / {got.get(port, 'nothing')} in the routed netlist, the sheet says / {want}"
+            for port, want in sorted(sheet.items()) if got.get(port) != want] + \
+        [f"{port}: the ring / {n} in the routed netlist, the sheet states no ratio" for port, n in sorted(got.items())
+         if port not in sheet]

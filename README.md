@@ -491,7 +491,16 @@ only our cells, our bond pad and the kit's IO cells, router clean, seal ring mer
 kit's DRC of the whole chip (0 markers; the maximal deck on the IO cells is most of it;
 reports/ci_times.md gives the chip stage's time), LVS (match; two rings exchanged and two address pads' nets
 exchanged both caught), every address running its ring alone to the divider, the
-selected-path simulation at the fast corner, the floorplan, and `docs/chip.md` current.
+selected-path simulation at the fast corner, the floorplan, and `docs/chip.md` current. Each
+output pad of the routed netlist (6_final.v) must carry the ratio the sheet states
+(`signoff.pad_ratios`: from the pad's c2p back through buffers and inverters, each
+flip-flop on the way a divide-by-2 stage with its D on its own Q_N, halving what its CLK
+carries, up to the ring select; `docs.sheet_ratios` reads the sheet's Operation section and
+its formulas): div_PAD the ring / 256 and tap_PAD / 16. Planted: the two netlists of
+tests/fixtures/c-chip-pad-ratio (the tap from the fourth stage passes, from the third names
+tap_PAD), a pad moved a stage either way (named alone), a stage whose D is not its Q_N, two
+drivers on a net, a master of no known kind, and a sheet without its ratios or whose formulas
+disagree with them.
 `reports/chip.md` is written from CI's own run (contents, LVS, DRC, the density report, STA at
 typ and slow, the selected path) and must equal the committed report line by line, every
 figure to its printed digits; only wall times (figures in s or min) are not compared
