@@ -34,7 +34,7 @@ from clusterring.views.liberty import lib_name, num
 
 CORNER_NAMES = ("typ", "slow")
 PLANTED = Path(__file__).parent / "cases" / "planted"
-PIN = ("cr_a21oai_1", "A")       # the case's input: its states differ by a fifth at typ
+PIN = ("cr_a21oai_1", "A")       # the case's input, with three states
 # off the bench by these fractions of the table: past and inside the spec's 10 % (GATES.liberty_bench)
 PAST, INSIDE = 1.01 * GATES.liberty_bench, 0.99 * GATES.liberty_bench
 
@@ -399,3 +399,102 @@ def test_a_ring_stage_takes_the_arc_written_for_its_tied_state(library, truth):
         lc.arc_for_state(lc.parse(committed("typ"))["cr_a21oi_1"], "B1", "Y", {"A2": 0, "A1": 1}).tables
     with pytest.raises(ValueError):
         ours.arc("cr_a21oi_1", "B1", "Y", {"A1": 1})        # a state that leaves a pin of its `when` open
+
+
+# --- the README's figures of the state arcs, read over every point of the committed tables -----------
+README = build.ROOT / "README.md"
+# "<figure> ... at <corner> (<cell> <input> <table> at <slew> ns, <load> pF)"
+_POINT = r"at (typ|slow) \((\w+) (\w+) (cell_rise|cell_fall) at ([\d.]+) ns, ([\d.]+) pF\)"
+DEFAULT_OVER_FIRST = (r"up to ([\d.]+) % (?:above the first state \(the only arc before\) )?" + _POINT,
+                      lambda d, states: d / states[0] - 1, lambda v: f"{100 * v:.1f}")
+SLOWEST_OVER_FASTEST = (r"up to ([\d.]+) times (?:the fastest's delay )?" + _POINT,
+                        lambda d, states: max(states) / min(states), lambda v: f"{v:.2f}")
+
+
+def multi_state_inputs(text):
+    """(cell, input, its state arcs in file order, its default) of every input with several states."""
+    for cell, c in lc.parse(text).items():
+        by = {}
+        for a in c["arcs"]:
+            if a.kind == "combinational":
+                by.setdefault((a.related, a.out), []).append(a)
+        for (pin, _), arcs in by.items():
+            conds = [a for a in arcs if a.when]
+            if len(conds) > 1:
+                yield cell, pin, conds, lc.default_arc(c, pin, arcs[0].out)
+
+
+def largest_over_points(text, figure):
+    """The largest figure(default's value, [the states' values]) over every point of every delay
+    table of every input with several states: (value, cell, input, table, slew, load)."""
+    best = None
+    for cell, pin, conds, default in multi_state_inputs(text):
+        for key in lc.DELAYS:
+            i1, i2, rows = default.tables[key]
+            assert all(a.tables[key][:2] == (i1, i2) for a in conds), (cell, pin, key)
+            for i, row in enumerate(rows):
+                for j, d in enumerate(row):
+                    v = figure(d, [a.tables[key][2][i][j] for a in conds])
+                    if best is None or v > best[0]:
+                        best = (v, cell, pin, key, i1[i], i2[j])
+    if best is None:
+        raise ValueError("no input with several states in the Liberty")
+    return best
+
+
+def readme_faults(readme, libs, claim):
+    """Each corner whose figure and point in the README's sentence are not those of the
+    committed tables; a sentence the pattern does not find at both corners is an error."""
+    pattern, figure, fmt = claim
+    found = [m.groups() for m in re.finditer(pattern, " ".join(readme.split()))]
+    if sorted(f[1] for f in found) != sorted(CORNER_NAMES):
+        raise ValueError(f"the README states {[f[1] for f in found]}, not one figure per corner {CORNER_NAMES}")
+    out = []
+    for said, corner, cell, pin, key, slew, load in found:
+        v, *point = largest_over_points(libs[corner], figure)
+        if (said, cell, pin, key, float(slew), float(load)) != (fmt(v), *point):
+            out.append(f"{corner}: the README says {said} at {cell} {pin} {key} {slew} ns {load} pF, "
+                       f"the tables {fmt(v)} at {' '.join(map(str, point))}")
+    return out
+
+
+CLAIMS = {"default over first state": DEFAULT_OVER_FIRST, "slowest state over fastest": SLOWEST_OVER_FASTEST}
+
+
+@pytest.mark.parametrize("claim", CLAIMS)
+def test_the_readme_figures_of_the_state_arcs_are_the_committed_tables(claim):
+    libs = {c: committed(c) for c in CORNER_NAMES}
+    assert readme_faults(README.read_text(), libs, CLAIMS[claim]) == []
+
+
+@pytest.mark.parametrize("claim", CLAIMS)
+def test_a_readme_figure_a_digit_off_or_missing_is_named(claim):
+    """The first figure of the sentence one unit of its last digit off: only its corner is
+    named; the sentence removed: the check cannot run and says so."""
+    flat, libs = " ".join(README.read_text().split()), {c: committed(c) for c in CORNER_NAMES}
+    m = next(re.finditer(CLAIMS[claim][0], flat))
+    said, corner, sentence = m.group(1), m.group(2), m.group(0)
+    off = said[:-1] + str((int(said[-1]) + 1) % 10)
+    bad = readme_faults(flat.replace(sentence, sentence.replace(said, off, 1)), libs, CLAIMS[claim])
+    assert [b.split(":")[0] for b in bad] == [corner], bad
+    with pytest.raises(ValueError):
+        readme_faults(flat.replace(sentence, ""), libs, CLAIMS[claim])
+
+
+def test_the_largest_over_points_is_the_largest_planted_above_or_below_it():
+    """One other input's default (cr_a21oi_1 B1 cell_fall) scaled above the largest distance
+    from its first state, then below: the first is named, the second leaves the figure alone;
+    the spread of one state table scaled by 10 is named whichever state is slower."""
+    text = committed("slow")
+    v, *where0 = largest_over_points(text, DEFAULT_OVER_FIRST[1])
+    up = largest_over_points(scale_default(text, "cr_a21oi_1", "B1", "cell_fall", 3.0), DEFAULT_OVER_FIRST[1])
+    assert up[1:4] == ("cr_a21oi_1", "B1", "cell_fall") and up[0] > v, up
+    down = largest_over_points(scale_default(text, "cr_a21oi_1", "B1", "cell_fall", 1.01), DEFAULT_OVER_FIRST[1])
+    assert down == (v, *where0), down
+    spread = SLOWEST_OVER_FASTEST[1]
+    assert spread(0, [1.0, 3.0]) == spread(0, [3.0, 1.0]) == 3.0
+    whens = [g[2] for g in groups(text, "cr_a21oi_1", "B1") if g[2]]
+    for factor in (10.0, 0.1):          # the scaled state the slowest, then the fastest
+        planted = lc.scale_table(text, "cr_a21oi_1", "cell_fall", factor, f'when : "{whens[0]}";')
+        got = largest_over_points(planted, spread)
+        assert got[1:4] == ("cr_a21oi_1", "B1", "cell_fall") and got[0] > 5, (factor, got)

@@ -62,7 +62,7 @@ machines this project now runs on without dropping a check.** What was measured:
 Other targets: `make cells` (cells, CDL, Verilog, LEF only, seconds), `make drc` / `make lvs`
 (one kit run over all cells, summary per cell), `make rings` (every ring oscillator: DRC, LVS,
 oscillating inside its Liberty band), `make report` (the ring measurement beside the kit's
-rings, reports/ring_oscillators.md, about 22 minutes on 2 cores), `make sizing` (the
+rings, reports/ring_oscillators.md; not timed on this commit), `make sizing` (the
 unit-inverter bench, reports/unit_inverter.md), `make clean`.
 
 ## Layout of the code (data flows one way)
@@ -106,8 +106,11 @@ one state of the other inputs (B1 of a21oi with A1 A2 = 00, 01 or 10: 16 inputs 
 complex gates, 50 states) is characterised in each of them (`characterise/arcs.py`): the
 Liberty holds one arc per state, with its `when`, and beside them a default arc without
 `when` whose delay and transition tables are, point by point, the largest of the states'.
-A timer that takes the default whatever the other inputs hold gets the slowest state, up to
-28 % above the first state at slow (cr_a21oai_1 A, cell_rise), which was the only arc before.
+A timer that takes the default whatever the other inputs hold gets the slowest state. Read
+over every point of the committed delay tables, the default lies up to 64.9 % above the first
+state (the only arc before) at slow (cr_a21oai_1 A cell_rise at 0.0186 ns, 0.001 pF) and up to
+59.8 % at typ (cr_a21oai_1 A cell_rise at 0.0186 ns, 0.001 pF); tests/test_liberty_states.py
+reads these figures and points here and recomputes them from the committed views.
 OpenSTA (3.1.0, on PATH) reads every arc: on a two-state test library (a one-off run, not in
 CI), `report_checks` took the largest of an input's arcs on a max path and the least on a min
 path, so setup and hold each see their own extreme. Internal energy is written per state with
@@ -120,9 +123,10 @@ with every sensitising state characterised (the state gate, tests/test_liberty_s
 13.8 in the run of 03942ea
 (17.1 in the run of 9e051c4, with the same Liberty work: runs on this machine vary that much),
 10.9 in the run of fa3dd19, before the flip-flop's searches went to a 0.005 ns step and
-32-segment edges; `make`
-as a whole (venv, cells, extraction, Liberty, the flip-flop's toggle rate at three corners)
-took 22 minutes on 2 cores from a clean checkout. Values are written with 4 significant digits. The Liberty is
+32-segment edges; 39.7 in the clean-clone run of a6bc392, with the state arcs and those
+searches (reports/ci_times.md gives the last run's). `make` as a whole (venv, cells,
+extraction, Liberty, the flip-flop's toggle rate at three corners) has not been timed on this
+commit, so no figure is given for it. Values are written with 4 significant digits. The Liberty is
 characterised on the C-extracted netlists; the R+C netlists (each capacitance counted once,
 one text per layout: docs/extraction.md) are used for the function checks, the ring
 oscillators and the chip's selected path. Every MOS instance runs at `pre_layout=0` (the kit
@@ -164,8 +168,11 @@ on the C-extracted netlists:
   of its four tables, the largest of the states' arcs as written. Measured on the committed
   views (a one-off run of the same functions): delays -0.30 to +0.78 % off at typ and -0.28 to
   +0.29 % at slow, transitions -1.8 to -0.5 % and -1.4 to -0.1 %, rising-output energies -0.3 to
-  +1.6 %, the falling-output energies at most 75 % of their allowance; the states of one input
-  differ in delay by up to 24 % (typ) and 31 % (slow). The test plants, in copies of the committed
+  +1.6 %, the falling-output energies at most 75 % of their allowance. Read over every point of
+  the committed delay tables (not at the bench's point alone), the slowest state of one input
+  takes up to 3.98 times the fastest's delay at typ (cr_a21oai_1 D cell_fall at 2.507 ns, 0.001 pF)
+  and up to 1.87 times at slow (cr_a21oai_1 D cell_fall at 2.507 ns, 0.001 pF); the test reads these
+  figures and points here and recomputes them from the committed views. The test plants, in copies of the committed
   views, one input's default left in its first state or set to its states' least, a state's arc
   or the default removed, a `when` for a state that does not sensitise, the arcs in the other
   order, one state's energy or transition table times 2 and 0.5, one state's sense flipped; a
@@ -285,7 +292,8 @@ characteriser's own deck run with a single point fails at typ too). Both are lis
   Every kit DRC run here (`verify/drc.py`) gives the deck no worker threads
   (`--density_thr=0`): with threads KLayout 0.30.8 crashes now and then inside the decks (a
   race, KLayout issues 826 and 1907; it stopped the gallery in one CI run and the chip twice in
-  a row) and gains little (the whole chip: 16 minutes on one thread, 13 to 16 on six).
+  a row) and gained little (the whole chip, as the message of commit aa1c3b8 records: 16 minutes on one
+  thread, 13 to 16 on six; those runs were not kept).
   run_drc.py's own `--mp` runs the rule tables as separate KLayout processes but, when one of
   them dies, logs it, leaves it out of the merged report and exits 0 on the rest: a crashed
   table read as clean. So every DRC here calls run_drc.py once per rule table of the main deck
@@ -379,7 +387,8 @@ characteriser's own deck run with a single point fails at typ too). Both are lis
 
 ## The routed block (`make block`)
 
-After `make`, `make block` runs `python -m clusterring.flow` (about 3 minutes on 2 cores):
+After `make`, `make block` runs `python -m clusterring.flow` (not timed on this commit; CI runs it, with its
+sign-off and damaged copies, in tests/test_block.py, whose time reports/ci_times.md gives):
 - platform: `build/flow/platform/` from the committed `flow/platform/` (config.mk, tapcell,
   PDN, tracks) plus our LEF, Liberty typ and slow, GDS and tapless CDL, the kit's tech LEF, and
   the KLayout tech, layer map and RC values of `$FLOW_HOME/platforms/ihp-sg13g2`. Only `cr_*`
