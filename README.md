@@ -36,7 +36,8 @@ machines this project now runs on without dropping a check.** What was measured:
   (taskset -c 0,1); a second one, of the same work (8ad351d, cloned on 2026-12-20), took 124.0
   min, its two cores busy 89 % of the time (the test process's CPU time and its children's: 222
   CPU-minutes). The work is CPU-bound and nearly all of it is the tools': ngspice, KLayout,
-  OpenROAD, Magic. The clean-clone run of a6bc392 (reports/ci_times.md) took 132.0 min.
+  OpenROAD, Magic. The clean-clone run of a6bc392 took 132.0 min; that of 6cd96ce
+  (reports/ci_times.md) 119.0 min, 1241 passed.
 - The same work took 56.4 min in the run of fabac3c (reports/ci_times.md of 5162ffd). Nothing that
   the Liberty, block, chip or DRC stages run changed between the two commits (comments and the
   ring report only), yet each stage took 2.2 times as long (the Liberty stage 16.4 -> 36.8 min, the

@@ -38,4 +38,4 @@ Goals: clusterring/tech/goals.py, one per figure. Measured from the committed re
 | Rings | fit coefficients reported with their standard error | all | 0 of 4 coefficients (a1, a2, a3, c) with a standard error | reports/ring_oscillators.md | #22 |
 | Chip | corners of the spec at which the chip is timed (setup and hold, slack not negative) | at least 3 corners | 2 (typ, slow); fast: no Liberty | reports/chip.md | #19 |
 | Big block | big block standard-cell area after global routing (the cells detailed routing keeps), ours over the kit platform's (same RTL, SDC, utilisation and placement density) | at most 1.5 | 2.14 (204819 against 95791 um2, after global routing) | reports/bigblock.md | - |
-| CI | whole CI run on 2 cores, measured by the run itself | at most 60 min | 132 min on 2 CPUs | reports/ci_times.md | #17 |
+| CI | whole CI run on 2 cores, measured by the run itself | at most 60 min | 119 min on 2 CPUs | reports/ci_times.md | #17 |
